@@ -1,0 +1,1 @@
+"""Nemtrak clock multiplier: benches, measurements and model"""
