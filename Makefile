@@ -2,7 +2,10 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLCONFIGDIR := $(abspath build/matplotlib)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem_home)
 CORNERS := tt ss_hot ff_cold
@@ -11,27 +14,33 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 ABOVE := $(basename $(notdir $(wildcard spice/*.spice)))
 
-.PHONY: all netlist models sim test lock check clean
+.PHONY: all netlist models sim test signoff lock check clean
 
 all: netlist models
+
+# Python environment for benches, model and tests
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 netlist: $(LEAVES:%=build/%.spice) $(ABOVE:%=build/%.spice)
 
 models: $(CORNERS:%=build/models/%.spice)
 
 # Leaf cells from xschem, then the wire-load pass
-build/%.spice: cells/%.sch nemtrak/wireload.py
+build/%.spice: cells/%.sch nemtrak/wireload.py $(VENV)/installed
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	$(PYTHON) -m nemtrak.wireload build/xschem/$*.spice > $@
 
 # SPICE levels above the leaves
-build/%.spice: spice/%.spice nemtrak/wireload.py
+build/%.spice: spice/%.spice nemtrak/wireload.py $(VENV)/installed
 	@mkdir -p build
 	$(PYTHON) -m nemtrak.wireload --level top $< > $@
 
-build/models/%.spice: nemtrak/corners.py
+build/models/%.spice: nemtrak/corners.py $(VENV)/installed
 	@mkdir -p build/models
 	$(PYTHON) -m nemtrak.corners $* > $@
 
@@ -39,8 +48,22 @@ build/models/%.spice: nemtrak/corners.py
 sim: netlist build/models/$(CORNER).spice
 	scripts/sim $(DECK) $(CORNER)
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole, then the open items
+signoff: netlist
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff
+
+# Transistor loop at the typical corner and its lock transient
+lock: netlist
+	signoff sim signoff/nemtrak.toml loop --corner tt
+	$(PYTHON) -m nemtrak.plot_lock build/signoff/nemtrak.sim.loop/spec/loop/tt doc/plots/lock.png
 
 clean:
 	rm -rf build

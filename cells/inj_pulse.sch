@@ -1,0 +1,119 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=ref}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=en}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=inj}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=refd}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
+C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=xin1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 0 0 0 {name=l1 lab=ref}
+C {devices/lab_pin.sym} 40 0 0 0 {name=l2 lab=refb}
+T {input buffer, sharpens the 100 ps reference edge} 40 70 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 400 0 0 0 {name=xin2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 360 0 0 0 {name=l3 lab=refb}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l4 lab=refbuf}
+T {feeds the pulse gate and the replica} 440 70 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 800 0 0 0 {name=xw1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 0 0 0 {name=l5 lab=refbuf}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l6 lab=w1}
+T {odd chain: sets the pulse width} 840 70 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 1200 0 0 0 {name=xw2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 0 0 0 {name=l7 lab=w1}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l8 lab=w2}
+T {odd chain: sets the pulse width} 1240 70 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 1600 0 0 0 {name=xw3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1560 0 0 0 {name=l9 lab=w2}
+C {devices/lab_pin.sym} 1640 0 0 0 {name=l10 lab=w3}
+T {odd chain: sets the pulse width} 1640 70 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2000 0 0 0 {name=xw4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1960 0 0 0 {name=l11 lab=w3}
+C {devices/lab_pin.sym} 2040 0 0 0 {name=l12 lab=w4}
+T {odd chain: sets the pulse width} 2040 70 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 300 0 0 {name=xw5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 300 0 0 {name=l13 lab=w4}
+C {devices/lab_pin.sym} 40 300 0 0 {name=l14 lab=refdn}
+T {odd chain: sets the pulse width} 40 370 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfxtp_1.sym} 400 300 0 0 {name=xens VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 310 290 0 0 {name=l15 lab=refb}
+C {devices/lab_pin.sym} 310 310 0 0 {name=l16 lab=en}
+C {devices/lab_pin.sym} 490 290 0 0 {name=l17 lab=ensync}
+T {en changes only while ref is low} 440 370 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 800 300 0 0 {name=xena VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 740 280 0 0 {name=l18 lab=en}
+C {devices/lab_pin.sym} 740 320 0 0 {name=l19 lab=ensync}
+C {devices/lab_pin.sym} 860 300 0 0 {name=l20 lab=enok}
+T {en=0 blocks inj at once} 840 370 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_1.sym} 1200 300 0 0 {name=xgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1140 260 0 0 {name=l21 lab=refbuf}
+C {devices/lab_pin.sym} 1140 300 0 0 {name=l22 lab=refdn}
+C {devices/lab_pin.sym} 1140 340 0 0 {name=l23 lab=enok}
+C {devices/lab_pin.sym} 1260 300 0 0 {name=l24 lab=injb}
+T {A input carries the starting edge} 1240 370 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 1600 300 0 0 {name=xdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1560 300 0 0 {name=l25 lab=injb}
+C {devices/lab_pin.sym} 1640 300 0 0 {name=l26 lab=inj}
+T {drives the injection switch gate, about 8 fF} 1640 370 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_1.sym} 2000 300 0 0 {name=xrgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1940 260 0 0 {name=l27 lab=refbuf}
+C {devices/lab_pin.sym} 1940 300 0 0 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 1940 340 0 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 2060 300 0 0 {name=l30 lab=repb}
+T {replica of the pulse gate} 2040 370 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=xrdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 600 0 0 {name=l31 lab=repb}
+C {devices/lab_pin.sym} 40 600 0 0 {name=l32 lab=rep}
+T {replica of the switch driver} 40 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MRSW W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l34 lab=rep}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l36 lab=vss}
+T {dummy injection switch gate, W 4u} 440 640 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 800 600 0 0 {name=xt1a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 600 0 0 {name=l37 lab=rep}
+C {devices/lab_pin.sym} 840 600 0 0 {name=l38 lab=t1a}
+T {trim pair} 840 670 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 600 0 0 {name=xt1b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 600 0 0 {name=l39 lab=t1a}
+C {devices/lab_pin.sym} 1240 600 0 0 {name=l40 lab=t1}
+T {trim pair} 1240 670 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1600 600 0 0 {name=xt2a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1560 600 0 0 {name=l41 lab=t1}
+C {devices/lab_pin.sym} 1640 600 0 0 {name=l42 lab=t2a}
+T {trim pair} 1640 670 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2000 600 0 0 {name=xt2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1960 600 0 0 {name=l43 lab=t2a}
+C {devices/lab_pin.sym} 2040 600 0 0 {name=l44 lab=t2}
+T {trim pair} 2040 670 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 900 0 0 {name=xt3a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 900 0 0 {name=l45 lab=t2}
+C {devices/lab_pin.sym} 40 900 0 0 {name=l46 lab=t3a}
+T {trim pair} 40 970 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 400 900 0 0 {name=xt3b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 360 900 0 0 {name=l47 lab=t3a}
+C {devices/lab_pin.sym} 440 900 0 0 {name=l48 lab=t3}
+T {trim pair} 440 970 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 800 900 0 0 {name=xt4a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 900 0 0 {name=l49 lab=t3}
+C {devices/lab_pin.sym} 840 900 0 0 {name=l50 lab=t4a}
+T {trim pair} 840 970 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 900 0 0 {name=xt4b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 900 0 0 {name=l51 lab=t4a}
+C {devices/lab_pin.sym} 1240 900 0 0 {name=l52 lab=t4}
+T {trim pair} 1240 970 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1600 900 0 0 {name=xrflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1510 880 0 0 {name=l53 lab=t4}
+C {devices/lab_pin.sym} 1510 900 0 0 {name=l54 lab=vdd}
+C {devices/lab_pin.sym} 1510 920 0 0 {name=l55 lab=refbuf}
+C {devices/lab_pin.sym} 1690 880 0 0 {name=l56 lab=refd}
+T {replica of the retiming clock-to-Q, cleared while ref is low} 1640 970 0 0 0.2 0.2 {}
+T {Trim refd by whole inverter pairs (xt1a/xt1b ... xt4a/xt4b, about 71 ps a pair at tt)
+or by inverter inputs hung on a chain node as loads. Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}

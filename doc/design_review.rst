@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who were given only the
+requirements and the plan and who worked concrete cases through it by hand. Each row below is a
+failing case that they showed, with the fix that the design carries and the run that covers it. A
+run named as pending is listed in ``signoff/pending`` until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With injection on, the ring no longer integrates its frequency error, so a loop sized for a
+       free-running ring keeps only 26 to 58 kHz of bandwidth and a 40-cycle run keeps its preset
+       error.
+     - serious
+     - Two gears. Acquisition uses 10 uA into 17 kOhm with injection off. Tracking uses about
+       250 uA with most of R shorted. Injection is one-sided, so the ring locks to one crossing.
+     - ``loop`` bench, which starts 5 mV off the control voltage that gives 1.2 GHz
+       (``freq_error_ppm``, ``dj_pp_ps``). Bandwidth and margin of both gears: ``model`` bench
+       (pending).
+   * - R2
+     - After calibration or standby the divider returns ``fb`` whole ring periods from ``refd``,
+       and the loop can only slip cycles while a count-based flag already reads lock.
+     - serious
+     - ``div_hold`` resets ``cml_div2``, ``tspc_div`` and the retiming flop, and ``tspc_div``
+       releases them on the first ``refd`` edge retimed on ``ckr``.
+     - ``loop`` bench releases the divider from hold and prints ``first_fb_error_ps``. Model and
+       logic cases for standby exit and a failing final code are pending.
+   * - R3
+     - Lock judged by 16-cycle counts reads right for errors 40 to 60 times the injection's lock
+       range, so calibration counts an unlocked ring.
+     - serious
+     - Lock window: two kit flip-flops in ``pfd`` sample ``fb`` at ``refd`` plus and minus
+       100 ps. Lock and calibration steps are judged on count and window together.
+     - ``pfd`` design bench (window edges). Logic bench cases pending.
+   * - R4
+     - Band search at the preset found no band at ss_hot, and at ff_cold a self-oscillating
+       divider made the slowest band count high.
+     - serious
+     - Range is designed at the preset. The search starts two bands below the typical band,
+       rejects counts that did not rise or exceed 1.25 times the target, and restarts once after
+       an acquisition time-out.
+     - ``ring`` bench prints the range at both temperature ends. Logic bench cases pending.
+   * - R5
+     - A tail current that follows the constant-gm bias rises 1.5 to 2.2 times from -40 to
+       125 C, more than one band tunes.
+     - serious
+     - ``ring_vtoi`` cancels the ring's temperature drift to within 7%. Loss of lock restarts
+       band search.
+     - ``ring`` bench ``drift_pct`` (project row ``ring_drift``). Model run with a temperature
+       ramp pending.
+   * - R6
+     - Calibration could leave less than 3 dB, and a divider calibrated at one swing loses margin
+       at a lower one.
+     - serious
+     - DAC steps of at least 1.5 times, two spare codes at the slow corner, ``cal_fail`` when the
+       top code is the lowest good code, and the margin judged at each swing less 5%.
+     - ``divider`` bench (``margin_min_db``, ``code_step_min_db``). Logic case pending.
+   * - R7
+     - A stopped reference leaves the pump driving the control voltage while the logic has no
+       clock.
+     - serious
+     - A watchdog in the ``fb`` domain clears ``cp_en`` and ``inj_en`` and raises ``ref_lost``.
+     - Logic bench case pending.
+   * - R8
+     - Nothing led back to band search after a change of N, a loss of lock or a standby that began
+       before lock.
+     - serious
+     - Each of the three restarts band search.
+     - Logic bench cases pending.
+   * - R9
+     - At ff, 1.89 V and 125 C the filter leaks enough in 50 us of standby to move the ring out of
+       the injection's lock range.
+     - serious
+     - Filter and pump leakage in standby is held under 3 nA at that corner.
+     - ``cp`` design bench at ff, 1.89 V and 125 C. The relock row of the model is pending.
+   * - R10
+     - The CPU time of CI was underestimated at about 283 CPU minutes.
+     - minor
+     - Short corner runs, reduced mismatch samples and faults aimed at short benches.
+     - CI wall time is recorded with each landing.
+   * - R11
+     - The deterministic jitter budget summed to 14.3 ps, 0.7 ps from the limit.
+     - minor
+     - Budget at beta of 0.3 with the replica mismatch under 10 ps, which gives 9.4 ps.
+     - ``loop`` bench prints the static offset at the PFD (``pfd_offset_ps``).
+
+Second review
+-------------
+
+A second reading of the plan found the cases below. Their status is given in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Band search keeps the first band whose count reaches the target, which can be a band that
+       cannot tune down to it (a count of 38 of 32 is below the miscount limit). Acquisition then
+       times out and ``cal_fail`` is set on a good die.
+     - serious
+     - When a count first reaches the target, the logic compares it with the count of the band
+       below and keeps the nearer band. The search starts low enough that a band below is always
+       counted.
+     - Logic bench case pending (the logic is not built).
+   * - S2
+     - The middle 70% of a band leaves about 4% of tuning beyond the target, while the ring may
+       drift 7% over temperature, so a die locked cold loses lock as it warms.
+     - serious
+     - The band chosen at one temperature end must still reach the target at the other.
+     - ``ring`` bench, see the row ``ring_held_band``.
+   * - S3
+     - The pump stays on during ``div_hold``, so the first ``refd`` edge drives 13 ns of UP into
+       the filter and moves the ring 2.2%, ten times the lock range.
+     - serious
+     - ``cp_en`` stays low from before ``div_hold`` until the first ``fb`` and ``refd`` pair has
+       cleared the PFD, after injection and on standby exit.
+     - ``loop`` bench sequence (hold released after 4.5 cycles, pump on after 6.5). Logic bench
+       case pending.
+   * - S4
+     - Retiming on ``ckr`` alone slips a whole ring period where the divider path approaches the
+       833 ps period at the slow corner or at some DAC codes.
+     - serious
+     - ``tspc_div`` retimes first on the divide-by-2 clock and then on ``ckr``, with budgeted
+       setup and hold.
+     - ``tspc_div`` design bench margins.
+   * - S5
+     - No bench powers up the bias generator or restarts the ring, so cold start and relock rest on
+       assumed times, and a constant-gm generator stuck at zero current passes every row.
+     - serious
+     - Start-up of ``bias_gen`` is simulated on supply ramps. The model's cold start and relock are
+       to take the measured bias start-up and ring settling times and fail where either never
+       settles.
+     - ``bias_gen`` design bench. Model rows pending.
+   * - S6
+     - Restarts enter at band search and skip the settings that only the Reset step makes (filter
+       preset, pump and injection off, top code, acquisition gear).
+     - serious
+     - Every entry to band search applies the Reset step's settings, all but the bias wait.
+     - Logic bench cases pending (a MULT write from 8 to 16 and an acquisition retry).

@@ -1,0 +1,4 @@
+Design failures
+===============
+
+Each note gives what failed, the run that showed it, its cause and its fix.

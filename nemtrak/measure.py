@@ -1,0 +1,271 @@
+"""Edge and power measurements on ngspice waveforms"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform file or a window that cannot give the figure asked for"""
+
+
+# Reading wrdata files
+
+def read_wrdata(path):
+    """Return time, values (one column per vector) and the vector names or None.
+
+    Both layouts of ngspice's wrdata are read: time and value pairs (the
+    default) and a single time column (set wr_singlescale). A first line of
+    names (set wr_vecnames) is used when present, and decides the layout.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such wrdata file") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasurementError(f"{path}: empty wrdata file")
+
+    # Take the header when the first line is not numbers
+    names = None
+    header = rows[0][1]
+    if not _is_number(header[0]):
+        names = header
+        rows = rows[1:]
+        if not rows:
+            raise MeasurementError(f"{path}: header but no data")
+
+    # Parse every row with one column count
+    width = len(rows[0][1])
+    table = np.empty((len(rows), width))
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != width:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+        try:
+            table[index] = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unparsable line {' '.join(fields)!r}") from None
+    if not np.all(np.isfinite(table)):
+        number = rows[int(np.argwhere(~np.isfinite(table))[0][0])][0]
+        raise MeasurementError(f"{path}:{number}: NaN or infinite value")
+    if names is not None and len(names) != width:
+        raise MeasurementError(f"{path}: {len(names)} names for {width} columns")
+
+    # Split into the time axis and the vectors
+    paired = names is None or (width > 2 and names[2].lower() == "time")
+    if paired:
+        if width % 2:
+            raise MeasurementError(f"{path}: odd column count {width} for time and value pairs")
+        time = table[:, 0]
+        for column in range(2, width, 2):
+            if not np.array_equal(table[:, column], time):
+                raise MeasurementError(f"{path}: time column {column + 1} differs from column 1")
+        values = table[:, 1::2]
+        if names is not None:
+            names = names[1::2]
+    else:
+        time = table[:, 0]
+        values = table[:, 1:]
+        names = names[1:]
+    if time.size < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, values, names
+
+
+def read_vectors(path):
+    """Return a dict of the named vectors of a wrdata file, with its time under 'time'"""
+    time, values, names = read_wrdata(path)
+    if names is None:
+        raise MeasurementError(f"{path}: no vector names (write it with set wr_vecnames)")
+    vectors = {"time": time}
+    for column, name in enumerate(names):
+        vectors[name] = values[:, column]
+    return vectors
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# Edges
+
+def crossings(time, signal, threshold, edge="rising"):
+    """Return the times at which signal crosses threshold, linearly interpolated"""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal must be 1-D arrays of one length")
+
+    above = signal >= threshold
+    if edge == "rising":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "falling":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise MeasurementError(f"edge must be 'rising' or 'falling', not {edge!r}")
+
+    # Interpolate between the samples either side
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (threshold - s0) * (t1 - t0) / (s1 - s0)
+
+
+def in_window(edges, start=None, stop=None):
+    """Return the edges at or after start and at or before stop"""
+    edges = np.asarray(edges, dtype=float)
+    keep = np.ones(edges.shape, dtype=bool)
+    if start is not None:
+        keep &= edges >= start
+    if stop is not None:
+        keep &= edges <= stop
+    return edges[keep]
+
+
+def _window_edges(time, signal, threshold, start, stop, edge, least, purpose):
+    edges = in_window(crossings(time, signal, threshold, edge), start, stop)
+    if edges.size < least:
+        raise MeasurementError(
+            f"{purpose}: {edges.size} {edge} edges in [{start}, {stop}], need at least {least}"
+        )
+    return edges
+
+
+# Frequency
+
+def periods(time, signal, threshold, start=None, stop=None, edge="rising"):
+    """Return the periods between successive edges in the window"""
+    edges = _window_edges(time, signal, threshold, start, stop, edge, 2, "periods")
+    return np.diff(edges)
+
+
+def mean_frequency(time, signal, threshold, start=None, stop=None, edge="rising"):
+    """Return the mean frequency over the whole periods in the window"""
+    edges = _window_edges(time, signal, threshold, start, stop, edge, 2, "mean frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def whole_cycle_frequency(edges, multiplier):
+    """Return the mean frequency over a whole number of reference cycles of edges.
+
+    An injection-locked clock repeats its period pattern every reference cycle,
+    so measuring over whole multiples of it leaves the pattern out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    intervals = (edges.size - 1) // multiplier * multiplier
+    if intervals < multiplier:
+        raise MeasurementError(f"whole-cycle frequency: {edges.size} edges, need at least {multiplier + 1}")
+    return intervals / (edges[intervals] - edges[0])
+
+
+def frequency_error_ppm(frequency, target):
+    """Return the error of frequency against target in parts per million"""
+    if target <= 0:
+        raise MeasurementError(f"target frequency must be positive, not {target}")
+    return (frequency / target - 1.0) * 1e6
+
+
+# Time interval error
+
+def time_interval_error(edges, period=None):
+    """Return each edge's time minus the ideal clock's edge.
+
+    With a period given only the ideal clock's phase is fitted (mean TIE is
+    zero), so a frequency error shows as a ramp. Without one, phase and period
+    are both fitted by least squares. Edges are taken as consecutive cycles.
+    """
+    edges = np.asarray(edges, dtype=float)
+    least = 2 if period is not None else 3
+    if edges.size < least:
+        raise MeasurementError(f"time interval error: {edges.size} edges, need at least {least}")
+    cycle = np.arange(edges.size)
+    if period is None:
+        slope, intercept = np.polyfit(cycle, edges, 1)
+        return edges - (intercept + slope * cycle)
+    if period <= 0:
+        raise MeasurementError(f"ideal period must be positive, not {period}")
+    offset = edges - period * cycle
+    return offset - offset.mean()
+
+
+def tie_peak_to_peak(time, signal, threshold, start=None, stop=None, period=None, edge="rising"):
+    """Return the peak-to-peak time interval error of the edges in the window"""
+    least = 2 if period is not None else 3
+    edges = _window_edges(time, signal, threshold, start, stop, edge, least, "time interval error")
+    tie = time_interval_error(edges, period)
+    return tie.max() - tie.min()
+
+
+# Phase error against a reference
+
+def phase_errors(reference_edges, output_edges):
+    """Return, for each reference edge, the nearest output edge minus the reference edge.
+
+    A positive error means that the output lags the reference.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    output_edges = np.sort(np.asarray(output_edges, dtype=float))
+    if reference_edges.size < 1:
+        raise MeasurementError("phase error: no reference edges")
+    if output_edges.size < 1:
+        raise MeasurementError("phase error: no output edges")
+
+    # Compare the output edges either side of each reference edge
+    after = np.searchsorted(output_edges, reference_edges)
+    later = output_edges[np.minimum(after, output_edges.size - 1)] - reference_edges
+    earlier = output_edges[np.maximum(after - 1, 0)] - reference_edges
+    return np.where(np.abs(earlier) <= np.abs(later), earlier, later)
+
+
+def phase_error_series(time, reference, output, reference_threshold, output_threshold,
+                       start=None, stop=None):
+    """Return the rising reference edges in the window and the phase error at each.
+
+    Output edges are taken from the whole record, so that the nearest one is
+    found at the window's ends too.
+    """
+    reference_edges = _window_edges(
+        time, reference, reference_threshold, start, stop, "rising", 1, "phase error reference"
+    )
+    output_edges = crossings(time, output, output_threshold, "rising")
+    return reference_edges, phase_errors(reference_edges, output_edges)
+
+
+# Supply power
+
+def mean_supply_power(time, voltage, current, start=None, stop=None):
+    """Return the mean of voltage times current over the window (trapezoidal).
+
+    current is the current drawn from the supply, positive into the circuit.
+    Note that an ngspice supply source's own branch current has the other sign.
+    """
+    time = np.asarray(time, dtype=float)
+    power = np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
+    if time.shape != power.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("power: time, voltage and current must be 1-D arrays of one length")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(
+            f"power: window [{start}, {stop}] is empty or outside the record [{time[0]}, {time[-1]}]"
+        )
+
+    # Cut the record at the window ends
+    inside = (time > start) & (time < stop)
+    cut_time = np.concatenate(([start], time[inside], [stop]))
+    cut_power = np.interp(cut_time, time, power)
+    return np.trapezoid(cut_power, cut_time) / (stop - start)
+
+
+def window_of_last_cycles(stop, reference_period, cycles):
+    """Return (start, stop) covering the last whole reference cycles before stop"""
+    if cycles < 1 or reference_period <= 0 or not math.isfinite(stop):
+        raise MeasurementError("window needs a positive period and at least one cycle")
+    return stop - cycles * reference_period, stop
