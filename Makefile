@@ -63,7 +63,8 @@ check: test signoff
 # Transistor loop at the typical corner and its lock transient
 lock: netlist
 	signoff sim signoff/nemtrak.toml loop --corner tt
-	$(PYTHON) -m nemtrak.plot_lock build/signoff/nemtrak.sim.loop/spec/loop/tt doc/plots/lock.png
+	$(PYTHON) -m nemtrak.plot_lock build/signoff/nemtrak.sim.loop/spec/loop/tt --kind schematic \
+	  --output doc/plots/lock.png
 
 clean:
 	rm -rf build

@@ -277,5 +277,62 @@ if drift[0] gt 0 and drift[1] gt 0
   let drift_hot_vbp_v = drift_vbp[1]
   print drift_pct drift_cold_ghz drift_hot_ghz drift_cold_vbp_v drift_hot_vbp_v
 end
+
+* Hold the target band at both temperature ends
+if failures = 0
+  let held = vector(4) * 0
+  let hb = target_band
+  let bit0 = (hb gt 0) * vsup
+  let bit1 = (hb gt 1) * vsup
+  let bit2 = (hb gt 2) * vsup
+  let bit3 = (hb gt 3) * vsup
+  let bit4 = (hb gt 4) * vsup
+  let bit5 = (hb gt 5) * vsup
+  let bit6 = (hb gt 6) * vsup
+  alter vb0 dc = $&bit0
+  alter vb1 dc = $&bit1
+  alter vb2 dc = $&bit2
+  alter vb3 dc = $&bit3
+  alter vb4 dc = $&bit4
+  alter vb5 dc = $&bit5
+  alter vb6 dc = $&bit6
+  let pguess = pbase * stepratio^hb * 1.17
+  let tstep = pguess / 50
+  let tsettle = 1e-9 + 3.5 * pguess
+  let tstop = 1e-9 + 10.5 * 1.3 * pguess
+  let side = 0
+  while side lt 4
+    let t = templist[floor(side / 2)]
+    let vc = 0.4 + 0.9 * (side - 2 * floor(side / 2))
+    option temp = $&t
+    alter vctrl dc = $&vc
+    tran $&tstep $&tstop
+    let vd = v(ringp) - v(ringn)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=1 td=$&tsettle > /dev/null
+    meas tran tb when vd=0 rise=6 td=$&tsettle > /dev/null
+    let good = 0
+    if ta gt 0 and tb gt ta
+      let good = 1
+      let fval = 5 / (tb - ta) / 1e9
+    end
+    setplot const
+    if tran1.good gt 0
+      let held[side] = tran1.fval
+    end
+    destroy tran1
+    let side = side + 1
+  end
+  if held[0] gt 0 and held[1] gt 0 and held[2] gt 0 and held[3] gt 0
+    let room = vector(4)
+    let room[0] = (target - held[0]) / target * 100
+    let room[1] = (held[1] - target) / target * 100
+    let room[2] = (target - held[2]) / target * 100
+    let room[3] = (held[3] - target) / target * 100
+    let held_band_margin_pct = vecmin(room)
+    print held_band_margin_pct
+  end
+end
 .endc
 .end

@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1260 240 0 1 {name=l38 lab=dac_t3}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l39 lab=leg3}
 C {devices/lab_pin.sym} 1300 240 0 0 {name=l40 lab=vss}
 T {leg switch} 1320 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M11 W=18.4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M11 W=12.2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 20 450 0 0 {name=l41 lab=leg4}
 C {devices/lab_pin.sym} -20 480 0 1 {name=l42 lab=ibias}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l44 lab=vss}
-T {W 18.4: adds 11.5 uA, code 5 near twice code 4} 40 520 0 0 0.2 0.2 {}
+T {W 12.2: adds 7.6 uA, code 5 near 1.7 times code 4} 40 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 480 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 300 480 0 1 {name=l46 lab=dac_t4}
 C {devices/lab_pin.sym} 340 510 0 0 {name=l47 lab=leg4}
 C {devices/lab_pin.sym} 340 480 0 0 {name=l48 lab=vss}
 T {leg switch} 360 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 480 0 0 {name=M13 W=24.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 640 480 0 0 {name=M13 W=21.2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 660 450 0 0 {name=l49 lab=leg5}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l50 lab=ibias}
 C {devices/lab_pin.sym} 660 510 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 660 480 0 0 {name=l52 lab=vss}
-T {W 24.5: adds 15.3 uA for code 6, spare} 680 520 0 0 0.2 0.2 {}
+T {W 21.2: adds 13.25 uA for code 6, spare} 680 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 480 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 940 480 0 1 {name=l54 lab=dac_t5}
 C {devices/lab_pin.sym} 980 510 0 0 {name=l55 lab=leg5}
 C {devices/lab_pin.sym} 980 480 0 0 {name=l56 lab=vss}
 T {leg switch} 1000 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 480 0 0 {name=M15 W=54.4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 480 0 0 {name=M15 W=75.2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1300 450 0 0 {name=l57 lab=leg6}
 C {devices/lab_pin.sym} 1260 480 0 1 {name=l58 lab=ibias}
 C {devices/lab_pin.sym} 1300 510 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1300 480 0 0 {name=l60 lab=vss}
-T {W 54.4: adds 34 uA for code 7, spare, where the divider loads compress the current} 1320 520 0 0 0.2 0.2 {}
+T {W 75.2: adds 47 uA for code 7, spare. The divider loads compress the current here, most at ss_hot} 1320 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -351,7 +351,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l153 lab=tail}
-C {devices/lab_pin.sym} 1280 660 0 0 {name=l154 lab=nbias}
+C {devices/lab_pin.sym} 1280 660 0 0 {name=l154 lab=ibias}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 1320 660 0 0 {name=l156 lab=vss}
 T {40 uA tail} 1330 700 0 0 0.2 0.2 {}
@@ -360,7 +360,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 630 0 0 {name=l157 lab=nload}
-C {devices/lab_pin.sym} 1540 660 0 0 {name=l158 lab=vctrl}
+C {devices/lab_pin.sym} 1540 660 0 0 {name=l158 lab=vctrl_slow}
 C {devices/lab_pin.sym} 1580 690 0 0 {name=l159 lab=tail}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l160 lab=vss}
 T {wide LVT pair keeps gain at 0.4 V input, where the tail starves} 1590 700 0 0 0.2 0.2 {}
@@ -403,7 +403,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l178 lab=ngate}
-C {devices/lab_pin.sym} 240 880 0 0 {name=l179 lab=nbias}
+C {devices/lab_pin.sym} 240 880 0 0 {name=l179 lab=ibias}
 C {devices/lab_pin.sym} 280 910 0 0 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 280 880 0 0 {name=l181 lab=vss}
 T {10 uA through RSHIFT} 290 920 0 0 0.2 0.2 {}
@@ -412,7 +412,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 540 850 0 0 {name=l182 lab=vdummy}
-C {devices/lab_pin.sym} 500 880 0 0 {name=l183 lab=nbias}
+C {devices/lab_pin.sym} 500 880 0 0 {name=l183 lab=ibias}
 C {devices/lab_pin.sym} 540 910 0 0 {name=l184 lab=vss}
 C {devices/lab_pin.sym} 540 880 0 0 {name=l185 lab=vss}
 T {matches MSHIFT on the output side} 550 920 0 0 0.2 0.2 {}
@@ -425,16 +425,22 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1060 910 0 0 {name=l188 lab=vdummy}
-C {devices/lab_pin.sym} 1020 880 0 0 {name=l189 lab=enb}
+C {devices/lab_pin.sym} 1020 880 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1060 850 0 0 {name=l190 lab=updummy}
 C {devices/lab_pin.sym} 1060 880 0 0 {name=l191 lab=vdd}
-T {same as MENUP, so nup sits at one level on both paths} 1070 920 0 0 0.2 0.2 {}
+T {matches MENUP but stays on, so nup rests at vdummy in standby and dumps no charge on vctrl at enable} 1070 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 880 0 0 {name=MENDND W=48 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1320 850 0 0 {name=l192 lab=vdummy}
-C {devices/lab_pin.sym} 1280 880 0 0 {name=l193 lab=en}
+C {devices/lab_pin.sym} 1280 880 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 1320 910 0 0 {name=l194 lab=dndummy}
 C {devices/lab_pin.sym} 1320 880 0 0 {name=l195 lab=vss}
-T {same as MENDN, so ndn sits at one level on both paths} 1330 920 0 0 0.2 0.2 {}
+T {matches MENDN but stays on, so ndn rests at vdummy in standby} 1330 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 1300 0 0 {name=RSLOW W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 1270 0 0 {name=l900 lab=vctrl}
+C {devices/lab_pin.sym} 2600 1330 0 0 {name=l901 lab=vctrl_slow}
+C {devices/lab_pin.sym} 2580 1300 0 0 {name=l902 lab=vss}
+T {100k with the follower's 0.6 pF gate: keeps the follower's steering kicks off vctrl} 2630 1340 0 0 0.2 0.2 {}
+T {The follower, its level shift and balance leg take ibias directly, so they stay biased in standby. Started from off, the follower was found stuck with vdummy near 0.4 V, which left the up sources without headroom.} 1200 1000 0 0 0.2 0.2 {}

@@ -667,8 +667,8 @@ C {sky130_stdcells/dfrtp_1.sym} 1600 2560 0 0 {name=XFB VGND=vss VNB=vss VPB=vdd
 C {devices/lab_pin.sym} 1510 2540 0 0 {name=l299 lab=ckr}
 C {devices/lab_pin.sym} 1510 2560 0 0 {name=l300 lab=pulse_ring}
 C {devices/lab_pin.sym} 1510 2580 0 0 {name=l301 lab=hold_b}
-C {devices/lab_pin.sym} 1690 2540 0 0 {name=l302 lab=fb}
-T {size 1: fb flop, the refd replica copies this cell and its load} 1540 2605 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1690 2540 0 0 {name=l302 lab=fb_first}
+T {size 1: first fb flop on ckr} 1540 2605 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1920 2560 0 0 {name=XH VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1880 2560 0 0 {name=l303 lab=hold}
 C {devices/lab_pin.sym} 1960 2560 0 0 {name=l304 lab=hold_b}
@@ -697,3 +697,15 @@ C {sky130_stdcells/buf_2.sym} 640 2800 0 0 {name=XB VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} 600 2800 0 0 {name=l319 lab=run_b}
 C {devices/lab_pin.sym} 680 2800 0 0 {name=l320 lab=div_rst}
 T {size 2: drives cml_div2 rst} 580 2845 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1000 3100 0 0 {name=XFB2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 910 3080 0 0 {name=l900 lab=ckr}
+C {devices/lab_pin.sym} 910 3100 0 0 {name=l901 lab=fb_first}
+C {devices/lab_pin.sym} 910 3120 0 0 {name=l902 lab=hold_b}
+C {devices/lab_pin.sym} 1090 3080 0 0 {name=l903 lab=fb_second}
+T {size 1: delays fb by one ring period, with XFB3 one divide-by-2 period, so that the first fb after release meets its own refd edge in the loop} 940 3145 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 1600 3100 0 0 {name=XFB3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1510 3080 0 0 {name=l904 lab=ckr}
+C {devices/lab_pin.sym} 1510 3100 0 0 {name=l905 lab=fb_second}
+C {devices/lab_pin.sym} 1510 3120 0 0 {name=l906 lab=hold_b}
+C {devices/lab_pin.sym} 1690 3080 0 0 {name=l907 lab=fb}
+T {size 1: fb flop, the refd replica copies this cell and its load} 1540 3145 0 0 0.2 0.2 {}

@@ -65,7 +65,11 @@ First review
      - serious
      - DAC steps of at least 1.5 times, two spare codes at the slow corner, ``cal_fail`` when the
        top code is the lowest good code, and the margin judged at each swing less 5%.
-     - ``divider`` bench (``margin_min_db``, ``code_step_min_db``). Logic case pending.
+     - ``divider`` bench (``margin_min_db`` at every corner and in five mismatch samples).
+       Across the failing edge one code moves the downward sensitivity by 6.7 dB at 0.6 GHz and
+       11.2 dB at 1.2 GHz (tt). Above the edge the curve flattens, so ``code_step_min_db``
+       (chosen code against the lowest good one) reads 1.0 dB, and the margin is held by keeping
+       that floor low. Logic case pending.
    * - R7
      - A stopped reference leaves the pump driving the control voltage while the logic has no
        clock.

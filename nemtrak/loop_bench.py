@@ -19,7 +19,7 @@ EDGE = 100e-12
 FREE_STEP = 16e-12
 FREE_STOP = 16e-9
 FREE_SETTLE = 8e-9
-LOOP_STEP = 5e-12
+LOOP_STEP = 20e-12
 
 CORE_PORTS = (
     "ref clk_out vctrl band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 "
@@ -75,7 +75,7 @@ def free_run_levels(band, code, divider_running):
 
 
 def free_run(setting, band, code, control, tag):
-    """Ring and divider frequencies at one control voltage, injection kicking the ring once"""
+    """Ring frequency at one control voltage, injection kicking the ring once"""
     levels = free_run_levels(band, code, divider_running=True)
     sources = level_sources(levels)
     sources += f"\nvref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
@@ -83,12 +83,15 @@ def free_run(setting, band, code, control, tag):
     analysis = (f"tran {FREE_STEP:.3e} {FREE_STOP:.3e} 0 {FREE_STEP:.3e}\n"
                 f"wrdata free_{tag}.txt v(clk_out) v(xcore.divck)")
     run(core_deck(setting, f"free run band {band}", sources, "", analysis), setting.folder, f"free_{tag}")
+    return settled(setting.folder / f"free_{tag}.txt", setting.vdd / 2)[0]
 
-    # Measure after the ring has settled
-    vectors = measure.read_vectors(setting.folder / f"free_{tag}.txt")
+
+def settled(path, half):
+    """Ring frequency and divider edges after the ring has settled"""
+    vectors = measure.read_vectors(path)
     time = vectors["time"]
-    ring = measure.mean_frequency(time, vectors["v(clk_out)"], 0.9, FREE_SETTLE, FREE_STOP)
-    divided = measure.in_window(measure.crossings(time, vectors["v(xcore.divck)"], 0.9),
+    ring = measure.mean_frequency(time, vectors["v(clk_out)"], half, FREE_SETTLE, FREE_STOP)
+    divided = measure.in_window(measure.crossings(time, vectors["v(xcore.divck)"], half),
                                 FREE_SETTLE, FREE_STOP)
     return ring, divided
 
@@ -102,10 +105,10 @@ def divides(ring, divided):
 
 def find_band(setting):
     """Band whose preset frequency sits nearest 1.2 GHz, then the control voltage for 1.2 GHz"""
-    band = 3
+    band = 2
     tried = {}
     while band not in tried:
-        tried[band] = free_run(setting, band, CODES - 1, PRESET, f"b{band}")[0]
+        tried[band] = free_run(setting, band, CODES - 1, PRESET, f"b{band}")
         print(f"band {band}: {tried[band] / 1e9:.4f} GHz at {PRESET} V", flush=True)
         if tried[band] < TARGET / 1.08 and band > 0:
             band -= 1
@@ -117,7 +120,7 @@ def find_band(setting):
     points = [(PRESET, tried[band])]
     control = PRESET + (0.15 if points[0][1] < TARGET else -0.15)
     for _ in range(6):
-        frequency = free_run(setting, band, CODES - 1, control, f"v{len(points)}")[0]
+        frequency = free_run(setting, band, CODES - 1, control, f"v{len(points)}")
         print(f"band {band}: {frequency / 1e9:.5f} GHz at {control:.4f} V", flush=True)
         points.append((control, frequency))
         if abs(frequency / TARGET - 1) < 3e-4:
@@ -135,26 +138,37 @@ def find_band(setting):
 
 
 def search_code(setting, band, control):
-    """Lowest divider code that divides, plus one"""
-    good = []
+    """Lowest divider code that divides, plus one, from one run over every code"""
+    levels = free_run_levels(band, CODES - 1, divider_running=True)
+    sources = level_sources(levels)
+    sources += f"\nvref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
+    sources += f"\nvcontrol vctrl 0 {control:.5f}"
+    steps = []
     for code in range(CODES - 1, -1, -1):
-        ring, divided = free_run(setting, band, code, control, f"c{code}")
-        ok = divides(ring, divided)
-        print(f"code {code}: {'divides' if ok else 'fails'}", flush=True)
-        if not ok:
-            break
-        good.append(code)
-    if not good:
-        raise SimulationError("the divider fails at every code")
-    lowest = min(good)
-    return min(lowest + 1, CODES - 1), lowest
+        for bit in range(7):
+            steps.append(f"alter vdac_t{bit} dc = {setting.vdd if bit < code else 0:g}")
+        steps.append(f"tran {FREE_STEP:.3e} {FREE_STOP:.3e} 0 {FREE_STEP:.3e}")
+        steps.append(f"wrdata code_{code}.txt v(clk_out) v(xcore.divck)")
+        steps.append("destroy all")
+    run(core_deck(setting, f"divider code search band {band}", sources, "", "\n".join(steps)),
+        setting.folder, "codes")
+
+    # Judge each code after the ring has settled
+    judged = {}
+    for code in range(CODES):
+        judged[code] = divides(*settled(setting.folder / f"code_{code}.txt", setting.vdd / 2))
+        print(f"code {code}: {'divides' if judged[code] else 'fails'}", flush=True)
+    lowest, chosen = sensitivity.code_search(judged)
+    if chosen is None:
+        raise SimulationError(f"calibration fails: lowest good code is {lowest}")
+    return chosen, lowest
 
 
 def closed_loop(setting, band, code, control):
     """40 reference cycles with the reference shifted 200 ps after the first edge"""
     step = 200e-12
     release = FIRST_EDGE + 4.5 * TREF
-    pump_on = FIRST_EDGE + 6.5 * TREF
+    pump_on = FIRST_EDGE + 1.5 * TREF
     stop = FIRST_EDGE + 40 * TREF
     levels = free_run_levels(band, code, divider_running=True)
     for name in ("div_hold", "cp_en"):
@@ -172,7 +186,8 @@ def closed_loop(setting, band, code, control):
     body = f".ic v(vctrl)={control + 0.005:.5f}"
     analysis = (
         f"tran {LOOP_STEP:.3e} {stop:.4e} 0 {LOOP_STEP:.3e}\n"
-        "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late)"
+        "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
+        "v(xcore.up) v(xcore.dn)"
     )
     run(core_deck(setting, "closed loop at 1.2 GHz", sources, body, analysis), setting.folder, "loop")
     return measure_loop(setting.folder / "loop.txt", stop, release)
@@ -183,7 +198,7 @@ def measure_loop(path, stop, release):
     time = vectors["time"]
     stop = min(stop, time[-1])
     start, stop = measure.window_of_last_cycles(stop, TREF, 10)
-    half = 0.9
+    half = 0.5 * float(np.mean(vectors["v(vdd)"]))
     clock = measure.in_window(measure.crossings(time, vectors["v(clk_out)"], half), start, stop)
     result = {
         "freq_error_ppm": measure.frequency_error_ppm(measure.whole_cycle_frequency(clock, N), TARGET),
@@ -193,10 +208,13 @@ def measure_loop(path, stop, release):
                                               start, stop) * 1e3,
     }
 
-    # Compare fb with refd after the divider's release
+    # Compare fb with refd from the divider's release on
     refd, errors = measure.phase_error_series(time, vectors["v(xcore.refd)"], vectors["v(fb)"],
                                               half, half, release, stop)
-    result["first_fb_error_ps"] = errors[0] * 1e12
+    first = measure.in_window(measure.crossings(time, vectors["v(fb)"], half), release)
+    if first.size == 0:
+        raise measure.MeasurementError("no fb edge after the divider's release")
+    result["first_fb_error_ps"] = -measure.phase_errors(first[:1], refd)[0] * 1e12
     result["pfd_offset_ps"] = float(np.mean(errors[refd >= start])) * 1e12
     return result
 

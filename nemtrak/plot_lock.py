@@ -25,8 +25,9 @@ def plot_lock(vectors, title, path):
     # is held in reset there and their nearest fb edge is a cycle away.
     reference_period = np.median(np.diff(measure.crossings(time, vectors["v(ref)"], half)))
     start = measure.crossings(time, vectors["v(fb)"], half)[0] - reference_period / 2
+    refd = vectors["v(refd)"] if "v(refd)" in vectors else vectors["v(xcore.refd)"]
     refd_edges, fb_errors = measure.phase_error_series(
-        time, vectors["v(refd)"], vectors["v(fb)"], half, half, start=start
+        time, refd, vectors["v(fb)"], half, half, start=start
     )
     ref_edges, out_errors = measure.phase_error_series(
         time, vectors["v(ref)"], vectors["v(clk_out)"], half, half, start=start

@@ -46,16 +46,17 @@ def run(deck_text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(
-        ["ngspice", "-b", deck.name],
-        cwd=folder,
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-    )
-    log.write_text(result.stdout)
-    text = result.stdout
+
+    # Stream the log so that a long run shows its progress
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=handle,
+            stderr=subprocess.STDOUT,
+            env=dict(os.environ, OMP_NUM_THREADS="1"),
+        )
+    text = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
     for pattern in ("Error", "error:", "failed", "Timestep too small", "singular matrix"):
