@@ -61,8 +61,9 @@ signoff: netlist
 check: test signoff
 
 # Transistor loop at the typical corner and its lock transient
+# The plot is drawn whether or not the rows are met
 lock: netlist
-	signoff sim signoff/nemtrak.toml loop --corner tt
+	-signoff sim signoff/nemtrak.toml loop --corner tt
 	$(PYTHON) -m nemtrak.plot_lock build/signoff/nemtrak.sim.loop/spec/loop/tt --kind schematic \
 	  --output doc/plots/lock.png
 

@@ -34,8 +34,9 @@ First review
      - serious
      - ``div_hold`` resets ``cml_div2``, ``tspc_div`` and the retiming flop, and ``tspc_div``
        releases them on the first ``refd`` edge retimed on ``ckr``.
-     - ``loop`` bench releases the divider from hold and prints ``first_fb_error_ps``. Model and
-       logic cases for standby exit and a failing final code are pending.
+     - ``loop`` bench releases the divider from hold and prints ``first_fb_error_ps`` (10 ps at
+       tt, 3.5 ns at ss_hot, where the replica and divider latency do not track). Model and logic
+       cases for standby exit and a failing final code are pending.
    * - R3
      - Lock judged by 16-cycle counts reads right for errors 40 to 60 times the injection's lock
        range, so calibration counts an unlocked ring.
@@ -127,22 +128,27 @@ A second reading of the plan found the cases below. Their status is given in the
        drift 7% over temperature, so a die locked cold loses lock as it warms.
      - serious
      - The band chosen at one temperature end must still reach the target at the other.
-     - ``ring`` bench, see the row ``ring_held_band``.
+     - ``ring`` bench row ``ring_held_band``: 10.9% of tuning left at tt and 11.8% at ss_hot,
+       but 4.9% short at ff_cold, where 1.2 GHz sits at 82% of band 4 when cold. The case holds
+       for this ring and is listed as pending.
    * - S3
      - The pump stays on during ``div_hold``, so the first ``refd`` edge drives 13 ns of UP into
        the filter and moves the ring 2.2%, ten times the lock range.
      - serious
-     - ``cp_en`` stays low from before ``div_hold`` until the first ``fb`` and ``refd`` pair has
-       cleared the PFD, after injection and on standby exit.
-     - ``loop`` bench sequence (hold released after 4.5 cycles, pump on after 6.5). Logic bench
-       case pending.
+     - ``div_rst`` also resets the PFD flops, so no UP is stored while the divider is held and
+       the first ``fb`` after release pairs with its own ``refd`` edge. The logic is to keep
+       ``cp_en`` low from before ``div_hold`` until that pair has cleared the PFD.
+     - ``loop`` bench: the pump is enabled during the hold and the first ``fb`` after release
+       lands 10 ps from ``refd`` at tt (``first_fb_error_ps``). Logic bench case pending.
    * - S4
      - Retiming on ``ckr`` alone slips a whole ring period where the divider path approaches the
        833 ps period at the slow corner or at some DAC codes.
      - serious
      - ``tspc_div`` retimes first on the divide-by-2 clock and then on ``ckr``, with budgeted
        setup and hold.
-     - ``tspc_div`` design bench margins.
+     - ``tspc_div`` design bench margins: 144 ps of rising-data setup at ss_hot with a 1.2 GHz
+       ring, and a 6 ps miss for falling data there, which only delays the falling edge of
+       ``fb`` (listed as pending).
    * - S5
      - No bench powers up the bias generator or restarts the ring, so cold start and relock rest on
        assumed times, and a constant-gm generator stuck at zero current passes every row.

@@ -224,6 +224,20 @@ Pump follower stuck after enable
   from the start worked, which located it. The follower, its level shift and its balance leg
   now take ``ibias`` directly and stay biased in standby.
 
+Loop not held by injection (open)
+  The ``loop`` bench at tt (ring 1.2 GHz at band 2 and 0.846 V, code 5) ends 472 ppm fast with
+  59 ps of jitter. Its output runs about 0.1% fast from the first cycle and slides past the
+  reference by about 20 ps a cycle, so the injection never holds the ring against the 5 mV preset
+  error and the 3 mV step that enabling the pump puts on ``vctrl``. The ring bench measured an
+  injection strength of 0.28, which should hold 0.4%, so the strength in the loop is lower than
+  the bench gave. The pump then corrects at about 0.2 mV a cycle for errors of 100 to 380 ps, a
+  fraction of its 290 uA, and the pump bench showed an up offset that decays over about 60 ns
+  after enable. A run of the same circuits outside the bench, started from 0.878 V (about 1% above
+  the 1.2 GHz point), ended within 9 ppm with 13 ps of jitter after its output had moved half a
+  ring period, so the capture depends on the starting phase in a way that is not understood yet. The next steps are to measure the injection
+  strength with ``inj_pulse`` driving the switch, to widen the switch, and to make the pump's
+  enable clean.
+
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
   5 ps step. About two thirds of the loop's transistors are standard-cell logic in ``tspc_div``,

@@ -230,24 +230,23 @@ def code_search(divides, top=TOP_CODE):
     return lowest, lowest + 1
 
 
-def worst(values):
-    """Smallest value and its key from a mapping of named figures"""
+def _finite(values, purpose):
     if not values:
-        raise SensitivityError("nothing to pick a worst from")
+        raise SensitivityError(f"nothing to pick a {purpose} from")
     for key, value in values.items():
         if value is None or not math.isfinite(value):
             raise SensitivityError(f"{key} has no finite value")
-    key = min(values, key=values.get)
+    return values
+
+
+def worst(values):
+    """Smallest value and its key from a mapping of named figures"""
+    key = min(_finite(values, "worst"), key=values.get)
     return key, values[key]
 
 
 def largest(values):
-    if not values:
-        raise SensitivityError("nothing to pick a largest from")
-    for key, value in values.items():
-        if value is None or not math.isfinite(value):
-            raise SensitivityError(f"{key} has no finite value")
-    key = max(values, key=values.get)
+    key = max(_finite(values, "largest"), key=values.get)
     return key, values[key]
 
 

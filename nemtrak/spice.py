@@ -8,6 +8,9 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)")
 
 
+FATAL = ("Timestep too small", "singular matrix", "simulation(s) aborted", "Simulation interrupted")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -59,9 +62,9 @@ def run(deck_text, folder, name):
     text = log.read_text()
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for pattern in ("Error", "error:", "failed", "Timestep too small", "singular matrix"):
-        if pattern in text:
-            line = next(l for l in text.splitlines() if pattern in l)
+    # Treat ngspice's own errors as failures, but not its gmin-stepping warnings
+    for line in text.splitlines():
+        if line.startswith("Error") or any(p in line for p in FATAL):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     return text
 

@@ -18,7 +18,75 @@ ref ─┬─> inj_pulse ──inj──> ring: 3 CML stages, 8 bands, tail tuni
      └─> control logic (75 MHz): band, N, code, gears, enables             bias_gen feeds every block
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from a schematic simulation with estimated wire loads (no block is drawn
+yet). Figures of the `ring`, `divider` and `loop` benches come from `signoff sim
+signoff/nemtrak.toml BENCH --corner CORNER`; block figures come from the design benches in
+`benches/blocks/` run with `make sim`. The model bench does not exist yet, so no figure here
+comes from the model, and no random jitter is given.
+
+The closed loop does not hold lock yet. In the `loop` bench at tt the ring starts 5 mV of
+control voltage above the 1.2 GHz point, the pump adds about 3 mV when it is enabled, and the
+injection does not hold the ring against that 0.1 to 0.2% error, so the output slides past the
+reference while the tracking loop pulls the control voltage back too slowly. The run that
+released the divider from hold put the first `fb` edge 10 ps from its `refd` edge at tt.
+
+| Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | Limit |
+|---|---|---|---|
+| Band and control voltage for 1.2 GHz | 2, 0.846 V | 1, 0.951 V | |
+| Ring gain near 1.2 GHz, MHz/V | 392 | 347 | |
+| Divider code (lowest good code) | 5 (4) | 5 (4) | |
+| Output frequency error, last 10 cycles, ppm | 472 | 951 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 59 | 127 | at most 15 |
+| Supply power with the 100 fF load, mW | 7.65 | 6.46 | at most 10 at tt |
+| First `fb` edge after release against `refd`, ps | 10 | 3527 | |
+
+![Lock transient at tt](doc/plots/lock.png)
+
+The lock transient above is the `loop` bench at tt (`make lock`, schematic). The upper trace is
+the control voltage, the lower one the phase of `fb` against `refd` and of the output against
+the reference at each reference edge.
+
+| Ring (`ring` bench, both temperature ends) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Lowest frequency, GHz (worse end) | 0.399 | 0.304 | 0.526 | at most 0.6 |
+| Highest frequency, GHz (worse end) | 1.76 | 1.55 | 2.02 | at least 1.2 |
+| Least band overlap, % | 25.2 | 30.2 | 22.2 | at least 10 |
+| Swing, V differential peak | 0.394 to 0.520 | 0.352 to 0.509 | 0.432 to 0.538 | 0.35 to 0.55 |
+| Drift from -40 to 125 C, % | 1.0 | 6.2 | 6.4 | at most 7 |
+| Tuning left in the held band, % | 10.9 | 11.8 | -4.9 | at least 2 |
+
+| Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Margin at the chosen code, dB | 6.37 | 6.12 | 7.37 | at least 3 |
+| Least margin of five mismatch samples, dB | 5.12 | 4.37 | 5.37 | at least 3 |
+| Hysteresis, dB | 1.5 | 0.75 | 1.75 | |
+| Code chosen at 1.2 GHz | 5 | 5 | 4 | |
+
+The divider current at tt (`div_dac` design bench, 1.2 GHz and 0.45 V of clock) is 120 uA at
+code 5, the code that the loop runs at, against 338 uA at the top code 7. The tuning curves of
+every band at tt are in `doc/plots/tuning.png` (`ring` bench at tt and 27 C, run with `make sim`).
+
+![Ring tuning at tt](doc/plots/tuning.png)
+
+## Blocks
+
+Leaf cells are xschem schematics in `cells/`, each with the reason for every device size beside
+it. The figures below come from their design benches at tt (`make sim
+DECK=benches/blocks/NAME.sp`, schematic).
+
+| Cell | Design | Figures at tt |
+|---|---|---|
+| `ring_stage`, `ring_replica`, `ring_vtoi` | LVT pair at twice the minimum length, res_high_po load trimmed by a PMOS from the replica, 7 MIM legs a side in 1.2x steps, one-sided LVT injection switch | 2.42 mW for ring, replica and V-to-I at 1.2 GHz, injection strength 0.28 (`ring_inject`) |
+| `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
+| `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
+| `inj_pulse` | Delay, inverter and NAND from kit cells, `refd` replica with a kit flip-flop | 114 ps pulse, `refd` 8 ps from its replica target (`inj_pulse`) |
+| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr`, synchronous release | exact N for M = 4 to 8, first `fb` 15 ps from `refd` (`tspc_div`) |
+| `pfd` | Kit flip-flops with an AND-OR reset, reset by `div_rst` while the divider is held, lock-window flops | 306 ps reset pulse, window -91 / +108 ps (`pfd`) |
+| `cp` | Cascoded current steering, 10 or 290 uA, dummy follower | up/down mismatch under 0.5%, 0.79 nA standby leakage at ff, 1.89 V, 125 C (`cp` at tt, `vctrl_leakage` at ff_cold with 125 C) |
+| `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
+| `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a res_high_po divider | 19.9 uA, vpreset 0.850 V, 90% of current 1.09 us into a 1 us supply ramp (`bias_gen`) |
 
 ## Set-up
 
