@@ -47,6 +47,13 @@ Shorter input pair
   An input pair at L 0.2 um ran 30% faster, but the swing fell 12% and the ss drift rose to
   7.3%. It is back at L 0.3 um, twice the minimum, which also keeps flicker noise down.
 
+Band held over temperature at the fast corner (open)
+  The ``ring`` bench at ff_cold and -40 C chose band 4 for 1.2 GHz, with the target at 82% of
+  its tuning. Held at 125 C, that band stops 4.9% short of 1.2 GHz, so a die locked cold would
+  lose lock as it warms (row ``ring_held_band``). The 1.2 steps between bands and the 1.25 to
+  1.35 tuning of each band leave too little on both sides. Closer bands or a wider V-to-I range
+  are needed.
+
 Divider and bias DAC
 --------------------
 
@@ -238,6 +245,11 @@ Loop not held by injection (open)
   strength with ``inj_pulse`` driving the switch, to widen the switch, and to make the pump's
   enable clean.
 
+Wider injection switch (attempt)
+  A copy of the tree with the injection switch at W 1.5 um instead of 0.5 um gave 388 ppm and
+  49 ps in the ``loop`` bench at tt, against 472 ppm and 59 ps. Switch width alone does not make
+  the injection hold the ring, so the switch stays at 0.5 um.
+
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
   5 ps step. About two thirds of the loop's transistors are standard-cell logic in ``tspc_div``,
@@ -253,3 +265,7 @@ Testbench traps
 - A measure named ``charge`` collides with a constant, and ``alter`` with ``{vdd}`` inside
   ``.control`` did nothing without an error.
 - A forced 2 ps step made one PFD run take 15 minutes.
+- The first ``loop`` run at ff_cold stopped on "Dynamic gmin stepping failed", which ngspice
+  prints as a warning before it completes the operating point by true gmin stepping. The bench
+  runner now fails on ngspice errors, time-step and matrix failures and aborted runs, not on that
+  warning.

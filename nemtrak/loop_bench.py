@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from nemtrak import measure, sensitivity
-from nemtrak.spice import Setting, SimulationError, figures, run
+from nemtrak.spice import Setting, SimulationError, run
 
 FREF = 75e6
 TREF = 1 / FREF
@@ -65,8 +65,8 @@ def core_deck(setting, title, sources, body, analysis):
     )
 
 
-def free_run_levels(band, code, divider_running):
-    levels = {"ring_en": 1, "div_en": 1, "div_hold": 0 if divider_running else 1, "cp_en": 0,
+def free_run_levels(band, code):
+    levels = {"ring_en": 1, "div_en": 1, "div_hold": 0, "cp_en": 0,
               "gear": 1, "inj_en": 1, "preset": 0}
     levels.update(thermometer("band_t", band))
     levels.update(thermometer("dac_t", code))
@@ -74,12 +74,16 @@ def free_run_levels(band, code, divider_running):
     return levels
 
 
+def free_run_sources(band, code, control):
+    """Held control voltage and one reference edge that kicks the ring"""
+    sources = level_sources(free_run_levels(band, code))
+    sources += f"\nvref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
+    return sources + f"\nvcontrol vctrl 0 {control:.5f}"
+
+
 def free_run(setting, band, code, control, tag):
     """Ring frequency at one control voltage, injection kicking the ring once"""
-    levels = free_run_levels(band, code, divider_running=True)
-    sources = level_sources(levels)
-    sources += f"\nvref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
-    sources += f"\nvcontrol vctrl 0 {control:.5f}"
+    sources = free_run_sources(band, code, control)
     analysis = (f"tran {FREE_STEP:.3e} {FREE_STOP:.3e} 0 {FREE_STEP:.3e}\n"
                 f"wrdata free_{tag}.txt v(clk_out) v(xcore.divck)")
     run(core_deck(setting, f"free run band {band}", sources, "", analysis), setting.folder, f"free_{tag}")
@@ -139,10 +143,7 @@ def find_band(setting):
 
 def search_code(setting, band, control):
     """Lowest divider code that divides, plus one, from one run over every code"""
-    levels = free_run_levels(band, CODES - 1, divider_running=True)
-    sources = level_sources(levels)
-    sources += f"\nvref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
-    sources += f"\nvcontrol vctrl 0 {control:.5f}"
+    sources = free_run_sources(band, CODES - 1, control)
     steps = []
     for code in range(CODES - 1, -1, -1):
         for bit in range(7):
@@ -170,7 +171,7 @@ def closed_loop(setting, band, code, control):
     release = FIRST_EDGE + 4.5 * TREF
     pump_on = FIRST_EDGE + 1.5 * TREF
     stop = FIRST_EDGE + 40 * TREF
-    levels = free_run_levels(band, code, divider_running=True)
+    levels = free_run_levels(band, code)
     for name in ("div_hold", "cp_en"):
         levels.pop(name)
     sources = level_sources(levels)

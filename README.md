@@ -32,15 +32,15 @@ injection does not hold the ring against that 0.1 to 0.2% error, so the output s
 reference while the tracking loop pulls the control voltage back too slowly. The run that
 released the divider from hold put the first `fb` edge 10 ps from its `refd` edge at tt.
 
-| Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | Limit |
-|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.846 V | 1, 0.951 V | |
-| Ring gain near 1.2 GHz, MHz/V | 392 | 347 | |
-| Divider code (lowest good code) | 5 (4) | 5 (4) | |
-| Output frequency error, last 10 cycles, ppm | 472 | 951 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 59 | 127 | at most 15 |
-| Supply power with the 100 fF load, mW | 7.65 | 6.46 | at most 10 at tt |
-| First `fb` edge after release against `refd`, ps | 10 | 3527 | |
+| Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Band and control voltage for 1.2 GHz | 2, 0.846 V | 1, 0.951 V | 3, 0.688 V | |
+| Ring gain near 1.2 GHz, MHz/V | 392 | 347 | 405 | |
+| Divider code (lowest good code) | 5 (4) | 5 (4) | 4 (3) | |
+| Output frequency error, last 10 cycles, ppm | 472 | 951 | 5337 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 59 | 127 | 708 | at most 15 |
+| Supply power with the 100 fF load, mW | 7.65 | 6.46 | 8.94 | at most 10 at tt |
+| First `fb` edge after release against `refd`, ps | 10 | 3527 | -227 | |
 
 ![Lock transient at tt](doc/plots/lock.png)
 
