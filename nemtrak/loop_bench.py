@@ -1,8 +1,11 @@
 """Closed-loop bench on transistors"""
 
+import math
+import resource
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from nemtrak import measure, sensitivity
 from nemtrak.spice import Setting, SimulationError, run
@@ -12,14 +15,27 @@ TREF = 1 / FREF
 TARGET = 1.2e9
 N = 16
 PRESET = 0.85
-BANDS = 8
+SEARCHED_BANDS = 6
+BAND_STEP = 1.2
 CODES = 8
 FIRST_EDGE = 1e-9
 EDGE = 100e-12
-FREE_STEP = 16e-12
-FREE_STOP = 16e-9
-FREE_SETTLE = 8e-9
-LOOP_STEP = 20e-12
+STEP = 20e-12
+SETTLE = 30e-9
+PLATEAU = 12e-9
+CODE_PLATEAU = 16e-9
+JUDGED = 6e-9
+RESTART = 2e-9
+SETTLE_TOLERANCE = 5e-4
+CONTROL_STEPS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+FINE_STEPS = (-0.015, -0.005, 0.005, 0.015)
+REFERENCE_SHIFT = 200e-12
+CYCLES = 40
+LAST = 10
+
+# Blocks left out of the preset decks: the pump and filter are replaced by the held
+# control voltage, and the divider chain's logic by a released divider
+RING_LEVEL_DROPS = ("xtspc", "xpfd", "xcp", "xlf")
 
 CORE_PORTS = (
     "ref clk_out vctrl band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 "
@@ -49,165 +65,320 @@ def pwl_source(name, points):
     return f"v{name} {name} 0 pwl({' '.join(terms)})"
 
 
-def core_deck(setting, title, sources, body, analysis):
+def stepped_bits(name, codes, starts):
+    """Thermometer bits that take codes[k] from starts[k] on, with real edges"""
+    lines = []
+    for bit in range(7):
+        levels = [1 if bit < code else 0 for code in codes]
+        terms = [f"0 {{{levels[0]}*vdd}}"]
+        for start, before, after in zip(starts[1:], levels, levels[1:]):
+            terms.append(f"{start:.4e} {{{before}*vdd}} {start + EDGE:.4e} {{{after}*vdd}}")
+        lines.append(f"v{name}{bit} {name}{bit} 0 pwl({' '.join(terms)})")
+    return "\n".join(lines)
+
+
+def stepped_control(levels, starts):
+    """Held control voltage that steps to levels[k] at starts[k]"""
+    terms = [f"0 {levels[0]:.5f}"]
+    for start, before, after in zip(starts[1:], levels, levels[1:]):
+        terms.append(f"{start:.4e} {before:.5f} {start + EDGE:.4e} {after:.5f}")
+    return f"vcontrol vctrl 0 pwl({' '.join(terms)})"
+
+
+def plateaus(lengths):
+    """Start and stop times of plateaus of the given lengths, one after another"""
+    stops = np.cumsum(lengths)
+    return [0.0] + list(stops[:-1]), list(stops)
+
+
+# Decks
+
+def ring_level(core_text):
+    """The analog top without the blocks of RING_LEVEL_DROPS, with its own wire loads.
+
+    Returns the subcircuit text and its ports. Nets left with nothing but their wire load
+    are dropped, and div_rst becomes a port so that the deck releases the divider.
+    """
+    lines = []
+    inside = False
+    header = None
+    for line in core_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    body = []
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt" and tokens[1] == "nemtrak_core":
+            inside, header = True, tokens[2:]
+        elif inside and word.startswith(".ends"):
+            inside = False
+        elif inside and word[0] not in "*." and word not in RING_LEVEL_DROPS:
+            body.append(tokens)
+    if header is None:
+        raise SimulationError("no nemtrak_core subcircuit in the analog top")
+
+    # Keep the nets that a device still uses
+    used = set()
+    for tokens in body:
+        if not tokens[0].lower().startswith("cwire"):
+            used.update(token for token in tokens[1:] if "=" not in token)
+    kept = [tokens for tokens in body if not tokens[0].lower().startswith("cwire") or tokens[1] in used]
+    ports = [port for port in header if port in used] + ["div_rst"]
+    text = ".subckt ring_level " + " ".join(ports) + "\n"
+    text += "\n".join(" ".join(tokens) for tokens in kept) + "\n.ends ring_level\n"
+    return text, ports
+
+
+def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemtrak_core")):
     return (
         f"{title}\n"
-        + setting.preamble(above=("ring", "nemtrak_core"))
-        + "xcore " + CORE_PORTS + " nemtrak_core\n"
+        + setting.preamble(above=above)
+        + body
+        + instance + "\n"
         + "vsupply vdd 0 {vdd}\n"
         + "vground vss 0 0\n"
         + "rref refsource ref 50\n"
         + "cload clk_out vss 100f\n"
         + sources + "\n"
-        + body + "\n"
         + ".options method=trap\n"
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + analysis + "\n.endc\n.end\n"
     )
 
 
-def free_run_levels(band, code):
-    levels = {"ring_en": 1, "div_en": 1, "div_hold": 0, "cp_en": 0,
-              "gear": 1, "inj_en": 1, "preset": 0}
-    levels.update(thermometer("band_t", band))
-    levels.update(thermometer("dac_t", code))
+def fixed_levels(band=None, code=None):
+    levels = {"ring_en": 1, "div_en": 1, "inj_en": 1, "gear": 1, "preset": 0, "div_rst": 0}
+    if band is not None:
+        levels.update(thermometer("band_t", band))
+    if code is not None:
+        levels.update(thermometer("dac_t", code))
     levels.update(nsel_bits(N))
     return levels
 
 
-def free_run_sources(band, code, control):
-    """Held control voltage and one reference edge that kicks the ring"""
-    sources = level_sources(free_run_levels(band, code))
-    sources += f"\nvref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
-    return sources + f"\nvcontrol vctrl 0 {control:.5f}"
+def kick():
+    """One reference edge that starts the ring through the injection"""
+    return f"vref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
 
 
-def free_run(setting, band, code, control, tag):
-    """Ring frequency at one control voltage, injection kicking the ring once"""
-    sources = free_run_sources(band, code, control)
-    analysis = (f"tran {FREE_STEP:.3e} {FREE_STOP:.3e} 0 {FREE_STEP:.3e}\n"
-                f"wrdata free_{tag}.txt v(clk_out) v(xcore.divck)")
-    run(core_deck(setting, f"free run band {band}", sources, "", analysis), setting.folder, f"free_{tag}")
-    return settled(setting.folder / f"free_{tag}.txt", setting.vdd / 2)[0]
+def preset_run(setting, ring, tag, sources, stop):
+    """Run the ring-level deck and return its vectors"""
+    subckt, ports = ring
+    analysis = (f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\n"
+                f"wrdata {tag}.txt v(xcore.ringp) v(xcore.ringn) v(xcore.divck) v(vdd)")
+    text = deck(setting, f"ring level, {tag}", "xcore " + " ".join(ports) + " ring_level",
+                sources, subckt, analysis, above=("ring",))
+    run(text, setting.folder, tag)
+    return measure.read_vectors(setting.folder / f"{tag}.txt")
 
 
-def settled(path, half):
-    """Ring frequency and divider edges after the ring has settled"""
-    vectors = measure.read_vectors(path)
-    time = vectors["time"]
-    ring = measure.mean_frequency(time, vectors["v(clk_out)"], half, FREE_SETTLE, FREE_STOP)
-    divided = measure.in_window(measure.crossings(time, vectors["v(xcore.divck)"], half),
-                                FREE_SETTLE, FREE_STOP)
-    return ring, divided
+def ring_edges(vectors):
+    return measure.crossings(vectors["time"], vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
 
 
-def divides(ring, divided):
-    """Input-locked when every divided period is within 1% of two ring periods"""
-    if divided.size < 3:
-        return False
-    return sensitivity.is_locked(divided, 1 / ring)
+def plateau_frequencies(edges, starts, stops):
+    """Ring frequency over the second half of each plateau"""
+    found = []
+    for start, stop in zip(starts, stops):
+        window = measure.in_window(edges, 0.5 * (start + stop), stop)
+        if window.size < 4:
+            raise measure.MeasurementError(f"ring stopped in the plateau at {start * 1e9:.1f} ns")
+        found.append((window.size - 1) / (window[-1] - window[0]))
+    return np.array(found)
 
 
-def find_band(setting):
-    """Band whose preset frequency sits nearest 1.2 GHz, then the control voltage for 1.2 GHz"""
-    band = 2
-    tried = {}
-    while band not in tried:
-        tried[band] = free_run(setting, band, CODES - 1, PRESET, f"b{band}")
-        print(f"band {band}: {tried[band] / 1e9:.4f} GHz at {PRESET} V", flush=True)
-        if tried[band] < TARGET / 1.08 and band > 0:
-            band -= 1
-        elif tried[band] > TARGET * 1.08 and band < BANDS - 1:
-            band += 1
-    band = min(tried, key=lambda key: abs(np.log(tried[key] / TARGET)))
+# Presets
 
-    # Solve the control voltage by secant steps
-    points = [(PRESET, tried[band])]
-    control = PRESET + (0.15 if points[0][1] < TARGET else -0.15)
-    for _ in range(6):
-        frequency = free_run(setting, band, CODES - 1, control, f"v{len(points)}")
-        print(f"band {band}: {frequency / 1e9:.5f} GHz at {control:.4f} V", flush=True)
-        points.append((control, frequency))
-        if abs(frequency / TARGET - 1) < 3e-4:
-            break
-        (v1, f1), (v2, f2) = points[-2], points[-1]
-        if f2 == f1:
-            raise SimulationError("ring frequency does not move with vctrl")
-        control = v2 + (TARGET - f2) * (v2 - v1) / (f2 - f1)
-        control = float(np.clip(control, 0.3, 1.4))
-    control, frequency = points[-1]
-    if abs(frequency / TARGET - 1) > 2e-3:
-        raise SimulationError(f"no control voltage gives 1.2 GHz in band {band}")
-    gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-    return band, control, gain
+def find_band(setting, ring):
+    """Band whose frequency at the preset sits nearest 1.2 GHz, from one run over every band"""
+    bands = list(range(SEARCHED_BANDS))
+    starts, stops = plateaus([SETTLE] + [PLATEAU * BAND_STEP ** band for band in bands[1:]])
+    sources = "\n".join([
+        level_sources({k: v for k, v in fixed_levels(code=CODES - 1).items()}),
+        stepped_bits("band_t", bands, starts), kick(), f"vcontrol vctrl 0 {PRESET}"])
+    vectors = preset_run(setting, ring, "bands", sources, stops[-1])
+    frequencies = plateau_frequencies(ring_edges(vectors), starts, stops)
+    for band, frequency in zip(bands, frequencies):
+        print(f"band {band}: {frequency / 1e9:.4f} GHz at {PRESET} V", flush=True)
+    return int(np.argmin(np.abs(np.log(frequencies / TARGET))))
 
 
-def search_code(setting, band, control):
-    """Lowest divider code that divides, plus one, from one run over every code"""
-    sources = free_run_sources(band, CODES - 1, control)
-    steps = []
-    for code in range(CODES - 1, -1, -1):
-        for bit in range(7):
-            steps.append(f"alter vdac_t{bit} dc = {setting.vdd if bit < code else 0:g}")
-        steps.append(f"tran {FREE_STEP:.3e} {FREE_STOP:.3e} 0 {FREE_STEP:.3e}")
-        steps.append(f"wrdata code_{code}.txt v(clk_out) v(xcore.divck)")
-        steps.append("destroy all")
-    run(core_deck(setting, f"divider code search band {band}", sources, "", "\n".join(steps)),
-        setting.folder, "codes")
+def control_for_target(levels, frequencies):
+    """Control voltage for TARGET by monotone interpolation of frequency against vctrl"""
+    order = np.argsort(levels)
+    levels = np.asarray(levels)[order]
+    frequencies = np.asarray(frequencies)[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise SimulationError("ring frequency does not rise with vctrl")
+    if not frequencies[0] <= TARGET <= frequencies[-1]:
+        raise SimulationError(f"1.2 GHz lies outside {frequencies[0] / 1e9:.4f} to "
+                              f"{frequencies[-1] / 1e9:.4f} GHz")
+    return float(PchipInterpolator(frequencies, levels)(TARGET))
 
-    # Judge each code after the ring has settled
+
+def solve_control(setting, ring, band, code, levels, tag):
+    """Frequencies at the given control voltages, from one run that settles at the first"""
+    starts, stops = plateaus([SETTLE] + [PLATEAU] * (len(levels) - 1))
+    sources = "\n".join([level_sources(fixed_levels(band, code)), kick(),
+                         stepped_control(levels, starts)])
+    vectors = preset_run(setting, ring, tag, sources, stops[-1])
+    edges = ring_edges(vectors)
+    frequencies = plateau_frequencies(edges, starts, stops)
+    for level, frequency in zip(levels, frequencies):
+        print(f"band {band}, code {code}: {frequency / 1e9:.5f} GHz at {level:.4f} V", flush=True)
+    settle = measure.settling_time(measure.in_window(edges, None, stops[0]), SETTLE_TOLERANCE)
+    return control_for_target(levels, frequencies), frequencies, settle
+
+
+def restart_pulses(starts):
+    """div_rst high for RESTART from each start, as div_hold does after calibration"""
+    terms = ["0 0"]
+    for start in starts:
+        terms.append(f"{start:.4e} 0 {start + EDGE:.4e} {{vdd}} "
+                     f"{start + RESTART:.4e} {{vdd}} {start + RESTART + EDGE:.4e} 0")
+    return "vdiv_rst div_rst 0 pwl(" + " ".join(terms) + ")"
+
+
+def search_code(setting, ring, band, control):
+    """Lowest divider code that divides after a restart, plus one, stepping the code down.
+
+    Each code is judged as calibration judges it: the divider is restarted from reset, and
+    it must come out of reset on the same ring edge as the top code and then divide by two.
+    The first plateau only lets the ring settle.
+    """
+    codes = [CODES - 1] + list(range(CODES - 1, -1, -1))
+    starts, stops = plateaus([SETTLE] + [CODE_PLATEAU] * CODES)
+    levels = fixed_levels(band)
+    levels.pop("div_rst")
+    releases = [start + EDGE + RESTART + EDGE for start in starts[1:]]
+    sources = "\n".join([level_sources(levels), stepped_bits("dac_t", codes, starts), kick(),
+                         restart_pulses([start + EDGE for start in starts[1:]]),
+                         f"vcontrol vctrl 0 {control:.5f}"])
+    vectors = preset_run(setting, ring, "codes", sources, stops[-1])
+    edges = ring_edges(vectors)
+    half = 0.5 * float(np.mean(vectors["v(vdd)"]))
+    divided = measure.crossings(vectors["time"], vectors["v(xcore.divck)"], half)
+    ring_period = 1 / float(np.median(plateau_frequencies(edges, starts, stops)))
+    windows = [(stop - JUDGED, stop) for stop in stops[1:]]
+    states = sensitivity.classify_windows(divided, windows, ring_period)
+
+    # Place of the last divided edge against the ring, counted from the restart, so that a
+    # divider that lost or gained a ring edge while it started reads a whole period off
+    places = []
+    for release, stop in zip(releases, stops[1:]):
+        ring_after = measure.in_window(edges, release)
+        after = measure.in_window(divided, release, stop)
+        if after.size < 2 or ring_after.size == 0:
+            places.append(math.inf)
+            continue
+        places.append((after[-1] - ring_after[0]) / ring_period - 2 * (after.size - 1))
     judged = {}
-    for code in range(CODES):
-        judged[code] = divides(*settled(setting.folder / f"code_{code}.txt", setting.vdd / 2))
-        print(f"code {code}: {'divides' if judged[code] else 'fails'}", flush=True)
+    for code, state, place in zip(codes[1:], states, places):
+        judged[code] = bool(state and abs(place - places[0]) < 0.5)
+        print(f"code {code}: {'divides' if state else 'fails'}, {place - places[0]:+.2f} ring periods "
+              f"from the top code's place{'' if judged[code] else ', rejected'}", flush=True)
     lowest, chosen = sensitivity.code_search(judged)
     if chosen is None:
         raise SimulationError(f"calibration fails: lowest good code is {lowest}")
     return chosen, lowest
 
 
-def closed_loop(setting, band, code, control):
-    """40 reference cycles with the reference shifted 200 ps after the first edge"""
-    step = 200e-12
-    release = FIRST_EDGE + 4.5 * TREF
-    pump_on = FIRST_EDGE + 1.5 * TREF
-    stop = FIRST_EDGE + 40 * TREF
-    levels = free_run_levels(band, code)
-    for name in ("div_hold", "cp_en"):
-        levels.pop(name)
+def presets(setting):
+    """Band, divider code and control voltage for 1.2 GHz from ring-level decks"""
+    core = (setting.root / "build" / "nemtrak_core.spice").read_text()
+    ring = ring_level(core)
+    band = find_band(setting, ring)
+    coarse = [float(np.clip(PRESET + step, 0.35, 1.4)) for step in CONTROL_STEPS]
+    control, _, _ = solve_control(setting, ring, band, CODES - 1, coarse, "control")
+    code, lowest = search_code(setting, ring, band, control)
+
+    # Solve again at the chosen code, which loads the ring a little differently
+    fine = [control + step for step in FINE_STEPS]
+    solved, frequencies, settle = solve_control(setting, ring, band, code, fine, "fine")
+    gain = (frequencies[-1] - frequencies[0]) / (fine[-1] - fine[0])
+    return {"band": band, "code": code, "lowest": lowest, "control": solved, "gain": gain,
+            "settle": settle}
+
+
+# Closed loop
+
+def release_cycle(settle):
+    """First reference cycle at which the divider may be released, once the ring has settled"""
+    return max(2, math.ceil((settle + 5e-9 - FIRST_EDGE) / TREF))
+
+
+def reference_edges(release):
+    """Rising edges: on time until two cycles after the release, then shifted late"""
+    edges = []
+    for cycle in range(release + CYCLES + 2):
+        edges.append(FIRST_EDGE + cycle * TREF + (REFERENCE_SHIFT if cycle >= release + 3 else 0.0))
+    return edges
+
+
+def closed_loop(setting, preset):
+    """40 reference cycles after the release, with the reference shifted 200 ps"""
+    cycle = release_cycle(preset["settle"])
+    release = FIRST_EDGE + (cycle + 0.5) * TREF
+    stop = release + CYCLES * TREF
+    levels = fixed_levels(preset["band"], preset["code"])
+    levels.pop("div_rst")
     sources = level_sources(levels)
     sources += "\n" + pwl_source("div_hold", [(0, 1), (release, 0)])
-    sources += "\n" + pwl_source("cp_en", [(0, 0), (pump_on, 1)])
-    edges = [f"0 0 {FIRST_EDGE:.4e} 0 {FIRST_EDGE + EDGE:.4e} {{vdd}}",
-             f"{FIRST_EDGE + TREF / 2:.4e} {{vdd}} {FIRST_EDGE + TREF / 2 + EDGE:.4e} 0"]
-    for cycle in range(1, 41):
-        rise = FIRST_EDGE + cycle * TREF + step
-        edges.append(f"{rise:.4e} 0 {rise + EDGE:.4e} {{vdd}} "
-                     f"{rise + TREF / 2:.4e} {{vdd}} {rise + TREF / 2 + EDGE:.4e} 0")
-    sources += "\nvref refsource 0 pwl(" + " ".join(edges) + ")"
-    body = f".ic v(vctrl)={control + 0.005:.5f}"
+    sources += "\n" + pwl_source("cp_en", [(0, 0), (release, 1)])
+    terms = ["0 0"]
+    for rise in reference_edges(cycle):
+        terms.append(f"{rise:.5e} 0 {rise + EDGE:.5e} {{vdd}} "
+                     f"{rise + TREF / 2:.5e} {{vdd}} {rise + TREF / 2 + EDGE:.5e} 0")
+    sources += "\nvref refsource 0 pwl(" + " ".join(terms) + ")"
+    control = preset["control"]
+    body = f".ic v(vctrl)={control:.5f} v(xcore.xlf.rcap)={control:.5f} v(xcore.xlf.rmid)={control:.5f}\n"
     analysis = (
-        f"tran {LOOP_STEP:.3e} {stop:.4e} 0 {LOOP_STEP:.3e}\n"
+        f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\n"
         "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
-        "v(xcore.up) v(xcore.dn)"
+        "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
     )
-    run(core_deck(setting, "closed loop at 1.2 GHz", sources, body, analysis), setting.folder, "loop")
-    return measure_loop(setting.folder / "loop.txt", stop, release)
+    text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
+                analysis)
+    run(text, setting.folder, "loop")
+    return measure_loop(setting.folder / "loop.txt", release, stop)
 
 
-def measure_loop(path, stop, release):
+def measure_loop(path, release, stop):
     vectors = measure.read_vectors(path)
     time = vectors["time"]
     stop = min(stop, time[-1])
-    start, stop = measure.window_of_last_cycles(stop, TREF, 10)
+    start, stop = measure.window_of_last_cycles(stop, TREF, LAST)
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
-    clock = measure.in_window(measure.crossings(time, vectors["v(clk_out)"], half), start, stop)
+    output = vectors["v(clk_out)"]
+    clock = measure.in_window(measure.crossings(time, output, half), start, stop)
     result = {
         "freq_error_ppm": measure.frequency_error_ppm(measure.whole_cycle_frequency(clock, N), TARGET),
-        "dj_pp_ps": measure.tie_peak_to_peak(time, vectors["v(clk_out)"], half, start, stop,
-                                             period=1 / TARGET) * 1e12,
-        "power_mw": measure.mean_supply_power(time, vectors["v(vdd)"], -vectors["i(vsupply)"],
-                                              start, stop) * 1e3,
+        "dj_pp_ps": measure.tie_peak_to_peak(time, output, half, start, stop, period=1 / TARGET) * 1e12,
     }
+
+    # Drift of the output against the reference over the same cycles
+    reference = measure.in_window(measure.crossings(time, vectors["v(ref)"], half), start, stop)
+    result["drift_ps"] = measure.phase_drift(reference, measure.crossings(time, output, half)) * 1e12
+    result["power_mw"] = measure.mean_supply_power(time, vectors["v(vdd)"], -vectors["i(vsupply)"],
+                                                   start, stop) * 1e3
+
+    # Free-running error of the ring between injection pulses
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    starts, corrections = measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+    before = corrections[starts < release]
+    if before.size == 0:
+        raise measure.MeasurementError("no free-running ring periods before the release")
+    free_period = 1 / TARGET + before[-1] / N
+    result["start_error_ppm"] = measure.frequency_error_ppm(1 / free_period, TARGET)
+    last = corrections[(starts >= start) & (starts < stop)]
+    if last.size < LAST - 1:
+        raise measure.MeasurementError(f"{last.size} injection intervals in the last {LAST} cycles")
+    result["inject_correction_ps"] = float(np.mean(last)) * 1e12
 
     # Compare fb with refd from the divider's release on
     refd, errors = measure.phase_error_series(time, vectors["v(xcore.refd)"], vectors["v(fb)"],
@@ -220,22 +391,29 @@ def measure_loop(path, stop, release):
     return result
 
 
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main():
     try:
         setting = Setting()
-        band, control, gain = find_band(setting)
-        print(f"band_1g2 = {band}")
-        print(f"vctrl_1g2_v = {control:.4f}")
-        print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-        code, lowest = search_code(setting, band, control)
-        print(f"code_lowest_good = {lowest}")
-        print(f"code_1g2 = {code}")
-        result = closed_loop(setting, band, code, control)
-    except (SimulationError, measure.MeasurementError) as error:
+        preset = presets(setting)
+        print(f"band_1g2 = {preset['band']}")
+        print(f"code_lowest_good = {preset['lowest']}")
+        print(f"code_1g2 = {preset['code']}")
+        print(f"vctrl_1g2_v = {preset['control']:.5f}")
+        print(f"kvco_mhz_per_v = {preset['gain'] / 1e6:.1f}")
+        print(f"preset_settle_ns = {preset['settle'] * 1e9:.1f}")
+        print(f"preset_cpu_min = {cpu_minutes():.2f}", flush=True)
+        result = closed_loop(setting, preset)
+    except (SimulationError, measure.MeasurementError, sensitivity.SensitivityError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
     return 0
 
 

@@ -269,3 +269,83 @@ def window_of_last_cycles(stop, reference_period, cycles):
     if cycles < 1 or reference_period <= 0 or not math.isfinite(stop):
         raise MeasurementError("window needs a positive period and at least one cycle")
     return stop - cycles * reference_period, stop
+
+
+# Settling and injection
+
+def settling_time(edges, tolerance, start=None):
+    """Return the time from start until every period stays within tolerance of the final period.
+
+    The final period is the mean of the last quarter of the record, which must itself be
+    settled, so a record that is still moving at its end fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 9:
+        raise MeasurementError(f"settling: {edges.size} edges, need at least 9")
+    if not tolerance > 0:
+        raise MeasurementError(f"settling tolerance must be positive, not {tolerance}")
+    start = edges[0] if start is None else start
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasurementError("settling: edges do not increase")
+    tail = periods.size // 4
+    final = periods[-tail:].mean()
+    outside = np.flatnonzero(np.abs(periods / final - 1) > tolerance)
+    if outside.size and outside[-1] >= periods.size - tail:
+        raise MeasurementError("settling: the period is still moving at the end of the record")
+    if outside.size == 0:
+        return float(edges[0] - start)
+    return float(edges[outside[-1] + 1] - start)
+
+
+def pulse_windows(time, signal, threshold):
+    """Return (start, stop) of every complete pulse above threshold"""
+    rises = crossings(time, signal, threshold, "rising")
+    falls = crossings(time, signal, threshold, "falling")
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            windows.append((float(rise), float(later[0])))
+    if not windows:
+        raise MeasurementError("no complete pulse in the record")
+    return windows
+
+
+def injection_corrections(edges, pulses, period, multiplier, guard):
+    """Return the start of each interval between successive pulses, and the correction in it.
+
+    The correction is multiplier times the mean error of the ring periods that keep guard
+    clear of both pulses, against the ideal period: the time that the ring, running free,
+    falls behind in one reference cycle and the injection must then take back. It is
+    positive when the ring runs slow.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if not period > 0 or multiplier < 1 or guard < 0:
+        raise MeasurementError("injection correction needs a positive period and multiplier")
+    starts, corrections = [], []
+    for (_, stop), (following, _) in zip(pulses, pulses[1:]):
+        free = edges[(edges > stop + guard) & (edges < following - guard)]
+        if free.size < 3:
+            continue
+        mean_period = (free[-1] - free[0]) / (free.size - 1)
+        starts.append(stop)
+        corrections.append(multiplier * (mean_period - period))
+    if not corrections:
+        raise MeasurementError("no interval between pulses holds two free-running periods")
+    return np.array(starts), np.array(corrections)
+
+
+def phase_drift(reference_edges, output_edges):
+    """Return how far the output moves against the reference across the reference edges.
+
+    The nearest output edge to each reference edge gives a phase error, and the slope of a
+    straight line through them, times the span, is the drift. A positive drift means that
+    the output falls behind.
+    """
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.size < 2:
+        raise MeasurementError(f"drift: {reference_edges.size} reference edges, need at least 2")
+    errors = phase_errors(reference_edges, output_edges)
+    slope = np.polyfit(reference_edges - reference_edges[0], errors, 1)[0]
+    return float(slope * (reference_edges[-1] - reference_edges[0]))

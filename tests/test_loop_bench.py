@@ -1,0 +1,73 @@
+"""Loop bench deck building and preset tests"""
+
+import pytest
+
+from nemtrak import loop_bench
+from nemtrak.spice import SimulationError
+
+CORE = """** analog top
+.subckt nemtrak_core ref fb vctrl
++ vdd vss
+xring vctrl ringp ringn vdd vss ring
+xdiv ringp ringn div_rst divck vdd vss cml_div2
+xtspc divck div_rst fb vdd vss tspc_div
+xcp up vctrl vdd vss cp
+Cwire_ringp ringp vss 5.00f
+Cwire_fb fb vss 3.00f
+Cwire_up up vss 3.00f
+Cwire_divck divck vss 4.00f
+.ends nemtrak_core
+"""
+
+
+def test_ring_level_drops_the_logic_and_pump():
+    print("cutting the ring level out of an analog top")
+    text, ports = loop_bench.ring_level(CORE)
+    assert "xtspc" not in text and "xcp" not in text
+    assert "xring" in text and "xdiv" in text
+    assert "Cwire_ringp ringp vss 5.00f" in text and "Cwire_divck" in text
+    assert "Cwire_fb" not in text and "Cwire_up" not in text
+    assert ports == ["vctrl", "vdd", "vss", "div_rst"]
+    assert text.startswith(".subckt ring_level vctrl vdd vss div_rst")
+
+
+def test_ring_level_needs_the_top():
+    with pytest.raises(SimulationError):
+        loop_bench.ring_level(".subckt other a b\n.ends\n")
+
+
+def test_control_for_target_on_a_straight_line():
+    levels = [0.7, 0.85, 1.0]
+    frequencies = [1.1e9, 1.19e9, 1.28e9]
+    assert loop_bench.control_for_target(levels, frequencies) == pytest.approx(0.85 + 0.01 / 0.09 * 0.15)
+    assert loop_bench.control_for_target(levels[::-1], frequencies[::-1]) == pytest.approx(
+        0.85 + 0.01 / 0.09 * 0.15)
+
+
+@pytest.mark.parametrize("frequencies", [[1.3e9, 1.25e9, 1.1e9], [1.21e9, 1.25e9, 1.3e9]])
+def test_control_for_target_fails_when_it_cannot_solve(frequencies):
+    with pytest.raises(SimulationError):
+        loop_bench.control_for_target([0.7, 0.85, 1.0], frequencies)
+
+
+def test_reference_shift_comes_after_the_first_fb():
+    release = 3
+    edges = loop_bench.reference_edges(release)
+    steps = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    shifted = [index for index, step in enumerate(steps) if step > loop_bench.TREF * 1.001]
+    assert shifted == [release + 2]
+    assert steps[release + 2] - loop_bench.TREF == pytest.approx(200e-12)
+    assert len(edges) == release + loop_bench.CYCLES + 2
+
+
+def test_release_waits_for_the_ring_to_settle():
+    assert loop_bench.release_cycle(10e-9) == 2
+    assert loop_bench.release_cycle(60e-9) == 5
+
+
+def test_stepped_bits_follow_the_codes():
+    text = loop_bench.stepped_bits("dac_t", [7, 3], [0.0, 30e-9])
+    lines = text.splitlines()
+    assert len(lines) == 7
+    assert lines[2].startswith("vdac_t2 dac_t2 0 pwl(0 {1*vdd} 3.0000e-08 {1*vdd}")
+    assert lines[3].endswith("3.0000e-08 {1*vdd} 3.0100e-08 {0*vdd})")
