@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l85 lab=vref}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l86 lab=at}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l87 lab=vss}
 T {matches MA1} 740 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MA3 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MA3 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l89 lab=ax}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l90 lab=ax}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l91 lab=vdd}
 T {mirror load} 1140 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MA4 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MA4 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1580 1200 0 0 {name=l93 lab=ax}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l94 lab=vbp}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l95 lab=vdd}
 T {matches MA3} 1540 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MA5 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MA5 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -194,11 +194,11 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l96 lab=at}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l97 lab=vbn}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l99 lab=vss}
-T {amplifier tail from vbn} 1940 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {amplifier tail from vbn, sized to slew vbp in a few ns} 1940 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l100 lab=vdd}
 C {devices/lab_pin.sym} 0 1530 0 0 {name=l101 lab=vbp}
-T {dominant pole of the swing loop, held to vdd} -60 1560 0 0 0.2 0.2 {}
+T {part of the swing loop's dominant pole, held to vdd} -60 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -208,3 +208,25 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l103 lab=en}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l104 lab=vbp}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l105 lab=vdd}
 T {turns the loads off in standby} 340 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CX model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l106 lab=vbp}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l107 lab=cb}
+T {rest of the pole, its foot on cb, so vbp drops near its working level as en rises} 740 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MPX W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l109 lab=en}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l110 lab=cb}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l111 lab=vdd}
+T {lifts the foot of CX in standby} 1140 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MNX W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 1470 0 0 {name=l112 lab=cb}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l113 lab=en}
+C {devices/lab_pin.sym} 1620 1530 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 1620 1500 0 0 {name=l115 lab=vss}
+T {grounds the foot of CX when enabled} 1540 1560 0 0 0.2 0.2 {}

@@ -19,61 +19,61 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {ends bias_gen's 20 uA near 0.77 V at tt} -60 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RD0 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RD0 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=d0}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=vss}
-T {offset divider, 5 of 11 units above vr} 340 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RD1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 340 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RD1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l8 lab=d0}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vss}
-T {offset divider, 5 of 11 units above vr} 740 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 740 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD2 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=d1}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=d2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 lab=vss}
-T {offset divider, 5 of 11 units above vr} 1140 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RD3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RD3 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l14 lab=d2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l15 lab=d3}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-T {offset divider, 5 of 11 units above vr} 1540 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RD4 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1540 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RD4 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 lab=d3}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l18 lab=vr}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l19 lab=vss}
-T {offset divider, 5 of 11 units above vr} 1940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD5 W=0.35 L=9.88 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1940 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD5 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l20 lab=vr}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l21 lab=d5}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=vss}
-T {offset divider, 5 of 11 units above vr} -60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD6 W=0.35 L=9.88 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} -60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD6 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l23 lab=d5}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l24 lab=d6}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l25 lab=vss}
-T {offset divider, 5 of 11 units above vr} 340 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD7 W=0.35 L=9.88 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 340 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD7 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l26 lab=d6}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l27 lab=d7}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l28 lab=vss}
-T {offset divider, 5 of 11 units above vr} 740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD8 W=0.35 L=9.88 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 740 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD8 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l29 lab=d7}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l30 lab=d8}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 lab=vss}
-T {offset divider, 5 of 11 units above vr} 1140 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RD9 W=0.35 L=9.88 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1140 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RD9 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l32 lab=d8}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l33 lab=d9}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=vss}
-T {offset divider, 5 of 11 units above vr} 1540 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RD10 W=0.35 L=9.88 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1540 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RD10 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l35 lab=d9}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l36 lab=dbot}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l37 lab=vss}
-T {offset divider, 5 of 11 units above vr} 1940 360 0 0 0.2 0.2 {}
+T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1940 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
