@@ -44,32 +44,32 @@ C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 lab=d3}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l18 lab=vr}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l19 lab=vss}
 T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD5 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD5 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l20 lab=vr}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l21 lab=d5}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=vss}
 T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} -60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD6 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD6 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l23 lab=d5}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l24 lab=d6}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l25 lab=vss}
 T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 340 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD7 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD7 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l26 lab=d6}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l27 lab=d7}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l28 lab=vss}
 T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD8 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD8 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l29 lab=d7}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l30 lab=d8}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 lab=vss}
 T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1140 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RD9 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RD9 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l32 lab=d8}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l33 lab=d9}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=vss}
 T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1540 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RD10 W=0.35 L=4.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RD10 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l35 lab=d9}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l36 lab=dbot}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l37 lab=vss}
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l43 lab=vr}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l44 lab=sr}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l45 lab=vss}
 T {31 uA offset current, rises with temperature to cancel the ring's slowdown} 340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RR W=0.35 L=11.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RR W=0.35 L=11.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l46 lab=sr}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l47 lab=gs}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l48 lab=vss}
