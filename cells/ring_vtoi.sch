@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l85 lab=en}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l86 lab=g}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l87 lab=vdd}
 T {turns the mirror off in standby} -60 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPI W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPI W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -192,7 +192,7 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l89 lab=en}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l90 lab=enb}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l91 lab=vdd}
 T {enable inverter} 340 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MNI W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MNI W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -210,3 +210,7 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l97 lab=enb}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l99 lab=vss}
 T {holds vbn low in standby} 1140 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CG model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l100 lab=g}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=l101 lab=enb}
+T {drops the mirror gate from vdd near its working level as enb falls} 1540 1260 0 0 0.2 0.2 {}
