@@ -196,149 +196,149 @@ C {devices/lab_pin.sym} 2880 -400 0 0 {name=l80 lab=vbpc}
 C {devices/lab_pin.sym} 2920 -370 0 1 {name=l81 lab=ibias_cp}
 C {devices/lab_pin.sym} 2920 -400 0 1 {name=l82 lab=vdd}
 T {Cascode: flat from 0.4 to 1.2 V} 2950 -420 0 0 0.2 0.2 {}
-T {Preset divider: 17 of 36 units of W 1u L 3.5u (1.8k), 0.850 V at 1.8 V at any corner and temperature} 0 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RT1 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+T {Preset divider: 17 of 36 units of W 6u L 3.5u, 0.850 V at 1.8 V at any corner and temperature} 0 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RT1 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l83 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l84 lab=t1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 80 200 0 0 {name=RT2 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 80 200 0 0 {name=RT2 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 170 0 0 {name=l86 lab=t1}
 C {devices/lab_pin.sym} 80 230 0 0 {name=l87 lab=t2}
 C {devices/lab_pin.sym} 60 200 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 200 0 0 {name=RT3 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 200 0 0 {name=RT3 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 170 0 0 {name=l89 lab=t2}
 C {devices/lab_pin.sym} 160 230 0 0 {name=l90 lab=t3}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 200 0 0 {name=RT4 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 200 0 0 {name=RT4 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l92 lab=t3}
 C {devices/lab_pin.sym} 240 230 0 0 {name=l93 lab=t4}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=RT5 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 200 0 0 {name=RT5 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l95 lab=t4}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l96 lab=t5}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RT6 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RT6 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l98 lab=t5}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l99 lab=t6}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=RT7 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 200 0 0 {name=RT7 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 170 0 0 {name=l101 lab=t6}
 C {devices/lab_pin.sym} 480 230 0 0 {name=l102 lab=t7}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 200 0 0 {name=RT8 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 200 0 0 {name=RT8 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 170 0 0 {name=l104 lab=t7}
 C {devices/lab_pin.sym} 560 230 0 0 {name=l105 lab=t8}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 200 0 0 {name=RT9 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 200 0 0 {name=RT9 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 170 0 0 {name=l107 lab=t8}
 C {devices/lab_pin.sym} 640 230 0 0 {name=l108 lab=t9}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=RT10 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=RT10 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l110 lab=t9}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l111 lab=t10}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RT11 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 200 0 0 {name=RT11 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l113 lab=t10}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l114 lab=t11}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 200 0 0 {name=RT12 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 200 0 0 {name=RT12 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 170 0 0 {name=l116 lab=t11}
 C {devices/lab_pin.sym} 880 230 0 0 {name=l117 lab=t12}
 C {devices/lab_pin.sym} 860 200 0 0 {name=l118 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 200 0 0 {name=RT13 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 200 0 0 {name=RT13 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 170 0 0 {name=l119 lab=t12}
 C {devices/lab_pin.sym} 960 230 0 0 {name=l120 lab=t13}
 C {devices/lab_pin.sym} 940 200 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RT14 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 200 0 0 {name=RT14 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 170 0 0 {name=l122 lab=t13}
 C {devices/lab_pin.sym} 1040 230 0 0 {name=l123 lab=t14}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 200 0 0 {name=RT15 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 200 0 0 {name=RT15 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 170 0 0 {name=l125 lab=t14}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l126 lab=t15}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RT16 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RT16 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=l128 lab=t15}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l129 lab=t16}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RT17 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 200 0 0 {name=RT17 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 170 0 0 {name=l131 lab=t16}
 C {devices/lab_pin.sym} 1280 230 0 0 {name=l132 lab=t17}
 C {devices/lab_pin.sym} 1260 200 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 200 0 0 {name=RT18 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1360 200 0 0 {name=RT18 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1360 170 0 0 {name=l134 lab=t17}
 C {devices/lab_pin.sym} 1360 230 0 0 {name=l135 lab=t18}
 C {devices/lab_pin.sym} 1340 200 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 200 0 0 {name=RT19 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1440 200 0 0 {name=RT19 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 170 0 0 {name=l137 lab=t18}
 C {devices/lab_pin.sym} 1440 230 0 0 {name=l138 lab=vpreset}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RB1 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=RB1 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l140 lab=vpreset}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l141 lab=b1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l142 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 80 400 0 0 {name=RB2 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 80 400 0 0 {name=RB2 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 370 0 0 {name=l143 lab=b1}
 C {devices/lab_pin.sym} 80 430 0 0 {name=l144 lab=b2}
 C {devices/lab_pin.sym} 60 400 0 0 {name=l145 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 160 400 0 0 {name=RB3 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 400 0 0 {name=RB3 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 370 0 0 {name=l146 lab=b2}
 C {devices/lab_pin.sym} 160 430 0 0 {name=l147 lab=b3}
 C {devices/lab_pin.sym} 140 400 0 0 {name=l148 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 400 0 0 {name=RB4 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 240 400 0 0 {name=RB4 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l149 lab=b3}
 C {devices/lab_pin.sym} 240 430 0 0 {name=l150 lab=b4}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l151 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 400 0 0 {name=RB5 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 400 0 0 {name=RB5 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l152 lab=b4}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l153 lab=b5}
 C {devices/lab_pin.sym} 300 400 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RB6 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=RB6 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l155 lab=b5}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l156 lab=b6}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 400 0 0 {name=RB7 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 400 0 0 {name=RB7 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 370 0 0 {name=l158 lab=b6}
 C {devices/lab_pin.sym} 480 430 0 0 {name=l159 lab=b7}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 560 400 0 0 {name=RB8 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 400 0 0 {name=RB8 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 370 0 0 {name=l161 lab=b7}
 C {devices/lab_pin.sym} 560 430 0 0 {name=l162 lab=b8}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l163 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 400 0 0 {name=RB9 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 400 0 0 {name=RB9 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 370 0 0 {name=l164 lab=b8}
 C {devices/lab_pin.sym} 640 430 0 0 {name=l165 lab=b9}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l166 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 400 0 0 {name=RB10 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 400 0 0 {name=RB10 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l167 lab=b9}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l168 lab=b10}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l169 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RB11 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RB11 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l170 lab=b10}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l171 lab=b11}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l172 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 400 0 0 {name=RB12 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 400 0 0 {name=RB12 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 880 370 0 0 {name=l173 lab=b11}
 C {devices/lab_pin.sym} 880 430 0 0 {name=l174 lab=b12}
 C {devices/lab_pin.sym} 860 400 0 0 {name=l175 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 400 0 0 {name=RB13 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 400 0 0 {name=RB13 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 370 0 0 {name=l176 lab=b12}
 C {devices/lab_pin.sym} 960 430 0 0 {name=l177 lab=b13}
 C {devices/lab_pin.sym} 940 400 0 0 {name=l178 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=RB14 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1040 400 0 0 {name=RB14 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1040 370 0 0 {name=l179 lab=b13}
 C {devices/lab_pin.sym} 1040 430 0 0 {name=l180 lab=b14}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l181 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1120 400 0 0 {name=RB15 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 400 0 0 {name=RB15 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 370 0 0 {name=l182 lab=b14}
 C {devices/lab_pin.sym} 1120 430 0 0 {name=l183 lab=b15}
 C {devices/lab_pin.sym} 1100 400 0 0 {name=l184 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RB16 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RB16 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l185 lab=b15}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l186 lab=b16}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l187 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 400 0 0 {name=RB17 W=1 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 400 0 0 {name=RB17 W=6 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 370 0 0 {name=l188 lab=b16}
 C {devices/lab_pin.sym} 1280 430 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l190 lab=vss}
-T {Source resistance 12k to 16k into the loop filter preset switch} 0 460 0 0 0.2 0.2 {}
+T {Source resistance 2.0k to 2.7k and about 240 uA: the 50 pF filter presets within 1 us} 0 460 0 0 0.2 0.2 {}

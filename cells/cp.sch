@@ -66,32 +66,6 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=ibias}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
 T {20 uA at about 0.7 V gate} 1330 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MNENBIAS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l25 lab=ibias}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l26 lab=en}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l27 lab=nbias}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l28 lab=vss}
-T {enable gate, DC only} 1590 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPENBIAS W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 30 0 0 {name=l29 lab=nbias}
-C {devices/lab_pin.sym} 1800 0 0 0 {name=l30 lab=enb}
-C {devices/lab_pin.sym} 1840 -30 0 0 {name=l31 lab=ibias}
-C {devices/lab_pin.sym} 1840 0 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MNOFF W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l33 lab=nbias}
-C {devices/lab_pin.sym} 2060 0 0 0 {name=l34 lab=enb}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 2100 0 0 0 {name=l36 lab=vss}
-T {pulls NMOS gates off in standby} 2110 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 0 0 0 {name=MPNCASC W=7.5 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -115,7 +89,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l45 lab=pcasc}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l46 lab=nbias}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l46 lab=ibias}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l48 lab=vss}
 T {10 uA into the PMOS cascode diode} 30 260 0 0 0.2 0.2 {}
@@ -142,7 +116,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l57 lab=feeddrain}
-C {devices/lab_pin.sym} 760 220 0 0 {name=l58 lab=nbias}
+C {devices/lab_pin.sym} 760 220 0 0 {name=l58 lab=ibias}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 800 220 0 0 {name=l60 lab=vss}
 T {20 uA into the PMOS reference} 810 260 0 0 0.2 0.2 {}
@@ -164,20 +138,11 @@ C {devices/lab_pin.sym} 1280 220 0 0 {name=l66 lab=pbias}
 C {devices/lab_pin.sym} 1320 190 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1320 220 0 0 {name=l68 lab=vdd}
 T {PMOS reference, 20 uA} 1330 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 220 0 0 {name=MPOFF W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1580 250 0 0 {name=l69 lab=pbias}
-C {devices/lab_pin.sym} 1540 220 0 0 {name=l70 lab=en}
-C {devices/lab_pin.sym} 1580 190 0 0 {name=l71 lab=vdd}
-C {devices/lab_pin.sym} 1580 220 0 0 {name=l72 lab=vdd}
-T {pulls PMOS gates off in standby} 1590 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 220 0 0 {name=MNGEARN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1840 190 0 0 {name=l73 lab=nbias}
+C {devices/lab_pin.sym} 1840 190 0 0 {name=l73 lab=ibias}
 C {devices/lab_pin.sym} 1800 220 0 0 {name=l74 lab=gear}
 C {devices/lab_pin.sym} 1840 250 0 0 {name=l75 lab=nbias_high}
 C {devices/lab_pin.sym} 1840 220 0 0 {name=l76 lab=vss}
@@ -188,7 +153,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2100 250 0 0 {name=l77 lab=nbias_high}
 C {devices/lab_pin.sym} 2060 220 0 0 {name=l78 lab=gearb}
-C {devices/lab_pin.sym} 2100 190 0 0 {name=l79 lab=nbias}
+C {devices/lab_pin.sym} 2100 190 0 0 {name=l79 lab=ibias}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 220 0 0 {name=MNHIGHOFF W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -240,7 +205,7 @@ C {devices/lab_pin.sym} 800 470 0 0 {name=l101 lab=nup}
 C {devices/lab_pin.sym} 760 440 0 0 {name=l102 lab=pcasc}
 C {devices/lab_pin.sym} 800 410 0 0 {name=l103 lab=uplowdrain}
 C {devices/lab_pin.sym} 800 440 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MUPHIGH W=210.0 L=0.5 nf=56 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 440 0 0 {name=MUPHIGH W=307.5 L=0.5 nf=82 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -248,8 +213,8 @@ C {devices/lab_pin.sym} 1060 470 0 0 {name=l105 lab=uphighdrain}
 C {devices/lab_pin.sym} 1020 440 0 0 {name=l106 lab=pbias_high}
 C {devices/lab_pin.sym} 1060 410 0 0 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 1060 440 0 0 {name=l108 lab=vdd}
-T {280 uA, 14x the reference} 1070 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=MUPHIGHC W=420.0 L=0.5 nf=56 mult=1 model=pfet_01v8 spiceprefix=X
+T {410 uA, 20.5x the reference} 1070 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 440 0 0 {name=MUPHIGHC W=615 L=0.5 nf=82 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -262,7 +227,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 410 0 0 {name=l113 lab=dnlowdrain}
-C {devices/lab_pin.sym} 1540 440 0 0 {name=l114 lab=nbias}
+C {devices/lab_pin.sym} 1540 440 0 0 {name=l114 lab=ibias}
 C {devices/lab_pin.sym} 1580 470 0 0 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l116 lab=vss}
 T {10 uA, half the reference} 1590 480 0 0 0.2 0.2 {}
@@ -274,7 +239,7 @@ C {devices/lab_pin.sym} 1840 410 0 0 {name=l117 lab=ndn}
 C {devices/lab_pin.sym} 1800 440 0 0 {name=l118 lab=ncasc}
 C {devices/lab_pin.sym} 1840 470 0 0 {name=l119 lab=dnlowdrain}
 C {devices/lab_pin.sym} 1840 440 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 440 0 0 {name=MDNHIGH W=210.0 L=1.5 nf=56 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 440 0 0 {name=MDNHIGH W=307.5 L=1.5 nf=82 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -282,8 +247,8 @@ C {devices/lab_pin.sym} 2100 410 0 0 {name=l121 lab=dnhighdrain}
 C {devices/lab_pin.sym} 2060 440 0 0 {name=l122 lab=nbias_high}
 C {devices/lab_pin.sym} 2100 470 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 2100 440 0 0 {name=l124 lab=vss}
-T {280 uA, 14x the reference} 2110 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 440 0 0 {name=MDNHIGHC W=210 L=0.5 nf=56 mult=1 model=nfet_01v8 spiceprefix=X
+T {410 uA, 20.5x the reference} 2110 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 440 0 0 {name=MDNHIGHC W=307.5 L=0.5 nf=82 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -292,7 +257,7 @@ C {devices/lab_pin.sym} 2320 440 0 0 {name=l126 lab=ncasc}
 C {devices/lab_pin.sym} 2360 470 0 0 {name=l127 lab=dnhighdrain}
 C {devices/lab_pin.sym} 2360 440 0 0 {name=l128 lab=vss}
 T {narrow: less charge on ndn at each steering step} 2370 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 440 0 0 {name=MSWUP W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2600 440 0 0 {name=MSWUP W=24 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -301,7 +266,7 @@ C {devices/lab_pin.sym} 2580 440 0 0 {name=l130 lab=upb}
 C {devices/lab_pin.sym} 2620 410 0 0 {name=l131 lab=nup}
 C {devices/lab_pin.sym} 2620 440 0 0 {name=l132 lab=vdd}
 T {steers up current to vctrl} 2630 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MENUP W=48 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MENUP W=72 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -310,7 +275,7 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l134 lab=enb}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l135 lab=upout}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l136 lab=vdd}
 T {opens the output in standby, a held up switch would leak} 30 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 660 0 0 {name=MSWUPD W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 260 660 0 0 {name=MSWUPD W=24 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +284,7 @@ C {devices/lab_pin.sym} 240 660 0 0 {name=l138 lab=up}
 C {devices/lab_pin.sym} 280 630 0 0 {name=l139 lab=nup}
 C {devices/lab_pin.sym} 280 660 0 0 {name=l140 lab=vdd}
 T {same size as MSWUP} 290 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MSWDN W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=MSWDN W=24 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -328,7 +293,7 @@ C {devices/lab_pin.sym} 500 660 0 0 {name=l142 lab=dn}
 C {devices/lab_pin.sym} 540 690 0 0 {name=l143 lab=ndn}
 C {devices/lab_pin.sym} 540 660 0 0 {name=l144 lab=vss}
 T {steers down current to vctrl} 550 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MENDN W=48 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=MENDN W=72 L=0.15 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -337,7 +302,7 @@ C {devices/lab_pin.sym} 760 660 0 0 {name=l146 lab=en}
 C {devices/lab_pin.sym} 800 690 0 0 {name=l147 lab=dnout}
 C {devices/lab_pin.sym} 800 660 0 0 {name=l148 lab=vss}
 T {opens the output in standby: the source junctions leak 9 nA at 125 C} 810 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=MSWDND W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=MSWDND W=24 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -346,7 +311,7 @@ C {devices/lab_pin.sym} 1020 660 0 0 {name=l150 lab=dnb}
 C {devices/lab_pin.sym} 1060 690 0 0 {name=l151 lab=ndn}
 C {devices/lab_pin.sym} 1060 660 0 0 {name=l152 lab=vss}
 T {same size as MSWDN} 1070 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=MTAIL W=30.0 L=1.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=MTAIL W=90 L=1.5 nf=24 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -354,7 +319,7 @@ C {devices/lab_pin.sym} 1320 630 0 0 {name=l153 lab=tail}
 C {devices/lab_pin.sym} 1280 660 0 0 {name=l154 lab=ibias}
 C {devices/lab_pin.sym} 1320 690 0 0 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 1320 660 0 0 {name=l156 lab=vss}
-T {40 uA tail} 1330 700 0 0 0.2 0.2 {}
+T {120 uA tail: vdummy recovers within a cycle after a 1 ns one-sided pulse} 1330 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 660 0 0 {name=MINP W=80 L=1 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -420,7 +385,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 880 0 0 {name=CDUMMY model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 780 850 0 0 {name=l186 lab=vdummy}
 C {devices/lab_pin.sym} 780 910 0 0 {name=l187 lab=vss}
 T {holds vdummy during steering steps} 810 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MENUPD W=48 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 880 0 0 {name=MENUPD W=72 L=0.15 nf=18 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -429,7 +394,7 @@ C {devices/lab_pin.sym} 1020 880 0 0 {name=l189 lab=vss}
 C {devices/lab_pin.sym} 1060 850 0 0 {name=l190 lab=updummy}
 C {devices/lab_pin.sym} 1060 880 0 0 {name=l191 lab=vdd}
 T {matches MENUP but stays on, so nup rests at vdummy in standby and dumps no charge on vctrl at enable} 1070 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 880 0 0 {name=MENDND W=48 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 880 0 0 {name=MENDND W=72 L=0.15 nf=18 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -438,9 +403,19 @@ C {devices/lab_pin.sym} 1280 880 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 1320 910 0 0 {name=l194 lab=dndummy}
 C {devices/lab_pin.sym} 1320 880 0 0 {name=l195 lab=vss}
 T {matches MENDN but stays on, so ndn rests at vdummy in standby} 1330 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 1300 0 0 {name=RSLOW W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 1300 0 0 {name=RSLOW W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 1270 0 0 {name=l900 lab=vctrl}
 C {devices/lab_pin.sym} 2600 1330 0 0 {name=l901 lab=vctrl_slow}
 C {devices/lab_pin.sym} 2580 1300 0 0 {name=l902 lab=vss}
-T {100k with the follower's 0.6 pF gate: keeps the follower's steering kicks off vctrl} 2630 1340 0 0 0.2 0.2 {}
-T {The follower, its level shift and balance leg take ibias directly, so they stay biased in standby. Started from off, the follower was found stuck with vdummy near 0.4 V, which left the up sources without headroom.} 1200 1000 0 0 0.2 0.2 {}
+T {18k with the follower's 0.6 pF gate: filters steering kicks yet follows vctrl within a cycle} 2630 1340 0 0 0.2 0.2 {}
+T {Every bias line stays up in standby and only the output switches follow en. Gated bias lines took over 100 ns to recover at enable, and the pump gave almost no charge meanwhile. Started from off, the follower was found stuck with vdummy near 0.4 V, which left the up sources without headroom.} 1200 1000 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2340 -440 0 0 {name=MPSTART W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2360 -410 0 0 {name=l950 lab=ncasc}
+C {devices/lab_pin.sym} 2320 -440 0 0 {name=l951 lab=vss}
+C {devices/lab_pin.sym} 2360 -470 0 0 {name=l952 lab=vdd}
+C {devices/lab_pin.sym} 2360 -440 0 0 {name=l953 lab=vdd}
+T {start-up: about 0.5 uA into the NMOS cascode diode, or the self-biased cascodes can rest with no current} 2370 -400 0 0 0.2 0.2 {}

@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1840 250 0 0 {name=l49 lab=rcap}
 C {devices/lab_pin.sym} 1800 220 0 0 {name=l50 lab=gearb}
 C {devices/lab_pin.sym} 1840 190 0 0 {name=l51 lab=rmid}
 C {devices/lab_pin.sym} 1840 220 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MNPRESET W=10 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MNPRESET W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 2100 190 0 0 {name=l53 lab=vctrl}
 C {devices/lab_pin.sym} 2060 220 0 0 {name=l54 lab=preset}
 C {devices/lab_pin.sym} 2100 250 0 0 {name=l55 lab=vpreset}
 C {devices/lab_pin.sym} 2100 220 0 0 {name=l56 lab=vss}
-T {about 0.3 kOhm on, against 11.5 to 16 kOhm of vpreset source. L 0.5u keeps standby leakage low} 2110 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 220 0 0 {name=MPPRESET W=20 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {small: C2 presets through R from C1, and a wide switch kicks vctrl by 5 mV at release. L 0.5u keeps standby leakage low} 2110 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 220 0 0 {name=MPPRESET W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,3 +156,21 @@ C {devices/lab_pin.sym} 540 410 0 0 {name=l73 lab=gearon}
 C {devices/lab_pin.sym} 500 440 0 0 {name=l74 lab=gearb}
 C {devices/lab_pin.sym} 540 470 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 540 440 0 0 {name=l76 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2080 1620 0 0 {name=MNPRESETC W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2100 1590 0 0 {name=l900 lab=rcap}
+C {devices/lab_pin.sym} 2060 1620 0 0 {name=l901 lab=preset}
+C {devices/lab_pin.sym} 2100 1650 0 0 {name=l902 lab=vpreset}
+C {devices/lab_pin.sym} 2100 1620 0 0 {name=l903 lab=vss}
+T {presets C1 directly, skipping RKEEP and the gear switch: about 0.2 kOhm on, against 2 to 2.7 kOhm of vpreset source} 2110 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1620 0 0 {name=MPPRESETC W=40 L=0.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2360 1650 0 0 {name=l910 lab=vpreset}
+C {devices/lab_pin.sym} 2320 1620 0 0 {name=l911 lab=presetb}
+C {devices/lab_pin.sym} 2360 1590 0 0 {name=l912 lab=rcap}
+C {devices/lab_pin.sym} 2360 1620 0 0 {name=l913 lab=vdd}
