@@ -419,3 +419,39 @@ C {devices/lab_pin.sym} 2320 -440 0 0 {name=l951 lab=vss}
 C {devices/lab_pin.sym} 2360 -470 0 0 {name=l952 lab=vdd}
 C {devices/lab_pin.sym} 2360 -440 0 0 {name=l953 lab=vdd}
 T {start-up: about 0.5 uA into the NMOS cascode diode, or the self-biased cascodes can rest with no current} 2370 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -660 0 0 {name=MNCLAMPUP W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1060 -690 0 0 {name=l960 lab=upout}
+C {devices/lab_pin.sym} 1020 -660 0 0 {name=l961 lab=enb}
+C {devices/lab_pin.sym} 1060 -630 0 0 {name=l962 lab=vdummy}
+C {devices/lab_pin.sym} 1060 -660 0 0 {name=l963 lab=vss}
+T {ties the output side to vdummy in standby, so a held up or down switch sends its current to the follower and the open enable switch sees no voltage} 1070 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -660 0 0 {name=MNCLAMPDN W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -690 0 0 {name=l970 lab=dnout}
+C {devices/lab_pin.sym} 1280 -660 0 0 {name=l971 lab=enb}
+C {devices/lab_pin.sym} 1320 -630 0 0 {name=l972 lab=vdummy}
+C {devices/lab_pin.sym} 1320 -660 0 0 {name=l973 lab=vss}
+T {ties the output side to vdummy in standby, so a held up or down switch sends its current to the follower and the open enable switch sees no voltage} 1330 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -660 0 0 {name=MPCLAMPUP W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1580 -630 0 0 {name=l980 lab=upout}
+C {devices/lab_pin.sym} 1540 -660 0 0 {name=l981 lab=en}
+C {devices/lab_pin.sym} 1580 -690 0 0 {name=l982 lab=vdummy}
+C {devices/lab_pin.sym} 1580 -660 0 0 {name=l983 lab=vdd}
+T {completes the standby tie for outputs near 1.3 V} 1590 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 -660 0 0 {name=MPCLAMPDN W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1840 -630 0 0 {name=l990 lab=dnout}
+C {devices/lab_pin.sym} 1800 -660 0 0 {name=l991 lab=en}
+C {devices/lab_pin.sym} 1840 -690 0 0 {name=l992 lab=vdummy}
+C {devices/lab_pin.sym} 1840 -660 0 0 {name=l993 lab=vdd}
+T {completes the standby tie for outputs near 1.3 V} 1850 -620 0 0 0.2 0.2 {}
