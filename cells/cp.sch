@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} 240 880 0 0 {name=l179 lab=ibias}
 C {devices/lab_pin.sym} 280 910 0 0 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 280 880 0 0 {name=l181 lab=vss}
 T {10 uA through RSHIFT} 290 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MBALANCE W=7.5 L=1.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 880 0 0 {name=MBALANCE W=10 L=1.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -380,7 +380,7 @@ C {devices/lab_pin.sym} 540 850 0 0 {name=l182 lab=vdummy}
 C {devices/lab_pin.sym} 500 880 0 0 {name=l183 lab=ibias}
 C {devices/lab_pin.sym} 540 910 0 0 {name=l184 lab=vss}
 C {devices/lab_pin.sym} 540 880 0 0 {name=l185 lab=vss}
-T {matches MSHIFT on the output side} 550 920 0 0 0.2 0.2 {}
+T {13 uA, 3 uA over MSHIFT: cancels the 3 to 6 mV offset from the pair's unequal drain voltages} 550 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 880 0 0 {name=CDUMMY model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 850 0 0 {name=l186 lab=vdummy}
 C {devices/lab_pin.sym} 780 910 0 0 {name=l187 lab=vss}
@@ -403,11 +403,11 @@ C {devices/lab_pin.sym} 1280 880 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 1320 910 0 0 {name=l194 lab=dndummy}
 C {devices/lab_pin.sym} 1320 880 0 0 {name=l195 lab=vss}
 T {matches MENDN but stays on, so ndn rests at vdummy in standby} 1330 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 1300 0 0 {name=RSLOW W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 1300 0 0 {name=RSLOW W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2600 1270 0 0 {name=l900 lab=vctrl}
 C {devices/lab_pin.sym} 2600 1330 0 0 {name=l901 lab=vctrl_slow}
 C {devices/lab_pin.sym} 2580 1300 0 0 {name=l902 lab=vss}
-T {18k with the follower's 0.6 pF gate: filters steering kicks yet follows vctrl within a cycle} 2630 1340 0 0 0.2 0.2 {}
+T {9k with the follower's 0.6 pF gate: filters steering kicks yet follows vctrl within a few ns} 2630 1340 0 0 0.2 0.2 {}
 T {Every bias line stays up in standby and only the output switches follow en. Gated bias lines took over 100 ns to recover at enable, and the pump gave almost no charge meanwhile. Started from off, the follower was found stuck with vdummy near 0.4 V, which left the up sources without headroom.} 1200 1000 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2340 -440 0 0 {name=MPSTART W=0.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
