@@ -46,11 +46,11 @@ C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=dnq}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l19 lab=rst}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l20 lab=resetb}
 T {both set or rst: reset, no delay stage} 1240 60 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 2340 0 0 0 {name=xupbdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 2340 0 0 0 {name=xupbdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2300 0 0 0 {name=l26 lab=upq}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l27 lab=upb}
-T {one inverter per output} 2280 50 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 2600 0 0 0 {name=xupdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+T {one inverter per output, inv_4 on the up pair: with inv_2 the up steering switches took 8 to 21 fC more than the down switches at zero offset} 2280 50 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_4.sym} 2600 0 0 0 {name=xupdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2560 0 0 0 {name=l28 lab=upqb}
 C {devices/lab_pin.sym} 2640 0 0 0 {name=l29 lab=up}
 C {sky130_stdcells/inv_2.sym} 0 220 0 0 {name=xdndrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
