@@ -26,6 +26,7 @@ PLATEAU = 12e-9
 CODE_PLATEAU = 16e-9
 JUDGED = 6e-9
 RESTART = 2e-9
+SLOW_START = 2.5
 SETTLE_TOLERANCE = 5e-4
 CONTROL_STEPS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 FINE_STEPS = (-0.015, -0.005, 0.005, 0.015)
@@ -247,8 +248,8 @@ def search_code(setting, ring, band, control):
     """Lowest divider code that divides after a restart, plus one, stepping the code down.
 
     Each code is judged as calibration judges it: the divider is restarted from reset, and
-    it must come out of reset on the same ring edge as the top code and then divide by two.
-    The first plateau only lets the ring settle.
+    no divided period after the restart may reach SLOW_START ring periods, and the divider
+    must then divide by two. The first plateau only lets the ring settle.
     """
     codes = [CODES - 1] + list(range(CODES - 1, -1, -1))
     starts, stops = plateaus([SETTLE] + [CODE_PLATEAU] * CODES)
@@ -266,21 +267,16 @@ def search_code(setting, ring, band, control):
     windows = [(stop - JUDGED, stop) for stop in stops[1:]]
     states = sensitivity.classify_windows(divided, windows, ring_period)
 
-    # Place of the last divided edge against the ring, counted from the restart, so that a
-    # divider that lost or gained a ring edge while it started reads a whole period off
-    places = []
+    # Longest divided period after each restart, in ring periods, which shows a slow start
+    longest = []
     for release, stop in zip(releases, stops[1:]):
-        ring_after = measure.in_window(edges, release)
         after = measure.in_window(divided, release, stop)
-        if after.size < 2 or ring_after.size == 0:
-            places.append(math.inf)
-            continue
-        places.append((after[-1] - ring_after[0]) / ring_period - 2 * (after.size - 1))
+        longest.append(float(np.max(np.diff(after))) / ring_period if after.size > 2 else math.inf)
     judged = {}
-    for code, state, place in zip(codes[1:], states, places):
-        judged[code] = bool(state and abs(place - places[0]) < 0.5)
-        print(f"code {code}: {'divides' if state else 'fails'}, {place - places[0]:+.2f} ring periods "
-              f"from the top code's place{'' if judged[code] else ', rejected'}", flush=True)
+    for code, state, stretch in zip(codes[1:], states, longest):
+        judged[code] = bool(state and stretch < SLOW_START)
+        print(f"code {code}: {'divides' if state else 'fails'}, longest period after restart "
+              f"{stretch:.2f} ring periods{'' if judged[code] else ', rejected'}", flush=True)
     lowest, chosen = sensitivity.code_search(judged)
     if chosen is None:
         raise SimulationError(f"calibration fails: lowest good code is {lowest}")
@@ -311,24 +307,29 @@ def release_cycle(settle):
     return max(2, math.ceil((settle + 5e-9 - FIRST_EDGE) / TREF))
 
 
-def reference_edges(release):
-    """Rising edges: on time until two cycles after the release, then shifted late"""
+def reference_edges(cycle):
+    """Rising edges: on time until the first fb after the loop closes, then shifted late"""
     edges = []
-    for cycle in range(release + CYCLES + 2):
-        edges.append(FIRST_EDGE + cycle * TREF + (REFERENCE_SHIFT if cycle >= release + 3 else 0.0))
+    for index in range(cycle + CYCLES + 3):
+        edges.append(FIRST_EDGE + index * TREF + (REFERENCE_SHIFT if index >= cycle + 4 else 0.0))
     return edges
 
 
 def closed_loop(setting, preset):
-    """40 reference cycles after the release, with the reference shifted 200 ps"""
+    """40 reference cycles after the loop closes, with the reference shifted 200 ps.
+
+    div_hold falls in the middle of a reference cycle. tspc_div releases the divider on the
+    next refd edge and closes the loop, releasing the counter and the PFD, on the one after.
+    """
     cycle = release_cycle(preset["settle"])
-    release = FIRST_EDGE + (cycle + 0.5) * TREF
-    stop = release + CYCLES * TREF
+    hold_release = FIRST_EDGE + (cycle + 0.5) * TREF
+    closing = FIRST_EDGE + (cycle + 2) * TREF
+    stop = closing + CYCLES * TREF
     levels = fixed_levels(preset["band"], preset["code"])
     levels.pop("div_rst")
     sources = level_sources(levels)
-    sources += "\n" + pwl_source("div_hold", [(0, 1), (release, 0)])
-    sources += "\n" + pwl_source("cp_en", [(0, 0), (release, 1)])
+    sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
+    sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
     terms = ["0 0"]
     for rise in reference_edges(cycle):
         terms.append(f"{rise:.5e} 0 {rise + EDGE:.5e} {{vdd}} "
@@ -344,7 +345,7 @@ def closed_loop(setting, preset):
     text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
                 analysis)
     run(text, setting.folder, "loop")
-    return measure_loop(setting.folder / "loop.txt", release, stop)
+    return measure_loop(setting.folder / "loop.txt", closing, stop)
 
 
 def measure_loop(path, release, stop):
@@ -380,7 +381,7 @@ def measure_loop(path, release, stop):
         raise measure.MeasurementError(f"{last.size} injection intervals in the last {LAST} cycles")
     result["inject_correction_ps"] = float(np.mean(last)) * 1e12
 
-    # Compare fb with refd from the divider's release on
+    # Compare fb with refd from the loop's closing on
     refd, errors = measure.phase_error_series(time, vectors["v(xcore.refd)"], vectors["v(fb)"],
                                               half, half, release, stop)
     first = measure.in_window(measure.crossings(time, vectors["v(fb)"], half), release)

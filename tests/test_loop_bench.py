@@ -51,13 +51,13 @@ def test_control_for_target_fails_when_it_cannot_solve(frequencies):
 
 
 def test_reference_shift_comes_after_the_first_fb():
-    release = 3
-    edges = loop_bench.reference_edges(release)
+    cycle = 3
+    edges = loop_bench.reference_edges(cycle)
     steps = [later - earlier for earlier, later in zip(edges, edges[1:])]
     shifted = [index for index, step in enumerate(steps) if step > loop_bench.TREF * 1.001]
-    assert shifted == [release + 2]
-    assert steps[release + 2] - loop_bench.TREF == pytest.approx(200e-12)
-    assert len(edges) == release + loop_bench.CYCLES + 2
+    assert shifted == [cycle + 3]
+    assert steps[cycle + 3] - loop_bench.TREF == pytest.approx(200e-12)
+    assert len(edges) == cycle + loop_bench.CYCLES + 3
 
 
 def test_release_waits_for_the_ring_to_settle():
