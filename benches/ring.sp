@@ -1,4 +1,4 @@
-Ring oscillator range, swing and drift
+Ring oscillator range, swing, drift, injection and settling
 
 .include $ROOT/build/ring.spice
 
@@ -6,6 +6,8 @@ Ring oscillator range, swing and drift
 vring vdd_ring 0 {vdd}
 vload vdd_load 0 {vdd}
 ven en 0 {vdd}
+vring_en ring_en_source 0 pulse({vdd} {vdd} 1n 100p 100p 1 2)
+rring_en ring_en_source ring_en 50
 vctrl vctrl 0 0.85
 
 * Stand in for bias_gen with 20 uA, a mirror's output resistance and routing
@@ -25,11 +27,21 @@ vb4 band_t4 0 0
 vb5 band_t5 0 0
 vb6 band_t6 0 0
 
-* Start the ring with one pulse on inj through 50 ohm, then hold inj low
+* Start the ring with one pulse on inj through 50 ohm, then hold inj low.
+* The injection runs raise rinj to 1 Gohm, so that the pulse cell alone drives inj.
 vinj inj_source 0 pulse(0 {vdd} 1n 30p 30p 120p 1)
 rinj inj_source inj 50
 
-xring vctrl ibias en band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 inj ringp ringn vdd_ring 0 ring
+* Drive inj from the pulse cell, its reference and enable through 50 ohm with 100 ps edges.
+* The ring has its own enable, whose edge starts the settling run.
+vref ref_source 0 pwl(0 0 1 0)
+rref ref_source ref 50
+vinj_en inj_en_source 0 pulse(0 0 1n 100p 100p 1 2)
+rinj_en inj_en_source inj_en 50
+xinject ref inj_en inj refd vdd_load 0 inj_pulse
+crefd refd 0 5f
+
+xring vctrl ibias ring_en band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 inj ringp ringn vdd_ring 0 ring
 
 * Load stage 3 with the output buffer as drawn, into the 100 fF clock load
 xbuffer ringp ringn ibias_buf en clk_out ckr vdd_load 0 cml2cmos
@@ -224,6 +236,111 @@ if failures = 0
   print f_b5_lo_ghz f_b5_mid_ghz f_b5_hi_ghz
   print f_b6_lo_ghz f_b6_mid_ghz f_b6_hi_ghz
   print f_b7_lo_ghz f_b7_mid_ghz f_b7_hi_ghz
+end
+
+* Inject at 1.2 and 0.6 GHz from the pulse cell, with band and control voltage from the sweep
+if failures = 0
+  set wr_vecnames
+  set wr_singlescale
+  foreach point 1200 600
+    let ftarget = $point / 1000
+    let best = 1e9
+    let k = 0
+    while k lt 8
+      let position = (ftarget - freq[3 * k]) / (freq[3 * k + 2] - freq[3 * k]) * 100
+      if abs(position - 50) lt abs(best - 50)
+        let best = position
+        let injband = k
+      end
+      let k = k + 1
+    end
+    let flo = freq[3 * injband]
+    let fmid = freq[3 * injband + 1]
+    let fhi = freq[3 * injband + 2]
+    if ftarget lt fmid
+      let vc = 0.4 + 0.45 * (ftarget - flo) / (fmid - flo)
+    else
+      let vc = 0.85 + 0.45 * (ftarget - fmid) / (fhi - fmid)
+    end
+    let bit0 = (injband gt 0) * vsup
+    let bit1 = (injband gt 1) * vsup
+    let bit2 = (injband gt 2) * vsup
+    let bit3 = (injband gt 3) * vsup
+    let bit4 = (injband gt 4) * vsup
+    let bit5 = (injband gt 5) * vsup
+    let bit6 = (injband gt 6) * vsup
+    alter vb0 dc = $&bit0
+    alter vb1 dc = $&bit1
+    alter vb2 dc = $&bit2
+    alter vb3 dc = $&bit3
+    alter vb4 dc = $&bit4
+    alter vb5 dc = $&bit5
+    alter vb6 dc = $&bit6
+    alter vctrl dc = $&vc
+    let inject_band = injband
+    let inject_vctrl_v = vc
+    print inject_band inject_vctrl_v
+
+    * Enable the ring with the bias up and let one pulse start it, at 1.2 GHz for the settling time
+    let tring = 1e-9 / ftarget
+    let tstep = tring / 50
+    alter rinj = 1e9
+    alter @vinj_en[pulse] = [ 0 $&vsup 0.5n 100p 100p 1 2 ]
+    compose start values 0 $&vsup 1e-9 $&vsup 1.1e-9 0 2e-9 0 2.1e-9 $&vsup
+    if $point = 1200
+      alter @vring_en[pulse] = [ 0 $&vsup 1n 100p 100p 1 2 ]
+      alter @vref[pwl] = start
+      tran $&tstep 200n
+      wrdata settle v(ringp) v(ringn) v(ring_en) v(vdd_load)
+      destroy tran1
+    end
+
+    * Start the ring enabled, its bias at the operating point, and space the test pulses 6.5 ring periods
+    * apart. Offset each by a fraction of a period from a van der Corput sequence, so that the pulses
+    * spread over the whole cycle and cannot lock the ring.
+    let pulses = 30
+    let edges = vector(8 * pulses + 10)
+    let k = 0
+    while k lt 10
+      let edges[k] = start[k]
+      let k = k + 1
+    end
+    let k = 0
+    while k lt pulses
+      let rest = k
+      let spread = 0
+      let weight = 0.5
+      while rest gt 0
+        let spread = spread + weight * (rest - 2 * floor(rest / 2))
+        let rest = floor(rest / 2)
+        let weight = weight / 2
+      end
+      let offset = spread - 0.5 * k
+      let offset = offset - floor(offset)
+      let trise = 17e-9 + (6.5 * k + offset) * tring
+      let edges[8 * k + 10] = trise - 1.4e-9
+      let edges[8 * k + 11] = vsup
+      let edges[8 * k + 12] = trise - 1.3e-9
+      let edges[8 * k + 13] = 0
+      let edges[8 * k + 14] = trise
+      let edges[8 * k + 15] = 0
+      let edges[8 * k + 16] = trise + 100e-12
+      let edges[8 * k + 17] = vsup
+      let k = k + 1
+    end
+    let tstop = 17e-9 + (6.5 * pulses + 1) * tring
+    alter @vring_en[pulse] = [ $&vsup $&vsup 1n 100p 100p 1 2 ]
+    alter @vref[pwl] = edges
+    tran $&tstep $&tstop
+    wrdata inject_$point v(ringp) v(ringn) v(inj) v(vdd_load)
+    destroy tran1
+
+    * Restore the sources for the runs below
+    alter rinj = 50
+    alter @vref[pwl] = [ 0 0 1 0 ]
+    alter @vinj_en[pulse] = [ 0 0 1n 100p 100p 1 2 ]
+    alter @vring_en[pulse] = [ $&vsup $&vsup 1n 100p 100p 1 2 ]
+  end
 end
 
 * Measure drift at band 3 and the preset at both temperature ends in this run

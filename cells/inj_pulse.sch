@@ -57,7 +57,7 @@ T {A input carries the starting edge} 1240 370 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 1600 300 0 0 {name=xdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 300 0 0 {name=l25 lab=injb}
 C {devices/lab_pin.sym} 1640 300 0 0 {name=l26 lab=inj}
-T {drives the injection switch gate, about 8 fF} 1640 370 0 0 0.2 0.2 {}
+T {drives the injection switch gate, about 3 fF} 1640 370 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 2000 300 0 0 {name=xrgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1940 260 0 0 {name=l27 lab=refbuf}
 C {devices/lab_pin.sym} 1940 300 0 0 {name=l28 lab=vdd}

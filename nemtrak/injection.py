@@ -1,0 +1,247 @@
+"""Injection phase response and ring settling"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nemtrak import measure
+from nemtrak.measure import MeasurementError
+
+
+# Phase jump at each pulse
+
+def pulse_centres(time, pulse, threshold):
+    """Return the mid-times of the whole pulses in the record"""
+    rising = measure.crossings(time, pulse, threshold, "rising")
+    falling = measure.crossings(time, pulse, threshold, "falling")
+    falling = falling[falling > rising[0]] if rising.size else falling
+    count = min(rising.size, falling.size)
+    if count < 1:
+        raise MeasurementError("no whole injection pulse in the record")
+    return rising[:count], falling[:count]
+
+
+def phase_jumps(edges, starts, stops, before=3, skip=2, after=3, tolerance=2e-3):
+    """Return the phase of each pulse in the ring cycle and the phase jump that it gives, in cycles.
+
+    The ring's edges before and after each pulse are fitted with one period,
+    one curvature and two offsets, so a slow drift of the period drops out. The
+    phase is the pulse's mid-time after the last undisturbed edge, and a
+    positive jump is an advance (later edges come earlier).
+    """
+    edges = np.asarray(edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if edges.ndim != 1 or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("ring edges must be a rising sequence")
+    if starts.shape != stops.shape or np.any(stops <= starts):
+        raise MeasurementError("each pulse needs a start before its stop")
+
+    phases = []
+    jumps = []
+    settled_from = -np.inf
+    for start, stop in zip(starts, stops):
+        first_after = np.searchsorted(edges, stop)
+        last_before = np.searchsorted(edges, start) - 1
+        pre = np.arange(last_before - before + 1, last_before + 1)
+        post = np.arange(first_after + skip, first_after + skip + after)
+
+        # Use only pulses with undisturbed edges either side
+        usable = pre[0] >= 0 and post[-1] < edges.size and edges[pre[0]] >= settled_from
+        if first_after + skip < edges.size:
+            settled_from = edges[first_after + skip]
+        if not usable:
+            continue
+
+        # Fit both sides with a shared period and curvature
+        index = np.concatenate((pre, post)).astype(float)
+        origin = float(last_before)
+        cycle = index - origin
+        step = np.concatenate((np.zeros(before), np.ones(after)))
+        design = np.column_stack((np.ones_like(cycle), cycle, cycle ** 2, step))
+        times = edges[index.astype(int)]
+        offset, period, curvature, shift = np.linalg.lstsq(design, times, rcond=None)[0]
+        if period <= 0:
+            raise MeasurementError("ring period fitted as not positive")
+
+        # Drop a pulse whose ring has not recovered within the skipped edges
+        residual = times - design @ np.array([offset, period, curvature, shift])
+        if np.max(np.abs(residual)) > tolerance * period:
+            continue
+
+        # Place the pulse in the cycle and read the jump in cycles
+        centre = 0.5 * (start + stop)
+        phases.append(((centre - offset) / period) % 1.0)
+        jump = -shift / period
+        jumps.append(jump - np.round(jump))
+    if not phases:
+        raise MeasurementError("no pulse has undisturbed ring edges either side")
+    return np.array(phases), np.array(jumps)
+
+
+# Figures of the phase response
+
+def phase_response(phases, jumps, span=0.1, largest_gap=0.2, least=3):
+    """Return (advance, retard, beta, lock phase) of a phase response, in cycles.
+
+    Advance and retard are the largest jump each way (both positive). beta is
+    the negative slope at the stable zero, where the jump turns from advance to
+    retard as the pulse moves later in the cycle, fitted over span either side.
+    """
+    phases = np.asarray(phases, dtype=float) % 1.0
+    jumps = np.asarray(jumps, dtype=float)
+    if phases.shape != jumps.shape or phases.ndim != 1 or phases.size < 2 * least:
+        raise MeasurementError(f"phase response needs at least {2 * least} points")
+    order = np.argsort(phases)
+    phases = phases[order]
+    jumps = jumps[order]
+
+    # Check that the pulses cover the whole cycle
+    gaps = np.diff(np.concatenate((phases, [phases[0] + 1.0])))
+    if gaps.max() > largest_gap:
+        raise MeasurementError(f"pulses leave {gaps.max():.3f} cycles of the ring cycle unsampled")
+    advance = jumps.max()
+    retard = -jumps.min()
+    if advance <= 0 or retard <= 0:
+        raise MeasurementError("the phase response does not change sign")
+
+    # Fit the slope around each change from advance to retard
+    following = np.roll(jumps, -1)
+    candidates = np.flatnonzero((jumps > 0) & (following <= 0))
+    stable = []
+    for index in candidates:
+        next_phase = phases[(index + 1) % phases.size] + (index + 1 == phases.size)
+        guess = phases[index] + jumps[index] / (jumps[index] - following[index]) * (next_phase - phases[index])
+        distance = (phases - guess + 0.5) % 1.0 - 0.5
+        near = np.abs(distance) <= span
+        if np.count_nonzero(near) < least:
+            raise MeasurementError(f"fewer than {least} pulses within {span} cycles of the zero")
+        slope, intercept = np.polyfit(distance[near], jumps[near], 1)
+        if slope < 0:
+            stable.append((-slope, (guess - intercept / slope) % 1.0))
+    if not stable:
+        raise MeasurementError("no stable zero in the phase response")
+    lock = stable[0][1]
+    if any(abs((other - lock + 0.5) % 1.0 - 0.5) > span for _, other in stable):
+        raise MeasurementError("the phase response has more than one stable zero")
+    beta = max(value for value, _ in stable)
+    return advance, retard, beta, lock
+
+
+# Settling after enable
+
+def settling_time(time, ring, enable, threshold, tolerance=5e-4, final=10e-9, group=4):
+    """Return the time from enable until the ring's frequency stays within tolerance of its final value.
+
+    Frequencies are taken over groups of cycles, and the final value is the
+    mean over the last final seconds, which must itself hold still.
+    """
+    edges = measure.crossings(time, ring, threshold, "rising")
+    edges = edges[edges > enable]
+    if edges.size < 4 * group:
+        raise MeasurementError(f"{edges.size} ring edges after enable, too few to judge settling")
+    tail = edges[edges >= edges[-1] - final]
+    if tail.size < 2 * group + 1:
+        raise MeasurementError("too few edges in the final window")
+    settled = (tail.size - 1) / (tail[-1] - tail[0])
+
+    # Reject a record whose final window still drifts
+    middle = tail.size // 2
+    early = middle / (tail[middle] - tail[0])
+    late = (tail.size - 1 - middle) / (tail[-1] - tail[middle])
+    if abs(late / early - 1) > tolerance / 4:
+        raise MeasurementError(f"ring still drifts {abs(late / early - 1) * 100:.3f}% in the final window")
+
+    # Find the last group outside the tolerance
+    count = (edges.size - 1) // group
+    starts = edges[0:count * group:group]
+    stops = edges[group:count * group + 1:group]
+    frequency = group / (stops - starts)
+    outside = np.flatnonzero(np.abs(frequency / settled - 1) > tolerance)
+    if outside.size == 0:
+        return starts[0] - enable, settled
+    return stops[outside[-1]] - enable, settled
+
+
+# Figures of one bench run
+
+def point_figures(vectors):
+    """Return the injection figures of one frequency point of the ring bench"""
+    time = vectors["time"]
+    half = 0.5 * np.mean(vectors["v(vdd_load)"])
+    ring = vectors["v(ringp)"] - vectors["v(ringn)"]
+    edges = measure.crossings(time, ring, 0.0, "rising")
+    starts, stops = pulse_centres(time, vectors["v(inj)"], half)
+    if starts.size < 3:
+        raise MeasurementError(f"{starts.size} injection pulses, too few")
+
+    # Take the free-running frequency over the 8 ns before the first test pulse
+    free_edges = measure.in_window(edges, starts[1] - 8e-9, starts[1])
+    if free_edges.size < 3:
+        raise MeasurementError("ring not running before the first test pulse")
+    frequency = (free_edges.size - 1) / (free_edges[-1] - free_edges[0])
+
+    # Leave out the pulse that starts the ring and the first one after it
+    phases, jumps = phase_jumps(edges, starts[2:], stops[2:])
+    advance, retard, beta, lock = phase_response(phases, jumps)
+    return [
+        ("inject_freq_ghz", frequency / 1e9),
+        ("inject_pulses", phases.size),
+        ("inject_advance_cycles", advance),
+        ("inject_retard_cycles", retard),
+        ("inject_beta", beta),
+        ("inject_lock_phase_cycles", lock),
+    ]
+
+
+def settle_figures(vectors):
+    """Return the settling figures of the ring bench's free run after enable"""
+    time = vectors["time"]
+    half = 0.5 * np.mean(vectors["v(vdd_load)"])
+    enable = measure.crossings(time, vectors["v(ring_en)"], half, "rising")
+    if enable.size != 1:
+        raise MeasurementError(f"ring enable rises {enable.size} times in the settling run")
+    ring = vectors["v(ringp)"] - vectors["v(ringn)"]
+    settle, settled = settling_time(time, ring, enable[0], 0.0, final=15e-9)
+    return [("settle_ns", settle * 1e9), ("settled_ghz", settled / 1e9)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="print the ring bench's injection and settling figures")
+    parser.add_argument("folder", type=Path, nargs="?", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--points", default="1200,600", help="frequency points in MHz, as the deck names its files")
+    arguments = parser.parse_args()
+    folder = arguments.folder
+    if folder is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("give a folder or set SIGNOFF_DIR")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+
+    # Read every record first, because a missing or garbled one means that the deck failed
+    parts = [(f"inject_{name}", point_figures) for name in arguments.points.split(",")]
+    parts.append(("settle", settle_figures))
+    records = []
+    try:
+        for file_name, function in parts:
+            records.append((file_name, function, measure.read_vectors(folder / file_name)))
+    except MeasurementError as error:
+        print(f"ring bench records: {error}", file=sys.stderr)
+        return 1
+
+    # Print what each record gives, and leave out a figure that it cannot give
+    for file_name, function, vectors in records:
+        try:
+            figures = function(vectors)
+        except MeasurementError as error:
+            print(f"{file_name}: not measured: {error}", file=sys.stderr)
+            continue
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

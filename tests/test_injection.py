@@ -1,0 +1,218 @@
+"""Injection phase response and settling tests"""
+
+import numpy as np
+import pytest
+
+from nemtrak import injection
+from nemtrak.measure import MeasurementError
+
+NS = 1e-9
+PS = 1e-12
+
+
+def response(phase):
+    """A known phase response: advance 0.06, retard 0.05, stable zero at 0.25 with slope -0.4"""
+    phase = np.asarray(phase) % 1.0
+    jump = np.where(phase < 0.25, 0.06 * np.sin(np.pi * phase / 0.25 / 2 + np.pi / 2), 0.0)
+    rising = (phase >= 0.25) & (phase < 0.375)
+    jump = np.where(rising, -0.4 * (phase - 0.25), jump)
+    late = phase >= 0.375
+    jump = np.where(late, -0.05 * np.sin(np.pi * (phase - 0.375) / 0.625), jump)
+    return jump
+
+
+def known_points(count=60):
+    phases = (np.arange(count) * 0.618034) % 1.0
+    return phases, response(phases)
+
+
+def ring_with_pulses(jumps_at, period=0.8 * NS, cycles=200, drift=0.0, spacing=6.5):
+    """Ring edges with a phase jump at each pulse, and the pulses' starts and stops"""
+    phase_shift = 0.0
+    edges = []
+    starts = []
+    stops = []
+    time = 0.0
+    pulse_index = 0
+    next_pulse = 3.3 * period
+    for cycle in range(cycles):
+        local = period * (1 + drift * time / NS)
+        time += local
+        while next_pulse < time:
+            position = 1 - (time - next_pulse) / local
+            jump = jumps_at(position)
+            starts.append(next_pulse - 50 * PS)
+            stops.append(next_pulse + 50 * PS)
+            time -= jump * local
+            phase_shift += jump
+            pulse_index += 1
+            next_pulse += (spacing + 0.37 * (pulse_index % 3)) * period
+        edges.append(time)
+    return np.array(edges), np.array(starts), np.array(stops)
+
+
+# Phase jumps from edges
+
+def test_jumps_recover_a_known_response():
+    edges, starts, stops = ring_with_pulses(lambda phase: float(response(phase)))
+    phases, jumps = injection.phase_jumps(edges, starts, stops)
+    assert phases.size > 20
+    assert jumps == pytest.approx(response(phases), abs=2e-3)
+
+
+def test_jumps_ignore_a_slow_drift_of_the_period():
+    edges, starts, stops = ring_with_pulses(lambda phase: 0.05, drift=1e-3)
+    phases, jumps = injection.phase_jumps(edges, starts, stops)
+    assert jumps == pytest.approx(0.05, abs=1e-3)
+
+
+def test_an_advance_reads_positive_and_a_retard_negative():
+    for size in (0.03, -0.03):
+        edges, starts, stops = ring_with_pulses(lambda phase: size)
+        _, jumps = injection.phase_jumps(edges, starts, stops)
+        assert np.all(np.sign(jumps) == np.sign(size))
+
+
+def test_jumps_need_rising_edges():
+    with pytest.raises(MeasurementError):
+        injection.phase_jumps([3.0, 2.0, 1.0], [1.5], [1.6])
+
+
+def test_jumps_need_pulses_with_edges_either_side():
+    edges = np.arange(10) * NS
+    with pytest.raises(MeasurementError):
+        injection.phase_jumps(edges, [0.5 * NS], [0.6 * NS])
+
+
+# Figures of the phase response
+
+def test_response_figures_of_a_known_response():
+    advance, retard, beta, lock = injection.phase_response(*known_points())
+    assert advance == pytest.approx(0.06, abs=2e-3)
+    assert retard == pytest.approx(0.05, abs=2e-3)
+    assert beta == pytest.approx(0.4, rel=0.05)
+    assert lock == pytest.approx(0.25, abs=0.01)
+
+
+def test_response_takes_the_stable_zero_and_not_the_unstable_one():
+    phases, jumps = known_points()
+    _, _, beta, lock = injection.phase_response(phases, jumps)
+    reversed_advance, reversed_retard, reversed_beta, reversed_lock = injection.phase_response(
+        (1 - phases) % 1.0, -jumps)
+    assert lock == pytest.approx(0.25, abs=0.01)
+    assert reversed_advance == pytest.approx(0.05, abs=2e-3)
+    assert reversed_retard == pytest.approx(0.06, abs=2e-3)
+    assert reversed_lock == pytest.approx(0.75, abs=0.01)
+    assert reversed_beta == pytest.approx(0.4, rel=0.05)
+
+
+def test_response_picks_the_largest_jumps_in_either_order():
+    phases = np.linspace(0, 1, 40, endpoint=False)
+    jumps = 0.03 * np.sin(2 * np.pi * phases)
+    jumps[5] = 0.07
+    jumps[30] = -0.08
+    forward = injection.phase_response(phases, jumps)
+    backward = injection.phase_response(phases[::-1], jumps[::-1])
+    assert forward[:2] == pytest.approx((0.07, 0.08))
+    assert backward[:2] == pytest.approx((0.07, 0.08))
+
+
+def test_response_rejects_a_gap_in_the_cycle():
+    phases = np.linspace(0, 0.6, 30)
+    with pytest.raises(MeasurementError):
+        injection.phase_response(phases, response(phases))
+
+
+def test_response_rejects_one_sign():
+    phases = np.linspace(0, 1, 40, endpoint=False)
+    with pytest.raises(MeasurementError):
+        injection.phase_response(phases, 0.01 + 0.005 * np.sin(2 * np.pi * phases))
+
+
+def test_response_rejects_too_few_points():
+    with pytest.raises(MeasurementError):
+        injection.phase_response([0.1, 0.5, 0.9], [0.01, -0.01, 0.02])
+
+
+# Settling
+
+def settling_record(time_constant=15 * NS, step=0.05 * NS, stop=150 * NS):
+    """A ring enabled at 2 ns whose frequency settles exponentially from 1% fast to 1.2 GHz"""
+    time = np.arange(0, stop, step)
+    frequency = 1.2e9 * (1 + 0.01 * np.exp(-(time - 2 * NS) / time_constant))
+    phase = np.cumsum(frequency) * step
+    ring = np.where(time > 2 * NS, np.sin(2 * np.pi * phase), -1.0)
+    return time, ring
+
+
+def test_settling_of_a_known_exponential():
+    time, ring = settling_record()
+    settle, settled = injection.settling_time(time, ring, 2 * NS, 0.0, group=4)
+    # 1% decays to 0.05% after ln(20) time constants
+    assert settle == pytest.approx(15 * NS * np.log(20), abs=3 * NS)
+    assert settled == pytest.approx(1.2e9, rel=2e-4)
+
+
+def test_settling_rejects_a_record_still_drifting():
+    time, ring = settling_record(time_constant=40 * NS, stop=80 * NS)
+    with pytest.raises(MeasurementError):
+        injection.settling_time(time, ring, 2 * NS, 0.0)
+
+
+def test_settling_rejects_a_ring_that_never_runs():
+    time = np.arange(0, 50 * NS, 0.05 * NS)
+    with pytest.raises(MeasurementError):
+        injection.settling_time(time, np.zeros_like(time) - 1, 2 * NS, 0.0)
+
+
+# Files
+
+def run_main(folder, monkeypatch):
+    monkeypatch.setattr("sys.argv", ["injection", str(folder)])
+    return injection.main()
+
+
+def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "inject_" not in capsys.readouterr().out
+
+
+def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
+    for name in ("inject_1200", "inject_600", "settle"):
+        (tmp_path / name).write_text("time v(ringp) v(ringn) v(inj)\n0 1 0.5 0\n1e-9 x 1 1\n")
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_main_leaves_out_what_a_record_cannot_give(tmp_path, monkeypatch, capsys):
+    # A ring that never runs gives no figure, but the records are whole
+    time = np.arange(0, 20 * NS, 0.05 * NS)
+    flat = np.zeros_like(time)
+    columns = {"v(ringp)": flat + 1.0, "v(ringn)": flat + 1.0, "v(inj)": flat, "v(ring_en)": flat + 1.8,
+               "v(vdd_load)": flat + 1.8}
+    header = "time " + " ".join(columns)
+    rows = np.column_stack([time] + list(columns.values()))
+    for name in ("inject_1200", "inject_600", "settle"):
+        np.savetxt(tmp_path / name, rows, header=header, comments="")
+    assert run_main(tmp_path, monkeypatch) == 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_point_figures_of_a_synthetic_record():
+    # A sine ring whose phase jumps by the known response at each pulse
+    period = 0.8 * NS
+    edges, starts, stops = ring_with_pulses(lambda phase: float(response(phase)), period=period, cycles=400)
+    time = np.arange(0, edges[-1], 5 * PS)
+    phase = np.interp(time, edges, np.arange(edges.size), left=np.nan)
+    phase = np.where(np.isnan(phase), (time - edges[0]) / period, phase)
+    inject = np.zeros_like(time)
+    for start, stop in zip(starts, stops):
+        inject[(time >= start) & (time <= stop)] = 1.8
+    vectors = {"time": time, "v(ringp)": 1.5 + 0.2 * np.sin(2 * np.pi * phase),
+               "v(ringn)": 1.5 - 0.2 * np.sin(2 * np.pi * phase), "v(inj)": inject,
+               "v(vdd_load)": np.full_like(time, 1.8)}
+    figures = dict(injection.point_figures(vectors))
+    assert figures["inject_freq_ghz"] == pytest.approx(1.25, rel=5e-3)
+    assert figures["inject_advance_cycles"] == pytest.approx(0.06, abs=4e-3)
+    assert figures["inject_retard_cycles"] == pytest.approx(0.05, abs=4e-3)
+    assert figures["inject_beta"] == pytest.approx(0.4, rel=0.1)
