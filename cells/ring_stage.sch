@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l124 lab=band_t6}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l126 lab=vss}
 T {W 3u: on-resistance time constant under 10 ps} 740 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MJI W=5.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MJI W=4.9 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 2420 270 0 0 {name=l127 lab=injs}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l128 lab=vbn}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l130 lab=vss}
-T {W 5.2u: 0.22 of the tail current, so one pulse moves the phase by a set share of a period at any control voltage and temperature} 2340 360 0 0 0.2 0.2 {}
+T {W 4.9u: 0.2 of the tail current, so one pulse moves the phase by a set share of a period at any control voltage} 2340 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MJB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l132 lab=band_t3}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l133 lab=injl}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l134 lab=vss}
 T {W 2u: adds the second leg from band 4 up} 2340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MJL W=3.9 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MJL W=2.8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,4 +319,4 @@ C {devices/lab_pin.sym} 2420 870 0 0 {name=l135 lab=injl}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l136 lab=vbn}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 2420 900 0 0 {name=l138 lab=vss}
-T {W 3.9u: raises the current 1.75 times from band 4 up, where the band capacitors halve the frequency} 2340 960 0 0 0.2 0.2 {}
+T {W 2.8u: raises the current 1.57 times from band 4 up, where the band capacitors halve the frequency} 2340 960 0 0 0.2 0.2 {}

@@ -84,51 +84,69 @@ def phase_jumps(edges, starts, stops, before=3, skip=2, after=3, tolerance=2e-3)
 
 # Figures of the phase response
 
-def phase_response(phases, jumps, span=0.1, largest_gap=0.2, least=3):
+def fit_response(phases, jumps, harmonics=5):
+    """Return the Fourier coefficients (constant, then cosine and sine of each harmonic) fitted to a phase response"""
+    order = np.arange(1, harmonics + 1)
+    angle = 2 * np.pi * np.outer(phases, order)
+    design = np.column_stack((np.ones_like(phases), np.cos(angle), np.sin(angle)))
+    coefficients = np.linalg.lstsq(design, jumps, rcond=None)[0]
+    return coefficients, jumps - design @ coefficients
+
+
+def evaluate_response(coefficients, phases):
+    """Return the fitted jump and its slope at the given phases"""
+    harmonics = (coefficients.size - 1) // 2
+    order = np.arange(1, harmonics + 1)
+    angle = 2 * np.pi * np.outer(phases, order)
+    cosine = coefficients[1:harmonics + 1]
+    sine = coefficients[harmonics + 1:]
+    value = coefficients[0] + np.cos(angle) @ cosine + np.sin(angle) @ sine
+    slope = 2 * np.pi * (np.cos(angle) @ (order * sine) - np.sin(angle) @ (order * cosine))
+    return value, slope
+
+
+def phase_response(phases, jumps, harmonics=5, largest_gap=0.2, tolerance=2e-3):
     """Return (advance, retard, beta, lock phase) of a phase response, in cycles.
 
-    Advance and retard are the largest jump each way (both positive). beta is
-    the negative slope at the stable zero, where the jump turns from advance to
-    retard as the pulse moves later in the cycle, fitted over span either side.
+    The jumps are fitted with a Fourier series, because the pulses land at
+    scattered phases and the response is steepest at its stable zero, where a
+    straight line through the nearest pulses reads low. Advance and retard are
+    the fitted curve's largest jump each way (both positive). beta is the
+    negative slope at the stable zero, where the jump turns from advance to
+    retard as the pulse moves later in the cycle.
     """
     phases = np.asarray(phases, dtype=float) % 1.0
     jumps = np.asarray(jumps, dtype=float)
-    if phases.shape != jumps.shape or phases.ndim != 1 or phases.size < 2 * least:
-        raise MeasurementError(f"phase response needs at least {2 * least} points")
-    order = np.argsort(phases)
-    phases = phases[order]
-    jumps = jumps[order]
+    least = 2 * (2 * harmonics + 1)
+    if phases.shape != jumps.shape or phases.ndim != 1 or phases.size < least:
+        raise MeasurementError(f"phase response needs at least {least} points")
 
     # Check that the pulses cover the whole cycle
-    gaps = np.diff(np.concatenate((phases, [phases[0] + 1.0])))
+    ordered = np.sort(phases)
+    gaps = np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))
     if gaps.max() > largest_gap:
         raise MeasurementError(f"pulses leave {gaps.max():.3f} cycles of the ring cycle unsampled")
-    advance = jumps.max()
-    retard = -jumps.min()
+
+    # Fit the response and reject one that the series cannot follow
+    coefficients, residual = fit_response(phases, jumps, harmonics)
+    if np.sqrt(np.mean(residual ** 2)) > tolerance:
+        raise MeasurementError(f"phase response departs {np.sqrt(np.mean(residual ** 2)):.4f} cycles from its fit")
+    grid = np.linspace(0.0, 1.0, 4000, endpoint=False)
+    value, _ = evaluate_response(coefficients, grid)
+    advance = value.max()
+    retard = -value.min()
     if advance <= 0 or retard <= 0:
         raise MeasurementError("the phase response does not change sign")
 
-    # Fit the slope around each change from advance to retard
-    following = np.roll(jumps, -1)
-    candidates = np.flatnonzero((jumps > 0) & (following <= 0))
-    stable = []
-    for index in candidates:
-        next_phase = phases[(index + 1) % phases.size] + (index + 1 == phases.size)
-        guess = phases[index] + jumps[index] / (jumps[index] - following[index]) * (next_phase - phases[index])
-        distance = (phases - guess + 0.5) % 1.0 - 0.5
-        near = np.abs(distance) <= span
-        if np.count_nonzero(near) < least:
-            raise MeasurementError(f"fewer than {least} pulses within {span} cycles of the zero")
-        slope, intercept = np.polyfit(distance[near], jumps[near], 1)
-        if slope < 0:
-            stable.append((-slope, (guess - intercept / slope) % 1.0))
-    if not stable:
-        raise MeasurementError("no stable zero in the phase response")
-    lock = stable[0][1]
-    if any(abs((other - lock + 0.5) % 1.0 - 0.5) > span for _, other in stable):
-        raise MeasurementError("the phase response has more than one stable zero")
-    beta = max(value for value, _ in stable)
-    return advance, retard, beta, lock
+    # Find the one change from advance to retard
+    following = np.roll(value, -1)
+    stable = np.flatnonzero((value > 0) & (following <= 0))
+    if stable.size != 1:
+        raise MeasurementError(f"the phase response has {stable.size} stable zeros")
+    index = stable[0]
+    lock = (grid[index] + value[index] / (value[index] - following[index]) / grid.size) % 1.0
+    _, slope = evaluate_response(coefficients, np.array([lock]))
+    return advance, retard, -slope[0], lock
 
 
 # Settling after enable

@@ -11,17 +11,18 @@ PS = 1e-12
 
 
 def response(phase):
-    """A known phase response: advance 0.06, retard 0.05, stable zero at 0.25 with slope -0.4"""
+    """A known phase response with its stable zero at 0.25 and a slope there of -0.4"""
     phase = np.asarray(phase) % 1.0
-    jump = np.where(phase < 0.25, 0.06 * np.sin(np.pi * phase / 0.25 / 2 + np.pi / 2), 0.0)
-    rising = (phase >= 0.25) & (phase < 0.375)
-    jump = np.where(rising, -0.4 * (phase - 0.25), jump)
-    late = phase >= 0.375
-    jump = np.where(late, -0.05 * np.sin(np.pi * (phase - 0.375) / 0.625), jump)
-    return jump
+    return 0.05 * np.sin(2 * np.pi * (0.25 - phase)) + 0.0159155 * np.sin(4 * np.pi * (0.25 - phase))
 
 
-def known_points(count=60):
+def extremes(function):
+    grid = np.linspace(0, 1, 100000, endpoint=False)
+    values = function(grid)
+    return values.max(), -values.min()
+
+
+def known_points(count=40):
     phases = (np.arange(count) * 0.618034) % 1.0
     return phases, response(phases)
 
@@ -88,33 +89,41 @@ def test_jumps_need_pulses_with_edges_either_side():
 
 def test_response_figures_of_a_known_response():
     advance, retard, beta, lock = injection.phase_response(*known_points())
-    assert advance == pytest.approx(0.06, abs=2e-3)
-    assert retard == pytest.approx(0.05, abs=2e-3)
-    assert beta == pytest.approx(0.4, rel=0.05)
-    assert lock == pytest.approx(0.25, abs=0.01)
+    expected_advance, expected_retard = extremes(response)
+    assert advance == pytest.approx(expected_advance, abs=1e-3)
+    assert retard == pytest.approx(expected_retard, abs=1e-3)
+    # slope at 0.25 is 2 pi 0.05 + 4 pi 0.0159155 = 0.5142
+    assert beta == pytest.approx(2 * np.pi * 0.05 + 4 * np.pi * 0.0159155, rel=0.02)
+    assert lock == pytest.approx(0.25, abs=0.005)
 
 
 def test_response_takes_the_stable_zero_and_not_the_unstable_one():
     phases, jumps = known_points()
-    _, _, beta, lock = injection.phase_response(phases, jumps)
-    reversed_advance, reversed_retard, reversed_beta, reversed_lock = injection.phase_response(
-        (1 - phases) % 1.0, -jumps)
-    assert lock == pytest.approx(0.25, abs=0.01)
-    assert reversed_advance == pytest.approx(0.05, abs=2e-3)
-    assert reversed_retard == pytest.approx(0.06, abs=2e-3)
-    assert reversed_lock == pytest.approx(0.75, abs=0.01)
-    assert reversed_beta == pytest.approx(0.4, rel=0.05)
+    _, _, _, lock = injection.phase_response(phases, jumps)
+    mirrored = injection.phase_response((1 - phases) % 1.0, -jumps)
+    assert lock == pytest.approx(0.25, abs=0.005)
+    assert mirrored[3] == pytest.approx(0.75, abs=0.005)
+    assert mirrored[0] == pytest.approx(extremes(response)[1], abs=1e-3)
 
 
-def test_response_picks_the_largest_jumps_in_either_order():
-    phases = np.linspace(0, 1, 40, endpoint=False)
-    jumps = 0.03 * np.sin(2 * np.pi * phases)
-    jumps[5] = 0.07
-    jumps[30] = -0.08
-    forward = injection.phase_response(phases, jumps)
-    backward = injection.phase_response(phases[::-1], jumps[::-1])
-    assert forward[:2] == pytest.approx((0.07, 0.08))
-    assert backward[:2] == pytest.approx((0.07, 0.08))
+def test_response_picks_the_larger_lobe_in_either_order():
+    # Two advance lobes of unequal height, sampled forwards and backwards
+    def lobes(phase):
+        return 0.04 * np.sin(2 * np.pi * phase) + 0.02 * np.sin(6 * np.pi * phase) - 0.01
+    phases = (np.arange(50) * 0.618034) % 1.0
+    expected = extremes(lobes)
+    forward = injection.phase_response(phases, lobes(phases))
+    backward = injection.phase_response(phases[::-1], lobes(phases[::-1]))
+    assert forward[:2] == pytest.approx(expected, abs=1e-3)
+    assert backward[:2] == pytest.approx(expected, abs=1e-3)
+
+
+def test_response_rejects_a_rough_response():
+    phases = (np.arange(40) * 0.618034) % 1.0
+    jumps = response(phases)
+    jumps[7] += 0.05
+    with pytest.raises(MeasurementError):
+        injection.phase_response(phases, jumps)
 
 
 def test_response_rejects_a_gap_in_the_cycle():
@@ -130,8 +139,9 @@ def test_response_rejects_one_sign():
 
 
 def test_response_rejects_too_few_points():
+    phases = np.linspace(0, 1, 12, endpoint=False)
     with pytest.raises(MeasurementError):
-        injection.phase_response([0.1, 0.5, 0.9], [0.01, -0.01, 0.02])
+        injection.phase_response(phases, response(phases))
 
 
 # Settling
@@ -212,7 +222,8 @@ def test_point_figures_of_a_synthetic_record():
                "v(ringn)": 1.5 - 0.2 * np.sin(2 * np.pi * phase), "v(inj)": inject,
                "v(vdd_load)": np.full_like(time, 1.8)}
     figures = dict(injection.point_figures(vectors))
+    expected_advance, expected_retard = extremes(response)
     assert figures["inject_freq_ghz"] == pytest.approx(1.25, rel=5e-3)
-    assert figures["inject_advance_cycles"] == pytest.approx(0.06, abs=4e-3)
-    assert figures["inject_retard_cycles"] == pytest.approx(0.05, abs=4e-3)
-    assert figures["inject_beta"] == pytest.approx(0.4, rel=0.1)
+    assert figures["inject_advance_cycles"] == pytest.approx(expected_advance, abs=3e-3)
+    assert figures["inject_retard_cycles"] == pytest.approx(expected_retard, abs=3e-3)
+    assert figures["inject_beta"] == pytest.approx(0.514, rel=0.05)
