@@ -298,7 +298,7 @@ if failures = 0
     * Start the ring enabled, its bias at the operating point, and space the test pulses 6.5 ring periods
     * apart. Offset each by a fraction of a period from a van der Corput sequence, so that the pulses
     * spread over the whole cycle and cannot lock the ring.
-    let pulses = 30
+    let pulses = 40
     let edges = vector(8 * pulses + 10)
     let k = 0
     while k lt 10

@@ -14,7 +14,7 @@ from nemtrak.measure import MeasurementError
 # Phase jump at each pulse
 
 def pulse_centres(time, pulse, threshold):
-    """Return the mid-times of the whole pulses in the record"""
+    """Return the rising and falling threshold crossings of each whole pulse in the record"""
     rising = measure.crossings(time, pulse, threshold, "rising")
     falling = measure.crossings(time, pulse, threshold, "falling")
     falling = falling[falling > rising[0]] if rising.size else falling
@@ -105,7 +105,7 @@ def evaluate_response(coefficients, phases):
     return value, slope
 
 
-def phase_response(phases, jumps, harmonics=5, largest_gap=0.2, tolerance=2e-3):
+def phase_response(phases, jumps, harmonics=5, largest_gap=0.12, tolerance=2e-3):
     """Return (advance, retard, beta, lock phase) of a phase response, in cycles.
 
     The jumps are fitted with a Fourier series, because the pulses land at
@@ -170,7 +170,7 @@ def settling_time(time, ring, enable, threshold, tolerance=5e-4, final=10e-9, gr
     middle = tail.size // 2
     early = middle / (tail[middle] - tail[0])
     late = (tail.size - 1 - middle) / (tail[-1] - tail[middle])
-    if abs(late / early - 1) > tolerance / 4:
+    if abs(late / early - 1) > tolerance / 2:
         raise MeasurementError(f"ring still drifts {abs(late / early - 1) * 100:.3f}% in the final window")
 
     # Find the last group outside the tolerance

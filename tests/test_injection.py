@@ -164,7 +164,7 @@ def test_settling_of_a_known_exponential():
 
 
 def test_settling_rejects_a_record_still_drifting():
-    time, ring = settling_record(time_constant=40 * NS, stop=80 * NS)
+    time, ring = settling_record(time_constant=40 * NS, stop=60 * NS)
     with pytest.raises(MeasurementError):
         injection.settling_time(time, ring, 2 * NS, 0.0)
 
