@@ -292,6 +292,18 @@ if failures = 0
       alter @vref[pwl] = start
       tran $&tstep 200n
       wrdata settle v(ringp) v(ringn) v(ring_en) v(vdd_load)
+
+      * Space the test pulses by the settled period, so that their phases do not drift
+      let vd = v(ringp) - v(ringn)
+      let ta = -1
+      let tb = -1
+      meas tran ta when vd=0 rise=1 td=185n > /dev/null
+      meas tran tb when vd=0 rise=11 td=185n > /dev/null
+      setplot const
+      if tran1.ta gt 0 and tran1.tb gt tran1.ta
+        let tring = (tran1.tb - tran1.ta) / 10
+        let tstep = tring / 50
+      end
       destroy tran1
     end
 

@@ -105,7 +105,7 @@ def evaluate_response(coefficients, phases):
     return value, slope
 
 
-def phase_response(phases, jumps, harmonics=5, largest_gap=0.12, tolerance=2e-3):
+def phase_response(phases, jumps, harmonics=5, largest_gap=0.16, tolerance=2e-3):
     """Return (advance, retard, beta, lock phase) of a phase response, in cycles.
 
     The jumps are fitted with a Fourier series, because the pulses land at
