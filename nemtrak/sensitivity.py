@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -12,6 +13,13 @@ TOP_CODE = 7
 
 class SensitivityError(ValueError):
     pass
+
+
+class Step(NamedTuple):
+    locked: bool
+    mean_error: Optional[float]
+    worst_error: Optional[float]
+    edges: int
 
 
 def _checked(values, name):
@@ -68,25 +76,43 @@ def output_period(edges):
     return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
-def period_error(edges, input_period):
-    """Worst relative error of each output period against twice the input period"""
+def period_errors(edges, input_period):
+    """Relative error of the mean output period and of the worst single one against twice the input period"""
     if not input_period > 0:
         raise SensitivityError("input period must be positive")
-    output_period(edges)
+    mean = output_period(edges)
     periods = np.diff(np.asarray(edges, dtype=float))
-    return float(np.max(np.abs(periods / (2.0 * input_period) - 1.0)))
+    target = 2.0 * input_period
+    return float(abs(mean / target - 1.0)), float(np.max(np.abs(periods / target - 1.0)))
+
+
+def period_error(edges, input_period):
+    """Relative error of the mean output period, the figure that judges lock"""
+    return period_errors(edges, input_period)[0]
 
 
 def is_locked(edges, input_period, tolerance=LOCK_TOLERANCE):
-    return period_error(edges, input_period) <= tolerance
+    return bool(period_error(edges, input_period) <= tolerance)
 
 
-def classify_windows(edges, windows, input_period, tolerance=LOCK_TOLERANCE):
-    """Input-locked (True) or not for each (start, stop) window of one record.
+def least_edges(start, stop, input_period):
+    """Fewest edges a divided window may hold: its whole output periods less one, and never under 3"""
+    if not stop > start:
+        raise SensitivityError(f"window {start}..{stop} is empty")
+    if not input_period > 0:
+        raise SensitivityError("input period must be positive")
+    # Round the window to whole output periods, so rounding of the times costs no edge
+    expected = int(round((stop - start) / (2.0 * input_period)))
+    return max(3, expected - 1)
 
-    A window is locked when every output period inside it is within the tolerance of
-    twice the input period and no edge is missing. A window with too few edges holds
-    a stalled or self-oscillating divider and is not locked.
+
+def judge_windows(edges, windows, input_period, tolerance=LOCK_TOLERANCE):
+    """Lock, mean period error and worst single period error for each (start, stop) window.
+
+    A window is input-locked when its mean output period is within the tolerance of twice
+    the input period and no edge is missing. The worst single period is reported beside
+    it and does not judge. A window with too few edges holds a stalled or self-oscillating
+    divider, is not locked, and has no period errors (None).
     """
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):
@@ -95,17 +121,21 @@ def classify_windows(edges, windows, input_period, tolerance=LOCK_TOLERANCE):
         raise SensitivityError("input period must be positive")
     if len(windows) == 0:
         raise SensitivityError("no windows to classify")
-    states = []
+    judged = []
     for start, stop in windows:
-        if not stop > start:
-            raise SensitivityError(f"window {start}..{stop} is empty")
+        least = least_edges(start, stop, input_period)
         inside = edges[(edges >= start) & (edges < stop)]
-        expected = (stop - start) / (2.0 * input_period)
-        if inside.size < max(3, expected - 1):
-            states.append(False)
+        if int(inside.size) < least:
+            judged.append(Step(False, None, None, int(inside.size)))
             continue
-        states.append(period_error(inside, input_period) <= tolerance)
-    return states
+        mean, single = period_errors(inside, input_period)
+        judged.append(Step(bool(mean <= tolerance), mean, single, int(inside.size)))
+    return judged
+
+
+def classify_windows(edges, windows, input_period, tolerance=LOCK_TOLERANCE):
+    """Input-locked (True) or not for each (start, stop) window of one record"""
+    return [step.locked for step in judge_windows(edges, windows, input_period, tolerance)]
 
 
 def _sweep(amplitudes, locked, descending):

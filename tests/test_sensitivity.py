@@ -106,6 +106,56 @@ def test_window_without_edges_is_not_locked():
     assert sensitivity.classify_windows(edges, windows, INPUT_PERIOD) == [True, False]
 
 
+def test_noisy_step_inside_one_percent_is_locked():
+    print("noisy step with its mean 0.9 percent off")
+    rng = np.random.default_rng(5)
+    output = 2.0 * INPUT_PERIOD * 1.009
+    edges = np.arange(24) * output + rng.uniform(-0.006, 0.006, 24) * output
+    edges[0], edges[-1] = 0.0, 23 * output
+    mean, single = sensitivity.period_errors(edges, INPUT_PERIOD)
+    assert mean == pytest.approx(0.009, rel=1e-6)
+    assert single > 0.01
+    assert sensitivity.is_locked(edges, INPUT_PERIOD)
+    window = [(-0.5 * output, 23.5 * output)]
+    step = sensitivity.judge_windows(edges, window, INPUT_PERIOD)[0]
+    assert step.locked and step.edges == 24
+    assert step.mean_error == pytest.approx(mean)
+    assert step.worst_error == pytest.approx(single)
+    assert sensitivity.classify_windows(edges, window, INPUT_PERIOD) == [True]
+
+
+def test_quiet_step_outside_one_percent_is_not_locked():
+    print("quiet step with its mean 1.1 percent off")
+    output = 2.0 * INPUT_PERIOD * 0.989
+    edges = np.arange(24) * output
+    assert not sensitivity.is_locked(edges, INPUT_PERIOD)
+    step = sensitivity.judge_windows(edges, [(-0.5 * output, 23.5 * output)], INPUT_PERIOD)[0]
+    assert not step.locked
+    assert step.mean_error == pytest.approx(0.011, rel=1e-6)
+
+
+def test_window_with_the_least_edge_count_passes():
+    print("window holding its expected count less one")
+    # This window is 10.000000000000002 output periods long in floating point
+    start = 5e-9
+    stop = start + 20 * INPUT_PERIOD
+    assert (stop - start) / (2 * INPUT_PERIOD) > 10
+    assert sensitivity.least_edges(start, stop, INPUT_PERIOD) == 9
+    edges = start + (np.arange(9) + 0.5) * 2 * INPUT_PERIOD
+    assert sensitivity.classify_windows(edges, [(start, stop)], INPUT_PERIOD) == [True]
+    assert sensitivity.classify_windows(edges[:-1], [(start, stop)], INPUT_PERIOD) == [False]
+    short = sensitivity.judge_windows(edges[:-1], [(start, stop)], INPUT_PERIOD)[0]
+    assert short.edges == 8 and short.mean_error is None
+
+
+def test_least_edges_never_under_three():
+    print("least edge count of short windows")
+    assert sensitivity.least_edges(0.0, 2 * INPUT_PERIOD, INPUT_PERIOD) == 3
+    assert sensitivity.least_edges(0.0, 12 * INPUT_PERIOD, INPUT_PERIOD) == 5
+    with pytest.raises(sensitivity.SensitivityError):
+        sensitivity.least_edges(1e-9, 1e-9, INPUT_PERIOD)
+
+
 # Sweeps and hysteresis
 def test_downward_sensitivity():
     print("downward sweep")
