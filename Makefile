@@ -9,12 +9,14 @@ export MPLCONFIGDIR := $(abspath build/matplotlib)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath build/xschem_home)
 CORNERS := tt ss_hot ff_cold
+CROSSINGS := ss_cold ff_hot_low ss_lowrc ff_highrc
+JOBS ?= $(shell nproc)
 CORNER ?= tt
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 ABOVE := $(basename $(notdir $(wildcard spice/*.spice)))
 
-.PHONY: all netlist models sim test signoff lock check clean
+.PHONY: all netlist models sim crossings test signoff lock check clean
 
 all: netlist models
 
@@ -47,6 +49,12 @@ build/models/%.spice: nemtrak/corners.py $(VENV)/installed
 # One design bench at one corner: make sim DECK=benches/blocks/cp.sp CORNER=tt
 sim: netlist build/models/$(CORNER).spice
 	scripts/sim $(DECK) $(CORNER)
+
+# Every design bench once at each crossing of the ranges, outside sign-off
+# Give JOBS to share the machine, nproc otherwise
+crossings: netlist $(CROSSINGS:%=build/models/%.spice)
+	rm -rf build/crossings
+	$(PYTHON) -m nemtrak.crossings --jobs $(JOBS) --out build/crossings
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,15 @@ CORNERS = {
     "ff_cold": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "low", "rc": "low"},
 }
 
+# Crossings of the specification's ranges, run once outside sign-off
+CROSSINGS = {
+    "ss_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "rescap": "typical", "rc": "typical"},
+    "ff_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "rescap": "typical", "rc": "typical"},
+    "ss_lowrc": {"process": "ss", "vdd": 1.71, "temp": 125, "rescap": "low", "rc": "low"},
+    "ff_highrc": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "high", "rc": "high"},
+}
+CORNERS.update(CROSSINGS)
+
 PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
 
 
