@@ -10,7 +10,8 @@ from pathlib import Path
 
 from nemtrak.corners import CROSSINGS
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# A figure line as echo, print and .meas write it, the last with from, to, targ or trig after it
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"could not find a valid modelname|unable to open|no such command|singular matrix", re.I)
 WARNING = re.compile(r"^\s*warning\b", re.I)
@@ -130,6 +131,8 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--reference", default="build/sim")
     parser.add_argument("--jobs", type=int, default=0, help="parallel runs, nproc when 0")
+    parser.add_argument("--conditions", nargs="+", choices=list(CROSSINGS), default=list(CROSSINGS),
+                        help="run only these crossings, to finish an interrupted run")
     parser.add_argument("--summary-only", action="store_true")
     args = parser.parse_args()
 
@@ -138,7 +141,7 @@ def main():
     if not decks:
         print(f"no benches in {args.benches}", file=sys.stderr)
         return 1
-    conditions = list(CROSSINGS)
+    conditions = [name for name in CROSSINGS if name in args.conditions]
     jobs = args.jobs or os.cpu_count() or 1
     root = Path(args.out)
     root.mkdir(parents=True, exist_ok=True)
@@ -159,7 +162,7 @@ def main():
     references = [corner for corner in REFERENCES
                   if any((Path(args.reference) / f"{deck.stem}_{corner}" / "run.log").is_file() for deck in decks)]
     try:
-        text = summary(decks, conditions, root, references, args.reference)
+        text = summary(decks, list(CROSSINGS), root, references, args.reference)
     except CrossingError as error:
         print(f"crossings failed: {error}", file=sys.stderr)
         return 1

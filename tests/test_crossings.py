@@ -12,6 +12,7 @@ m4_ring1200 ratio failed
 Error: no such vector xdut.pulse
 timestep too small; time = 1.2e-08
 cin_ff = 3.1
+vbias_code4         =  8.653058e-01 from=  1.850000e-07 to=  2.000010e-07
 """
 
 
@@ -20,7 +21,7 @@ def test_log_figures_faults_and_notes(tmp_path):
     log = tmp_path / "run.log"
     log.write_text(LOG)
     figures, faults, notes = crossings.read_log(log)
-    assert figures == {"duty_pct1": 48.12, "ckr_delay_ps1": 121.5, "cin_ff": 3.1}
+    assert figures == {"duty_pct1": 48.12, "ckr_delay_ps1": 121.5, "cin_ff": 3.1, "vbias_code4": 0.8653058}
     assert faults == ["Error: no such vector xdut.pulse", "timestep too small; time = 1.2e-08"]
     assert notes == ["m4_ring1200 ratio failed"]
 
