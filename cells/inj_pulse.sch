@@ -68,7 +68,7 @@ C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=xrdrv VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} -40 600 0 0 {name=l31 lab=repb}
 C {devices/lab_pin.sym} 40 600 0 0 {name=l32 lab=rep}
 T {replica of the switch driver} 40 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MRSW W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MRSW W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l34 lab=rep}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l36 lab=vss}
-T {dummy injection switch gate, W 4u} 440 640 0 0 0.2 0.2 {}
+T {W 2: dummy of the injection switch gate in stage 3} 440 640 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 600 0 0 {name=xt1a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 600 0 0 {name=l37 lab=rep}
 C {devices/lab_pin.sym} 840 600 0 0 {name=l38 lab=t1a}
@@ -85,35 +85,19 @@ C {sky130_stdcells/inv_1.sym} 1200 600 0 0 {name=xt1b VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1160 600 0 0 {name=l39 lab=t1a}
 C {devices/lab_pin.sym} 1240 600 0 0 {name=l40 lab=t1}
 T {trim pair} 1240 670 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 600 0 0 {name=xt2a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 600 0 0 {name=l41 lab=t1}
-C {devices/lab_pin.sym} 1640 600 0 0 {name=l42 lab=t2a}
-T {trim pair} 1640 670 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2000 600 0 0 {name=xt2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 600 0 0 {name=l43 lab=t2a}
-C {devices/lab_pin.sym} 2040 600 0 0 {name=l44 lab=t2}
-T {trim pair} 2040 670 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 900 0 0 {name=xt3a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 900 0 0 {name=l45 lab=t2}
-C {devices/lab_pin.sym} 40 900 0 0 {name=l46 lab=t3a}
-T {trim pair} 40 970 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 400 900 0 0 {name=xt3b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 360 900 0 0 {name=l47 lab=t3a}
-C {devices/lab_pin.sym} 440 900 0 0 {name=l48 lab=t3}
-T {trim pair} 440 970 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 800 900 0 0 {name=xt4a VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 900 0 0 {name=l49 lab=t3}
-C {devices/lab_pin.sym} 840 900 0 0 {name=l50 lab=t4a}
-T {trim pair} 840 970 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1200 900 0 0 {name=xt4b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 900 0 0 {name=l51 lab=t4a}
-C {devices/lab_pin.sym} 1240 900 0 0 {name=l52 lab=t4}
-T {trim pair} 1240 970 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 1600 900 0 0 {name=xrflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 880 0 0 {name=l53 lab=t4}
+C {devices/lab_pin.sym} 1510 880 0 0 {name=l53 lab=t1}
 C {devices/lab_pin.sym} 1510 900 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1510 920 0 0 {name=l55 lab=refbuf}
 C {devices/lab_pin.sym} 1690 880 0 0 {name=l56 lab=refd}
 T {replica of the retiming clock-to-Q, cleared while ref is low} 1640 970 0 0 0.2 0.2 {}
-T {Trim refd by whole inverter pairs (xt1a/xt1b ... xt4a/xt4b, about 71 ps a pair at tt)
-or by inverter inputs hung on a chain node as loads. Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}
+T {Trim refd by whole inverter pairs (about 71 ps a pair at tt) or by inverter inputs hung on a
+chain node as loads (xl1, xl2). Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 800 1200 0 0 {name=xl1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 1200 0 0 {name=l980 lab=t1a}
+C {devices/lab_pin.sym} 840 1200 0 0 {name=l981 lab=load1}
+T {trim load on t1a} 840 1270 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 1200 0 0 {name=xl2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 1200 0 0 {name=l982 lab=t1a}
+C {devices/lab_pin.sym} 1240 1200 0 0 {name=l983 lab=load2}
+T {trim load on t1a} 1240 1270 0 0 0.2 0.2 {}

@@ -163,3 +163,105 @@ A second reading of the plan found the cases below. Their status is given in the
      - serious
      - Every entry to band search applies the Reset step's settings, all but the bias wait.
      - Logic bench cases pending (a MULT write from 8 to 16 and an acquisition retry).
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed by rerunning its benches on a clean tree and
+probing its deck, and the plan of the work that followed was read once more. The cases are
+below, with the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Injection in the loop was about 20 times weaker than an ideal pulse showed, because the
+       kit-cell pulse is short and low and the injection device competed with the input pair at
+       the ring's common mode.
+     - serious
+     - The pulse switches a current source of its own, mirrored from ``vbn`` at about 0.2 of the
+       tail current, with a second leg for the slow bands. Strength is measured with
+       ``inj_pulse`` driving the ring.
+     - ``ring`` bench ``inject_advance_cycles`` and ``inject_retard_cycles`` at 0.6 and 1.2 GHz
+       at both temperature ends (rows ``inject_advance``, ``inject_retard``).
+   * - R13
+     - The preset came from a ring that had not settled, so the loop started about 1% off.
+     - serious
+     - Presets are solved in ring-level decks at the loop's own time step, after the ring has
+       settled, and the divider is released only once it has. The replica's swing loop and the
+       V-to-I start within tens of ns of ``en``.
+     - ``ring`` bench ``settle_ns``, ``loop`` bench ``preset_settle_ns`` and
+       ``start_error_ppm``.
+   * - R14
+     - The pump was not charge-neutral into the real filter, and its dummy follower sat 45 mV
+       off ``vctrl``.
+     - serious
+     - The pump bias stays up when ``cp_en`` is low, the follower is faster and balanced, and
+       the tracking gear gives 420 uA.
+     - ``pump`` bench (rows ``pump_gain``, ``pump_follower_offset``; ``pump_standing_current``
+       is pending at ss_hot and ff_cold).
+   * - R15
+     - The inverter-chain replica did not track the CML-to-CMOS path, and the first ``fb`` after
+       release landed 3.5 ns off at ss_hot.
+     - serious
+     - The clock is taken from the ring crossing that injection locks near the pulse centre, so
+       the replica copies no share of the period. ``tspc_div`` releases the divider a reference
+       cycle before the counter, so the divider buffer has settled and the divider's phase is
+       fixed.
+     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``). The alignment bench with
+       mismatch samples is pending.
+   * - R16
+     - The extractor judged the worst single period of a step and compared edge counts as
+       floating-point numbers.
+     - minor
+     - Each step is judged by its mean period, the worst period is reported beside it, and edge
+       counts are integers.
+     - Extractor tests with a noisy step just inside 1% and a window with exactly the least
+       count.
+   * - R17
+     - The loop bench at ff_cold passed its time limit on a busy machine.
+     - minor
+     - Presets run on ring-level decks without the divider logic and pump, and the code search
+       is one transient.
+     - ``loop`` bench ``cpu_min`` at every corner.
+   * - R18
+     - The loop bench with its later step and ripple cycles would pass its limit.
+     - serious
+     - Presets from ring-level decks that settle once, and one transient a corner.
+     - ``loop`` bench ``preset_cpu_min`` and ``cpu_min``.
+   * - R19
+     - A beta window of 0.3 to 0.6 cannot fit the 0.5 to 2 MHz bandwidth.
+     - serious
+     - Beta 0.3 to 0.45 and a tracking pump of 420 uA.
+     - ``ring`` bench ``inject_beta`` (row ``inject_beta``, pending: 0.40 to 0.70).
+   * - R20
+     - The PFD's mean error cannot show a replica error.
+     - serious
+     - The injection's correction per reference cycle is measured directly.
+     - ``loop`` bench ``inject_correction_ps`` (row ``inject_correction``).
+   * - R21
+     - A 5 mV start leaves 8 to 10 ps of drift in cycles 30 to 40.
+     - serious
+     - The corner run starts from presets solved within 1 mV and the 200 ps reference shift.
+     - ``loop`` bench ``drift_ps`` beside ``dj_pp_ps``.
+   * - R22
+     - An override entry through the Reset settings kicks ``vctrl``, and no step of the sequence
+       fits a run that starts locked.
+     - serious
+     - A test entry at reset release, then a release-and-track path.
+     - Logic bench case pending (the logic is not built).
+   * - R23
+     - The filter preset, the retiming setup, the first-edge limit, the swing margin and the
+       crossings had no owner or number.
+     - minor
+     - Preset within 1 us, retiming setup at least 30 ps, first edge within 75 ps, least swing
+       at least 0.37 V, and the crossings run before the corners close.
+     - ``pump`` bench ``preset_us`` (row ``filter_preset``), ``retime`` bench (row
+       ``retime_setup``), ``ring`` bench (row ``ring_swing_floor``, pending) and
+       ``doc/crossings.rst``.

@@ -47,12 +47,48 @@ Shorter input pair
   An input pair at L 0.2 um ran 30% faster, but the swing fell 12% and the ss drift rose to
   7.3%. It is back at L 0.3 um, twice the minimum, which also keeps flicker noise down.
 
-Band held over temperature at the fast corner (open)
+Band held over temperature at the fast corner (met on the band choice only)
   The ``ring`` bench at ff_cold and -40 C chose band 4 for 1.2 GHz, with the target at 82% of
   its tuning. Held at 125 C, that band stops 4.9% short of 1.2 GHz, so a die locked cold would
-  lose lock as it warms (row ``ring_held_band``). The 1.2 steps between bands and the 1.25 to
-  1.35 tuning of each band leave too little on both sides. Closer bands or a wider V-to-I range
-  are needed.
+  lose lock as it warms (row ``ring_held_band``). With the recentred V-to-I below, the bench now
+  picks band 3 (target at 19% of its tuning) and the row reads 5.8 to 6.2%. Band 4 lost to band
+  3 by only 2.2 points of position, and held at 125 C it would stop 5.0% short. The top of each
+  band loses 9% from -40 to 125 C at ff while its bottom loses 2%, so a robust margin needs about
+  1.6:1 of tuning against today's 1.32:1. Closer band steps alone leave -0.3% even at 1.06 a
+  step.
+
+Wider V-to-I range (attempt)
+  RV 48, RR 12 and MR 20/1 in ``ring_vtoi`` gave 13.4 to 15.1% of held-band margin, but the
+  greatest swing rose to 0.575 V at ff_cold and -40 C, the least swing fell to 0.343 V at ss_hot
+  and 125 C, and bands 6 and 7 at 0.4 V ran too slowly for the ring bench's window at ss_hot and
+  -40 C. It was reverted.
+
+Swing floor at the slow corner (open)
+  The least swing at ss_hot and 125 C is 0.351 to 0.353 V (``ring`` bench), against the 0.37 V
+  that leaves room for the drawn divider's load. The swing falls as the tail current rises
+  because the load resistor is fixed, so every wider tuning range spreads it further. A swing
+  reference made independent of vdd with an LVT diode brought ss and ff to the same drop, but
+  drift rose to 8.05% at ss and 8.69% at ff, so it was dropped (attempt 1). The wider V-to-I
+  above lowered the floor to 0.343 V (attempt 2).
+
+Slow swing loop after standby
+  ``ring_settle`` at tt took 131 ns from ``en`` to within 0.05% of the final frequency. In
+  standby ``vbp`` was parked at vdd, and the error amplifier (13 uA into about 0.8 pF) pulled it
+  down for 90 to 150 ns with the ring stalled. The compensation capacitor is split, with one part
+  kicked by an enable inverter so that ``vbp`` drops to about 0.3 vdd at once, the amplifier tail
+  is four times wider, and its mirror is 8/1 so that it no longer compresses at that current.
+
+V-to-I start-up
+  The V-to-I mirror gate slewed on the follower's 10 uA after enable, and the ``vr`` tap was
+  kicked above vdd through MR as ``sum`` rose. A capacitor from the mirror gate to ``enb`` drops
+  it near its working level, and the divider units are half as long. That moved the ss drift to
+  6.91%, which a trim of RR and the lower units recentred to +6.10% at ss and -6.30% at ff.
+
+Settling held by the divider bias (open)
+  With the divider enabled together with the ring, ``ring_settle`` gives 66 ns at tt, 85 ns at
+  ss_hot and 51 ns at ff_cold, because the bias DAC output of ``cml_div2`` takes that long
+  (0.66 V at 30 ns against 0.847 V final) and the divider loads the ring. With the divider
+  already biased the figures are 21, 29 and 18 ns.
 
 Divider and bias DAC
 --------------------
@@ -106,6 +142,52 @@ Runt injection pulse
   The first ``inj_pulse`` run at tt gave a 0.76 V pulse with a three-inverter width chain, too
   narrow for the NAND and driver. A five-inverter chain gives about 115 ps.
 
+Injection that hung on the common mode
+  In the first closed loop the ring's period changed by at most 1 ps around each pulse, while
+  ``ring_inject`` with an ideal 1.8 V pulse gave 0.02 to 0.04 cycles. The injection device
+  drained into the stage's tail and competed with an input pair whose gates sit at the ring's
+  common mode, and ``inj_pulse`` delivers only about 100 ps at a 1.6 V peak. The pulse now
+  switches a current source of its own, mirrored from ``vbn`` at about 0.2 of the tail current,
+  and a second leg from band 4 up raises it 1.57 times for the slow bands.
+
+Injection device driven from the pulse (attempt)
+  An LVT device with its source at vss, driven by the pulse, gave beta 0.51 at -40 C and 0.26 at
+  125 C at tt. The tail current needed for 1.2 GHz rises when hot while that device's current
+  falls. The mirror from ``vbn`` cancels the tail current.
+
+Other injection attempts
+  Band legs of long triode devices under one switch did not scale with the legs. An ``inv_4``
+  driver behind the ``nand3_1`` collapsed the pulse to 37 ps and 1.0 V. A capacitor charged
+  through the switch gave 0.03 cycles of advance against 0.06 of retard. Each was dropped.
+
+Injection strength above its window (open)
+  The ``ring`` bench gives beta 0.42 to 0.70 against the 0.3 to 0.45 that keeps the tracking
+  bandwidth inside 0.5 to 2 MHz. The pulse that ``inj_pulse`` delivers is 95 ps at tt and 125 C
+  and 169 ps at ss_hot and -40 C, following the kit cells' own delay, and beta follows its width.
+  The slope of the phase response at its stable zero is 9 to 11 times its advance, so an advance
+  of at least 0.04 cycles forces beta to about 0.4 at the weakest point. Mirrored sources of
+  W 6.5, 5.2/3.9, 4.9/3.6 and 4.9/2.8 um were tried (attempts 1 to 4). A pulse width that tracks
+  the ring, for example a delay starved from ``vbn``, is the next step.
+
+Ring bench injection traps
+  Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating
+  patterns, so the pulses now take van der Corput offsets. A straight line through the pulses
+  nearest the zero read beta 10 to 20% low, so the phase response is fitted with five harmonics.
+  At ff_cold and 125 C the 40 pulses still bunched and left 0.28 of the cycle unsampled, so that
+  run prints no 1.2 GHz injection figures. A post script that failed voided every figure of its
+  run, so it now leaves out only what it cannot measure.
+
+Replica from a CML copy (attempt)
+  A ``refd`` replica built from copies of the pulse gate, a ``cml2cmos`` stage fed by a CML
+  stage from ``ibias`` and the fb flop tracked its pieces within 22 to 32 ps, but its stand-in
+  for the ring's lock point was kit-cell delay and moved +140 ps at ss_hot and -90 ps at ff_cold
+  against a lock point that is a fixed time at 1.2 GHz. A ``cml2cmos`` copy driven at the
+  reference rate toggles on its own 2.5 to 2.9 ns after each edge, because its input is AC
+  coupled, so it needed a 7-stage kit oscillator to keep it switching, at about 1.5 mW and a bias
+  output of its own. It was not taken into the design. The clock is now taken from the ring's
+  rising crossing, which injection locks 0.04 to 0.07 cycles from the pulse centre, so the
+  replica copies no share of the ring period.
+
 Replica delay that does not track (open)
   ``inj_pulse`` at the corners put ``refd`` 8 ps late at tt, 37 ps at ss_hot and 13 ps at ff_cold
   against the CML-to-CMOS path that it copies. The inverter chain slows by 1.4 times at ss_hot
@@ -125,10 +207,22 @@ Slow falling edge in the retiming flops
   A timing run of the second retiming flop needed 80 ps of setup for falling data at tt and 90 ps
   at ss_hot. The input and output devices of both retiming flops were widened.
 
-Falling-edge setup at the slow corner (open)
-  At ss_hot with a 1.2 GHz ring, the falling data edge into the ``ckr`` retiming flop misses setup
-  by 6 ps. Late capture delays only the falling edge of ``fb`` by one ring period, so the rising
-  edge that the PFD uses is unaffected.
+Falling-edge setup at the slow corner
+  At ss_hot with a 1.2 GHz ring, the falling data edge into the ``ckr`` retiming flop missed setup
+  by 6 ps. The retiming flop's clock is now buffered from ``ckr`` by two small inverters, which
+  delay it by about 120 ps at ss_hot and buy that much setup (``retime`` bench).
+
+First divider edges lost after a long reset
+  The ``loop`` bench at tt put the first ``fb`` 3.3 ns, four ring periods, after its ``refd``.
+  With ``cml_div2`` held in reset for the whole of ``div_hold``, the AC-coupled ``cml2cmos`` behind
+  it drifted to its trip point, toggled on its own, and lost the first two divider edges after
+  the release, so the counter started two divided periods late. The divider's weak reset also
+  pulled ``outp`` to 0.1 V, and the ring ran up to 1.2% away from its running-divider frequency
+  while the divider was held. ``tspc_div`` now releases the divider on the first ``refd`` edge
+  after ``div_hold`` and the counter and PFD one reference cycle later, so the divider buffer has
+  settled and the divider's phase against ``ckr`` is fixed by the N ring periods between the two
+  releases. A stronger reset to the tail (W 2 um) did not stop the buffer from losing edges
+  (attempt), and a short reset pulse at the release left the divider running through it.
 
 PFD, charge pump and loop filter
 --------------------------------
@@ -156,13 +250,41 @@ Net charge at zero phase offset
   in the dummy paths, a longer dummy follower (its 58 mV offset at 0.4 V gave +14 fC) and NMOS
   cascodes at a third of their width bring tt under 2.5 fC at 0.4 to 1.3 V.
 
-Corner offsets of the pump (open)
-  At ss_hot and ff_cold the net charge at 1.3 V is about 10 fC, a 36 ps static offset. The
-  2.3% mismatch at ss_hot acts over a 420 ps reset pulse, and the tt trim on ``dn`` does not track.
+Pump bias lost at enable
+  The new ``pump`` bench at tt, with the real filter and ``ring_vtoi`` on ``vctrl``, gave -100%
+  gain error and -0.4 to -0.6 uA of standing current. ``cp_en`` pulled the bias lines off, and
+  the cascode bias took over 100 ns to recover after enable. The bias now stays up, and ``cp_en``
+  switches only the outputs.
+
+Cascode bias resting at zero current
+  ``cp`` at ss_hot in acquisition gave 0.5 nA up and 9 nA down. The self-biased cascode loop had
+  settled with no current. A W 0.5 um, L 20 um PMOS feeds about 0.5 uA into the cascode diode.
+
+Follower pulled down by one-sided pulses
+  With a 40 uA tail, a 1 ns one-sided pulse at 420 uA pulled the dummy node down about 0.4 V,
+  and the next event shared that charge with ``vctrl`` (-13% gain at tt). A 120 uA tail and a
+  shorter input filter recover it within a cycle.
+
+Held switch leaking once the bias stays up
+  ``vctrl_leakage`` gave 0.6 to 4.9 uA with UP held. In standby the output side is now tied to
+  the dummy node, which gives 0.2 nA in every held state.
+
+Follower offset
+  The follower sat 3 to 6 mV above ``vctrl`` at 0.85 V because its pair ran at unequal drain
+  voltages. The balance leg now sinks 3 uA more, which gives 0 to 4.5 mV.
+
+Standing current of the tracking gear (open)
+  The ``pump`` bench gives 96 nA at tt, 415 nA at ss_hot and 549 nA at ff_cold in the tracking
+  gear (-5.5, +1.3 and +7.3 fC a cycle). The down switch conducts only near the top of the
+  ``dn`` swing, so its charge depends on the edge shape. Transmission-gate enable switches,
+  make-before-break on the down pair, break-before-make on the up pair, four more trim loads on
+  ``dn``, and ``inv_4`` on all four drivers (which gave -17, -12 and -10 fC, one sign) were tried
+  and each made it worse or only moved it. The down switch needs a drive clear of its threshold,
+  or a symmetric switch scheme.
 
 Long PFD reset (open)
-  The reset pulse is 306 ps at tt against the plan's 200 ps. The kit flip-flop's own reset path
-  takes about 250 ps.
+  The reset pulse is 320 ps at tt against the plan's 200 ps. The kit flip-flop's own reset path
+  takes about 250 ps, and the heavier up drivers added 14 ps.
 
 Stale UP after ``div_hold``
   In the behavioural loop with the reference shifted 200 ps late, the PFD kept UP set from the
@@ -170,11 +292,12 @@ Stale UP after ``div_hold``
   a reference cycle off, because injection pins the ring (36.7 ps of jitter, -229 ppm). The PFD
   flops are now reset by ``div_rst``.
 
-Preset slower than the Reset step (open)
+Preset slower than the Reset step
   Presetting the filter from 0 V to within 10 mV of 0.85 V took 5.0 us in ``loop_filter`` at tt,
-  because C1 charged through the 17 kOhm resistor. The gear switch now also closes during preset,
-  which gives 2.4 to 4.5 us over corners. The vpreset source of 11.5 to 16 kOhm alone needs about
-  2.6 us into 50 pF, so 1 us needs a stiffer preset source.
+  because C1 charged through the 17 kOhm resistor, and 2.4 to 4.5 us once the gear switch also
+  closed during preset, because the vpreset source was 11.5 to 16 kOhm. The vpreset divider is
+  now 2.0 to 2.7 kOhm, at about 240 uA, and C1 has a preset switch of its own. The ``pump`` bench
+  gives 0.60, 0.82 and 0.44 us at tt, ss_hot and ff_cold.
 
 Tracking bandwidth limited by the pump
   With C1 fixed at 47 pF, the lowest tracking bandwidth is set by the pump current and hardly by
@@ -231,24 +354,52 @@ Pump follower stuck after enable
   from the start worked, which located it. The follower, its level shift and its balance leg
   now take ``ibias`` directly and stay biased in standby.
 
-Loop not held by injection (open)
-  The ``loop`` bench at tt (ring 1.2 GHz at band 2 and 0.846 V, code 5) ends 472 ppm fast with
-  59 ps of jitter. Its output runs about 0.1% fast from the first cycle and slides past the
-  reference by about 20 ps a cycle, so the injection never holds the ring against the 5 mV preset
-  error and the 3 mV step that enabling the pump puts on ``vctrl``. The ring bench measured an
-  injection strength of 0.28, which should hold 0.4%, so the strength in the loop is lower than
-  the bench gave. The pump then corrects at about 0.2 mV a cycle for errors of 100 to 380 ps, a
-  fraction of its 290 uA, and the pump bench showed an up offset that decays over about 60 ns
-  after enable. A run of the same circuits outside the bench, started from 0.878 V (about 1% above
-  the 1.2 GHz point), ended within 9 ppm with 13 ps of jitter after its output had moved half a
-  ring period, so the capture depends on the starting phase in a way that is not understood yet. The next steps are to measure the injection
-  strength with ``inj_pulse`` driving the switch, to widen the switch, and to make the pump's
-  enable clean.
+Loop not held by injection
+  The first ``loop`` bench at tt ended 472 ppm fast with 59 ps of jitter. Three faults each
+  stopped the lock: the injection in the loop was far weaker than its bench showed (see
+  "Injection that hung on the common mode"), the preset came from a ring that had not settled,
+  and the pump was not charge-neutral into the real filter (see "Pump bias lost at enable"). The
+  presets now come from ring-level decks at the loop's own time step, solved after the ring has
+  settled, and the divider is released only once it has.
 
 Wider injection switch (attempt)
   A copy of the tree with the injection switch at W 1.5 um instead of 0.5 um gave 388 ppm and
   49 ps in the ``loop`` bench at tt, against 472 ppm and 59 ps. Switch width alone does not make
   the injection hold the ring, so the switch stays at 0.5 um.
+
+Design runs read the kit differently from sign-off
+  Free runs of the analog top outside the sign-off command ran about 1% slower than the same deck
+  under it, and the difference moved with the divider's state. The sign-off command starts
+  ngspice in HSPICE compatibility, which changes how the kit's netlists are read. ``scripts/sim``
+  now writes the same start-up settings into every run folder.
+
+Divider codes that restart slowly
+  A code search that stepped the code down without restarting the divider chose code 3 at tt,
+  where a restart from reset stretched the first divided periods past 2.5 ring periods and the
+  first ``fb`` after release landed four ring periods late. The search now restarts the divider
+  at each code, as ``div_hold`` does, and rejects a code whose first periods stretch that far.
+
+Code shift of the ring frequency
+  At ss_hot the divider at code 3 runs the ring 0.4% faster than at the top code, more than the
+  fine span of the control solve. The solve now centres on the shift that the code search
+  measures and moves its span when the frequencies miss the target.
+
+First fb early at the slow corner (open)
+  With the divider released a reference cycle before the counter, the first ``fb`` at ss_hot came
+  5.1 ns after its ``refd`` edge instead of one reference cycle later, and the pump then drove the
+  ring 6% fast. The first transistor loop showed the same kind of miss at ss_hot (3.5 ns). Taking
+  the counter's and the fb flops' release on an edge of the divided clock did not mend it (first
+  ``fb`` still 6.5 ns early at ss_hot) and broke tt, so it was reverted (attempt 1).
+
+Reference step after the loop closes (open)
+  With the 200 ps reference shift applied after the loop had closed, the ``loop`` bench at tt
+  did not settle: the pulse moved 0.25 of a cycle, past the unstable zero of the injection's
+  phase response, the injection then advanced the ring while the pump slowed it, and the loop
+  cycled through slips with about 300 ps of phase swing (-1288 ppm, 188 ps of jitter in the last
+  10 cycles). The stable zero sits only about 0.2 of a cycle before the unstable one for a late
+  reference. The bench now applies the shift while injection alone holds the ring and the divider
+  is held, as a start with a phase error. A loop that rides through a 0.25-cycle step in lock
+  needs a wider capture on the late side, which is open.
 
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a

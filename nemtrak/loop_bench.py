@@ -30,6 +30,7 @@ SLOW_START = 2.5
 SETTLE_TOLERANCE = 5e-4
 CONTROL_STEPS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 FINE_STEPS = (-0.015, -0.005, 0.005, 0.015)
+FINE_ATTEMPTS = 3
 REFERENCE_SHIFT = 200e-12
 CYCLES = 40
 LAST = 10
@@ -209,7 +210,8 @@ def find_band(setting, ring):
 
 
 def control_for_target(levels, frequencies):
-    """Control voltage for TARGET by monotone interpolation of frequency against vctrl"""
+    """Control voltage for TARGET by monotone interpolation of frequency against vctrl,
+    and the ring's gain there"""
     order = np.argsort(levels)
     levels = np.asarray(levels)[order]
     frequencies = np.asarray(frequencies)[order]
@@ -218,11 +220,13 @@ def control_for_target(levels, frequencies):
     if not frequencies[0] <= TARGET <= frequencies[-1]:
         raise SimulationError(f"1.2 GHz lies outside {frequencies[0] / 1e9:.4f} to "
                               f"{frequencies[-1] / 1e9:.4f} GHz")
-    return float(PchipInterpolator(frequencies, levels)(TARGET))
+    inverse = PchipInterpolator(frequencies, levels)
+    return float(inverse(TARGET)), 1 / float(inverse.derivative()(TARGET))
 
 
-def solve_control(setting, ring, band, code, levels, tag):
-    """Frequencies at the given control voltages, from one run that settles at the first"""
+def sweep_control(setting, ring, band, code, levels, tag):
+    """Frequencies at the given control voltages, from one run that settles at the first,
+    and the settling time of that first plateau"""
     starts, stops = plateaus([SETTLE] + [PLATEAU] * (len(levels) - 1))
     sources = "\n".join([level_sources(fixed_levels(band, code)), kick(),
                          stepped_control(levels, starts)])
@@ -232,7 +236,7 @@ def solve_control(setting, ring, band, code, levels, tag):
     for level, frequency in zip(levels, frequencies):
         print(f"band {band}, code {code}: {frequency / 1e9:.5f} GHz at {level:.4f} V", flush=True)
     settle = measure.settling_time(measure.in_window(edges, None, stops[0]), SETTLE_TOLERANCE)
-    return control_for_target(levels, frequencies), frequencies, settle
+    return frequencies, settle
 
 
 def restart_pulses(starts):
@@ -263,7 +267,8 @@ def search_code(setting, ring, band, control):
     edges = ring_edges(vectors)
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
     divided = measure.crossings(vectors["time"], vectors["v(xcore.divck)"], half)
-    ring_period = 1 / float(np.median(plateau_frequencies(edges, starts, stops)))
+    frequencies = plateau_frequencies(edges, starts, stops)
+    ring_period = 1 / float(np.median(frequencies))
     windows = [(stop - JUDGED, stop) for stop in stops[1:]]
     states = sensitivity.classify_windows(divided, windows, ring_period)
 
@@ -280,7 +285,8 @@ def search_code(setting, ring, band, control):
     lowest, chosen = sensitivity.code_search(judged)
     if chosen is None:
         raise SimulationError(f"calibration fails: lowest good code is {lowest}")
-    return chosen, lowest
+    shift = frequencies[1 + codes[1:].index(chosen)] - frequencies[1]
+    return chosen, lowest, shift
 
 
 def presets(setting):
@@ -289,13 +295,23 @@ def presets(setting):
     ring = ring_level(core)
     band = find_band(setting, ring)
     coarse = [float(np.clip(PRESET + step, 0.35, 1.4)) for step in CONTROL_STEPS]
-    control, _, _ = solve_control(setting, ring, band, CODES - 1, coarse, "control")
-    code, lowest = search_code(setting, ring, band, control)
+    frequencies, _ = sweep_control(setting, ring, band, CODES - 1, coarse, "control")
+    control, gain = control_for_target(coarse, frequencies)
+    code, lowest, shift = search_code(setting, ring, band, control)
 
-    # Solve again at the chosen code, which loads the ring a little differently
-    fine = [control + step for step in FINE_STEPS]
-    solved, frequencies, settle = solve_control(setting, ring, band, code, fine, "fine")
-    gain = (frequencies[-1] - frequencies[0]) / (fine[-1] - fine[0])
+    # Solve again at the chosen code, which loads the ring differently, around the voltage
+    # that the code's own frequency shift predicts. The short coarse plateaus have not quite
+    # settled, so the fine span moves to where its own frequencies point if it misses.
+    centre = control - shift / gain
+    for attempt in range(FINE_ATTEMPTS):
+        fine = [centre + step for step in FINE_STEPS]
+        frequencies, settle = sweep_control(setting, ring, band, code, fine, f"fine{attempt}")
+        if frequencies.min() <= TARGET <= frequencies.max():
+            break
+        centre += (TARGET - float(np.mean(frequencies))) / gain
+    else:
+        raise SimulationError(f"no control voltage near {centre:.4f} V gives 1.2 GHz at code {code}")
+    solved, gain = control_for_target(fine, frequencies)
     return {"band": band, "code": code, "lowest": lowest, "control": solved, "gain": gain,
             "settle": settle}
 
@@ -308,15 +324,17 @@ def release_cycle(settle):
 
 
 def reference_edges(cycle):
-    """Rising edges: on time until the first fb after the loop closes, then shifted late"""
-    edges = []
-    for index in range(cycle + CYCLES + 3):
-        edges.append(FIRST_EDGE + index * TREF + (REFERENCE_SHIFT if index >= cycle + 4 else 0.0))
-    return edges
+    """Rising edges: the first on time, every later one shifted late.
+
+    The shift comes while injection alone holds the ring and the divider is held, so the
+    loop closes on a ring that injection has pulled to the shifted reference.
+    """
+    return [FIRST_EDGE + index * TREF + (REFERENCE_SHIFT if index >= 1 else 0.0)
+            for index in range(cycle + CYCLES + 3)]
 
 
 def closed_loop(setting, preset):
-    """40 reference cycles after the loop closes, with the reference shifted 200 ps.
+    """40 reference cycles after the loop closes, from a reference shifted 200 ps.
 
     div_hold falls in the middle of a reference cycle. tspc_div releases the divider on the
     next refd edge and closes the loop, releasing the counter and the PFD, on the one after.

@@ -9,8 +9,9 @@ xbias ibias_ring ibias_div ibias_buf ibias_fb ibias_cp vpreset vdd vss bias_gen
 xinj ref inj_en inj refd vdd vss inj_pulse
 
 * ring and output buffer
-* Take the clock from the ring's falling crossing, because injection locks the ring with its
-* rising crossing about half a period ahead of the pulse
+* Take the clock from the ring's falling crossing, half a period from the injection pulse.
+* The rising crossing sits inside the pulse, where the pulse itself moves the fb edge and the
+* tracking loop rings.
 xring vctrl ibias_ring ring_en band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 inj
 + ringp ringn vdd vss ring
 xobuf ringn ringp ibias_buf ring_en clk_out ckr vdd vss cml2cmos
@@ -19,10 +20,10 @@ xobuf ringn ringp ibias_buf ring_en clk_out ckr vdd vss cml2cmos
 xdac dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 ibias_div div_en vbias vdd vss bias_dac
 xdiv ringn ringp vbias div_rst div_en divp divn vdd vss cml_div2
 xfbuf divp divn ibias_fb div_en divck fbuf_tap vdd vss cml2cmos
-xtspc divck nsel0 nsel1 nsel2 div_hold refd ckr fb div_rst vdd vss tspc_div
+xtspc divck nsel0 nsel1 nsel2 div_hold refd ckr fb div_rst pfd_rst vdd vss tspc_div
 
 * tracking loop
-xpfd refd fb div_rst up upb dn dnb early late vdd vss pfd
+xpfd refd fb pfd_rst up upb dn dnb early late vdd vss pfd
 xcp up upb dn dnb cp_en gear ibias_cp vctrl vdd vss cp
 xlf vctrl vpreset preset gear vdd vss loop_filter
 .ends nemtrak_core

@@ -39,9 +39,10 @@ def test_ring_level_needs_the_top():
 def test_control_for_target_on_a_straight_line():
     levels = [0.7, 0.85, 1.0]
     frequencies = [1.1e9, 1.19e9, 1.28e9]
-    assert loop_bench.control_for_target(levels, frequencies) == pytest.approx(0.85 + 0.01 / 0.09 * 0.15)
-    assert loop_bench.control_for_target(levels[::-1], frequencies[::-1]) == pytest.approx(
-        0.85 + 0.01 / 0.09 * 0.15)
+    control, gain = loop_bench.control_for_target(levels, frequencies)
+    assert control == pytest.approx(0.85 + 0.01 / 0.09 * 0.15)
+    assert gain == pytest.approx(0.09e9 / 0.15)
+    assert loop_bench.control_for_target(levels[::-1], frequencies[::-1])[0] == pytest.approx(control)
 
 
 @pytest.mark.parametrize("frequencies", [[1.3e9, 1.25e9, 1.1e9], [1.21e9, 1.25e9, 1.3e9]])
@@ -50,13 +51,13 @@ def test_control_for_target_fails_when_it_cannot_solve(frequencies):
         loop_bench.control_for_target([0.7, 0.85, 1.0], frequencies)
 
 
-def test_reference_shift_comes_after_the_first_fb():
+def test_reference_shift_comes_before_the_loop_closes():
     cycle = 3
     edges = loop_bench.reference_edges(cycle)
     steps = [later - earlier for earlier, later in zip(edges, edges[1:])]
     shifted = [index for index, step in enumerate(steps) if step > loop_bench.TREF * 1.001]
-    assert shifted == [cycle + 3]
-    assert steps[cycle + 3] - loop_bench.TREF == pytest.approx(200e-12)
+    assert shifted == [0]
+    assert steps[0] - loop_bench.TREF == pytest.approx(200e-12)
     assert len(edges) == cycle + loop_bench.CYCLES + 3
 
 

@@ -24,7 +24,8 @@ Xref ckr refsource_d vdd vss vss vdd vdd refd sky130_fd_sc_hd__dfrtp_1
 Cref refd vss 5f
 
 * load fb with the lock window flops, clocked from a second refd flop so refd and fb see like loads
-Xdut ck nsel0 nsel1 nsel2 hold refd ckr fb div_rst vdut vss tspc_div
+Xdut ck nsel0 nsel1 nsel2 hold refd ckr fb div_rst pfd_rst vdut vss tspc_div
+Cpfdrst pfd_rst vss 5f
 Xwindow ckr refsource_d vdd vss vss vdd vdd refd_window sky130_fd_sc_hd__dfrtp_1
 Xearly refd_window fb vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1
 Xlate refd_window fb vss vss vdd vdd late sky130_fd_sc_hd__dfxtp_1

@@ -78,15 +78,15 @@ DECK=benches/blocks/NAME.sp`, schematic).
 
 | Cell | Design | Figures at tt |
 |---|---|---|
-| `ring_stage`, `ring_replica`, `ring_vtoi` | LVT pair at twice the minimum length, res_high_po load trimmed by a PMOS from the replica, 7 MIM legs a side in 1.2x steps, one-sided LVT injection switch | 2.42 mW for ring, replica and V-to-I at 1.2 GHz, injection strength 0.28 (`ring_inject`) |
+| `ring_stage`, `ring_replica`, `ring_vtoi` | LVT pair at twice the minimum length, res_high_po load trimmed by a PMOS from the replica, 7 MIM legs a side in 1.2x steps, one-sided injection switch into a current source mirrored from the tail bias (about 0.2 of the tail current, 1.57 times from band 4 up), swing loop and V-to-I that start within tens of ns of `en` | 2.41 mW for ring, replica and V-to-I at 1.2 GHz and -40 C (`ring` bench, `target_power_mw`), 21 ns to settle with the divider already biased (`ring_settle`) |
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
-| `inj_pulse` | Delay, inverter and NAND from kit cells, `refd` replica with a kit flip-flop | 114 ps pulse, `refd` 8 ps from its replica target (`inj_pulse`) |
-| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr`, synchronous release | exact N for M = 4 to 8, first `fb` 15 ps from `refd` (`tspc_div`) |
-| `pfd` | Kit flip-flops with an AND-OR reset, reset by `div_rst` while the divider is held, lock-window flops | 306 ps reset pulse, window -91 / +108 ps (`pfd`) |
-| `cp` | Cascoded current steering, 10 or 290 uA, dummy follower | up/down mismatch under 0.5%, 0.79 nA standby leakage at ff, 1.89 V, 125 C (`cp` at tt, `vctrl_leakage` at ff_cold with 125 C) |
-| `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
-| `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a res_high_po divider | 19.9 uA, vpreset 0.850 V, 90% of current 1.09 us into a 1 us supply ramp (`bias_gen`) |
+| `inj_pulse` | Delay, inverter and NAND from kit cells, `refd` replica of seven inverter pairs and a kit flip-flop | 114 ps pulse (`inj_pulse`) |
+| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next | exact N for M = 4 to 8 (`tspc_div`), 87 ps of least retiming setup at ss_hot (`retime` bench) |
+| `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
+| `cp` | Cascoded current steering, 10 or 420 uA, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | up/down mismatch under 0.8% at tt and 2.2% at ss_hot, 0.21 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
+| `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates, C1 preset switch of its own | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
+| `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a 2.0 to 2.7 kOhm res_high_po divider | 19.9 uA, vpreset 0.850 V, 0.546 mW (`bias_gen`) |
 
 ## Set-up
 
@@ -110,16 +110,21 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 
 | Bench | Kind | What it measures |
 |---|---|---|
-| `ring` | ngspice deck `benches/ring.sp` | Every band at both ends of the control range and at the 0.85 V preset, swing, drift from -40 to 125 C |
+| `ring` | ngspice deck `benches/ring.sp`, then `python3 -m nemtrak.injection` | Every band at both ends of the control range and at the 0.85 V preset, swing, drift from -40 to 125 C, settling after `en`, and the phase response of one `inj_pulse` pulse at 0.6 and 1.2 GHz |
+| `pump` | ngspice deck `benches/pump.sp`, then `python3 -m nemtrak.pump` | `pfd` and `cp` into the real `loop_filter` and `ring_vtoi`: charge per cycle against phase offset in both gears, standing current, follower offset, filter preset time |
+| `retime` | ngspice deck `benches/retime.sp` | Setup of the retiming flops at 1.2 GHz with `ckr` from `cml2cmos`, at the least and greatest swing |
 | `divider` | `python3 -m nemtrak.divider_bench` | Sensitivity curves by upward and downward amplitude sweeps, the code search at five frequencies and three swings, margin at the chosen code |
-| `loop` | `python3 -m nemtrak.loop_bench` | Band and control voltage for 1.2 GHz, divider code search, then 40 reference cycles of the whole transistor loop |
+| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, then 40 reference cycles of the whole transistor loop |
 
 ## Design flow
 
 Leaf cells are xschem schematics in `cells/`. The ring and the analog top `nemtrak_core` are
 SPICE in `spice/`. `make netlist` writes every level to `build/` and adds estimated wire loads.
 `make sim DECK=benches/blocks/cp.sp CORNER=ss_hot` runs one design bench at one corner in its own
-folder. Behavioural stand-ins of every block are kept in `behavioural/` for loop studies and are
+folder, with ngspice set up as the sign-off command sets it (HSPICE compatibility, which changes
+how the kit's netlists are read and moves the ring by up to 1%). `make crossings` runs every
+design bench once at the crossings of the specification's ranges, outside CI, and writes
+`build/crossings/summary.txt`. Behavioural stand-ins of every block are kept in `behavioural/` for loop studies and are
 never used by a sign-off bench.
 
 ### Wire loads
@@ -136,3 +141,4 @@ Until a cell is drawn, every net except the supplies carries a capacitor to `vss
 
 - `doc/design_review.rst`: failing cases found in the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met so far, each with its cause and fix.
+- `doc/crossings.rst`: block benches at the crossings of the specification's ranges.
