@@ -59,12 +59,13 @@ crossings: netlist $(CROSSINGS:%=build/models/%.spice)
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole, then the open items
+# Every configuration in signoff/, whole and at once, then the open items
 signoff: netlist
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; pids=""; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff
 

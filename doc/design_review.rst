@@ -210,12 +210,14 @@ below, with the run that now covers each.
      - The inverter-chain replica did not track the CML-to-CMOS path, and the first ``fb`` after
        release landed 3.5 ns off at ss_hot.
      - serious
-     - The clock is taken from the ring crossing that injection locks near the pulse centre, so
-       the replica copies no share of the period. ``tspc_div`` releases the divider a reference
-       cycle before the counter, so the divider buffer has settled and the divider's phase is
-       fixed.
-     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``). The alignment bench with
-       mismatch samples is pending.
+     - ``tspc_div`` releases the divider a reference cycle before the counter, so the divider
+       buffer has settled and the divider's phase is fixed, and the replica's inverter chain is
+       trimmed against the loop. The clock stays on the falling ring crossing, half a period from
+       the pulse. A clock from the rising crossing and a replica built from a ``cml2cmos`` copy
+       were tried and not taken.
+     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``, pending: the ring is still
+       slipping from the reference shift at tt and ff_cold, and the release misses its timing
+       at ss_hot). The alignment bench with mismatch samples is pending.
    * - R16
      - The extractor judged the worst single period of a step and compared edge counts as
        floating-point numbers.
@@ -229,7 +231,7 @@ below, with the run that now covers each.
      - minor
      - Presets run on ring-level decks without the divider logic and pump, and the code search
        is one transient.
-     - ``loop`` bench ``cpu_min`` at every corner.
+     - ``loop`` bench ``cpu_min`` at every corner (17 to 22 minutes on a busy machine, pending).
    * - R18
      - The loop bench with its later step and ripple cycles would pass its limit.
      - serious
@@ -244,12 +246,14 @@ below, with the run that now covers each.
      - The PFD's mean error cannot show a replica error.
      - serious
      - The injection's correction per reference cycle is measured directly.
-     - ``loop`` bench ``inject_correction_ps`` (row ``inject_correction``).
+     - ``loop`` bench ``inject_correction_ps`` (row ``inject_correction``, pending while the loop
+       does not hold lock).
    * - R21
      - A 5 mV start leaves 8 to 10 ps of drift in cycles 30 to 40.
      - serious
      - The corner run starts from presets solved within 1 mV and the 200 ps reference shift.
-     - ``loop`` bench ``drift_ps`` beside ``dj_pp_ps``.
+     - ``loop`` bench ``drift_ps`` beside ``dj_pp_ps``. A 200 ps late shift carries the pulse
+       past the unstable zero of the injection's phase response, so the ring slips (pending).
    * - R22
      - An override entry through the Reset settings kicks ``vctrl``, and no step of the sequence
        fits a run that starts locked.

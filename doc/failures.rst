@@ -184,9 +184,17 @@ Replica from a CML copy (attempt)
   against a lock point that is a fixed time at 1.2 GHz. A ``cml2cmos`` copy driven at the
   reference rate toggles on its own 2.5 to 2.9 ns after each edge, because its input is AC
   coupled, so it needed a 7-stage kit oscillator to keep it switching, at about 1.5 mW and a bias
-  output of its own. It was not taken into the design. The clock is now taken from the ring's
-  rising crossing, which injection locks 0.04 to 0.07 cycles from the pulse centre, so the
-  replica copies no share of the ring period.
+  output of its own. It was not taken into the design.
+
+Clock from the rising crossing (attempt)
+  Injection locks the ring's rising crossing 0.04 to 0.07 cycles from the pulse centre, so a
+  clock taken from that crossing would leave the replica no share of the ring period to copy.
+  With it, and the replica trimmed so that the first ``fb`` landed 20 ps from ``refd``, the
+  ``loop`` bench at tt rang with about 300 ps of phase swing, and so did the falling crossing
+  once the replica was trimmed for it (first ``fb`` 14 ps from ``refd``), because the reference
+  step carried the pulse past the unstable zero in both (see "Reference step after the loop
+  closes"). The clock stays on the falling crossing, half a period from the pulse, where the
+  pulse does not move the sampled edge itself.
 
 Replica delay that does not track (open)
   ``inj_pulse`` at the corners put ``refd`` 8 ps late at tt, 37 ps at ss_hot and 13 ps at ff_cold
@@ -387,9 +395,16 @@ Code shift of the ring frequency
 First fb early at the slow corner (open)
   With the divider released a reference cycle before the counter, the first ``fb`` at ss_hot came
   5.1 ns after its ``refd`` edge instead of one reference cycle later, and the pump then drove the
-  ring 6% fast. The first transistor loop showed the same kind of miss at ss_hot (3.5 ns). Taking
-  the counter's and the fb flops' release on an edge of the divided clock did not mend it (first
-  ``fb`` still 6.5 ns early at ss_hot) and broke tt, so it was reverted (attempt 1).
+  ring 6% fast. Probes of ``tspc_div`` in a short copy of the loop deck showed the cause: at
+  ss_hot the kit flip-flops on ``ckr`` take up to 0.85 ns from clock to output, longer than the
+  833 ps ring period, so the sampled ``refd`` edge reached ``arm`` one ``ckr`` edge late while the
+  ``run`` gate still saw it, and ``run`` rose one ``ckr`` after ``arm`` instead of a reference cycle
+  later. The first transistor loop's 3.5 ns miss at ss_hot has the same root. Taking the counter's
+  and the fb flops' release on an edge of the divided clock (attempt 1, first ``fb`` still 6.5 ns
+  early, and tt broken) and sampling ``refd`` twice so that both flops see one registered edge
+  (attempt 2, ``run`` still one ``ckr`` after ``arm``) were reverted. The release logic needs a
+  clock with room for the kit flip-flops at ss_hot, for example the divided clock once the divider
+  runs.
 
 Reference step after the loop closes (open)
   With the 200 ps reference shift applied after the loop had closed, the ``loop`` bench at tt

@@ -21,41 +21,75 @@ ref ─┬─> inj_pulse ──inj──> ring: 3 CML stages, 8 bands, tail tuni
 ## Results
 
 Every figure below is from a schematic simulation with estimated wire loads (no block is drawn
-yet). Figures of the `ring`, `divider` and `loop` benches come from `signoff sim
-signoff/nemtrak.toml BENCH --corner CORNER`; block figures come from the design benches in
-`benches/blocks/` run with `make sim`. The model bench does not exist yet, so no figure here
-comes from the model, and no random jitter is given.
+yet). Figures of the sign-off benches come from `signoff sim signoff/nemtrak.toml BENCH --corner
+CORNER` on this tree; block figures come from the design benches in `benches/blocks/` run with
+`make sim`. The model bench does not exist yet, so no figure here comes from the model, and no
+random jitter is given.
 
-The closed loop does not hold lock yet. In the `loop` bench at tt the ring starts 5 mV of
-control voltage above the 1.2 GHz point, the pump adds about 3 mV when it is enabled, and the
-injection does not hold the ring against that 0.1 to 0.2% error, so the output slides past the
-reference while the tracking loop pulls the control voltage back too slowly. The run that
-released the divider from hold put the first `fb` edge 10 ps from its `refd` edge at tt.
+The closed loop does not hold lock yet. The presets now come from settled ring-level decks, the
+injection is strong enough, the pump is charge-neutral in acquisition and at tt, and the first
+`fb` after the loop closes lands within 260 to 320 ps of its `refd` at tt and ff_cold. The run
+shifts the reference 200 ps late after its first edge, a quarter of a ring period, which carries
+the pulse past the unstable zero of the injection's phase response. The ring then slips a period
+under injection alone, the loop closes while it slips, and the pump and the injection fight over
+the rest of the run. With the step applied after the loop had closed, the loop at tt rang with
+about 300 ps of phase swing instead. At ss_hot the divider's release logic on `ckr` misses its
+timing, so the first `fb` comes a reference cycle early and the pump drives the ring 6% fast.
+Both cases are recorded in `doc/failures.rst`.
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.846 V | 1, 0.951 V | 3, 0.688 V | |
-| Ring gain near 1.2 GHz, MHz/V | 392 | 347 | 405 | |
-| Divider code (lowest good code) | 5 (4) | 5 (4) | 4 (3) | |
-| Output frequency error, last 10 cycles, ppm | 472 | 951 | 5337 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 59 | 127 | 708 | at most 15 |
-| Supply power with the 100 fF load, mW | 7.65 | 6.46 | 8.94 | at most 10 at tt |
-| First `fb` edge after release against `refd`, ps | 10 | 3527 | -227 | |
+| Band and control voltage for 1.2 GHz | 2, 0.865 V | 1, 0.972 V | 3, 0.706 V | |
+| Ring gain near 1.2 GHz, MHz/V | 400 | 358 | 410 | |
+| Divider code (lowest good code) | 3 (2) | 3 (2) | 3 (2) | |
+| Ring settling in the preset deck, ns | 9.0 | 11.5 | 6.4 | |
+| Free-running error before the loop closes, ppm | 195 | 607 | 144 | |
+| First `fb` after the loop closes against `refd`, ps | -257 | 4789 | -312 | within 75 |
+| Output frequency error, last 10 cycles, ppm | -1604 | 2300 | -2721 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 232 | 452 | 393 | at most 15 |
+| Output drift over cycles 30 to 40, ps | 187 | 642 | 309 | |
+| Injection correction per reference cycle, ps | 46.5 | -17.7 | 57.0 | within 6 |
+| Supply power with the 100 fF load, mW | 6.52 | 5.87 | 7.71 | at most 10 at tt |
+| CPU time of the bench, presets included, min | 17.5 | 16.8 | 21.8 | 12 planned |
+
+The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
+on this tree (schematic). The CPU times were taken with the machine busy with other runs.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
-The lock transient above is the `loop` bench at tt (`make lock`, schematic). The upper trace is
-the control voltage, the lower one the phase of `fb` against `refd` and of the output against
-the reference at each reference edge.
+The lock transient above is the same `loop` run at tt (schematic), drawn by `nemtrak.plot_lock`.
+The upper trace is the control voltage, the lower one the phase of `fb` against `refd` and of the
+output against the reference at each reference edge.
 
-| Ring (`ring` bench, both temperature ends) | tt | ss_hot | ff_cold | Limit |
+| Ring (`ring` bench, worse of -40 and 125 C) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency, GHz (worse end) | 0.399 | 0.304 | 0.526 | at most 0.6 |
-| Highest frequency, GHz (worse end) | 1.76 | 1.55 | 2.02 | at least 1.2 |
-| Least band overlap, % | 25.2 | 30.2 | 22.2 | at least 10 |
-| Swing, V differential peak | 0.394 to 0.520 | 0.352 to 0.509 | 0.432 to 0.538 | 0.35 to 0.55 |
-| Drift from -40 to 125 C, % | 1.0 | 6.2 | 6.4 | at most 7 |
-| Tuning left in the held band, % | 10.9 | 11.8 | -4.9 | at least 2 |
+| Lowest frequency, GHz | 0.398 | 0.304 | 0.523 | at most 0.6 |
+| Highest frequency, GHz | 1.76 | 1.55 | 2.01 | at least 1.2 |
+| Least band overlap, % | 25.7 | 30.2 | 22.6 | at least 10 |
+| Swing, V differential peak | 0.395 to 0.521 | 0.351 to 0.509 | 0.434 to 0.539 | 0.35 to 0.55, floor 0.37 |
+| Drift from -40 to 125 C, % | 0.90 | 6.25 | 6.24 | at most 7 |
+| Tuning left in the held band, % | 10.2 | 11.4 | 6.5 | at least 2 |
+| Least advance of one `inj_pulse` pulse, cycles | 0.048 | 0.049 | 0.048 | at least 0.04 |
+| Least retard of one pulse, cycles | 0.051 | 0.061 | 0.053 | at least 0.04 |
+| Injection strength beta | 0.40 to 0.56 | 0.44 to 0.61 | 0.40 to 0.58 | 0.3 to 0.45 |
+| Settling after `en`, ns | 25 to 66 | 29 | 17 to 21 | |
+
+The ring figures come from `signoff sim signoff/nemtrak.toml ring` at each corner (schematic with
+wire loads). The injection figures are the phase response of one pulse from the real `inj_pulse`,
+driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz. Beta is above its window at -40 C
+at every corner, because the kit-cell pulse is wider where the kit cells are slow.
+
+| Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Gain error, acquisition and tracking, % | -7.4, -1.3 | +0.8, +4.9 | -4.9, -1.7 | within 10 |
+| Standing current, acquisition and tracking, nA | 40, 96 | 83, 415 | 27, 549 | under 100 |
+| Follower offset before `cp_en`, mV | 0.8 | 4.4 | 0.3 | under 5 |
+| Filter preset from 0 V, us | 0.60 | 0.82 | 0.44 | under 1 |
+
+The pump figures come from `signoff sim signoff/nemtrak.toml pump` (schematic with wire loads),
+with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The
+retiming flops keep at least 94.7 ps of setup at 1.2 GHz over the corners (`retime` bench, least
+at ss_hot).
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -66,7 +100,7 @@ the reference at each reference edge.
 
 The divider current at tt (`div_dac` design bench, 1.2 GHz and 0.45 V of clock) is 120 uA at
 code 5, the code that the loop runs at, against 338 uA at the top code 7. The tuning curves of
-every band at tt are in `doc/plots/tuning.png` (`ring` bench at tt and 27 C, run with `make sim`).
+every band at tt and 125 C are in `doc/plots/tuning.png` (`ring` bench through `signoff sim`, schematic).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
 
