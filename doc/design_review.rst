@@ -215,9 +215,9 @@ below, with the run that now covers each.
        trimmed against the loop. The clock stays on the falling ring crossing, half a period from
        the pulse. A clock from the rising crossing and a replica built from a ``cml2cmos`` copy
        were tried and not taken.
-     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``, pending: the ring is still
-       slipping from the reference shift at tt and ff_cold, and the release misses its timing
-       at ss_hot). The alignment bench with mismatch samples is pending.
+     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``, pending: -207 to -306 ps
+       while the ring is still slipping from the reference shift). The alignment bench with
+       mismatch samples is pending.
    * - R16
      - The extractor judged the worst single period of a step and compared edge counts as
        floating-point numbers.

@@ -392,19 +392,19 @@ Code shift of the ring frequency
   fine span of the control solve. The solve now centres on the shift that the code search
   measures and moves its span when the frequencies miss the target.
 
-First fb early at the slow corner (open)
+First fb early at the slow corner
   With the divider released a reference cycle before the counter, the first ``fb`` at ss_hot came
   5.1 ns after its ``refd`` edge instead of one reference cycle later, and the pump then drove the
   ring 6% fast. Probes of ``tspc_div`` in a short copy of the loop deck showed the cause: at
   ss_hot the kit flip-flops on ``ckr`` take up to 0.85 ns from clock to output, longer than the
-  833 ps ring period, so the sampled ``refd`` edge reached ``arm`` one ``ckr`` edge late while the
-  ``run`` gate still saw it, and ``run`` rose one ``ckr`` after ``arm`` instead of a reference cycle
-  later. The first transistor loop's 3.5 ns miss at ss_hot has the same root. Taking the counter's
-  and the fb flops' release on an edge of the divided clock (attempt 1, first ``fb`` still 6.5 ns
-  early, and tt broken) and sampling ``refd`` twice so that both flops see one registered edge
-  (attempt 2, ``run`` still one ``ckr`` after ``arm``) were reverted. The release logic needs a
-  clock with room for the kit flip-flops at ss_hot, for example the divided clock once the divider
-  runs.
+  833 ps ring period, so ``arm`` rose while the ``run`` gate still saw the same sampled ``refd``
+  edge, and ``run`` followed one ``ckr`` after ``arm`` instead of a reference cycle later. The
+  first transistor loop's 3.5 ns miss at ss_hot had the same root. Taking the counter's release
+  on an edge of the divided clock (attempt 1, first ``fb`` still 6.5 ns early and tt broken) and
+  sampling ``refd`` twice (attempt 2, ``run`` still one ``ckr`` after ``arm``) were reverted.
+  ``run`` now takes ``arm`` through one more flop on ``ckr``, so it can only follow the next
+  ``refd`` edge, and the first ``fb`` at ss_hot lands 207 ps ahead of its ``refd`` in the
+  ``loop`` bench.
 
 Reference step after the loop closes (open)
   With the 200 ps reference shift applied after the loop had closed, the ``loop`` bench at tt

@@ -27,15 +27,13 @@ CORNER` on this tree; block figures come from the design benches in `benches/blo
 random jitter is given.
 
 The closed loop does not hold lock yet. The presets now come from settled ring-level decks, the
-injection is strong enough, the pump is charge-neutral in acquisition and at tt, and the first
-`fb` after the loop closes lands within 260 to 320 ps of its `refd` at tt and ff_cold. The run
-shifts the reference 200 ps late after its first edge, a quarter of a ring period, which carries
-the pulse past the unstable zero of the injection's phase response. The ring then slips a period
-under injection alone, the loop closes while it slips, and the pump and the injection fight over
-the rest of the run. With the step applied after the loop had closed, the loop at tt rang with
-about 300 ps of phase swing instead. At ss_hot the divider's release logic on `ckr` misses its
-timing, so the first `fb` comes a reference cycle early and the pump drives the ring 6% fast.
-Both cases are recorded in `doc/failures.rst`.
+injection is strong enough, the pump is charge-neutral in acquisition and at tt, and the divider's
+release puts the first `fb` after the loop closes 207 to 306 ps from its `refd` at every corner.
+The run shifts the reference 200 ps late after its first edge, a quarter of a ring period, which
+carries the pulse past the unstable zero of the injection's phase response. The ring then slips
+a period under injection alone, the loop closes while it slips, and the pump and the injection
+fight over the rest of the run. With the step applied after the loop had closed, the loop at tt
+rang with about 300 ps of phase swing instead. Both cases are recorded in `doc/failures.rst`.
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -43,14 +41,14 @@ Both cases are recorded in `doc/failures.rst`.
 | Ring gain near 1.2 GHz, MHz/V | 400 | 358 | 410 | |
 | Divider code (lowest good code) | 3 (2) | 3 (2) | 3 (2) | |
 | Ring settling in the preset deck, ns | 9.0 | 11.5 | 6.4 | |
-| Free-running error before the loop closes, ppm | 195 | 607 | 144 | |
-| First `fb` after the loop closes against `refd`, ps | -257 | 4789 | -312 | within 75 |
-| Output frequency error, last 10 cycles, ppm | -1604 | 2300 | -2721 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 232 | 452 | 393 | at most 15 |
-| Output drift over cycles 30 to 40, ps | 187 | 642 | 309 | |
-| Injection correction per reference cycle, ps | 46.5 | -17.7 | 57.0 | within 6 |
-| Supply power with the 100 fF load, mW | 6.52 | 5.87 | 7.71 | at most 10 at tt |
-| CPU time of the bench, presets included, min | 17.5 | 16.8 | 21.8 | 12 planned |
+| Free-running error before the loop closes, ppm | 195 | 607 | 143 | |
+| First `fb` after the loop closes against `refd`, ps | -251 | -207 | -306 | within 75 |
+| Output frequency error, last 10 cycles, ppm | -1533 | 213 | -2646 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 222 | 102 | 382 | at most 15 |
+| Output drift over cycles 30 to 40, ps | 180 | -7.6 | 302 | |
+| Injection correction per reference cycle, ps | 45.0 | 20.4 | 55.4 | within 6 |
+| Supply power with the 100 fF load, mW | 6.55 | 5.84 | 7.74 | at most 10 at tt |
+| CPU time of the bench, presets included, min | 15.0 | 13.6 | 17.9 | 12 planned |
 
 The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
 on this tree (schematic). The CPU times were taken with the machine busy with other runs.
