@@ -114,7 +114,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
 | `inj_pulse` | Delay, inverter and NAND from kit cells, `refd` replica of seven inverter pairs and a kit flip-flop | 114 ps pulse (`inj_pulse`) |
-| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next | exact N for M = 4 to 8 (`tspc_div`), 87 ps of least retiming setup at ss_hot (`retime` bench) |
+| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next | exact N for M = 4 to 8 (`tspc_div`, run before the two-step release, whose release measurements it no longer makes), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 420 uA, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | up/down mismatch under 0.8% at tt and 2.2% at ss_hot, 0.21 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
 | `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates, C1 preset switch of its own | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
