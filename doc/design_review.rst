@@ -216,7 +216,7 @@ below, with the run that now covers each.
        the pulse. A clock from the rising crossing and a replica built from a ``cml2cmos`` copy
        were tried and not taken.
      - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``, pending: -207 to -306 ps
-       while the ring is still slipping from the reference shift). The alignment bench with
+       while the pulse still sits past the injection's stable point after the reference shift). The alignment bench with
        mismatch samples is pending.
    * - R16
      - The extractor judged the worst single period of a step and compared edge counts as
@@ -253,7 +253,8 @@ below, with the run that now covers each.
      - serious
      - The corner run starts from presets solved within 1 mV and the 200 ps reference shift.
      - ``loop`` bench ``drift_ps`` beside ``dj_pp_ps``. A 200 ps late shift carries the pulse
-       past the unstable zero of the injection's phase response, so the ring slips (pending).
+       past the unstable zero of the injection's phase response, and the loop does not settle
+       (pending).
    * - R22
      - An override entry through the Reset settings kicks ``vctrl``, and no step of the sequence
        fits a run that starts locked.

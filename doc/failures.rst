@@ -413,8 +413,10 @@ Reference step after the loop closes (open)
   cycled through slips with about 300 ps of phase swing (-1288 ppm, 188 ps of jitter in the last
   10 cycles). The stable zero sits only about 0.2 of a cycle before the unstable one for a late
   reference. The bench now applies the shift while injection alone holds the ring and the divider
-  is held, as a start with a phase error. A loop that rides through a 0.25-cycle step in lock
-  needs a wider capture on the late side, which is open.
+  is held, as a start with a phase error. The injection does not pull the pulse back there either:
+  at tt the pulse stays 0.93 to 1.04 of a cycle after the rising crossing, against 0.70 before the
+  shift, and the loop closes on it (-1533 ppm, 222 ps). A loop that rides through a 0.25-cycle
+  step needs a wider capture on the late side, which is open.
 
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a

@@ -200,7 +200,7 @@ def find_band(setting, ring):
     bands = list(range(SEARCHED_BANDS))
     starts, stops = plateaus([SETTLE] + [PLATEAU * BAND_STEP ** band for band in bands[1:]])
     sources = "\n".join([
-        level_sources({k: v for k, v in fixed_levels(code=CODES - 1).items()}),
+        level_sources(fixed_levels(code=CODES - 1)),
         stepped_bits("band_t", bands, starts), kick(), f"vcontrol vctrl 0 {PRESET}"])
     vectors = preset_run(setting, ring, "bands", sources, stops[-1])
     frequencies = plateau_frequencies(ring_edges(vectors), starts, stops)
@@ -326,8 +326,7 @@ def release_cycle(settle):
 def reference_edges(cycle):
     """Rising edges: the first on time, every later one shifted late.
 
-    The shift comes while injection alone holds the ring and the divider is held, so the
-    loop closes on a ring that injection has pulled to the shifted reference.
+    The shift comes while injection alone holds the ring and the divider is held.
     """
     return [FIRST_EDGE + index * TREF + (REFERENCE_SHIFT if index >= 1 else 0.0)
             for index in range(cycle + CYCLES + 3)]

@@ -30,9 +30,9 @@ The closed loop does not hold lock yet. The presets now come from settled ring-l
 injection is strong enough, the pump is charge-neutral in acquisition and at tt, and the divider's
 release puts the first `fb` after the loop closes 207 to 306 ps from its `refd` at every corner.
 The run shifts the reference 200 ps late after its first edge, a quarter of a ring period, which
-carries the pulse past the unstable zero of the injection's phase response. The ring then slips
-a period under injection alone, the loop closes while it slips, and the pump and the injection
-fight over the rest of the run. With the step applied after the loop had closed, the loop at tt
+carries the pulse past the unstable zero of the injection's phase response. The pulse then stays
+0.93 to 1.04 of a cycle after the ring's rising crossing, against 0.70 before the shift, the loop
+closes there, and the pump and the injection fight over the rest of the run. With the step applied after the loop had closed, the loop at tt
 rang with about 300 ps of phase swing instead. Both cases are recorded in `doc/failures.rst`.
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
