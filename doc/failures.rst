@@ -433,6 +433,9 @@ Testbench traps
 - A measure named ``charge`` collides with a constant, and ``alter`` with ``{vdd}`` inside
   ``.control`` did nothing without an error.
 - A forced 2 ps step made one PFD run take 15 minutes.
+- The ``loop`` bench printed the output's frequency error with its sign, and a row with a lone
+  maximum would have passed any error below the target frequency (sign-off flagged -1533 ppm at
+  tt). It now prints the magnitude for the rows and the signed value beside it.
 - The first ``loop`` run at ff_cold stopped on "Dynamic gmin stepping failed", which ngspice
   prints as a warning before it completes the operating point by true gmin stepping. The bench
   runner now fails on ngspice errors, time-step and matrix failures and aborted runs, not on that

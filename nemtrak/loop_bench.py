@@ -373,8 +373,11 @@ def measure_loop(path, release, stop):
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
     output = vectors["v(clk_out)"]
     clock = measure.in_window(measure.crossings(time, output, half), start, stop)
+    # Print the error's magnitude for its row, because a lone max passes a negative value
+    error = measure.frequency_error_ppm(measure.whole_cycle_frequency(clock, N), TARGET)
     result = {
-        "freq_error_ppm": measure.frequency_error_ppm(measure.whole_cycle_frequency(clock, N), TARGET),
+        "freq_error_ppm": abs(error),
+        "freq_error_signed_ppm": error,
         "dj_pp_ps": measure.tie_peak_to_peak(time, output, half, start, stop, period=1 / TARGET) * 1e12,
     }
 
