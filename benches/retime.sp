@@ -7,10 +7,10 @@ cring ibias_ring vss 100f
 ccp ibias_cp vss 100f
 xinj ref vdd inj refd vdd vss inj_pulse
 cinj inj vss 2f
-xobuf ringn ringp ibias_buf vdd clk_out ckr vdd vss cml2cmos
+xobuf ringp ringn ibias_buf vdd clk_out ckr vdd vss cml2cmos
 cclk clk_out vss 100f
 xdac dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 ibias_div vdd vbias vdd vss bias_dac
-xdiv ringn ringp vbias div_rst vdd divp divn vdd vss cml_div2
+xdiv ringp ringn vbias div_rst vdd divp divn vdd vss cml_div2
 xfbuf divp divn ibias_fb vdd divck fbuf_tap vdd vss cml2cmos
 xtspc divck vss vss vdd hold refd ckr fb div_rst pfd_rst vdd vss tspc_div
 xpfd refd fb pfd_rst up upb dn dnb early late vdd vss pfd
