@@ -186,21 +186,25 @@ Replica from a CML copy (attempt)
   coupled, so it needed a 7-stage kit oscillator to keep it switching, at about 1.5 mW and a bias
   output of its own. It was not taken into the design.
 
-Clock from the rising crossing (attempt)
-  Injection locks the ring's rising crossing 0.04 to 0.07 cycles from the pulse centre, so a
-  clock taken from that crossing would leave the replica no share of the ring period to copy.
-  With it, and the replica trimmed so that the first ``fb`` landed 20 ps from ``refd``, the
-  ``loop`` bench at tt rang with about 300 ps of phase swing, and so did the falling crossing
-  once the replica was trimmed for it (first ``fb`` 14 ps from ``refd``), because the reference
-  step carried the pulse past the unstable zero in both (see "Reference step after the loop
-  closes"). The clock stays on the falling crossing, half a period from the pulse, where the
-  pulse does not move the sampled edge itself.
+Clock from the rising crossing
+  Injection locks the ring's rising crossing 0.04 to 0.07 cycles ahead of the pulse centre. An
+  earlier run with the clock on that crossing and the replica trimmed so that the first ``fb``
+  landed 20 ps from ``refd`` rang at tt with about 300 ps of phase swing, and the clock was moved
+  to the falling crossing. That run was not repeated in the present tree. With the falling
+  crossing the replica would have to copy half a ring period, which changes with N (see "Clock
+  half a period from the lock point"), so the clock is now on the rising crossing.
 
 Replica delay that does not track (open)
   ``inj_pulse`` at the corners put ``refd`` 8 ps late at tt, 37 ps at ss_hot and 13 ps at ff_cold
-  against the CML-to-CMOS path that it copies. The inverter chain slows by 1.4 times at ss_hot
-  while the CML amplifier slows by about 1.25 times. A replica stage biased from ``ibias`` would
-  track.
+  against the CML-to-CMOS path that it copied. Probes of the loop deck at 1.2 GHz now give the
+  pieces. The ring's crossing to ``ckr`` takes 199, 253 and 303 ps at ff_cold, tt and ss_hot,
+  the replica's inverters 213, 264 and 348 ps, so the inverters slow by 1.32 times at ss_hot
+  against 1.20 for the CML-to-CMOS stage. The replica flop drives the refd gates of ``pfd`` and
+  ``tspc_div`` and was 23 to 34 ps slower than the ``fb`` flop, so ``fb`` now drives copies of
+  the ``tspc_div`` gates. A stage of res_high_po and MIM between inverters slowed by 1.33 times at
+  ss_hot, no better than the inverters, and was not used. The replica is trimmed against the
+  closed loop by its inverter pairs and by loads on ``t1a``, and what is left shows as the
+  injection's correction in the ``loop`` bench.
 
 TSPC divider
 ------------
@@ -281,14 +285,20 @@ Follower offset
   The follower sat 3 to 6 mV above ``vctrl`` at 0.85 V because its pair ran at unequal drain
   voltages. The balance leg now sinks 3 uA more, which gives 0 to 4.5 mV.
 
-Standing current of the tracking gear (open)
-  The ``pump`` bench gives 96 nA at tt, 415 nA at ss_hot and 549 nA at ff_cold in the tracking
-  gear (-5.5, +1.3 and +7.3 fC a cycle). The down switch conducts only near the top of the
-  ``dn`` swing, so its charge depends on the edge shape. Transmission-gate enable switches,
-  make-before-break on the down pair, break-before-make on the up pair, four more trim loads on
-  ``dn``, and ``inv_4`` on all four drivers (which gave -17, -12 and -10 fC, one sign) were tried
-  and each made it worse or only moved it. The down switch needs a drive clear of its threshold,
-  or a symmetric switch scheme.
+Standing current of the tracking gear
+  The ``pump`` bench gave 96 nA at tt, 415 nA at ss_hot and 549 nA at ff_cold in the tracking
+  gear. Neither switch of a pair conducted between edges, the down switch turned on only near the
+  top of ``dn``, and the charge followed the edge shapes. Transmission-gate enable switches,
+  make-before-break on the down pair, break-before-make on the up pair, more trim loads on ``dn``
+  and ``inv_4`` drivers each made it worse or only moved it. Switches at the source drains with a
+  cascode in each branch needed about 0.35 V more headroom, inverters on the down pair alone gave
+  -8.5 fC a cycle, and one steering pair shared by both gears left 195 nA in acquisition. Every
+  steering gate now turns on with its ``pfd`` input and off about 100 ps later, each gear has its
+  own pair and output switches, and the acquisition pair uses 2 and 1 um switches. This gives
+  -59, -38 and -32 nA at tt, ss_hot and ff_cold. A longer overlap adds down charge, about 2 fC a
+  cycle per delay-inverter step, so the delay inverters (1.3/0.65 um) set the centre and need
+  re-centring once the pump is drawn. One-sided pulses pull the dummy 0.3 V and cost about 5% of
+  the gain, so the tracking sources give 440 uA.
 
 Long PFD reset (open)
   The reset pulse is 320 ps at tt against the plan's 200 ps. The kit flip-flop's own reset path
@@ -338,8 +348,10 @@ Closed loop
 Clock taken from the wrong ring crossing
   The ring bench found that injection locks the ring with its rising crossing about half a
   period ahead of the pulse, so a clock taken from the rising crossing put ``fb`` about 0.57 of
-  a period from ``refd``. The output buffer and the divider now take the ring's outputs crossed,
-  which moves both by half a period.
+  a period from ``refd``. The output buffer and the divider were crossed, which moved both by
+  half a period. The injection was later redesigned to switch a source of its own, which moved
+  its lock point next to the rising crossing, and the crossing was undone (see "Clock half a
+  period from the lock point").
 
 First feedback edge two ring periods early
   The first transistor loop at tt put the first ``fb`` after release 1.55 ns ahead of its
@@ -406,17 +418,21 @@ First fb early at the slow corner
   ``refd`` edge, and the first ``fb`` at ss_hot lands 207 ps ahead of its ``refd`` in the
   ``loop`` bench.
 
-Reference step after the loop closes (open)
-  With the 200 ps reference shift applied after the loop had closed, the ``loop`` bench at tt
-  did not settle: the pulse moved 0.25 of a cycle, past the unstable zero of the injection's
-  phase response, the injection then advanced the ring while the pump slowed it, and the loop
-  cycled through slips with about 300 ps of phase swing (-1288 ppm, 188 ps of jitter in the last
-  10 cycles). The stable zero sits only about 0.2 of a cycle before the unstable one for a late
-  reference. The bench now applies the shift while injection alone holds the ring and the divider
-  is held, as a start with a phase error. The injection does not pull the pulse back there either:
-  at tt the pulse stays 0.93 to 1.04 of a cycle after the rising crossing, against 0.70 before the
-  shift, and the loop closes on it (-1533 ppm, 222 ps). A loop that rides through a 0.25-cycle
-  step needs a wider capture on the late side, which is open.
+Clock half a period from the lock point
+  The ``loop`` bench did not lock at any corner (-1533 ppm and 222 ps at tt). Probes at every
+  reference edge of the tt run showed the injection doing what the ``ring`` bench predicts: after
+  the 200 ps reference shift it pulled the pulse back to the stable zero of its phase response,
+  0.06 of a cycle after the rising crossing, within three reference cycles. The unstable zero
+  sits at 0.63 to 0.70 of a cycle, so a late shift has about 0.6 of a cycle of room. With the
+  ring at that point the first ``fb`` landed 207 to 306 ps ahead of ``refd``, because ``ckr`` was
+  taken from the falling crossing, half a ring period from the locked one. The type-II loop then
+  detuned the ring until the correction that the offset needs, beta times about 250 ps, passed
+  the injection's reach of about 0.05 cycles. The phase slipped, and the loop swung the ring by
+  0.5% at about 2.9 MHz. An earlier reading of the same runs, which blamed the reference step
+  and a narrow capture on the late side, had placed the pulse against the wrong crossing. The
+  output buffer and the divider now take the ring's outputs uncrossed, the replica has six more
+  inverters, and ``fb`` drives copies of the gates on ``refd``. The loop then locks at every
+  corner (3 to 14 ppm in the probe runs).
 
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
