@@ -23,57 +23,57 @@ C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RD0 W=0.35 L=5 model=res_high_p
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=d0}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 340 60 0 0 0.2 0.2 {}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 340 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RD1 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l8 lab=d0}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 740 60 0 0 0.2 0.2 {}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD2 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l11 lab=d1}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l12 lab=d2}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l13 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1140 60 0 0 0.2 0.2 {}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 1140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=RD3 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l14 lab=d2}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l15 lab=d3}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1540 60 0 0 0.2 0.2 {}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 1540 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RD4 W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l17 lab=d3}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l18 lab=vr}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l19 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1940 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD5 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 1940 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RD5 W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l20 lab=vr}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l21 lab=d5}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} -60 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD6 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} -60 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD6 W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l23 lab=d5}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l24 lab=d6}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l25 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 340 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD7 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 340 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD7 W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l26 lab=d6}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l27 lab=d7}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l28 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 740 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD8 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 740 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=RD8 W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l29 lab=d7}
 C {devices/lab_pin.sym} 1200 330 0 0 {name=l30 lab=d8}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l31 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1140 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RD9 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 1140 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=RD9 W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l32 lab=d8}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l33 lab=d9}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1540 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RD10 W=0.35 L=5.05 model=res_high_po spiceprefix=X mult=1}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 1540 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=RD10 W=0.35 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l35 lab=d9}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l36 lab=dbot}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l37 lab=vss}
-T {offset divider, 5 of 11 units above vr, short units so vr settles in a few ns} 1940 360 0 0 0.2 0.2 {}
+T {offset divider, vr at 0.50 vdd, short units so vr settles in a few ns} 1940 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 420 570 0 0 {name=l42 lab=sum}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l43 lab=vr}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l44 lab=sr}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l45 lab=vss}
-T {31 uA offset current, rises with temperature to cancel the ring's slowdown} 340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RR W=0.35 L=11.9 model=res_high_po spiceprefix=X mult=1}
+T {32 uA offset current, rises with temperature to cancel the ring's slowdown} 340 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=RR W=0.35 L=9.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l46 lab=sr}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l47 lab=gs}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l48 lab=vss}
-T {sets the offset current} 740 660 0 0 0.2 0.2 {}
+T {sets the offset current. vr and RR are both low so that the current rises faster with temperature, which recentres the drift that the wider replica PMOS moved} 740 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=MV W=10 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,12 +105,12 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l49 lab=sum}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l50 lab=vctrl}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l51 lab=sv}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l52 lab=vss}
-T {control transconductor, 0 to 8 uA, gate only on vctrl} 1140 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RV W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+T {control transconductor, 2 to 10 uA at tt, gate only on vctrl} 1140 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RV W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l53 lab=sv}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l54 lab=gs}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l55 lab=vss}
-T {sets 1.24:1 in tail current over 0.4 to 1.3 V} 1540 660 0 0 0.2 0.2 {}
+T {sets 1.25:1 in tail current over 0.4 to 1.3 V} 1540 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MG W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
