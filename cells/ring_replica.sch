@@ -60,7 +60,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RD0 W=0.35 L=12 model=res_hig
 C {devices/lab_pin.sym} 400 270 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l26 lab=d0}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l27 lab=vss}
-T {swing reference, drop of 0.509 vdd} 340 360 0 0 0.2 0.2 {}
+T {swing reference, drop of 0.512 vdd} 340 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 300 0 0 {name=RD1 W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l28 lab=d0}
 C {devices/lab_pin.sym} 800 330 0 0 {name=l29 lab=d1}
@@ -101,42 +101,42 @@ C {devices/lab_pin.sym} 1200 570 0 0 {name=l49 lab=d7}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l50 lab=vref}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l51 lab=vss}
 T {swing reference divider} 1140 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RD9 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RD9 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l52 lab=vref}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l53 lab=d9}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l54 lab=vss}
 T {swing reference divider} 1540 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RD10 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=RD10 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l55 lab=d9}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l56 lab=d10}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l57 lab=vss}
 T {swing reference divider} 1940 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RD11 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RD11 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l58 lab=d10}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l59 lab=d11}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l60 lab=vss}
 T {swing reference divider} -60 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=RD12 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 900 0 0 {name=RD12 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l61 lab=d11}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l62 lab=d12}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l63 lab=vss}
 T {swing reference divider} 340 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RD13 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RD13 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 870 0 0 {name=l64 lab=d12}
 C {devices/lab_pin.sym} 800 930 0 0 {name=l65 lab=d13}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l66 lab=vss}
 T {swing reference divider} 740 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RD14 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=RD14 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l67 lab=d13}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l68 lab=d14}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l69 lab=vss}
 T {swing reference divider} 1140 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=RD15 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=RD15 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 870 0 0 {name=l70 lab=d14}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l71 lab=d15}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l72 lab=vss}
 T {swing reference divider} 1540 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=RD16 W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=RD16 W=0.35 L=12.85 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 870 0 0 {name=l73 lab=d15}
 C {devices/lab_pin.sym} 2000 930 0 0 {name=l74 lab=dbot}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l75 lab=vss}
