@@ -63,13 +63,21 @@ Wider V-to-I range (attempt)
   and 125 C, and bands 6 and 7 at 0.4 V ran too slowly for the ring bench's window at ss_hot and
   -40 C. It was reverted.
 
-Swing floor at the slow corner (open)
-  The least swing at ss_hot and 125 C is 0.351 to 0.353 V (``ring`` bench), against the 0.37 V
-  that leaves room for the drawn divider's load. The swing falls as the tail current rises
-  because the load resistor is fixed, so every wider tuning range spreads it further. A swing
-  reference made independent of vdd with an LVT diode brought ss and ff to the same drop, but
-  drift rose to 8.05% at ss and 8.69% at ff, so it was dropped (attempt 1). The wider V-to-I
-  above lowered the floor to 0.343 V (attempt 2).
+Swing floor at the slow corner
+  The least swing at ss_hot and 125 C was 0.351 to 0.353 V (``ring`` bench), against the 0.37 V
+  that leaves room for the drawn divider's load. The replica PMOS works near saturation at its
+  drop of about 1 V while the ring's PMOS loads work in triode, so at high ``vctrl``, and at ss
+  where the PMOS carries more of the load current, the replica overstated the ring's swing. A
+  swing reference made independent of vdd with an LVT diode brought ss and ff to the same drop
+  but raised drift to 8.05% at ss and 8.69% at ff (attempt 1). A wider V-to-I lowered the floor to
+  0.343 V (attempt 2). Sinks at the swing reference mirrored from ``vbn`` or from a PMOS copy on
+  ``vbp`` compressed the swing over ``vctrl`` but added more drop at ff, which left the least to
+  greatest ratio at 0.643 to 0.686. The replica PMOS is now 9% over quarter scale (W 3.8 um), so
+  the loop sets the ring's PMOS weaker as its share of the current grows, and the reference drop
+  is 0.512 of vdd to hold the ceiling at ff_cold and -40 C. That alone raised ff_cold drift to
+  8.07%, so the V-to-I's offset reference was lowered to 0.502 of vdd with RR at L 9.8 um and RV
+  at L 75 um (1.25:1 of tail current). RR alone at L 15.6 um slowed the ring 10%, and RV at
+  L 72 um cost the held band at ff_cold. The floor is now 0.381 V with drift 6.57% at ff_cold.
 
 Slow swing loop after standby
   ``ring_settle`` at tt took 131 ns from ``en`` to within 0.05% of the final frequency. In
