@@ -86,14 +86,14 @@ C {devices/lab_pin.sym} 1160 600 0 0 {name=l39 lab=t1a}
 C {devices/lab_pin.sym} 1240 600 0 0 {name=l40 lab=t1}
 T {trim pair} 1240 670 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 1600 900 0 0 {name=xrflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1510 880 0 0 {name=l53 lab=t7}
+C {devices/lab_pin.sym} 1510 880 0 0 {name=l53 lab=t5}
 C {devices/lab_pin.sym} 1510 900 0 0 {name=l54 lab=vdd}
 C {devices/lab_pin.sym} 1510 920 0 0 {name=l55 lab=refbuf}
 C {devices/lab_pin.sym} 1690 880 0 0 {name=l56 lab=refd}
 T {replica of the retiming clock-to-Q, cleared while ref is low} 1640 970 0 0 0.2 0.2 {}
 T {The chain stands in for the ring's locked crossing, 40 to 60 ps ahead of the pulse centre, and the
 CML-to-CMOS delay to ckr. Trim refd by whole inverter pairs (about 55 ps a pair at tt) or by
-inverter inputs hung on t1a as loads (xl1 to xl3).
+an inverter input hung on t1a as a load (xl1).
 Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 1200 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l990 lab=t1}
@@ -111,23 +111,7 @@ C {sky130_stdcells/inv_1.sym} 800 1500 0 0 {name=xd4 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 760 1500 0 0 {name=l996 lab=t4}
 C {devices/lab_pin.sym} 840 1500 0 0 {name=l997 lab=t5}
 T {size 1: replica delay chain} 840 1570 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1200 1500 0 0 {name=xd5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 1500 0 0 {name=l998 lab=t5}
-C {devices/lab_pin.sym} 1240 1500 0 0 {name=l999 lab=t6}
-T {size 1: replica delay chain} 1240 1570 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 1500 0 0 {name=xd6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1500 0 0 {name=l1000 lab=t6}
-C {devices/lab_pin.sym} 1640 1500 0 0 {name=l1001 lab=t7}
-T {size 1: replica delay chain} 1640 1570 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 1800 0 0 {name=xl1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l980 lab=t1a}
 C {devices/lab_pin.sym} 840 1800 0 0 {name=l981 lab=load1}
 T {trim load on t1a, about 11 ps at tt} 840 1870 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1200 1800 0 0 {name=xl2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1160 1800 0 0 {name=l982 lab=t1a}
-C {devices/lab_pin.sym} 1240 1800 0 0 {name=l983 lab=load2}
-T {trim load on t1a, about 11 ps at tt} 1240 1870 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 1800 0 0 {name=xl3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 1800 0 0 {name=l984 lab=t1a}
-C {devices/lab_pin.sym} 1640 1800 0 0 {name=l985 lab=load3}
-T {trim load on t1a, about 11 ps at tt} 1640 1870 0 0 0.2 0.2 {}
