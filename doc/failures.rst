@@ -438,7 +438,7 @@ Clock half a period from the lock point
   the injection's reach of about 0.05 cycles. The phase slipped, and the loop swung the ring by
   0.5% at about 2.9 MHz. An earlier reading of the same runs, which blamed the reference step
   and a narrow capture on the late side, had placed the pulse against the wrong crossing. The
-  output buffer and the divider now take the ring's outputs uncrossed, the replica has six more
+  output buffer and the divider now take the ring's outputs uncrossed, the replica has four more
   inverters, and ``fb`` drives copies of the gates on ``refd``. The loop then locks at every
   corner (3 to 14 ppm in the probe runs).
 

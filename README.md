@@ -79,9 +79,9 @@ at every corner, because the kit-cell pulse is wider where the kit cells are slo
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Gain error, acquisition and tracking, % | -7.4, -1.3 | +0.8, +4.9 | -4.9, -1.7 | within 10 |
-| Standing current, acquisition and tracking, nA | 40, 96 | 83, 415 | 27, 549 | under 100 |
-| Follower offset before `cp_en`, mV | 0.8 | 4.4 | 0.3 | under 5 |
+| Gain error, acquisition and tracking, % | -5.0, -2.3 | +3.0, +5.4 | -5.8, -5.2 | within 10 |
+| Standing current, acquisition and tracking, nA | +9.6, -59 | +2.4, -38 | +15.9, -32 | under 100 |
+| Follower offset before `cp_en`, mV | 0.8 | 4.5 | 0.4 | under 5 |
 | Filter preset from 0 V, us | 0.60 | 0.82 | 0.44 | under 1 |
 
 The pump figures come from `signoff sim signoff/nemtrak.toml pump` (schematic with wire loads),
@@ -116,7 +116,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `inj_pulse` | Delay, inverter and NAND from kit cells, `refd` replica of seven inverter pairs and a kit flip-flop | 114 ps pulse (`inj_pulse`) |
 | `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next | exact N for M = 4 to 8 (`tspc_div`, run before the two-step release, whose release measurements it no longer makes), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
-| `cp` | Cascoded current steering, 10 or 420 uA, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | up/down mismatch under 0.8% at tt and 2.2% at ss_hot, 0.21 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
+| `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
 | `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates, C1 preset switch of its own | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
 | `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a 2.0 to 2.7 kOhm res_high_po divider | 19.9 uA, vpreset 0.850 V, 0.546 mW (`bias_gen`) |
 
