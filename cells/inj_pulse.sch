@@ -18,26 +18,42 @@ C {sky130_stdcells/inv_2.sym} 400 0 0 0 {name=xin2 VGND=vss VNB=vss VPB=vdd VPWR
 C {devices/lab_pin.sym} 360 0 0 0 {name=l3 lab=refb}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l4 lab=refbuf}
 T {feeds the pulse gate and the replica} 440 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 800 0 0 0 {name=xw1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 0 0 0 {name=l5 lab=refbuf}
-C {devices/lab_pin.sym} 840 0 0 0 {name=l6 lab=w1}
-T {odd chain: sets the pulse width} 840 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -100 0 0 {name=MWP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l57 lab=refbuf}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l6 lab=w1}
+C {devices/lab_pin.sym} 820 -100 2 0 {name=l58 lab=vdd}
+T {W 0.42: resets w1 while ref is low, light load on w1 and refbuf} 840 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=MWN W=0.65 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 10 0 0 {name=l59 lab=w1}
+C {devices/lab_pin.sym} 780 40 0 0 {name=l60 lab=refbuf}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 820 40 2 0 {name=l62 lab=vss}
+T {W 0.65 L 0.4: slow pull-down that sets most of the pulse width. Its current falls when hot,
+so the pulse is narrower when cold, where the ring takes more from each pulse} 840 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 40 0 0 {name=MWD W=0.9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 10 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 2380 40 0 0 {name=l64 lab=refbuf}
+C {devices/lab_pin.sym} 2420 70 0 0 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 2420 40 2 0 {name=l66 lab=vss}
+T {W 0.9: dummy gate, keeps the load on refbuf and the ref to inj delay} 2440 100 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 1200 0 0 0 {name=xw2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l7 lab=w1}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l8 lab=w2}
 T {odd chain: sets the pulse width} 1240 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 1600 0 0 0 {name=xw3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 1600 0 0 0 {name=xw3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 0 0 0 {name=l9 lab=w2}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l10 lab=w3}
+C {devices/lab_pin.sym} 1640 0 0 0 {name=l10 lab=refdn}
 T {odd chain: sets the pulse width} 1640 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2000 0 0 0 {name=xw4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1960 0 0 0 {name=l11 lab=w3}
-C {devices/lab_pin.sym} 2040 0 0 0 {name=l12 lab=w4}
-T {odd chain: sets the pulse width} 2040 70 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 300 0 0 {name=xw5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 300 0 0 {name=l13 lab=w4}
-C {devices/lab_pin.sym} 40 300 0 0 {name=l14 lab=refdn}
-T {odd chain: sets the pulse width} 40 370 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 400 300 0 0 {name=xens VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 310 290 0 0 {name=l15 lab=refb}
 C {devices/lab_pin.sym} 310 310 0 0 {name=l16 lab=en}
