@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1690 880 0 0 {name=l56 lab=refd}
 T {replica of the retiming clock-to-Q, cleared while ref is low} 1640 970 0 0 0.2 0.2 {}
 T {The chain stands in for the ring's locked crossing, 40 to 60 ps ahead of the pulse centre, and the
 CML-to-CMOS delay to ckr. Trim refd by whole inverter pairs (about 55 ps a pair at tt) or by
-an inverter input hung on t1a as a load (xl1).
+inverter inputs hung on t1a as loads (xl1 to xl3).
 Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 1200 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l990 lab=t1}
@@ -131,3 +131,11 @@ C {sky130_stdcells/inv_1.sym} 800 1800 0 0 {name=xl1 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 760 1800 0 0 {name=l980 lab=t1a}
 C {devices/lab_pin.sym} 840 1800 0 0 {name=l981 lab=load1}
 T {trim load on t1a, about 11 ps at tt} 840 1870 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1200 1800 0 0 {name=xl2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 1800 0 0 {name=l982 lab=t1a}
+C {devices/lab_pin.sym} 1240 1800 0 0 {name=l983 lab=load2}
+T {trim load on t1a, about 12 ps at tt} 1240 1870 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1600 1800 0 0 {name=xl3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1560 1800 0 0 {name=l984 lab=t1a}
+C {devices/lab_pin.sym} 1640 1800 0 0 {name=l985 lab=load3}
+T {trim load on t1a, about 12 ps at tt} 1640 1870 0 0 0.2 0.2 {}
