@@ -202,22 +202,24 @@ below, with the run that now covers each.
      - The pump was not charge-neutral into the real filter, and its dummy follower sat 45 mV
        off ``vctrl``.
      - serious
-     - The pump bias stays up when ``cp_en`` is low, the follower is faster and balanced, and
-       the tracking gear gives 420 uA.
-     - ``pump`` bench (rows ``pump_gain``, ``pump_follower_offset``; ``pump_standing_current``
-       is pending at ss_hot and ff_cold).
+     - The pump bias stays up when ``cp_en`` is low, the follower is faster and balanced, each
+       gear has its own steering pair driven make-before-break, and the tracking gear gives
+       440 uA.
+     - ``pump`` bench (rows ``pump_gain``, ``pump_follower_offset``,
+       ``pump_standing_current``).
    * - R15
      - The inverter-chain replica did not track the CML-to-CMOS path, and the first ``fb`` after
        release landed 3.5 ns off at ss_hot.
      - serious
      - ``tspc_div`` releases the divider a reference cycle before the counter, so the divider
-       buffer has settled and the divider's phase is fixed, and the replica's inverter chain is
-       trimmed against the loop. The clock stays on the falling ring crossing, half a period from
-       the pulse. A clock from the rising crossing and a replica built from a ``cml2cmos`` copy
-       were tried and not taken.
-     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``, pending: -207 to -306 ps
-       while the pulse still sits past the injection's stable point after the reference shift). The alignment bench with
-       mismatch samples is pending.
+       buffer has settled and the divider's phase is fixed. The clock comes from the rising ring
+       crossing that injection locks beside the pulse centre, so the replica copies a fixed
+       delay. ``fb`` drives copies of the gates on ``refd``, and the replica's inverter chain is
+       trimmed against the loop. A replica built from a ``cml2cmos`` copy was tried and not
+       taken.
+     - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``) and
+       ``inject_correction_ps`` (row ``inject_correction``). The ``align`` bench with
+       mismatch samples is listed in ``signoff/pending`` until it exists.
    * - R16
      - The extractor judged the worst single period of a step and compared edge counts as
        floating-point numbers.
@@ -241,20 +243,19 @@ below, with the run that now covers each.
      - A beta window of 0.3 to 0.6 cannot fit the 0.5 to 2 MHz bandwidth.
      - serious
      - Beta 0.3 to 0.45 and a tracking pump of 420 uA.
-     - ``ring`` bench ``inject_beta`` (row ``inject_beta``, pending: 0.40 to 0.70).
+     - ``ring`` bench ``inject_beta`` (row ``inject_beta``, pending: 0.37 to 0.49, with four
+       of twelve points above 0.45 at -40 C).
    * - R20
      - The PFD's mean error cannot show a replica error.
      - serious
      - The injection's correction per reference cycle is measured directly.
-     - ``loop`` bench ``inject_correction_ps`` (row ``inject_correction``, pending while the loop
-       does not hold lock).
+     - ``loop`` bench ``inject_correction_ps`` (row ``inject_correction``).
    * - R21
      - A 5 mV start leaves 8 to 10 ps of drift in cycles 30 to 40.
      - serious
      - The corner run starts from presets solved within 1 mV and the 200 ps reference shift.
-     - ``loop`` bench ``drift_ps`` beside ``dj_pp_ps``. A 200 ps late shift carries the pulse
-       past the unstable zero of the injection's phase response, and the loop does not settle
-       (pending).
+     - ``loop`` bench ``drift_ps`` beside ``dj_pp_ps`` (rows ``lock_typical``,
+       ``lock_corners``, ``deterministic_jitter``).
    * - R22
      - An override entry through the Reset settings kicks ``vctrl``, and no step of the sequence
        fits a run that starts locked.
@@ -268,5 +269,5 @@ below, with the run that now covers each.
      - Preset within 1 us, retiming setup at least 30 ps, first edge within 75 ps, least swing
        at least 0.37 V, and the crossings run before the corners close.
      - ``pump`` bench ``preset_us`` (row ``filter_preset``), ``retime`` bench (row
-       ``retime_setup``), ``ring`` bench (row ``ring_swing_floor``, pending) and
+       ``retime_setup``), ``ring`` bench (row ``ring_swing_floor``) and
        ``doc/crossings.rst``.

@@ -169,13 +169,23 @@ Other injection attempts
   through the switch gave 0.03 cycles of advance against 0.06 of retard. Each was dropped.
 
 Injection strength above its window (open)
-  The ``ring`` bench gives beta 0.42 to 0.70 against the 0.3 to 0.45 that keeps the tracking
-  bandwidth inside 0.5 to 2 MHz. The pulse that ``inj_pulse`` delivers is 95 ps at tt and 125 C
-  and 169 ps at ss_hot and -40 C, following the kit cells' own delay, and beta follows its width.
-  The slope of the phase response at its stable zero is 9 to 11 times its advance, so an advance
-  of at least 0.04 cycles forces beta to about 0.4 at the weakest point. Mirrored sources of
-  W 6.5, 5.2/3.9, 4.9/3.6 and 4.9/2.8 um were tried (attempts 1 to 4). A pulse width that tracks
-  the ring, for example a delay starved from ``vbn``, is the next step.
+  The ``ring`` bench gave beta 0.40 to 0.66 against the 0.3 to 0.45 that keeps the tracking
+  bandwidth inside 0.5 to 2 MHz. The slope of the phase response at its stable zero is 9 to 12
+  times its advance, so an advance of at least 0.04 cycles forces beta to about 0.4 at the
+  weakest point, and beta followed the pulse width. Mirrored sources of W 6.5, 5.2/3.9, 4.9/3.6
+  and 4.9/2.8 um were tried (attempts 1 to 4). The width chain itself is flat over temperature.
+  The spread came from the pulse gate, whose 3-stack NMOS input is slower when hot and whose
+  PMOS pull-up is slower when cold, so the pulse was 32% wider at -40 C than at 125 C at tt and
+  42% wider at ss_hot. A slow pull-down (W 0.65 L 0.4 um) as the first stage of the chain gave a
+  pulse flat over temperature (attempt 5), which showed that the ring takes more from a given
+  pulse when cold, so the chain now makes the pulse narrower when cold. A starved stage fed from
+  a two-diode bias in the cell stayed 30% slower at ss than at tt, a res_high_po RC stage spread
+  1.5 times over corners, and the constant-gm bias current is lowest at ss and rises when hot,
+  the wrong way for a starved delay, so none was used. Beta is now 0.37 to 0.49, with four of
+  twelve points above 0.45 at -40 C, and the least advance is 0.0405 cycles. At those points beta
+  is about 11.7 times the advance, so what is left needs a change in the ring stage, such as a
+  smaller second injection leg or a different shape of phase response. At ss_hot and -40 C the
+  pulse peaks at only 1.35 V.
 
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating

@@ -61,21 +61,23 @@ output against the reference at each reference edge.
 
 | Ring (`ring` bench, worse of -40 and 125 C) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency, GHz | 0.398 | 0.304 | 0.523 | at most 0.6 |
-| Highest frequency, GHz | 1.76 | 1.55 | 2.01 | at least 1.2 |
-| Least band overlap, % | 25.7 | 30.2 | 22.6 | at least 10 |
-| Swing, V differential peak | 0.395 to 0.521 | 0.351 to 0.509 | 0.434 to 0.539 | 0.35 to 0.55, floor 0.37 |
-| Drift from -40 to 125 C, % | 0.90 | 6.25 | 6.24 | at most 7 |
-| Tuning left in the held band, % | 10.2 | 11.4 | 6.5 | at least 2 |
-| Least advance of one `inj_pulse` pulse, cycles | 0.048 | 0.049 | 0.048 | at least 0.04 |
-| Least retard of one pulse, cycles | 0.051 | 0.061 | 0.053 | at least 0.04 |
-| Injection strength beta | 0.40 to 0.56 | 0.44 to 0.61 | 0.40 to 0.58 | 0.3 to 0.45 |
-| Settling after `en`, ns | 25 to 66 | 29 | 17 to 21 | |
+| Lowest frequency, GHz | 0.399 | 0.303 | 0.529 | at most 0.6 |
+| Highest frequency, GHz | 1.74 | 1.52 | 2.00 | at least 1.2 |
+| Least band overlap, % | 16.6 | 22.0 | 12.8 | at least 10 |
+| Swing, V differential peak | 0.417 to 0.520 | 0.381 to 0.507 | 0.451 to 0.540 | 0.35 to 0.55, floor 0.37 |
+| Drift from -40 to 125 C, % | 1.03 | 6.40 | 6.57 | at most 7 |
+| Tuning left in the held band, % | 8.53 | 9.23 | 5.01 | at least 2 |
+| Least advance of one `inj_pulse` pulse, cycles | 0.041 | 0.040 | 0.042 | at least 0.04 |
+| Least retard of one pulse, cycles | 0.046 | 0.050 | 0.047 | at least 0.04 |
+| Injection strength beta | 0.39 to 0.49 | 0.37 to 0.47 | 0.37 to 0.48 | 0.3 to 0.45 |
+| Settling after `en`, ns | 25 to 58 | 25 to 29 | 16 to 21 | |
 
 The ring figures come from `signoff sim signoff/nemtrak.toml ring` at each corner (schematic with
 wire loads). The injection figures are the phase response of one pulse from the real `inj_pulse`,
 driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz. Beta is above its window at -40 C
-at every corner, because the kit-cell pulse is wider where the kit cells are slow.
+at tt (0.47 at 1.2 GHz and 0.49 at 0.6 GHz) and at 0.6 GHz at ss_hot (0.47) and ff_cold (0.48),
+because the ring takes more from a pulse when cold. At these points beta is about 11 times the
+advance, so a weaker pulse would take the advance below 0.04.
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -113,7 +115,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `ring_stage`, `ring_replica`, `ring_vtoi` | LVT pair at twice the minimum length, res_high_po load trimmed by a PMOS from the replica, 7 MIM legs a side in 1.2x steps, one-sided injection switch into a current source mirrored from the tail bias (about 0.2 of the tail current, 1.57 times from band 4 up), swing loop and V-to-I that start within tens of ns of `en` | 2.41 mW for ring, replica and V-to-I at 1.2 GHz and -40 C (`ring` bench, `target_power_mw`), 21 ns to settle with the divider already biased (`ring_settle`) |
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
-| `inj_pulse` | Delay, inverter and NAND from kit cells, `refd` replica of seven inverter pairs and a kit flip-flop | 114 ps pulse (`inj_pulse`) |
+| `inj_pulse` | Kit-cell NAND gate after a slow custom inverter that narrows the pulse when cold, `refd` replica from copies of the pulse gate and driver, six inverters with three trim loads, and a kit flip-flop | 82 to 104 ps pulse over corners and temperature (short deck with the real ring on `inj`) |
 | `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next | exact N for M = 4 to 8 (`tspc_div`, run before the two-step release, whose release measurements it no longer makes), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
