@@ -1,0 +1,283 @@
+"""Alignment bench on transistors"""
+
+import resource
+import sys
+
+import numpy as np
+
+from nemtrak import loop_bench, measure
+from nemtrak.loop_bench import EDGE, FIRST_EDGE, N, STEP, TARGET, TREF
+from nemtrak.spice import Setting, SimulationError, run
+
+BAND = 2
+CODE = 3
+CONTROL = 0.8652
+CONTROL_STEP = 0.0012
+SHIFT = 275e-12
+HOLD_RELEASE = 0.5
+PUMP_ON = 1.5
+FIRST_FB = 3
+STEP_CYCLE = 5
+LAST_EDGE = 9
+SAMPLE_LEAD = 2.5e-9
+GAIN = 400e6
+FIT_LIMIT = 12e-12
+LEAST_SPREAD = 10e-12
+ATTEMPTS = 2
+
+
+def pump_apart(core_text):
+    """The analog top with its pump and filter moved from vctrl onto ports of their own.
+
+    The ring then runs at a held control voltage while the pump drives the real filter,
+    the pump through pump_out and the filter at pump_filter, for a meter between them.
+    """
+    lines = []
+    for line in core_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    found = {"head": False, "xcp": False, "xlf": False}
+    out = []
+    inside = False
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt" and tokens[1] == "nemtrak_core":
+            if "vctrl" not in tokens[2:]:
+                raise SimulationError("the analog top has no vctrl port")
+            inside = found["head"] = True
+            out.append(" ".join([".subckt", "align_core"] + tokens[2:] + ["pump_out", "pump_filter"]))
+        elif inside and word.startswith(".ends"):
+            inside = False
+            out.append(".ends align_core")
+        elif inside and word in ("xcp", "xlf"):
+            if "vctrl" not in tokens[1:-1]:
+                raise SimulationError(f"{word} does not drive vctrl")
+            found[word] = True
+            net = "pump_out" if word == "xcp" else "pump_filter"
+            out.append(" ".join([net if token == "vctrl" else token for token in tokens]))
+        elif inside and word[0] != "*":
+            out.append(line)
+    missing = [name for name, seen in found.items() if not seen]
+    if missing:
+        raise SimulationError("analog top lacks " + ", ".join(missing))
+    return "\n".join(out) + "\n"
+
+
+def reference_edges():
+    """Rising reference edges: the first starts the ring, every later one comes SHIFT late.
+
+    The ring starts where the pulse that kicked it left it, close to the injection's unstable
+    zero, so the shift moves the later pulses near the stable one.
+    """
+    return [FIRST_EDGE + index * TREF + (SHIFT if index else 0.0) for index in range(LAST_EDGE + 2)]
+
+
+def reference_source(edges):
+    """Reference through 50 ohm with real edges"""
+    terms = ["0 0"]
+    for rise in edges:
+        terms.append(f"{rise:.5e} 0 {rise + EDGE:.5e} {{vdd}} "
+                     f"{rise + TREF / 2:.5e} {{vdd}} {rise + TREF / 2 + EDGE:.5e} 0")
+    return "vref refsource 0 pwl(" + " ".join(terms) + ")"
+
+
+# Pump load as the pump bench has it: the filter node carries a copy of the ring's V-to-I,
+# with a bias generator of its own whose other outputs sink into diodes. The pump's charge is
+# read from the current through a meter at its output, because the filter voltage moves only
+# 20 uV a femtocoulomb, under the solver's tolerance on a 0.86 V node.
+PUMP_LOAD = """
+vmeter pump_out pump_filter 0
+xpbias pbias_ring pbias_div pbias_buf pbias_fb pbias_cp pvpreset vdd vss bias_gen
+xpdiv_load pbias_div pbias_div vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpbuf_load pbias_buf pbias_buf vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpfb_load pbias_fb pbias_fb vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpcp_load pbias_cp pbias_cp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpvtoi pump_filter vdd pbias_ring pvbn vdd vss ring_vtoi
+cpvbn pvbn vss 200f
+"""
+
+VECTORS = ("v(ref) v(xcore.refd) v(fb) v(xcore.inj) v(xcore.ringp) v(xcore.ringn) "
+           "i(vmeter) v(pump_filter) v(vdd)")
+
+
+def alignment_deck(setting, core, controls, tag):
+    """One run: the ring held at controls[0], then at controls[1] from the middle of cycle
+    STEP_CYCLE, the divider released, and the pump driving its own filter"""
+    edges = reference_edges()
+    step = edges[STEP_CYCLE] + TREF / 2
+    stop = edges[LAST_EDGE] + TREF / 4
+    levels = loop_bench.fixed_levels(BAND, CODE)
+    levels.pop("div_rst")
+    sources = "\n".join([
+        loop_bench.level_sources(levels),
+        loop_bench.pwl_source("div_hold", [(0, 1), (FIRST_EDGE + HOLD_RELEASE * TREF, 0)]),
+        loop_bench.pwl_source("cp_en", [(0, 0), (FIRST_EDGE + PUMP_ON * TREF, 1)]),
+        reference_source(edges),
+        loop_bench.stepped_control(controls, [0.0, step]),
+    ])
+    start = controls[0]
+    body = (core + PUMP_LOAD + f".ic v(pump_filter)={start:.5f} v(xcore.xlf.rcap)={start:.5f} "
+            f"v(xcore.xlf.rmid)={start:.5f}\n")
+    analysis = f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\nwrdata {tag}.txt {VECTORS}"
+    instance = "xcore " + loop_bench.CORE_PORTS + " pump_out pump_filter align_core"
+    return loop_bench.deck(setting, f"alignment at {controls[0]:.4f} and {controls[1]:.4f} V", instance,
+                           sources, body, analysis, above=("ring",))
+
+
+def cycles(vectors, edges):
+    """Per reference cycle k from FIRST_FB: fb minus refd, the injection's correction and the
+    pump's charge.
+
+    The phase is taken at the PFD's inputs, positive when fb lags. Between pulses the ring runs
+    free and drifts by the correction (positive when it runs slow), and the pulse of edge k
+    takes back the pull: the phase's fall from edge k to k + 1 plus that drift. The charge of
+    cycle k is the pump's output current integrated from SAMPLE_LEAD before edge k to
+    SAMPLE_LEAD before edge k + 1. Returns arrays of the edge index, phase, correction, pull and charge.
+    """
+    for name in ("time", "v(vdd)", "v(xcore.refd)", "v(fb)", "v(xcore.inj)", "v(xcore.ringp)",
+                 "v(xcore.ringn)", "i(vmeter)"):
+        if name not in vectors:
+            raise measure.MeasurementError(f"record has no {name}")
+    time = vectors["time"]
+    half = 0.5 * float(np.mean(vectors["v(vdd)"]))
+    indices = np.arange(FIRST_FB, len(edges) - 1)
+    if time[-1] < edges[indices[-1]] + TREF / 5:
+        raise measure.MeasurementError(f"record ends at {time[-1] * 1e9:.1f} ns")
+
+    # Phase of fb against refd at each edge
+    refd = measure.in_window(measure.crossings(time, vectors["v(xcore.refd)"], half), edges[FIRST_FB])
+    refd = refd[refd < edges[indices[-1]] + TREF / 2]
+    if refd.size != indices.size:
+        raise measure.MeasurementError(f"{refd.size} refd edges for {indices.size} reference edges")
+    phases = measure.phase_errors(refd, measure.crossings(time, vectors["v(fb)"], half))
+    if np.any(np.abs(phases) > TREF / N / 2):
+        raise measure.MeasurementError("fb lies more than half a ring period from refd")
+
+    # Free-running drift between the pulses of successive edges
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    starts, found = measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+    corrections = np.full(indices.size, np.nan)
+    for position, index in enumerate(indices[:-1]):
+        inside = (starts > edges[index]) & (starts < edges[index + 1])
+        if np.count_nonzero(inside) == 1 and index != STEP_CYCLE:
+            corrections[position] = found[inside][0]
+    pulls = np.full(indices.size, np.nan)
+    pulls[:-1] = phases[:-1] - phases[1:] + corrections[:-1]
+
+    # Charge from the pump in each cycle
+    charges = np.full(indices.size, np.nan)
+    current = vectors["i(vmeter)"]
+    for position, index in enumerate(indices[:-1]):
+        start, stop = edges[index] - SAMPLE_LEAD, edges[index + 1] - SAMPLE_LEAD
+        inside = (time > start) & (time < stop)
+        moments = np.concatenate(([start], time[inside], [stop]))
+        charges[position] = np.trapezoid(np.interp(moments, time, current), moments)
+    return indices, phases, corrections, pulls, charges
+
+
+def line_fit(x, y, least_spread=LEAST_SPREAD):
+    """Slope and intercept of a least-squares straight line, which needs a spread in x"""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3:
+        raise measure.MeasurementError(f"{x.size} points, need at least 3 for a line")
+    if np.ptp(x) < least_spread:
+        raise measure.MeasurementError(f"points span {np.ptp(x) * 1e12:.1f} ps, need {least_spread * 1e12:.0f}")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def neutral_phase(phases, pulls, limit=FIT_LIMIT):
+    """fb minus refd where the injection pulls nothing, and the slope there (beta in time).
+
+    Only cycles whose pull stays within limit are fitted, because the phase response bends
+    beyond its straight part.
+    """
+    phases = np.asarray(phases, dtype=float)
+    pulls = np.asarray(pulls, dtype=float)
+    keep = np.isfinite(pulls) & (np.abs(pulls) <= limit)
+    slope, intercept = line_fit(phases[keep], pulls[keep])
+    if not slope > 0:
+        raise measure.MeasurementError(f"the injection's pull falls with the phase (slope {slope:.3g})")
+    return -intercept / slope, slope
+
+
+def zero_offset_charge(phases, charges):
+    """Pump charge per cycle at zero fb-to-refd offset, and the pump current"""
+    phases = np.asarray(phases, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    keep = np.isfinite(charges)
+    current, charge = line_fit(phases[keep], charges[keep])
+    return charge, current
+
+
+def centred_controls(corrections, controls):
+    """Control voltages moved by the mean correction at the ring's nominal gain.
+
+    The correction falls as the ring speeds up: N times the period change.
+    """
+    slope = -N * GAIN / TARGET ** 2
+    shift = -float(np.nanmean(corrections)) / slope
+    return [control + shift for control in controls]
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def main():
+    try:
+        setting = Setting()
+        core = pump_apart((setting.root / "build" / "nemtrak_core.spice").read_text())
+        edges = reference_edges()
+        controls = [CONTROL - CONTROL_STEP, CONTROL + CONTROL_STEP]
+        for attempt in range(ATTEMPTS):
+            tag = f"align{attempt}"
+            run(alignment_deck(setting, core, controls, tag), setting.folder, tag)
+            indices, phases, corrections, pulls, charges = cycles(
+                measure.read_vectors(setting.folder / f"{tag}.txt"), edges)
+            for row in zip(indices, phases, corrections, pulls, charges):
+                print("edge {}: fb - refd {:.2f} ps, correction {:.2f} ps, pull {:.2f} ps, "
+                      "charge {:.2f} fC".format(row[0], *(value * scale for value, scale in
+                                                          zip(row[1:], (1e12, 1e12, 1e12, 1e15)))),
+                      flush=True)
+
+            # Run again about the ring's own centre when a plateau left the straight part
+            if np.nanmax(np.abs(corrections)) <= FIT_LIMIT or attempt == ATTEMPTS - 1:
+                break
+            controls = centred_controls(corrections, controls)
+            print(f"rerunning at {controls[0]:.5f} and {controls[1]:.5f} V", flush=True)
+        phase, slope = neutral_phase(phases, pulls)
+        # The pump's first cycle after the PFD's release is left out
+        charge, current = zero_offset_charge(phases[1:], charges[1:])
+    except (SimulationError, measure.MeasurementError, OSError) as error:
+        print(f"align bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # Settled cycles of each plateau
+    first = (indices > FIRST_FB) & (indices <= STEP_CYCLE)
+    second = indices > STEP_CYCLE + 1
+    print(f"align_control_low_v = {controls[0]:.5f}")
+    print(f"align_control_high_v = {controls[1]:.5f}")
+    print(f"align_fb_ps = {np.mean(phases[indices >= indices[-2]]) * 1e12:.4g}")
+    print(f"align_fb_low_ps = {np.mean(phases[first]) * 1e12:.4g}")
+    print(f"align_correction_low_ps = {np.nanmean(corrections[first]) * 1e12:.4g}")
+    print(f"align_correction_ps = {np.nanmean(corrections[second]) * 1e12:.4g}")
+    print(f"align_beta = {slope:.4g}")
+    print(f"align_error_ps = {phase * 1e12:.4g}")
+    print(f"pump_current_ua = {current * 1e6:.4g}")
+    print(f"pump_charge_fc = {charge * 1e15:.4g}")
+    print(f"static_offset_ps = {(phase + charge / current) * 1e12:.4g}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
