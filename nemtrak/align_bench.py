@@ -23,7 +23,11 @@ SAMPLE_LEAD = 2.5e-9
 GAIN = 400e6
 FIT_LIMIT = 12e-12
 LEAST_SPREAD = 10e-12
-ATTEMPTS = 2
+PROBE_EDGE = 2
+PROBE_TAIL = 0.7e-9
+PROBE_LIMIT = 3e-12
+PROBES = 4
+LOCK_LIMIT = 30e-12
 
 
 def pump_apart(core_text):
@@ -105,12 +109,12 @@ VECTORS = ("v(ref) v(xcore.refd) v(fb) v(xcore.inj) v(xcore.ringp) v(xcore.ringn
            "i(vmeter) v(pump_filter) v(vdd)")
 
 
-def alignment_deck(setting, core, controls, tag):
-    """One run: the ring held at controls[0], then at controls[1] from the middle of cycle
-    STEP_CYCLE, the divider released, and the pump driving its own filter"""
+def alignment_deck(setting, core, controls, tag, last=LAST_EDGE, tail=TREF / 4):
+    """One run to edge last: the ring held at controls[0], then at controls[1] from the middle
+    of cycle STEP_CYCLE, the divider released, and the pump driving its own filter"""
     edges = reference_edges()
     step = edges[STEP_CYCLE] + TREF / 2
-    stop = edges[LAST_EDGE] + TREF / 4
+    stop = edges[last] + tail
     levels = loop_bench.fixed_levels(BAND, CODE)
     levels.pop("div_rst")
     sources = "\n".join([
@@ -155,8 +159,6 @@ def cycles(vectors, edges):
     if refd.size != indices.size:
         raise measure.MeasurementError(f"{refd.size} refd edges for {indices.size} reference edges")
     phases = measure.phase_errors(refd, measure.crossings(time, vectors["v(fb)"], half))
-    if np.any(np.abs(phases) > TREF / N / 2):
-        raise measure.MeasurementError("fb lies more than half a ring period from refd")
 
     # Free-running drift between the pulses of successive edges
     ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
@@ -217,14 +219,37 @@ def zero_offset_charge(phases, charges):
     return charge, current
 
 
-def centred_controls(corrections, controls):
-    """Control voltages moved by the mean correction at the ring's nominal gain.
+def probe_correction(vectors):
+    """Correction in the last interval between pulses of a short run"""
+    for name in ("time", "v(vdd)", "v(xcore.inj)", "v(xcore.ringp)", "v(xcore.ringn)"):
+        if name not in vectors:
+            raise measure.MeasurementError(f"record has no {name}")
+    time = vectors["time"]
+    half = 0.5 * float(np.mean(vectors["v(vdd)"]))
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    _, corrections = measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+    return float(corrections[-1])
 
-    The correction falls as the ring speeds up: N times the period change.
+
+def next_control(tried):
+    """Next control voltage toward zero correction from (control, correction) pairs.
+
+    The first step uses the ring's nominal gain, at which the correction falls by N times the
+    period change, and later steps the secant through the last two pairs.
     """
-    slope = -N * GAIN / TARGET ** 2
-    shift = -float(np.nanmean(corrections)) / slope
-    return [control + shift for control in controls]
+    control, correction = tried[-1]
+    if len(tried) == 1:
+        return control + correction / (N * GAIN / TARGET ** 2)
+    earlier, before = tried[-2]
+    if correction == before:
+        raise measure.MeasurementError("the correction does not move with the control voltage")
+    return control - correction * (control - earlier) / (correction - before)
+
+
+def fold(phases, period=1 / TARGET):
+    """Phases brought within half a ring period of zero"""
+    return (np.asarray(phases, dtype=float) + period / 2) % period - period / 2
 
 
 def cpu_minutes():
@@ -237,24 +262,40 @@ def main():
         setting = Setting()
         core = pump_apart((setting.root / "build" / "nemtrak_core.spice").read_text())
         edges = reference_edges()
-        controls = [CONTROL - CONTROL_STEP, CONTROL + CONTROL_STEP]
-        for attempt in range(ATTEMPTS):
-            tag = f"align{attempt}"
-            run(alignment_deck(setting, core, controls, tag), setting.folder, tag)
-            indices, phases, corrections, pulls, charges = cycles(
-                measure.read_vectors(setting.folder / f"{tag}.txt"), edges)
-            for row in zip(indices, phases, corrections, pulls, charges):
-                print("edge {}: fb - refd {:.2f} ps, correction {:.2f} ps, pull {:.2f} ps, "
-                      "charge {:.2f} fC".format(row[0], *(value * scale for value, scale in
-                                                          zip(row[1:], (1e12, 1e12, 1e12, 1e15)))),
-                      flush=True)
 
-            # Run again about the ring's own centre when a plateau left the straight part
-            if np.nanmax(np.abs(corrections)) <= FIT_LIMIT or attempt == ATTEMPTS - 1:
+        # Find the ring's own centre from short runs, because mismatch moves it by percents
+        tried = []
+        control = CONTROL
+        for attempt in range(PROBES):
+            tag = f"probe{attempt}"
+            run(alignment_deck(setting, core, [control, control], tag, last=PROBE_EDGE, tail=PROBE_TAIL),
+                setting.folder, tag)
+            correction = probe_correction(measure.read_vectors(setting.folder / f"{tag}.txt"))
+            print(f"probe at {control:.5f} V: correction {correction * 1e12:.2f} ps, "
+                  f"cpu {cpu_minutes():.2f} min", flush=True)
+            tried.append((control, correction))
+            control = next_control(tried)
+            if abs(correction) <= PROBE_LIMIT:
                 break
-            controls = centred_controls(corrections, controls)
-            print(f"rerunning at {controls[0]:.5f} and {controls[1]:.5f} V", flush=True)
-        phase, slope = neutral_phase(phases, pulls)
+        centre = control
+        if abs(tried[-1][1]) > LOCK_LIMIT:
+            raise measure.MeasurementError(f"no control voltage within {LOCK_LIMIT * 1e12:.0f} ps "
+                                           f"of zero correction in {PROBES} probes")
+
+        # Two plateaus about the centre
+        controls = [centre - CONTROL_STEP, centre + CONTROL_STEP]
+        run(alignment_deck(setting, core, controls, "align"), setting.folder, "align")
+        indices, phases, corrections, pulls, charges = cycles(
+            measure.read_vectors(setting.folder / "align.txt"), edges)
+        for row in zip(indices, phases, corrections, pulls, charges):
+            print("edge {}: fb - refd {:.2f} ps, correction {:.2f} ps, pull {:.2f} ps, "
+                  "charge {:.2f} fC".format(row[0], *(value * scale for value, scale in
+                                                      zip(row[1:], (1e12, 1e12, 1e12, 1e15)))),
+                  flush=True)
+        folded = fold(phases)
+        if np.any(folded != phases):
+            print("fb lands whole ring periods from refd", flush=True)
+        phase, slope = neutral_phase(folded, pulls)
         # The pump's first cycle after the PFD's release is left out
         charge, current = zero_offset_charge(phases[1:], charges[1:])
     except (SimulationError, measure.MeasurementError, OSError) as error:

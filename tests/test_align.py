@@ -139,12 +139,6 @@ def test_cycles_needs_the_whole_record():
         align_bench.cycles(short, edges)
 
 
-def test_cycles_rejects_fb_a_ring_period_away():
-    vectors, edges, _, _ = known_loop(start=500e-12)
-    with pytest.raises(measure.MeasurementError):
-        align_bench.cycles(vectors, edges)
-
-
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_neutral_phase_in_either_order(order):
     phases = np.array([40, 25, 12, -8, -20]) * 1e-12
@@ -184,9 +178,29 @@ def test_zero_offset_charge_with_a_missing_cycle():
     assert current == pytest.approx(420e-6)
 
 
-def test_centred_controls_speed_up_a_slow_ring():
+def test_probe_correction_takes_the_last_interval():
+    vectors, _, _, drifts = known_loop()
+    assert align_bench.probe_correction(vectors) == pytest.approx(drifts["fast"], abs=0.05e-12)
+    del vectors["v(xcore.inj)"]
+    with pytest.raises(measure.MeasurementError):
+        align_bench.probe_correction(vectors)
+
+
+def test_next_control_speeds_up_a_slow_ring():
     slope = N * align_bench.GAIN / TARGET ** 2
-    controls = align_bench.centred_controls(np.array([slope * 2e-3, np.nan]), [0.86, 0.87])
-    assert controls == pytest.approx([0.862, 0.872])
-    controls = align_bench.centred_controls(np.array([-slope * 1e-3]), [0.86, 0.87])
-    assert controls == pytest.approx([0.859, 0.869])
+    assert align_bench.next_control([(0.86, slope * 2e-3)]) == pytest.approx(0.862)
+    assert align_bench.next_control([(0.86, -slope * 1e-3)]) == pytest.approx(0.859)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_next_control_solves_a_line(order):
+    tried = [(0.80, 30e-12), (0.90, -10e-12)][order]
+    assert align_bench.next_control(tried) == pytest.approx(0.875)
+    with pytest.raises(measure.MeasurementError):
+        align_bench.next_control([(0.80, 5e-12), (0.90, 5e-12)])
+
+
+def test_fold_keeps_small_phases_and_folds_whole_periods():
+    period = 1 / TARGET
+    phases = np.array([-40e-12, 12e-12, period - 40e-12, -2 * period + 12e-12])
+    assert align_bench.fold(phases) == pytest.approx([-40e-12, 12e-12, -40e-12, 12e-12], abs=1e-18)
