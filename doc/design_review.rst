@@ -34,9 +34,9 @@ First review
      - serious
      - ``div_hold`` resets ``cml_div2``, ``tspc_div`` and the retiming flop, and ``tspc_div``
        releases them on the first ``refd`` edge retimed on ``ckr``.
-     - ``loop`` bench releases the divider from hold and prints ``first_fb_error_ps`` (10 ps at
-       tt, 3.5 ns at ss_hot, where the replica and divider latency do not track). Model and logic
-       cases for standby exit and a failing final code are pending.
+     - ``loop`` bench releases the divider from hold and prints ``first_fb_error_ps`` (26 ps at
+       tt, 87 ps at ss_hot and 8.6 ps at ff_cold, row ``first_fb_error``). Model and logic cases
+       for standby exit and a failing final code are pending.
    * - R3
      - Lock judged by 16-cycle counts reads right for errors 40 to 60 times the injection's lock
        range, so calibration counts an unlocked ring.

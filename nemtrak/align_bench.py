@@ -1,12 +1,11 @@
 """Alignment bench on transistors"""
 
-import resource
 import sys
 
 import numpy as np
 
 from nemtrak import loop_bench, measure
-from nemtrak.loop_bench import EDGE, FIRST_EDGE, N, STEP, TARGET, TREF
+from nemtrak.loop_bench import EDGE, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes
 from nemtrak.spice import Setting, SimulationError, run
 
 BAND = 2
@@ -36,19 +35,11 @@ def pump_apart(core_text):
     The ring then runs at a held control voltage while the pump drives the real filter,
     the pump through pump_out and the filter at pump_filter, for a meter between them.
     """
-    lines = []
-    for line in core_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
     found = {"head": False, "xcp": False, "xlf": False}
     out = []
     inside = False
-    for line in lines:
-        tokens = line.split()
-        if not tokens:
-            continue
+    for tokens in loop_bench.netlist_lines(core_text):
+        line = " ".join(tokens)
         word = tokens[0].lower()
         if word == ".subckt" and tokens[1] == "nemtrak_core":
             if "vctrl" not in tokens[2:]:
@@ -83,11 +74,7 @@ def reference_edges():
 
 def reference_source(edges):
     """Reference through 50 ohm with real edges"""
-    terms = ["0 0"]
-    for rise in edges:
-        terms.append(f"{rise:.5e} 0 {rise + EDGE:.5e} {{vdd}} "
-                     f"{rise + TREF / 2:.5e} {{vdd}} {rise + TREF / 2 + EDGE:.5e} 0")
-    return "vref refsource 0 pwl(" + " ".join(terms) + ")"
+    return loop_bench.pulse_train("vref", "refsource", edges, TREF / 2)
 
 
 # Pump load as the pump bench has it: the filter node carries a copy of the ring's V-to-I,
@@ -250,11 +237,6 @@ def next_control(tried):
 def fold(phases, period=1 / TARGET):
     """Phases brought within half a ring period of zero"""
     return (np.asarray(phases, dtype=float) + period / 2) % period - period / 2
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():

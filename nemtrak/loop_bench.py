@@ -95,25 +95,27 @@ def plateaus(lengths):
 
 # Decks
 
+def netlist_lines(text):
+    """Tokens of each non-blank netlist line, with continuation lines joined"""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return [line.split() for line in lines if line.split()]
+
+
 def ring_level(core_text):
     """The analog top without the blocks of RING_LEVEL_DROPS, with its own wire loads.
 
     Returns the subcircuit text and its ports. Nets left with nothing but their wire load
     are dropped, and div_rst becomes a port so that the deck releases the divider.
     """
-    lines = []
     inside = False
     header = None
-    for line in core_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
     body = []
-    for line in lines:
-        tokens = line.split()
-        if not tokens:
-            continue
+    for tokens in netlist_lines(core_text):
         word = tokens[0].lower()
         if word == ".subckt" and tokens[1] == "nemtrak_core":
             inside, header = True, tokens[2:]
@@ -239,13 +241,18 @@ def sweep_control(setting, ring, band, code, levels, tag):
     return frequencies, settle
 
 
-def restart_pulses(starts):
-    """div_rst high for RESTART from each start, as div_hold does after calibration"""
+def pulse_train(source, node, starts, width, digits=5):
+    """PWL source that rises at each start, with EDGE-long edges, and falls width later"""
     terms = ["0 0"]
     for start in starts:
-        terms.append(f"{start:.4e} 0 {start + EDGE:.4e} {{vdd}} "
-                     f"{start + RESTART:.4e} {{vdd}} {start + RESTART + EDGE:.4e} 0")
-    return "vdiv_rst div_rst 0 pwl(" + " ".join(terms) + ")"
+        terms.append(f"{start:.{digits}e} 0 {start + EDGE:.{digits}e} {{vdd}} "
+                     f"{start + width:.{digits}e} {{vdd}} {start + width + EDGE:.{digits}e} 0")
+    return f"{source} {node} 0 pwl(" + " ".join(terms) + ")"
+
+
+def restart_pulses(starts):
+    """div_rst high for RESTART from each start, as div_hold does after calibration"""
+    return pulse_train("vdiv_rst", "div_rst", starts, RESTART, digits=4)
 
 
 def search_code(setting, ring, band, control):
@@ -347,11 +354,7 @@ def closed_loop(setting, preset):
     sources = level_sources(levels)
     sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
     sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
-    terms = ["0 0"]
-    for rise in reference_edges(cycle):
-        terms.append(f"{rise:.5e} 0 {rise + EDGE:.5e} {{vdd}} "
-                     f"{rise + TREF / 2:.5e} {{vdd}} {rise + TREF / 2 + EDGE:.5e} 0")
-    sources += "\nvref refsource 0 pwl(" + " ".join(terms) + ")"
+    sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle), TREF / 2)
     control = preset["control"]
     body = f".ic v(vctrl)={control:.5f} v(xcore.xlf.rcap)={control:.5f} v(xcore.xlf.rmid)={control:.5f}\n"
     analysis = (

@@ -26,29 +26,31 @@ CORNER` on this tree; block figures come from the design benches in `benches/blo
 `make sim`. The model bench does not exist yet, so no figure here comes from the model, and no
 random jitter is given.
 
-The closed loop does not hold lock yet. The presets now come from settled ring-level decks, the
-injection is strong enough, the pump is charge-neutral in acquisition and at tt, and the divider's
-release puts the first `fb` after the loop closes 207 to 306 ps from its `refd` at every corner.
-The run shifts the reference 200 ps late after its first edge, a quarter of a ring period, which
-carries the pulse past the unstable zero of the injection's phase response. The pulse then stays
-0.93 to 1.04 of a cycle after the ring's rising crossing, against 0.70 before the shift, the loop
-closes there, and the pump and the injection fight over the rest of the run. With the step applied after the loop had closed, the loop at tt
-rang with about 300 ps of phase swing instead. Both cases are recorded in `doc/failures.rst`.
+The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
+settled ring-level decks, shifts the reference 200 ps late after its first edge while injection
+alone holds the ring, releases the divider, and closes the loop two reference cycles later. The
+injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
+after the ring's rising crossing, and the tracking loop then trims the ring's free-running
+frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
+outputs uncrossed, so `ckr` comes from the crossing that injection locks beside the pulse. At
+ss_hot the injection has not finished pulling in the 200 ps shift when the loop closes, so the
+first `fb` lands 87 ps after its `refd`, and that run is still settling in its last cycles.
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.865 V | 1, 0.972 V | 3, 0.706 V | |
-| Ring gain near 1.2 GHz, MHz/V | 400 | 358 | 410 | |
-| Divider code (lowest good code) | 3 (2) | 3 (2) | 3 (2) | |
-| Ring settling in the preset deck, ns | 9.0 | 11.5 | 6.4 | |
-| Free-running error before the loop closes, ppm | 195 | 607 | 143 | |
-| First `fb` after the loop closes against `refd`, ps | -251 | -207 | -306 | within 75 |
-| Output frequency error, last 10 cycles, ppm | -1533 | 213 | -2646 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 222 | 102 | 382 | at most 15 |
-| Output drift over cycles 30 to 40, ps | 180 | -7.6 | 302 | |
-| Injection correction per reference cycle, ps | 45.0 | 20.4 | 55.4 | within 6 |
-| Supply power with the 100 fF load, mW | 6.55 | 5.84 | 7.74 | at most 10 at tt |
-| CPU time of the bench, presets included, min | 15.0 | 13.6 | 17.9 | 12 planned |
+| Band and control voltage for 1.2 GHz | 2, 0.882 V | 1, 1.021 V | 3, 0.685 V | |
+| Ring gain near 1.2 GHz, MHz/V | 366 | 269 | 370 | |
+| Divider code (lowest good code) | 3 (2) | 3 (2) | 5 (4) | |
+| Ring settling in the preset deck, ns | 8.9 | 11.3 | 7.2 | |
+| Free-running error before the loop closes, ppm | 596 | 513 | 395 | |
+| First `fb` after the loop closes against `refd`, ps | 26 | 87 | 8.6 | within 75 |
+| Output frequency error, last 10 cycles, ppm | 0.7 | 29 | 3.1 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 9.1 | 12.9 | 7.7 | at most 15 |
+| Output drift over cycles 30 to 40, ps | -0.1 | 3.5 | 0.6 | |
+| Injection correction per reference cycle, ps | -5.6 | -5.6 | 0.0 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | 5.0 | -20.7 | 4.9 | |
+| Supply power with the 100 fF load, mW | 6.74 | 6.03 | 8.01 | at most 10 at tt |
+| CPU time of the bench, presets included, min | 16.6 | 15.8 | 22.5 | 12 planned |
 
 The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
 on this tree (schematic). The CPU times were taken with the machine busy with other runs.
