@@ -452,6 +452,20 @@ Clock half a period from the lock point
   inverters, and ``fb`` drives copies of the gates on ``refd``. The loop then locks at every
   corner (3 to 14 ppm in the probe runs).
 
+Pump charge at zero offset under mismatch (open)
+  The ``align`` bench at tt puts the tracking pump's net charge at zero offset at -3.6 fC without
+  mismatch and from -0.06 to +19 fC over five fixed-seed mismatch samples, against 2.2 fC (5 ps at
+  440 uA). The largest sample also needs its filter at 1.225 V. In the first samples the ring ran
+  3.3 to 13% slow at the nominal control voltage, all in one direction, which points at a mean
+  shift in the kit's mismatch models rather than at random mismatch; that was not checked.
+
+Time step too small in a mismatch sample
+  The fifth mismatch sample of the ``align`` bench stopped at the reference's falling edge with a
+  time step too small, in the short run that finds its control voltage. The same deck ran with the
+  earlier ``inj_pulse`` and with the new slow inverter's pull-up as a standard-Vt device, and
+  failed with it as an HVT device at W 0.42 and at W 0.54 um. The pull-up only resets the inverter
+  while the reference is low, so it is now a standard-Vt device.
+
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
   5 ps step. About two thirds of the loop's transistors are standard-cell logic in ``tspc_div``,
