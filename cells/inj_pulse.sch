@@ -18,7 +18,7 @@ C {sky130_stdcells/inv_2.sym} 400 0 0 0 {name=xin2 VGND=vss VNB=vss VPB=vdd VPWR
 C {devices/lab_pin.sym} 360 0 0 0 {name=l3 lab=refb}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l4 lab=refbuf}
 T {feeds the pulse gate and the replica} 440 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MWP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -100 0 0 {name=MWP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 820 -130 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l57 lab=refbuf}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l6 lab=w1}
 C {devices/lab_pin.sym} 820 -100 2 0 {name=l58 lab=vdd}
-T {W 0.42: resets w1 while ref is low, light load on w1 and refbuf. Standard Vt, because an HVT device here stopped a mismatch sample with a time step too small} 840 -160 0 0 0.2 0.2 {}
+T {W 0.42: resets w1 while ref is low, light load on w1 and refbuf} 840 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 40 0 0 {name=MWN W=0.65 L=0.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

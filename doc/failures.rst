@@ -454,17 +454,17 @@ Clock half a period from the lock point
 
 Pump charge at zero offset under mismatch (open)
   The ``align`` bench at tt puts the tracking pump's net charge at zero offset at -3.6 fC without
-  mismatch and from -0.06 to +19 fC over five fixed-seed mismatch samples, against 2.2 fC (5 ps at
-  440 uA). The largest sample also needs its filter at 1.225 V. In the first samples the ring ran
-  3.3 to 13% slow at the nominal control voltage, all in one direction, which points at a mean
-  shift in the kit's mismatch models rather than at random mismatch; that was not checked.
+  mismatch, and at -16 to +10 fC in the mismatch samples that finished, against 2.2 fC (5 ps at
+  440 uA). In the first samples the ring ran 3.3 to 13% slow at the nominal control voltage, all
+  in one direction, which points at a mean shift in the kit's mismatch models rather than at
+  random mismatch; that was not checked.
 
-Time step too small in a mismatch sample
-  The fifth mismatch sample of the ``align`` bench stopped at the reference's falling edge with a
-  time step too small, in the short run that finds its control voltage. The same deck ran with the
-  earlier ``inj_pulse`` and with the new slow inverter's pull-up as a standard-Vt device, and
-  failed with it as an HVT device at W 0.42 and at W 0.54 um. The pull-up only resets the inverter
-  while the reference is low, so it is now a standard-Vt device.
+Time step too small in the align bench (open)
+  One mismatch sample of the ``align`` bench stops at the reference's first falling edge
+  (7.77 ns) with a time step too small, in the short run that finds its control voltage. It was
+  the fifth sample with the slow inverter's pull-up in ``inj_pulse`` as an HVT device, and the
+  second with it as a standard-Vt device, whose reason names the ``cp_en`` source. The earlier
+  ``inj_pulse`` ran the fifth sample. The pull-up stays an HVT device, and the cause is open.
 
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a

@@ -69,15 +69,15 @@ output against the reference at each reference edge.
 | Swing, V differential peak | 0.417 to 0.520 | 0.381 to 0.507 | 0.451 to 0.540 | 0.35 to 0.55, floor 0.37 |
 | Drift from -40 to 125 C, % | 1.03 | 6.40 | 6.57 | at most 7 |
 | Tuning left in the held band, % | 8.53 | 9.23 | 5.01 | at least 2 |
-| Least advance of one `inj_pulse` pulse, cycles | 0.041 | 0.040 | 0.041 | at least 0.04 |
+| Least advance of one `inj_pulse` pulse, cycles | 0.041 | 0.040 | 0.042 | at least 0.04 |
 | Least retard of one pulse, cycles | 0.046 | 0.050 | 0.047 | at least 0.04 |
-| Injection strength beta | 0.39 to 0.48 | 0.37 to 0.48 | 0.37 to 0.49 | 0.3 to 0.45 |
+| Injection strength beta | 0.39 to 0.49 | 0.37 to 0.47 | 0.37 to 0.48 | 0.3 to 0.45 |
 | Settling after `en`, ns | 25 to 58 | 25 to 29 | 16 to 21 | |
 
 The ring figures come from `signoff sim signoff/nemtrak.toml ring` at each corner (schematic with
 wire loads). The injection figures are the phase response of one pulse from the real `inj_pulse`,
 driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz. Beta is above its window at -40 C
-at tt (0.47 at 1.2 GHz and 0.48 at 0.6 GHz) and at 0.6 GHz at ss_hot (0.48) and ff_cold (0.49),
+at tt (0.47 at 1.2 GHz and 0.49 at 0.6 GHz) and at 0.6 GHz at ss_hot (0.47) and ff_cold (0.48),
 because the ring takes more from a pulse when cold. At these points beta is about 11 times the
 advance, so a weaker pulse would take the advance below 0.04.
 
