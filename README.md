@@ -53,7 +53,7 @@ first `fb` lands 87 ps after its `refd`, and that run is still settling in its l
 | CPU time of the bench, presets included, min | 16.6 | 15.8 | 22.5 | 12 planned |
 
 The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
-on this tree (schematic). The CPU times were taken with the machine busy with other runs.
+on this tree (schematic), and the CI run of the same circuits gave the same figures. The CPU times were taken with the machine busy with other runs.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
@@ -71,13 +71,13 @@ output against the reference at each reference edge.
 | Tuning left in the held band, % | 8.53 | 9.23 | 5.01 | at least 2 |
 | Least advance of one `inj_pulse` pulse, cycles | 0.041 | 0.040 | 0.042 | at least 0.04 |
 | Least retard of one pulse, cycles | 0.046 | 0.050 | 0.047 | at least 0.04 |
-| Injection strength beta | 0.39 to 0.49 | 0.37 to 0.47 | 0.37 to 0.48 | 0.3 to 0.45 |
+| Injection strength beta | 0.39 to 0.47 | 0.37 to 0.47 | 0.37 to 0.49 | 0.3 to 0.45 |
 | Settling after `en`, ns | 25 to 58 | 25 to 29 | 16 to 21 | |
 
-The ring figures come from `signoff sim signoff/nemtrak.toml ring` at each corner (schematic with
-wire loads). The injection figures are the phase response of one pulse from the real `inj_pulse`,
+The ring figures come from the `ring` bench of `signoff run signoff/nemtrak.toml` in a CI run of
+this tree at each corner (schematic with wire loads). The injection figures are the phase response of one pulse from the real `inj_pulse`,
 driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz. Beta is above its window at -40 C
-at tt (0.47 at 1.2 GHz and 0.49 at 0.6 GHz) and at 0.6 GHz at ss_hot (0.47) and ff_cold (0.48),
+at tt (0.47 at both frequencies) and at 0.6 GHz at ss_hot (0.47) and ff_cold (0.49),
 because the ring takes more from a pulse when cold. At these points beta is about 11 times the
 advance, so a weaker pulse would take the advance below 0.04.
 
