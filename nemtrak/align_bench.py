@@ -148,9 +148,7 @@ def cycles(vectors, edges):
     phases = measure.phase_errors(refd, measure.crossings(time, vectors["v(fb)"], half))
 
     # Free-running drift between the pulses of successive edges
-    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
-    starts, found = measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+    starts, found = loop_bench.free_run_corrections(vectors, half)
     corrections = np.full(indices.size, np.nan)
     for position, index in enumerate(indices[:-1]):
         inside = (starts > edges[index]) & (starts < edges[index + 1])
@@ -211,11 +209,8 @@ def probe_correction(vectors):
     for name in ("time", "v(vdd)", "v(xcore.inj)", "v(xcore.ringp)", "v(xcore.ringn)"):
         if name not in vectors:
             raise measure.MeasurementError(f"record has no {name}")
-    time = vectors["time"]
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
-    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
-    _, corrections = measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+    _, corrections = loop_bench.free_run_corrections(vectors, half)
     return float(corrections[-1])
 
 

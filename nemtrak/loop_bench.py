@@ -368,6 +368,14 @@ def closed_loop(setting, preset):
     return measure_loop(setting.folder / "loop.txt", closing, stop)
 
 
+def free_run_corrections(vectors, half):
+    """Start of each interval between injection pulses, and the ring's free-running correction in it"""
+    time = vectors["time"]
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    return measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+
+
 def measure_loop(path, release, stop):
     vectors = measure.read_vectors(path)
     time = vectors["time"]
@@ -391,9 +399,7 @@ def measure_loop(path, release, stop):
                                                    start, stop) * 1e3
 
     # Free-running error of the ring between injection pulses
-    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
-    starts, corrections = measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
+    starts, corrections = free_run_corrections(vectors, half)
     before = corrections[starts < release]
     if before.size == 0:
         raise measure.MeasurementError("no free-running ring periods before the release")
