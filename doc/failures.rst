@@ -466,6 +466,19 @@ Time step too small in the align bench (open)
   second with it as a standard-Vt device, whose reason names the ``cp_en`` source. The earlier
   ``inj_pulse`` ran the fifth sample. The pull-up stays an HVT device, and the cause is open.
 
+Align fits without enough spread (open)
+  In the CI run three of the five ``align`` samples gave no figure: two left the cycles whose
+  pull stays within 12 ps spread over 8.9 and 9.7 ps of phase, under the 10 ps that the fit
+  needs, and one left no such cycles. The two control voltages 2.4 mV apart do not move the ring
+  far enough from its neutral point in every sample.
+
+Replica trimmed without the chain's wire loads
+  The replica's inverter chain was first trimmed in copies of the loop deck whose chain nodes had
+  no wire load. In the netlist, each chain node carries 1 fF, which together with a third trim
+  load made ``refd`` 57 ps later at tt, and with the new pump the injection's correction at tt
+  went from -12 to +23 ps. The chain lost an inverter pair,
+  and the trim was taken again in the ``loop`` bench itself.
+
 Closed loop too slow for its time limit
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
   5 ps step. About two thirds of the loop's transistors are standard-cell logic in ``tspc_div``,
