@@ -32,6 +32,7 @@ CONTROL_STEPS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 FINE_STEPS = (-0.015, -0.005, 0.005, 0.015)
 FINE_ATTEMPTS = 3
 REFERENCE_SHIFT = 200e-12
+INJECTION_CYCLES = 7
 CYCLES = 40
 LAST = 10
 
@@ -149,7 +150,8 @@ def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemt
         + "rref refsource ref 50\n"
         + "cload clk_out vss 100f\n"
         + sources + "\n"
-        + ".options method=trap\n"
+        # KLU gives the same ring edges as Sparse to 1e-7 ps in two thirds of the time
+        + ".options method=trap klu\n"
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + analysis + "\n.endc\n.end\n"
     )
 
@@ -326,8 +328,10 @@ def presets(setting):
 # Closed loop
 
 def release_cycle(settle):
-    """First reference cycle at which the divider may be released, once the ring has settled"""
-    return max(2, math.ceil((settle + 5e-9 - FIRST_EDGE) / TREF))
+    """Reference cycle in which div_hold falls: once the ring has settled, and not before
+    INJECTION_CYCLES shifted reference edges have pulsed the ring, as the logic waits for
+    injection to hold the ring"""
+    return max(INJECTION_CYCLES, math.ceil((settle + 5e-9 - FIRST_EDGE) / TREF))
 
 
 def reference_edges(cycle):

@@ -62,8 +62,16 @@ def test_reference_shift_comes_before_the_loop_closes():
 
 
 def test_release_waits_for_the_ring_to_settle():
-    assert loop_bench.release_cycle(10e-9) == 2
-    assert loop_bench.release_cycle(60e-9) == 5
+    assert loop_bench.release_cycle(10e-9) == loop_bench.INJECTION_CYCLES
+    assert loop_bench.release_cycle(120e-9) == 10
+
+
+def test_release_waits_for_injection_after_the_shift():
+    cycle = loop_bench.release_cycle(0.0)
+    edges = loop_bench.reference_edges(cycle)
+    hold_release = loop_bench.FIRST_EDGE + (cycle + 0.5) * loop_bench.TREF
+    pulses_after_shift = [edge for edge in edges[1:] if edge < hold_release]
+    assert len(pulses_after_shift) == loop_bench.INJECTION_CYCLES
 
 
 def test_stepped_bits_follow_the_codes():
