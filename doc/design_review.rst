@@ -34,8 +34,9 @@ First review
      - serious
      - ``div_hold`` resets ``cml_div2``, ``tspc_div`` and the retiming flop, and ``tspc_div``
        releases them on the first ``refd`` edge retimed on ``ckr``.
-     - ``loop`` bench releases the divider from hold and prints ``first_fb_error_ps`` (26 ps at
-       tt, 87 ps at ss_hot and 8.6 ps at ff_cold, row ``first_fb_error``). Model and logic cases
+     - ``loop`` bench releases the divider from hold after seven reference edges of injection and
+       prints ``first_fb_error_ps`` (22 ps at tt and ss_hot, 8.6 ps at ff_cold, row
+       ``first_fb_error``). Model and logic cases
        for standby exit and a failing final code are pending.
    * - R3
      - Lock judged by 16-cycle counts reads right for errors 40 to 60 times the injection's lock
@@ -216,7 +217,7 @@ below, with the run that now covers each.
        crossing that injection locks beside the pulse centre, so the replica copies a fixed
        delay. ``fb`` drives copies of the gates on ``refd``, and the replica's inverter chain is
        trimmed against the loop. A replica built from a ``cml2cmos`` copy was tried and not
-       taken.
+       taken. ``div_hold`` falls after seven reference edges of injection.
      - ``loop`` bench ``first_fb_error_ps`` (row ``first_fb_error``) and
        ``inject_correction_ps`` (row ``inject_correction``). The ``align`` bench with
        mismatch samples is listed in ``signoff/pending`` until it exists.
@@ -233,7 +234,8 @@ below, with the run that now covers each.
      - minor
      - Presets run on ring-level decks without the divider logic and pump, and the code search
        is one transient.
-     - ``loop`` bench ``cpu_min`` at every corner (17 to 22 minutes on a busy machine, pending).
+     - ``loop`` bench ``cpu_min`` at every corner (13.9 to 19.2 minutes on a busy machine with
+       KLU, pending).
    * - R18
      - The loop bench with its later step and ripple cycles would pass its limit.
      - serious

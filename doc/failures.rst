@@ -452,6 +452,19 @@ Clock half a period from the lock point
   inverters, and ``fb`` drives copies of the gates on ``refd``. The loop then locks at every
   corner (3 to 14 ppm in the probe runs).
 
+First fb late at the slow corner after the shift
+  With the divider released two and a half reference cycles after the first edge, the first
+  ``fb`` at ss_hot landed 87 ps after its ``refd`` (26 ps at tt). The ring's crossing against each
+  reference edge showed the cause: the injection had pulled the ring only from 186 to 133 ps off
+  its final lock point when the loop closed, because at ss_hot it takes about a quarter of the
+  remaining error a cycle, and it pulls toward a point 50 to 65 ps from the final one while the
+  divider is held. A free run of the analog top at ss_hot at the preset control voltage ran
+  300 ppm slower with the divider held than with it running (-372 against -68 ppm over 20 to
+  40 ns), and the ring-level preset deck ran within 10 ppm of the running case. The bench now
+  lets seven shifted reference edges pulse the ring before ``div_hold`` falls, as the logic's
+  injection step will, and the first ``fb`` lands 22, 22 and 8.6 ps after its ``refd`` at tt,
+  ss_hot and ff_cold (``loop`` bench, design run ``me_loop14``).
+
 Pump charge at zero offset under mismatch (open)
   The ``align`` bench at tt puts the tracking pump's net charge at zero offset at -3.6 fC without
   mismatch, and at -16 to +10 fC in the mismatch samples that finished, against 2.2 fC (5 ps at
@@ -479,12 +492,22 @@ Replica trimmed without the chain's wire loads
   went from -12 to +23 ps. The chain lost an inverter pair,
   and the trim was taken again in the ``loop`` bench itself.
 
-Closed loop too slow for its time limit
+Closed loop too slow for its time limit (open)
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
   5 ps step. About two thirds of the loop's transistors are standard-cell logic in ``tspc_div``,
   ``pfd`` and ``inj_pulse``. With a 10 ps step the 40 cycles took 13 to 21 minutes and with
   20 ps about 6.5 minutes, so the bench uses 20 ps (42 steps a ring cycle), and the code search
-  runs every code in one ngspice session.
+  runs every code in one ngspice session (attempt 1). The bench then took 15.8 to 22.5 CPU
+  minutes against 12. A 60 ns copy of the tt loop deck with ``rusage`` showed where the time goes:
+  every step is a 20 ps step, 4.3 Newton iterations a step, and device evaluation of the 1600
+  transistors takes two thirds of the time. KLU instead of Sparse took the copy from 91 to 61 s with the
+  same ring edges to 1e-7 ps, and the bench now uses it (attempt 2). An ABSTOL of 1e-10 and a VNTOL
+  of 10 uV cut the iterations by only 2% and were not kept (attempt 3). Device bypass took the
+  copy to 36 s but moved single ring periods by up to 6 ps, so it was not used. With seven more
+  reference cycles of injection before the release, the bench takes 15.4, 13.9 and 19.2 CPU
+  minutes at tt, ss_hot and ff_cold with seven other runs on the machine (design run
+  ``me_loop14``), the preset runs 2.0 of them. What is left is the transistor count of the
+  logic or a longer step, which the tool notes advise against.
 
 Testbench traps
 ---------------

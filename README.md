@@ -27,33 +27,36 @@ CORNER` on this tree; block figures come from the design benches in `benches/blo
 random jitter is given.
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
-settled ring-level decks, shifts the reference 200 ps late after its first edge while injection
-alone holds the ring, releases the divider, and closes the loop two reference cycles later. The
+settled ring-level decks and shifts the reference 200 ps late after its first edge. Injection
+alone then holds the ring for seven shifted reference edges, as the logic waits before it pulses
+`div_hold`, and the divider is released and the loop closed two reference cycles later. The
 injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
 after the ring's rising crossing, and the tracking loop then trims the ring's free-running
 frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
 outputs uncrossed, so `ckr` comes from the crossing that injection locks beside the pulse. At
-ss_hot the injection has not finished pulling in the 200 ps shift when the loop closes, so the
-first `fb` lands 87 ps after its `refd`, and that run is still settling in its last cycles.
+ss_hot the injection pulls in about a quarter of the remaining error a cycle, and a free run of
+the analog top there ran 300 ppm slower with the divider held than with it running, so the first
+`fb` needs the full wait to land within 75 ps of its `refd`.
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Band and control voltage for 1.2 GHz | 2, 0.882 V | 1, 1.021 V | 3, 0.685 V | |
-| Ring gain near 1.2 GHz, MHz/V | 366 | 269 | 370 | |
+| Ring gain near 1.2 GHz, MHz/V | 365 | 269 | 371 | |
 | Divider code (lowest good code) | 3 (2) | 3 (2) | 5 (4) | |
 | Ring settling in the preset deck, ns | 8.9 | 11.3 | 7.2 | |
-| Free-running error before the loop closes, ppm | 596 | 513 | 395 | |
-| First `fb` after the loop closes against `refd`, ps | 26 | 87 | 8.6 | within 75 |
-| Output frequency error, last 10 cycles, ppm | 0.7 | 29 | 3.1 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 9.1 | 12.9 | 7.7 | at most 15 |
-| Output drift over cycles 30 to 40, ps | -0.1 | 3.5 | 0.6 | |
-| Injection correction per reference cycle, ps | -5.6 | -5.6 | 0.0 | within 6 |
-| Mean `fb` against `refd`, last 10 cycles, ps | 5.0 | -20.7 | 4.9 | |
+| Free-running error before the loop closes, ppm | 582 | 667 | 402 | |
+| First `fb` after the loop closes against `refd`, ps | 22 | 22 | 8.6 | within 75 |
+| Output frequency error, last 10 cycles, ppm | 6.3 | 23 | 4.0 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 9.7 | 12.1 | 7.8 | at most 15 |
+| Output drift over cycles 30 to 40, ps | -0.9 | 2.6 | 0.3 | |
+| Injection correction per reference cycle, ps | -5.6 | -5.4 | 0.1 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | 5.3 | -19.5 | 5.0 | |
 | Supply power with the 100 fF load, mW | 6.74 | 6.03 | 8.01 | at most 10 at tt |
-| CPU time of the bench, presets included, min | 16.6 | 15.8 | 22.5 | 12 planned |
+| CPU time of the bench, presets included, min | 15.4 (2.0) | 13.9 (2.0) | 19.2 (2.0) | 12 planned |
 
 The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
-on this tree (schematic), and the CI run of the same circuits gave the same figures. The CPU times were taken with the machine busy with other runs.
+on this tree (schematic, design run `me_loop14`). The CPU times, with the preset runs' share in
+parentheses, were taken with seven other ngspice runs on the machine's eight cores.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
