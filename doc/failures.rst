@@ -98,6 +98,20 @@ Settling held by the divider bias (open)
   (0.66 V at 30 ns against 0.847 V final) and the divider loads the ring. With the divider
   already biased the figures are 21, 29 and 18 ns.
 
+Floating plates of the switched-off band capacitors (open)
+  A probe of the ring bench's settling run found that the bottom plates of the switched-off band
+  capacitors in ``ring_stage`` have no DC path, so each start leaves them where its transient
+  pumps them: +0.64 V after the bench's enable edge at tt and -40 C, about -0.04 V when the ring
+  starts with its enable already high. At the same band and control voltage the ring then runs
+  1.2197 against 1.1952 GHz at tt and -40 C (2.0% apart) and 1.2339 against 1.1982 GHz at ss and
+  125 C (2.9%), and at 125 C it drifts by a few hundred ppm over 100 ns. This is why the ring
+  bench's settled frequency reads up to 1.234 GHz at a setting solved for 1.2 GHz, and after
+  standby the ring can come back several lock ranges from its frequency before standby. A
+  what-if run with ideal 2 MOhm ties from each plate to its top plate kept the settling but moved
+  the tuning, so overlap fell to 6.85%, the swing ceiling rose to 0.554 V, drift to 7.09% and the
+  least advance to 0.0392 cycles. The fix needs a defined plate level in the off state and the
+  bands recentred with it, which has not been made.
+
 Divider and bias DAC
 --------------------
 
