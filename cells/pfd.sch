@@ -15,10 +15,7 @@ C {devices/opin.sym} -400 280 0 0 {name=p8 lab=early}
 C {devices/opin.sym} -400 320 0 0 {name=p9 lab=late}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-C {sky130_stdcells/conb_1.sym} 0 0 0 0 {name=xtie VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 -20 0 0 {name=l1 lab=high}
-C {devices/lab_pin.sym} 60 20 0 0 {name=l2 lab=low}
-T {D and unused reset tie} -60 50 0 0 0.2 0.2 {}
+T {D and unused resets on vdd with no tie cell: the kit's mismatch model gives the conb_1 resistor (L 45 nm) an 82% sigma, and a negative draw stopped a mismatch run} -60 50 0 0 0.2 0.2 {}
 C {sky130_stdcells/buf_2.sym} 260 0 0 0 {name=xrefbuf VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 220 0 0 0 {name=l3 lab=refd}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l4 lab=refbuf}
@@ -28,14 +25,14 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l5 lab=fb}
 C {devices/lab_pin.sym} 560 0 0 0 {name=l6 lab=fbbuf}
 C {sky130_stdcells/dfrbp_1.sym} 780 0 0 0 {name=xupflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 690 -20 0 0 {name=l7 lab=refbuf}
-C {devices/lab_pin.sym} 690 0 0 0 {name=l8 lab=high}
+C {devices/lab_pin.sym} 690 0 0 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 690 20 0 0 {name=l9 lab=resetb}
 C {devices/lab_pin.sym} 870 -20 0 0 {name=l10 lab=upq}
 C {devices/lab_pin.sym} 870 0 0 0 {name=l11 lab=upqb}
 T {set by refd} 720 50 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrbp_1.sym} 1040 0 0 0 {name=xdnflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 950 -20 0 0 {name=l12 lab=fbbuf}
-C {devices/lab_pin.sym} 950 0 0 0 {name=l13 lab=high}
+C {devices/lab_pin.sym} 950 0 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 950 20 0 0 {name=l14 lab=resetb}
 C {devices/lab_pin.sym} 1130 -20 0 0 {name=l15 lab=dnq}
 C {devices/lab_pin.sym} 1130 0 0 0 {name=l16 lab=dnqb}
@@ -77,14 +74,14 @@ C {devices/lab_pin.sym} 1340 220 0 0 {name=l41 lab=fbwin}
 C {sky130_stdcells/dfrbp_1.sym} 1560 220 0 0 {name=xearlyflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1470 200 0 0 {name=l42 lab=refbuf}
 C {devices/lab_pin.sym} 1470 220 0 0 {name=l43 lab=fbwin}
-C {devices/lab_pin.sym} 1470 240 0 0 {name=l44 lab=high}
+C {devices/lab_pin.sym} 1470 240 0 0 {name=l44 lab=vdd}
 C {devices/lab_pin.sym} 1650 200 0 0 {name=l45 lab=earlyq}
 C {devices/lab_pin.sym} 1650 220 0 0 {name=l46 lab=earlyqb}
 T {fb seen 100 ps before refd} 1500 270 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrbp_1.sym} 1820 220 0 0 {name=xlateflop VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1730 200 0 0 {name=l47 lab=refwin}
 C {devices/lab_pin.sym} 1730 220 0 0 {name=l48 lab=fbbuf}
-C {devices/lab_pin.sym} 1730 240 0 0 {name=l49 lab=high}
+C {devices/lab_pin.sym} 1730 240 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1910 200 0 0 {name=l50 lab=lateq}
 C {devices/lab_pin.sym} 1910 220 0 0 {name=l51 lab=lateqb}
 T {fb not yet seen 100 ps after refd} 1760 270 0 0 0.2 0.2 {}
