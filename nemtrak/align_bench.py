@@ -4,22 +4,18 @@ import sys
 
 import numpy as np
 
-from nemtrak import loop_bench, measure
-from nemtrak.loop_bench import EDGE, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes
+from nemtrak import loop_bench, measure, sensitivity
+from nemtrak.loop_bench import FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes
 from nemtrak.spice import Setting, SimulationError, run
 
-BAND = 2
-CODE = 3
-CONTROL = 0.8652
-CONTROL_STEP = 0.0012
 SHIFT = 275e-12
 HOLD_RELEASE = 0.5
 PUMP_ON = 1.5
 FIRST_FB = 3
-STEP_CYCLE = 5
-LAST_EDGE = 9
+STEP_CYCLE = 6
+LAST_EDGE = 11
 SAMPLE_LEAD = 2.5e-9
-GAIN = 400e6
+PLATEAU_CORRECTION = 6e-12
 FIT_LIMIT = 12e-12
 LEAST_SPREAD = 10e-12
 PROBE_EDGE = 2
@@ -96,13 +92,14 @@ VECTORS = ("v(ref) v(xcore.refd) v(fb) v(xcore.inj) v(xcore.ringp) v(xcore.ringn
            "i(vmeter) v(pump_filter) v(vdd)")
 
 
-def alignment_deck(setting, core, controls, tag, last=LAST_EDGE, tail=TREF / 4):
-    """One run to edge last: the ring held at controls[0], then at controls[1] from the middle
-    of cycle STEP_CYCLE, the divider released, and the pump driving its own filter"""
+def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TREF / 4):
+    """One run to edge last at the preset's band and code: the ring held at controls[0], then
+    at controls[1] from the middle of cycle STEP_CYCLE, the divider released, and the pump
+    driving its own filter"""
     edges = reference_edges()
     step = edges[STEP_CYCLE] + TREF / 2
     stop = edges[last] + tail
-    levels = loop_bench.fixed_levels(BAND, CODE)
+    levels = loop_bench.fixed_levels(preset["band"], preset["code"])
     levels.pop("div_rst")
     sources = "\n".join([
         loop_bench.level_sources(levels),
@@ -110,9 +107,12 @@ def alignment_deck(setting, core, controls, tag, last=LAST_EDGE, tail=TREF / 4):
         loop_bench.pwl_source("cp_en", [(0, 0), (FIRST_EDGE + PUMP_ON * TREF, 1)]),
         reference_source(edges),
         loop_bench.stepped_control(controls, [0.0, step]),
+        # Mismatch is drawn in netlist order, so the pump load follows the analog top to
+        # leave its blocks the draws that the ring-level calibration decks give them
+        PUMP_LOAD,
     ])
     start = controls[0]
-    body = (core + PUMP_LOAD + f".ic v(pump_filter)={start:.5f} v(xcore.xlf.rcap)={start:.5f} "
+    body = (core + f".ic v(pump_filter)={start:.5f} v(xcore.xlf.rcap)={start:.5f} "
             f"v(xcore.xlf.rmid)={start:.5f}\n")
     analysis = f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\nwrdata {tag}.txt {VECTORS}"
     instance = "xcore " + loop_bench.CORE_PORTS + " pump_out pump_filter align_core"
@@ -145,7 +145,15 @@ def cycles(vectors, edges):
     refd = refd[refd < edges[indices[-1]] + TREF / 2]
     if refd.size != indices.size:
         raise measure.MeasurementError(f"{refd.size} refd edges for {indices.size} reference edges")
-    phases = measure.phase_errors(refd, measure.crossings(time, vectors["v(fb)"], half))
+    fb = measure.crossings(time, vectors["v(fb)"], half)
+    phases = measure.phase_errors(refd, fb)
+
+    # Fail a divider that miscounts, because the pump then sees whole ring periods of error
+    counted = measure.in_window(fb, refd[0] - TREF / 2, refd[-1] + TREF / 2)
+    if counted.size != refd.size or np.any(np.abs(np.diff(phases)) > 0.5 / TARGET):
+        raise measure.MeasurementError(f"{counted.size} fb edges for {refd.size} refd edges, "
+                                       f"phase steps up to {np.max(np.abs(np.diff(phases))) * 1e12:.0f} ps: "
+                                       f"the divider does not divide by {N}")
 
     # Free-running drift between the pulses of successive edges
     starts, found = loop_bench.free_run_corrections(vectors, half)
@@ -195,11 +203,15 @@ def neutral_phase(phases, pulls, limit=FIT_LIMIT):
     return -intercept / slope, slope
 
 
-def zero_offset_charge(phases, charges):
-    """Pump charge per cycle at zero fb-to-refd offset, and the pump current"""
+def zero_offset_charge(phases, charges, limit=0.25 / TARGET):
+    """Pump charge per cycle at zero fb-to-refd offset, and the pump current.
+
+    Cycles whose fb lands beyond limit from refd are left out, because there the PFD
+    compares refd with another ring edge.
+    """
     phases = np.asarray(phases, dtype=float)
     charges = np.asarray(charges, dtype=float)
-    keep = np.isfinite(charges)
+    keep = np.isfinite(charges) & (np.abs(phases) <= limit)
     current, charge = line_fit(phases[keep], charges[keep])
     return charge, current
 
@@ -214,19 +226,40 @@ def probe_correction(vectors):
     return float(corrections[-1])
 
 
-def next_control(tried):
-    """Next control voltage toward zero correction from (control, correction) pairs.
+def correction_slope(gain):
+    """Fall of the correction per volt of control for a ring gain in Hz per volt, at which
+    the correction falls by N times the period change"""
+    if not gain > 0:
+        raise measure.MeasurementError(f"ring gain {gain:.3g} Hz/V is not positive")
+    return N * gain / TARGET ** 2
 
-    The first step uses the ring's nominal gain, at which the correction falls by N times the
-    period change, and later steps the secant through the last two pairs.
-    """
-    control, correction = tried[-1]
-    if len(tried) == 1:
-        return control + correction / (N * GAIN / TARGET ** 2)
-    earlier, before = tried[-2]
-    if correction == before:
+
+def measured_slope(tried, gain):
+    """Correction slope from the secant of the last two probes, or from the gain with one"""
+    if len(tried) < 2:
+        return correction_slope(gain)
+    (earlier, before), (control, correction) = tried[-2:]
+    if control == earlier or correction == before:
         raise measure.MeasurementError("the correction does not move with the control voltage")
-    return control - correction * (control - earlier) / (correction - before)
+    slope = (before - correction) / (control - earlier)
+    if not slope > 0:
+        raise measure.MeasurementError(f"the correction rises with the control voltage "
+                                       f"({slope * 1e9:.3g} ps/mV)")
+    return slope
+
+
+def next_control(tried, gain):
+    """Next control voltage toward zero correction from (control, correction) pairs"""
+    control, correction = tried[-1]
+    return control + correction / measured_slope(tried, gain)
+
+
+def plateau_controls(centre, slope, correction=PLATEAU_CORRECTION):
+    """Control voltages either side of the centre at which the ring drifts by about
+    correction a reference cycle, slow on the first plateau and fast on the second"""
+    if not slope > 0 or not correction > 0:
+        raise measure.MeasurementError("plateaus need a positive slope and correction")
+    return [centre - correction / slope, centre + correction / slope]
 
 
 def fold(phases, period=1 / TARGET):
@@ -240,18 +273,24 @@ def main():
         core = pump_apart((setting.root / "build" / "nemtrak_core.spice").read_text())
         edges = reference_edges()
 
-        # Find the ring's own centre from short runs, because mismatch moves it by percents
+        # Calibrate band and code as the logic does, because mismatch moves the ring by percents
+        preset = loop_bench.presets(setting)
+        print(f"band {preset['band']}, code {preset['code']} (lowest good {preset['lowest']}), "
+              f"{preset['control']:.5f} V, {preset['gain'] / 1e6:.1f} MHz/V, "
+              f"cpu {cpu_minutes():.2f} min", flush=True)
+
+        # Find the ring's own centre in the whole top from short runs
         tried = []
-        control = CONTROL
+        control = preset["control"]
         for attempt in range(PROBES):
             tag = f"probe{attempt}"
-            run(alignment_deck(setting, core, [control, control], tag, last=PROBE_EDGE, tail=PROBE_TAIL),
-                setting.folder, tag)
+            run(alignment_deck(setting, core, preset, [control, control], tag, last=PROBE_EDGE,
+                               tail=PROBE_TAIL), setting.folder, tag)
             correction = probe_correction(measure.read_vectors(setting.folder / f"{tag}.txt"))
             print(f"probe at {control:.5f} V: correction {correction * 1e12:.2f} ps, "
                   f"cpu {cpu_minutes():.2f} min", flush=True)
             tried.append((control, correction))
-            control = next_control(tried)
+            control = next_control(tried, preset["gain"])
             if abs(correction) <= PROBE_LIMIT:
                 break
         centre = control
@@ -259,9 +298,12 @@ def main():
             raise measure.MeasurementError(f"no control voltage within {LOCK_LIMIT * 1e12:.0f} ps "
                                            f"of zero correction in {PROBES} probes")
 
-        # Two plateaus about the centre
-        controls = [centre - CONTROL_STEP, centre + CONTROL_STEP]
-        run(alignment_deck(setting, core, controls, "align"), setting.folder, "align")
+        # Two plateaus that drift the ring either way by a set correction a cycle
+        slope = measured_slope(tried, preset["gain"])
+        controls = plateau_controls(centre, slope)
+        print(f"plateaus at {controls[0]:.5f} and {controls[1]:.5f} V, "
+              f"{slope * 1e9:.2f} ps/mV", flush=True)
+        run(alignment_deck(setting, core, preset, controls, "align"), setting.folder, "align")
         indices, phases, corrections, pulls, charges = cycles(
             measure.read_vectors(setting.folder / "align.txt"), edges)
         for row in zip(indices, phases, corrections, pulls, charges):
@@ -275,13 +317,15 @@ def main():
         phase, slope = neutral_phase(folded, pulls)
         # The pump's first cycle after the PFD's release is left out
         charge, current = zero_offset_charge(phases[1:], charges[1:])
-    except (SimulationError, measure.MeasurementError, OSError) as error:
+    except (SimulationError, measure.MeasurementError, sensitivity.SensitivityError, OSError) as error:
         print(f"align bench failed: {error}", file=sys.stderr)
         return 1
 
     # Settled cycles of each plateau
     first = (indices > FIRST_FB) & (indices <= STEP_CYCLE)
     second = indices > STEP_CYCLE + 1
+    print(f"align_band = {preset['band']}")
+    print(f"align_code = {preset['code']}")
     print(f"align_control_low_v = {controls[0]:.5f}")
     print(f"align_control_high_v = {controls[1]:.5f}")
     print(f"align_fb_ps = {np.mean(phases[indices >= indices[-2]]) * 1e12:.4g}")

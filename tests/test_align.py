@@ -131,6 +131,27 @@ def test_cycles_needs_every_vector():
         align_bench.cycles(vectors, edges)
 
 
+@pytest.mark.parametrize("slip", [1, -1])
+def test_cycles_fails_a_divider_that_miscounts(slip):
+    print("slipping fb by one ring period")
+    vectors, edges, phases, _ = known_loop()
+    refd = [edges[index] + REFD_DELAY for index in range(align_bench.FIRST_FB, len(edges) - 1)]
+    fb = [moment + phase for moment, phase in zip(refd, phases)]
+    fb[4:] = [moment + slip / TARGET for moment in fb[4:]]
+    vectors["v(fb)"] = square(vectors["time"], fb, TREF / 2)
+    with pytest.raises(measure.MeasurementError, match="divide"):
+        align_bench.cycles(vectors, edges)
+
+
+def test_cycles_fails_an_extra_fb_edge():
+    vectors, edges, phases, _ = known_loop()
+    refd = [edges[index] + REFD_DELAY for index in range(align_bench.FIRST_FB, len(edges) - 1)]
+    fb = sorted([moment + phase for moment, phase in zip(refd, phases)] + [refd[3] + TREF / 3])
+    vectors["v(fb)"] = square(vectors["time"], fb, TREF / 8)
+    with pytest.raises(measure.MeasurementError, match="divide"):
+        align_bench.cycles(vectors, edges)
+
+
 def test_cycles_needs_the_whole_record():
     vectors, edges, _, _ = known_loop()
     keep = vectors["time"] < edges[-3]
@@ -169,6 +190,15 @@ def test_line_fit_needs_spread_and_points():
         align_bench.line_fit([0, 20e-12], [1, 2])
 
 
+def test_zero_offset_charge_leaves_out_another_ring_edge():
+    phases = np.array([-20, -5, 10, 30, 30 + 1e12 / TARGET]) * 1e-12
+    charges = 420e-6 * phases - 2e-15
+    charges[-1] = 0.0
+    charge, current = align_bench.zero_offset_charge(phases, charges)
+    assert charge == pytest.approx(-2e-15)
+    assert current == pytest.approx(420e-6)
+
+
 def test_zero_offset_charge_with_a_missing_cycle():
     phases = np.array([-20, -5, 10, 30]) * 1e-12
     charges = 420e-6 * phases - 2e-15
@@ -186,21 +216,70 @@ def test_probe_correction_takes_the_last_interval():
         align_bench.probe_correction(vectors)
 
 
+GAIN = 400e6
+
+
 def test_next_control_speeds_up_a_slow_ring():
-    slope = N * align_bench.GAIN / TARGET ** 2
-    assert align_bench.next_control([(0.86, slope * 2e-3)]) == pytest.approx(0.862)
-    assert align_bench.next_control([(0.86, -slope * 1e-3)]) == pytest.approx(0.859)
+    print("stepping a slow and a fast ring toward zero correction")
+    slope = N * GAIN / TARGET ** 2
+    assert slope == pytest.approx(4.444e-9, rel=1e-3)
+    assert align_bench.next_control([(0.86, slope * 2e-3)], GAIN) == pytest.approx(0.862)
+    assert align_bench.next_control([(0.86, -slope * 1e-3)], GAIN) == pytest.approx(0.859)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_next_control_solves_a_line(order):
     tried = [(0.80, 30e-12), (0.90, -10e-12)][order]
-    assert align_bench.next_control(tried) == pytest.approx(0.875)
+    assert align_bench.next_control(tried, GAIN) == pytest.approx(0.875)
     with pytest.raises(measure.MeasurementError):
-        align_bench.next_control([(0.80, 5e-12), (0.90, 5e-12)])
+        align_bench.next_control([(0.80, 5e-12), (0.90, 5e-12)], GAIN)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_measured_slope_from_two_probes(order):
+    tried = [(0.80, 30e-12), (0.90, -10e-12)][order]
+    assert align_bench.measured_slope(tried, GAIN) == pytest.approx(0.4e-9)
+    assert align_bench.measured_slope(tried[:1], GAIN) == pytest.approx(N * GAIN / TARGET ** 2)
+
+
+def test_measured_slope_rejects_a_rising_correction_and_no_gain():
+    with pytest.raises(measure.MeasurementError):
+        align_bench.measured_slope([(0.80, -10e-12), (0.90, 30e-12)], GAIN)
+    with pytest.raises(measure.MeasurementError):
+        align_bench.measured_slope([(0.85, 5e-12)], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        align_bench.measured_slope([(0.85, 5e-12)], float("nan"))
+
+
+def test_plateau_controls_drift_the_ring_either_way():
+    print("placing the plateaus for 6 ps a cycle at 4 ps/mV")
+    low, high = align_bench.plateau_controls(0.85, 4e-9, 6e-12)
+    assert low == pytest.approx(0.8485)
+    assert high == pytest.approx(0.8515)
+    # The lower plateau runs the ring slow, so its correction is positive
+    assert 4e-9 * (0.85 - low) == pytest.approx(6e-12)
+    with pytest.raises(measure.MeasurementError):
+        align_bench.plateau_controls(0.85, -4e-9)
 
 
 def test_fold_keeps_small_phases_and_folds_whole_periods():
     period = 1 / TARGET
     phases = np.array([-40e-12, 12e-12, period - 40e-12, -2 * period + 12e-12])
     assert align_bench.fold(phases) == pytest.approx([-40e-12, 12e-12, -40e-12, 12e-12], abs=1e-18)
+
+
+class FakeSetting:
+    def preamble(self, above=()):
+        return ".include header.spice\n"
+
+
+def test_pump_load_follows_the_analog_top():
+    print("checking that the pump load comes after the analog top in the deck")
+    preset = {"band": 2, "code": 4}
+    text = align_bench.alignment_deck(FakeSetting(), "", preset, [0.85, 0.86], "align")
+    lines = text.splitlines()
+    top = next(number for number, line in enumerate(lines) if line.startswith("xcore "))
+    for name in ("xpbias ", "xpvtoi ", "vmeter "):
+        assert next(number for number, line in enumerate(lines) if line.startswith(name)) > top
+    assert "vband_t1 band_t1 0 {1*vdd}" in lines and "vband_t2 band_t2 0 {0*vdd}" in lines
+    assert "vdac_t3 dac_t3 0 {1*vdd}" in lines and "vdac_t4 dac_t4 0 {0*vdd}" in lines
