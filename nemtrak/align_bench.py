@@ -18,6 +18,9 @@ SAMPLE_LEAD = 2.5e-9
 PLATEAU_CORRECTION = 6e-12
 FIT_LIMIT = 12e-12
 LEAST_SPREAD = 10e-12
+# 4 ps of pull moves fb by about 10 ps at the injection's usual strength
+LEAST_PULL_SPREAD = 4e-12
+FREE_EDGES = 6
 PROBE_EDGE = 2
 PROBE_TAIL = 0.7e-9
 PROBE_LIMIT = 3e-12
@@ -120,15 +123,46 @@ def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TR
                            sources, body, analysis, above=("ring",))
 
 
+def pulse_pulls(edges, pulses, period, guard=None, least=3, most=FREE_EDGES):
+    """Ring phase at each injection pulse and the pull of that pulse.
+
+    Straight lines through up to most free-running ring edges before the pulse and after it,
+    each kept guard clear of the pulses, give the crossing nearest the pulse's centre as the
+    ring would have made it without the pulse and as it made it with the pulse. The phase is
+    the first less the centre, and the pull is how far the pulse moved that crossing earlier.
+    Returns arrays of the pulse centre, phase and pull, for the pulses that have least edges
+    on both sides.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    guard = period if guard is None else guard
+    if not period > 0 or guard < 0 or least < 2:
+        raise measure.MeasurementError("pulse pulls need a positive period and two edges a side")
+    found = []
+    for earlier, (start, stop), later in zip(pulses, pulses[1:], pulses[2:]):
+        before = edges[(edges > earlier[1] + guard) & (edges < start - guard)][-most:]
+        after = edges[(edges > stop + guard) & (edges < later[0] - guard)][:most]
+        if before.size < least or after.size < least:
+            continue
+        centre = 0.5 * (start + stop)
+        lines = [np.polyfit(np.arange(side.size), side, 1) for side in (before, after)]
+        free, pulled = [line[1] + line[0] * np.round((centre - line[1]) / line[0]) for line in lines]
+        pull = (free - pulled + period / 2) % period - period / 2
+        found.append((centre, free - centre, pull))
+    if not found:
+        raise measure.MeasurementError("no pulse has free-running ring edges on both sides")
+    return tuple(np.array(column) for column in zip(*found))
+
+
 def cycles(vectors, edges):
-    """Per reference cycle k from FIRST_FB: fb minus refd, the injection's correction and the
-    pump's charge.
+    """Per reference cycle k from FIRST_FB: fb minus refd, the injection's correction, the ring's
+    phase at the pulse of edge k and that pulse's pull, and the pump's charge.
 
     The phase is taken at the PFD's inputs, positive when fb lags. Between pulses the ring runs
-    free and drifts by the correction (positive when it runs slow), and the pulse of edge k
-    takes back the pull: the phase's fall from edge k to k + 1 plus that drift. The charge of
-    cycle k is the pump's output current integrated from SAMPLE_LEAD before edge k to
-    SAMPLE_LEAD before edge k + 1. Returns arrays of the edge index, phase, correction, pull and charge.
+    free and drifts by the correction (positive when it runs slow). The pull is measured on the
+    ring itself, because fb comes from ring edges that follow the pulse of its own edge and so
+    carries part of that pulse's pull. The charge of cycle k is the pump's output current
+    integrated from SAMPLE_LEAD before edge k to SAMPLE_LEAD before edge k + 1. Returns arrays
+    of the edge index, phase, correction, ring phase, pull and charge.
     """
     for name in ("time", "v(vdd)", "v(xcore.refd)", "v(fb)", "v(xcore.inj)", "v(xcore.ringp)",
                  "v(xcore.ringn)", "i(vmeter)"):
@@ -162,8 +196,18 @@ def cycles(vectors, edges):
         inside = (starts > edges[index]) & (starts < edges[index + 1])
         if np.count_nonzero(inside) == 1 and index != STEP_CYCLE:
             corrections[position] = found[inside][0]
+
+    # Pull of each edge's own pulse
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    centres, ring_found, pulls_found = pulse_pulls(ring, pulses, 1 / TARGET)
+    ring_phases = np.full(indices.size, np.nan)
     pulls = np.full(indices.size, np.nan)
-    pulls[:-1] = phases[:-1] - phases[1:] + corrections[:-1]
+    for position, index in enumerate(indices):
+        inside = (centres > edges[index]) & (centres < edges[index] + TREF / 2)
+        if np.count_nonzero(inside) == 1:
+            ring_phases[position] = ring_found[inside][0]
+            pulls[position] = pulls_found[inside][0]
 
     # Charge from the pump in each cycle
     charges = np.full(indices.size, np.nan)
@@ -173,7 +217,7 @@ def cycles(vectors, edges):
         inside = (time > start) & (time < stop)
         moments = np.concatenate(([start], time[inside], [stop]))
         charges[position] = np.trapezoid(np.interp(moments, time, current), moments)
-    return indices, phases, corrections, pulls, charges
+    return indices, phases, corrections, ring_phases, pulls, charges
 
 
 def line_fit(x, y, least_spread=LEAST_SPREAD):
@@ -189,18 +233,29 @@ def line_fit(x, y, least_spread=LEAST_SPREAD):
 
 
 def neutral_phase(phases, pulls, limit=FIT_LIMIT):
-    """fb minus refd where the injection pulls nothing, and the slope there (beta in time).
+    """fb minus refd where the injection pulls nothing, and its slope against the pull.
 
     Only cycles whose pull stays within limit are fitted, because the phase response bends
     beyond its straight part.
     """
     phases = np.asarray(phases, dtype=float)
     pulls = np.asarray(pulls, dtype=float)
-    keep = np.isfinite(pulls) & (np.abs(pulls) <= limit)
-    slope, intercept = line_fit(phases[keep], pulls[keep])
+    keep = np.isfinite(pulls) & np.isfinite(phases) & (np.abs(pulls) <= limit)
+    slope, intercept = line_fit(pulls[keep], phases[keep], LEAST_PULL_SPREAD)
     if not slope > 0:
-        raise measure.MeasurementError(f"the injection's pull falls with the phase (slope {slope:.3g})")
-    return -intercept / slope, slope
+        raise measure.MeasurementError(f"fb does not lag further as the pull grows (slope {slope:.3g})")
+    return intercept, slope
+
+
+def injection_beta(ring_phases, pulls, limit=FIT_LIMIT):
+    """Share of the ring's phase that one pulse takes back, from the pull against the ring's phase"""
+    ring_phases = np.asarray(ring_phases, dtype=float)
+    pulls = np.asarray(pulls, dtype=float)
+    keep = np.isfinite(pulls) & np.isfinite(ring_phases) & (np.abs(pulls) <= limit)
+    slope, _ = line_fit(ring_phases[keep], pulls[keep])
+    if not slope > 0:
+        raise measure.MeasurementError(f"the injection's pull falls with the ring's phase (slope {slope:.3g})")
+    return slope
 
 
 def zero_offset_charge(phases, charges, limit=0.25 / TARGET):
@@ -304,17 +359,22 @@ def main():
         print(f"plateaus at {controls[0]:.5f} and {controls[1]:.5f} V, "
               f"{slope * 1e9:.2f} ps/mV", flush=True)
         run(alignment_deck(setting, core, preset, controls, "align"), setting.folder, "align")
-        indices, phases, corrections, pulls, charges = cycles(
+        indices, phases, corrections, ring_phases, pulls, charges = cycles(
             measure.read_vectors(setting.folder / "align.txt"), edges)
-        for row in zip(indices, phases, corrections, pulls, charges):
-            print("edge {}: fb - refd {:.2f} ps, correction {:.2f} ps, pull {:.2f} ps, "
+        for row in zip(indices, phases, corrections, ring_phases, pulls, charges):
+            print("edge {}: fb - refd {:.2f} ps, correction {:.2f} ps, ring {:.2f} ps, pull {:.2f} ps, "
                   "charge {:.2f} fC".format(row[0], *(value * scale for value, scale in
-                                                      zip(row[1:], (1e12, 1e12, 1e12, 1e15)))),
+                                                      zip(row[1:], (1e12, 1e12, 1e12, 1e12, 1e15)))),
                   flush=True)
         folded = fold(phases)
         if np.any(folded != phases):
             print("fb lands whole ring periods from refd", flush=True)
-        phase, slope = neutral_phase(folded, pulls)
+        phase, _ = neutral_phase(folded, pulls)
+        try:
+            beta = injection_beta(ring_phases, pulls)
+        except measure.MeasurementError as error:
+            print(f"no injection strength: {error}", flush=True)
+            beta = None
         # The pump's first cycle after the PFD's release is left out
         charge, current = zero_offset_charge(phases[1:], charges[1:])
     except (SimulationError, measure.MeasurementError, sensitivity.SensitivityError, OSError) as error:
@@ -332,7 +392,8 @@ def main():
     print(f"align_fb_low_ps = {np.mean(phases[first]) * 1e12:.4g}")
     print(f"align_correction_low_ps = {np.nanmean(corrections[first]) * 1e12:.4g}")
     print(f"align_correction_ps = {np.nanmean(corrections[second]) * 1e12:.4g}")
-    print(f"align_beta = {slope:.4g}")
+    if beta is not None:
+        print(f"align_beta = {beta:.4g}")
     print(f"align_error_ps = {phase * 1e12:.4g}")
     print(f"pump_current_ua = {current * 1e6:.4g}")
     print(f"pump_charge_fc = {charge * 1e15:.4g}")

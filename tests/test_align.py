@@ -19,13 +19,15 @@ Cwire_vctrl vctrl vss 5.00f
 """
 
 BETA = 0.4
+RING_NEUTRAL = -40e-12
 NEUTRAL = 7e-12
 CURRENT = 430e-6
 ZERO_CHARGE = 1.5e-15
-SLOW = 1e-3
-FAST = -1.5e-3
+SLOW = 4e-4
+FAST = -3e-4
 REFD_DELAY = 0.9e-9
 PULSE_DELAY = 0.3e-9
+PULSE_WIDTH = 100e-12
 
 
 def square(time, rises, width, edge=50e-12):
@@ -37,23 +39,49 @@ def square(time, rises, width, edge=50e-12):
     return wave
 
 
-def known_loop(start=30e-12):
-    """A run whose phases follow a straight phase response, with a pump of known current"""
+def pulled_ring(centres, periods, start, stop, lead):
+    """Rising ring crossings from start to stop with the given period before and after each
+    change, each pulse at a centre moving the later crossings earlier by BETA times the lead of
+    the crossing nearest it over RING_NEUTRAL. Returns the crossings and, per pulse, the free
+    crossing's lead over the centre and the pull."""
+    changes, values = periods
+    crossings = [centres[1] + lead - round((centres[1] - start) / (1 / TARGET)) / TARGET]
+    found = []
+    pending = list(centres)
+    while crossings[-1] < stop:
+        now = crossings[-1]
+        following = now + values[int(np.searchsorted(changes, now, side="right"))]
+        while pending and pending[0] <= following:
+            centre = pending.pop(0)
+            if centre <= now:
+                continue
+            free = now if centre - now < following - centre else following
+            pull = BETA * (free - centre - RING_NEUTRAL)
+            found.append((centre, free - centre, pull))
+            following -= pull
+        crossings.append(following)
+    return np.array(crossings), found
+
+
+def known_loop(lead=-10e-12):
+    """A run whose ring is pulled along a straight phase response, with a pump of known current.
+
+    fb carries the pull of its own edge's pulse, as in the analog top.
+    """
     edges = align_bench.reference_edges()
     step = edges[align_bench.STEP_CYCLE] + TREF / 2
     time = np.arange(0, edges[-2] + TREF / 4, 2e-12)
-
-    # Ring slow by SLOW, then fast by FAST after the control step
+    centres = [edge + PULSE_DELAY + PULSE_WIDTH / 2 for edge in edges]
     slow, fast = (1 + SLOW) / TARGET, (1 + FAST) / TARGET
-    cycles = np.where(time < step, time / slow, step / slow + (time - step) / fast)
+    crossings, found = pulled_ring(centres, ([step], [slow, fast]), 0.3e-9, time[-1], lead)
     drifts = {"slow": N * (slow - 1 / TARGET), "fast": N * (fast - 1 / TARGET)}
 
-    # fb against refd, pulled toward NEUTRAL by BETA each cycle
+    # fb against refd from the ring's phase after each pulse
     indices = range(align_bench.FIRST_FB, len(edges) - 1)
-    phases = [start]
-    for index in list(indices)[:-1]:
-        drift = drifts["slow"] if index < align_bench.STEP_CYCLE else drifts["fast"]
-        phases.append(phases[-1] + drift - BETA * (phases[-1] - NEUTRAL))
+    by_centre = {round(centre * 1e15): (ring, pull) for centre, ring, pull in found}
+    rings = np.array([by_centre[round(centres[index] * 1e15)][0] for index in indices])
+    pulls = np.array([by_centre[round(centres[index] * 1e15)][1] for index in indices])
+    phases = rings - pulls - RING_NEUTRAL + NEUTRAL
     refd = [edges[index] + REFD_DELAY for index in indices]
     fb = [moment + phase for moment, phase in zip(refd, phases)]
 
@@ -61,17 +89,18 @@ def known_loop(start=30e-12):
     current = np.zeros_like(time)
     for moment, phase in zip(refd, phases):
         current += (CURRENT * phase + ZERO_CHARGE) / 200e-12 * square(time, [moment + 0.2e-9], 200e-12) / 1.8
+    cycle_count = np.interp(time, crossings, np.arange(crossings.size))
     vectors = {
         "time": time,
         "v(vdd)": np.full_like(time, 1.8),
         "v(xcore.refd)": square(time, [edge + REFD_DELAY for edge in edges], TREF / 2),
         "v(fb)": square(time, fb, TREF / 2),
-        "v(xcore.inj)": square(time, [edge + PULSE_DELAY for edge in edges], 100e-12),
-        "v(xcore.ringp)": 0.2 * np.sin(2 * np.pi * cycles),
-        "v(xcore.ringn)": -0.2 * np.sin(2 * np.pi * cycles),
+        "v(xcore.inj)": square(time, [edge + PULSE_DELAY for edge in edges], PULSE_WIDTH),
+        "v(xcore.ringp)": 0.2 * np.sin(2 * np.pi * cycle_count),
+        "v(xcore.ringn)": -0.2 * np.sin(2 * np.pi * cycle_count),
         "i(vmeter)": current,
     }
-    return vectors, edges, np.array(phases), drifts
+    return vectors, edges, phases, drifts, rings, pulls
 
 
 def test_pump_apart_moves_only_the_pump_and_filter():
@@ -101,8 +130,8 @@ def test_later_reference_edges_are_shifted():
 
 def test_cycles_on_a_known_loop():
     print("measuring a synthetic run with a straight phase response")
-    vectors, edges, phases, drifts = known_loop()
-    indices, measured, corrections, pulls, charges = align_bench.cycles(vectors, edges)
+    vectors, edges, phases, drifts, rings, pulls = known_loop()
+    indices, measured, corrections, ring_phases, measured_pulls, charges = align_bench.cycles(vectors, edges)
     assert list(indices) == list(range(align_bench.FIRST_FB, len(edges) - 1))
     assert measured == pytest.approx(phases, abs=0.05e-12)
 
@@ -112,20 +141,26 @@ def test_cycles_on_a_known_loop():
     assert drifts["slow"] > 0 > drifts["fast"]
     assert corrections[step + 1:-1] == pytest.approx(drifts["fast"], abs=0.05e-12)
     assert np.isnan(corrections[step]) and np.isnan(corrections[-1])
-    assert pulls[:step] == pytest.approx(BETA * (phases[:step] - NEUTRAL), abs=0.1e-12)
+
+    # Pulls taken on the ring, which fb lags when they are positive
+    assert ring_phases[:-1] == pytest.approx(rings[:-1], abs=0.1e-12)
+    assert measured_pulls[:-1] == pytest.approx(pulls[:-1], abs=0.1e-12)
+    assert np.isnan(measured_pulls[-1])
+    assert np.ptp(pulls) > 5e-12 and np.min(pulls) < 0 < np.max(pulls)
     assert charges[:-1] == pytest.approx(CURRENT * phases[:-1] + ZERO_CHARGE, abs=0.02e-15)
 
     # Both figures from the cycles
-    neutral, slope = align_bench.neutral_phase(measured, pulls)
+    neutral, slope = align_bench.neutral_phase(measured, measured_pulls)
     assert neutral == pytest.approx(NEUTRAL, abs=0.2e-12)
-    assert slope == pytest.approx(BETA, rel=0.02)
+    assert slope == pytest.approx(1 / BETA - 1, rel=0.02)
+    assert align_bench.injection_beta(ring_phases, measured_pulls) == pytest.approx(BETA, rel=0.02)
     charge, current = align_bench.zero_offset_charge(measured, charges)
     assert charge == pytest.approx(ZERO_CHARGE, abs=0.02e-15)
     assert current == pytest.approx(CURRENT, rel=1e-3)
 
 
 def test_cycles_needs_every_vector():
-    vectors, edges, _, _ = known_loop()
+    vectors, edges, *_ = known_loop()
     del vectors["v(fb)"]
     with pytest.raises(measure.MeasurementError):
         align_bench.cycles(vectors, edges)
@@ -134,7 +169,7 @@ def test_cycles_needs_every_vector():
 @pytest.mark.parametrize("slip", [1, -1])
 def test_cycles_fails_a_divider_that_miscounts(slip):
     print("slipping fb by one ring period")
-    vectors, edges, phases, _ = known_loop()
+    vectors, edges, phases, *_ = known_loop()
     refd = [edges[index] + REFD_DELAY for index in range(align_bench.FIRST_FB, len(edges) - 1)]
     fb = [moment + phase for moment, phase in zip(refd, phases)]
     fb[4:] = [moment + slip / TARGET for moment in fb[4:]]
@@ -144,7 +179,7 @@ def test_cycles_fails_a_divider_that_miscounts(slip):
 
 
 def test_cycles_fails_an_extra_fb_edge():
-    vectors, edges, phases, _ = known_loop()
+    vectors, edges, phases, *_ = known_loop()
     refd = [edges[index] + REFD_DELAY for index in range(align_bench.FIRST_FB, len(edges) - 1)]
     fb = sorted([moment + phase for moment, phase in zip(refd, phases)] + [refd[3] + TREF / 3])
     vectors["v(fb)"] = square(vectors["time"], fb, TREF / 8)
@@ -153,7 +188,7 @@ def test_cycles_fails_an_extra_fb_edge():
 
 
 def test_cycles_needs_the_whole_record():
-    vectors, edges, _, _ = known_loop()
+    vectors, edges, *_ = known_loop()
     keep = vectors["time"] < edges[-3]
     short = {name: values[keep] for name, values in vectors.items()}
     with pytest.raises(measure.MeasurementError):
@@ -162,25 +197,75 @@ def test_cycles_needs_the_whole_record():
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_neutral_phase_in_either_order(order):
-    phases = np.array([40, 25, 12, -8, -20]) * 1e-12
-    pulls = 0.45 * (phases - 5e-12)
+    pulls = np.array([-4, -1, 2, 6, 9]) * 1e-12
+    phases = 5e-12 + 2.5 * pulls
     neutral, slope = align_bench.neutral_phase(phases[order], pulls[order])
     assert neutral == pytest.approx(5e-12)
-    assert slope == pytest.approx(0.45)
+    assert slope == pytest.approx(2.5)
 
 
-def test_neutral_phase_leaves_out_the_bent_part():
-    phases = np.array([150, 25, 12, -8, -20]) * 1e-12
-    pulls = 0.45 * (phases - 5e-12)
-    pulls[0] = 30e-12
+def test_neutral_phase_leaves_out_the_bent_part_and_gaps():
+    pulls = np.array([30, 9, 6, 2, -1, np.nan]) * 1e-12
+    phases = 5e-12 + 2.5 * pulls
+    phases[0] = 40e-12
     neutral, _ = align_bench.neutral_phase(phases, pulls)
     assert neutral == pytest.approx(5e-12)
 
 
-def test_neutral_phase_rejects_a_falling_response():
-    phases = np.array([40, 25, 12, -8]) * 1e-12
+def test_neutral_phase_needs_a_spread_of_pulls():
+    pulls = np.array([2, 3, 4, 5]) * 1e-12
     with pytest.raises(measure.MeasurementError):
-        align_bench.neutral_phase(phases, -0.45 * phases)
+        align_bench.neutral_phase(5e-12 + 2.5 * pulls, pulls)
+
+
+def test_neutral_phase_rejects_fb_that_leads_with_the_pull():
+    pulls = np.array([-4, -1, 2, 6]) * 1e-12
+    with pytest.raises(measure.MeasurementError):
+        align_bench.neutral_phase(5e-12 - 2.5 * pulls, pulls)
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_injection_beta_in_either_order(order):
+    ring_phases = np.array([-55, -45, -38, -30, -25]) * 1e-12
+    pulls = 0.35 * (ring_phases + 40e-12)
+    assert align_bench.injection_beta(ring_phases[order], pulls[order]) == pytest.approx(0.35)
+    assert align_bench.injection_beta(ring_phases[order], 2 * pulls[order]) == pytest.approx(0.7)
+    with pytest.raises(measure.MeasurementError):
+        align_bench.injection_beta(ring_phases[order], -pulls[order])
+
+
+def ring_with_pulls(shifts, period=1 / TARGET):
+    """Ring crossings with a pulse every 16 crossings, 0.3 of a period after a crossing, each
+    moving the later crossings earlier by its shift"""
+    crossings, pulses = [], []
+    offset = 0.0
+    for index, shift in enumerate(shifts):
+        base = index * N * period
+        crossings += [base + offset + count * period for count in range(N // 2)]
+        centre = base + (N // 2 - 0.7) * period
+        pulses.append((centre - 50e-12, centre + 50e-12))
+        offset -= shift
+        crossings += [base + offset + count * period for count in range(N // 2, N)]
+    return np.array(crossings), pulses
+
+
+def test_pulse_pulls_known_answer_and_sign():
+    print("measuring the pulls of pulses that advance and retard a ring")
+    shifts = [0.0, 8e-12, -5e-12, 16e-12, 0.0]
+    crossings, pulses = ring_with_pulls(shifts)
+    centres, ring_phases, pulls = align_bench.pulse_pulls(crossings, pulses, 1 / TARGET)
+    assert pulls == pytest.approx(shifts[1:-1], abs=1e-15)
+    assert centres == pytest.approx([0.5 * sum(pulse) for pulse in pulses[1:-1]])
+    lead = -0.3 / TARGET
+    assert ring_phases == pytest.approx([lead, lead - 8e-12, lead - 3e-12], abs=1e-15)
+
+
+def test_pulse_pulls_needs_free_edges():
+    crossings, pulses = ring_with_pulls([0.0, 8e-12, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        align_bench.pulse_pulls(crossings[:3], pulses, 1 / TARGET)
+    with pytest.raises(measure.MeasurementError):
+        align_bench.pulse_pulls(crossings, pulses, 0.0)
 
 
 def test_line_fit_needs_spread_and_points():
@@ -209,7 +294,7 @@ def test_zero_offset_charge_with_a_missing_cycle():
 
 
 def test_probe_correction_takes_the_last_interval():
-    vectors, _, _, drifts = known_loop()
+    vectors, _, _, drifts, *_ = known_loop()
     assert align_bench.probe_correction(vectors) == pytest.approx(drifts["fast"], abs=0.05e-12)
     del vectors["v(xcore.inj)"]
     with pytest.raises(measure.MeasurementError):
