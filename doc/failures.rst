@@ -480,24 +480,50 @@ First fb late at the slow corner after the shift
   ss_hot and ff_cold (``loop`` bench, design run ``me_loop14``).
 
 Pump charge at zero offset under mismatch (open)
-  The ``align`` bench at tt puts the tracking pump's net charge at zero offset at -3.6 fC without
-  mismatch, and at -16 to +10 fC in the mismatch samples that finished, against 2.2 fC (5 ps at
-  440 uA). In the first samples the ring ran 3.3 to 13% slow at the nominal control voltage, all
-  in one direction, which points at a mean shift in the kit's mismatch models rather than at
-  random mismatch; that was not checked.
+  The ``align`` bench at tt puts the tracking pump's net charge at zero offset at -2.2 fC without
+  mismatch and at +8.6, -8.1, -6.8, -18.8 and -0.9 fC in the five mismatch samples, against
+  2.2 fC (5 ps at 440 uA). Probes of every sample (up and down edges, steering gates, switch
+  currents) put the spread in the PFD's kit flip-flops, whose devices are 0.36 to 0.84 um wide at
+  L 0.15 um: ``refd`` to up rising spreads with a sigma of 8.5 ps, ``fb`` to down rising 10.6 ps,
+  the reset to up falling 7.3 ps and to down falling 13.3 ps, while the pump's own steering delays
+  move by about 3 ps. Holding 2.2 fC in every sample needs about 2 ps of skew sigma. The down
+  drivers as ``inv_4`` (attempt 1) and the up and down flops as ``dfrbp_2`` (attempt 2, every edge
+  35 ps later) left the sigma at about 10 fC and were not kept. What is left needs a PFD with
+  larger devices than the kit's flip-flops.
 
-Time step too small in the align bench (open)
-  One mismatch sample of the ``align`` bench stops at the reference's first falling edge
-  (7.77 ns) with a time step too small, in the short run that finds its control voltage. It was
-  the fifth sample with the slow inverter's pull-up in ``inj_pulse`` as an HVT device, and the
-  second with it as a standard-Vt device, whose reason names the ``cp_en`` source. The earlier
-  ``inj_pulse`` ran the fifth sample. The pull-up stays an HVT device, and the cause is open.
+Time step too small in the align bench
+  One mismatch sample of the ``align`` bench stopped at the reference's first falling edge
+  (7.77 ns) with a time step too small. The ``conb_1`` tie cell in ``pfd`` drives its output
+  through a ``res_generic_po`` of W 0.48 um and L 0.045 um, to which the kit's mismatch model gives
+  an 82% sigma, so about one draw in nine is negative. In that sample it drew -2.69 Ohm and the
+  tie node ran away to 127 V. The stop moved between samples because mismatch is drawn in netlist
+  order. The flip-flops' D and unused reset inputs now go to vdd directly.
 
-Align fits without enough spread (open)
-  In the CI run three of the five ``align`` samples gave no figure: two left the cycles whose
-  pull stays within 12 ps spread over 8.9 and 9.7 ps of phase, under the 10 ps that the fit
-  needs, and one left no such cycles. The two control voltages 2.4 mV apart do not move the ring
-  far enough from its neutral point in every sample.
+Align fits without enough spread
+  In a CI run three of the five ``align`` samples gave no figure. The control step of 2.4 mV
+  with few cycles after it left the charge fit under 10 ps of spread, one sample's fixed divider
+  code did not divide (``fb`` every 5 to 10 ring periods), and the calibration decks were a
+  different die from the measured deck, because the pump load came ahead of the analog top and
+  shifted every mismatch draw. Each sample now takes its band and code from the loop bench's
+  preset search on the same die, the plateaus are set from the measured slope for 6 ps of
+  correction a cycle, the bench fails a divider that miscounts, and every sample gives figures.
+
+Align phase read against the wrong pulse
+  The ``align`` bench read the injection's pull from the change of ``fb`` against ``refd`` from
+  cycle to cycle, but ``fb`` already carries 0.76 to 1.11 of its own pulse's pull, which biased the
+  neutral phase by each plateau's correction, by up to 9 ps. Each pulse's pull is now read on the
+  ring's own edges either side of it, and agrees within 0.3 ps with a separate estimate from the
+  same runs.
+
+Replica early at the typical corner (open)
+  Without mismatch the ``align`` bench puts ``fb`` 22.8 ps after ``refd`` at the injection's
+  neutral point at tt, so the replica is about 23 ps early, which matches the loop bench's
+  -5.6 ps correction (beta times 17.8 ps). Mismatch spreads it with a sigma of about 13 ps, 9 ps of
+  it from the replica against the path and 5 ps from the ring's own neutral phase, so the five
+  samples give -4.5, 23.9, 17.5, 10.2 and 28.3 ps against 10 ps. A replica centred at tt would
+  still leave samples outside 10 ps, and the replica's spread over corners is about 18 ps
+  (loop bench corrections at tt, ss_hot and ff_cold). Earlier attempts are under "Replica from a
+  CML copy" and "Replica delay that does not track".
 
 Replica trimmed without the chain's wire loads
   The replica's inverter chain was first trimmed in copies of the loop deck whose chain nodes had
@@ -531,6 +557,8 @@ Testbench traps
 - A measure named ``charge`` collides with a constant, and ``alter`` with ``{vdd}`` inside
   ``.control`` did nothing without an error.
 - A forced 2 ps step made one PFD run take 15 minutes.
+- Mismatch is drawn in netlist order, so decks that differ in the devices ahead of a block
+  simulate a different die, and a device added to any cell reshuffles later samples.
 - The ``loop`` bench printed the output's frequency error with its sign, and a row with a lone
   maximum would have passed any error below the target frequency (sign-off flagged -1533 ppm at
   tt). It now prints the magnitude for the rows and the signed value beside it.

@@ -96,6 +96,18 @@ with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_
 retiming flops keep at least 94.7 ps of setup at 1.2 GHz over the corners (`retime` bench, least
 at ss_hot).
 
+| Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | No mismatch | Limit |
+|---|---|---|---|---|---|---|---|
+| `fb` after `refd` at the injection's neutral point, ps | -4.5 | 23.9 | 17.5 | 10.2 | 28.3 | 22.8 | within 10 |
+| Tracking pump's charge at zero offset, fC | +8.6 | -8.1 | -6.8 | -18.8 | -0.9 | -2.2 | within 2.2 |
+| Slope of the pull against phase | 0.36 | 0.22 | 0.29 | 0.31 | 0.33 | 0.32 | |
+
+The alignment figures come from `signoff sim signoff/nemtrak.toml align --corner tt` (schematic
+with wire loads), and the column without mismatch from the same bench run directly. Each sample
+takes its own band, code and control voltage from the loop bench's preset search on the same
+die. The replica is about 23 ps early at tt, and the kit cells of the replica and of the PFD
+spread both figures by more than their limits (doc/failures.rst).
+
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Margin at the chosen code, dB | 6.37 | 6.12 | 7.37 | at least 3 |
