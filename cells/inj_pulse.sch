@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1690 880 0 0 {name=l56 lab=refd}
 T {replica of the retiming clock-to-Q, cleared while ref is low} 1640 970 0 0 0.2 0.2 {}
 T {The chain stands in for the ring's locked crossing, 40 to 60 ps ahead of the pulse centre, and the
 CML-to-CMOS delay to ckr. Trim refd by whole inverter pairs (about 55 ps a pair at tt) or by
-inverter inputs hung on t1a as loads (xl1 to xl3).
+inverter inputs hung on t1a as loads (xl1 to xl4).
 Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 1200 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 760 1200 0 0 {name=l990 lab=t1}
@@ -139,3 +139,7 @@ C {sky130_stdcells/inv_1.sym} 1600 1800 0 0 {name=xl3 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1560 1800 0 0 {name=l984 lab=t1a}
 C {devices/lab_pin.sym} 1640 1800 0 0 {name=l985 lab=load3}
 T {trim load on t1a, about 12 ps at tt} 1640 1870 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 800 2100 0 0 {name=xl4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 760 2100 0 0 {name=l986 lab=t1a}
+C {devices/lab_pin.sym} 840 2100 0 0 {name=l987 lab=load4}
+T {trim load on t1a, 11 ps at tt, 16 at ss_hot, 8 at ff_cold: centres the injection's correction over the corners} 840 2170 0 0 0.2 0.2 {}
