@@ -8,12 +8,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from nemtrak.corners import CROSSINGS
+from nemtrak.corners import CORNERS, CROSSINGS, header
 
 # A figure line as echo, print and .meas write it, the last with from, to, targ or trig after it
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"could not find a valid modelname|unable to open|no such command|singular matrix", re.I)
+# A failed measure is a note, as scripts/sim treats it, because the bench leaves its figure out
+MEASURE = re.compile(r"^\s*error:\s*measure\b", re.I)
 WARNING = re.compile(r"^\s*warning\b", re.I)
 NOTE = re.compile(r"\bfailed\b", re.I)
 REFERENCES = ("tt", "ss_hot", "ff_cold")
@@ -34,9 +36,9 @@ def read_log(path):
         text = line.strip()
         if match:
             figures[match.group(1)] = float(match.group(2))
-        elif FAULT.search(line) and text not in faults:
+        elif FAULT.search(line) and not MEASURE.match(line) and text not in faults:
             faults.append(text)
-        elif NOTE.search(line) and not WARNING.match(line) and text not in notes:
+        elif (NOTE.search(line) or MEASURE.match(line)) and not WARNING.match(line) and text not in notes:
             notes.append(text)
     return figures, faults, notes
 
@@ -48,6 +50,24 @@ def run_one(deck, corner, root):
     status = "ran" if result.returncode == 0 else f"failed (exit {result.returncode})"
     print(f"{Path(deck).stem} at {corner}: {status}", flush=True)
     return result.returncode, folder
+
+
+def write_models(conditions, folder, pdk_root):
+    """Model header of every condition, the reference corners included"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in conditions:
+        if corner not in CORNERS:
+            raise CrossingError(f"no model header for {corner}")
+        (folder / f"{corner}.spice").write_text(header(corner, pdk_root))
+
+
+def plan(decks, conditions):
+    """Every bench at every condition, the longest decks first so the slow runs overlap"""
+    if not decks or not conditions:
+        raise CrossingError("no benches or no conditions to run")
+    ordered = sorted(decks, key=lambda deck: (-Path(deck).stat().st_size, Path(deck).name))
+    return [(deck, corner) for deck in ordered for corner in conditions]
 
 
 def envelope(values):
@@ -76,7 +96,7 @@ def summary(decks, conditions, root, references, reference_root):
         "Conditions: " + ", ".join(f"{name} ({spec['process']}, {spec['vdd']} V, {spec['temp']} C, "
                                      f"{spec['rescap']} R and C)" for name, spec in CROSSINGS.items()
                                      if name in conditions),
-        f"Reference corners from {reference_root} (make sim): " + (", ".join(references) or "none found"),
+        f"Reference corners from {reference_root}: " + (", ".join(references) or "none found"),
         "A * marks a crossing figure outside the span of the reference corners by more than a tenth "
         "of that span or 2%.",
         "",
@@ -95,6 +115,8 @@ def summary(decks, conditions, root, references, reference_root):
             log = Path(reference_root) / f"{name}_{corner}" / "run.log"
             if log.is_file():
                 known[corner] = read_log(log)
+            else:
+                missing.append(corner)
         columns = list(runs) + list(known)
         figures = []
         for corner in columns:
@@ -114,7 +136,7 @@ def summary(decks, conditions, root, references, reference_root):
             lines.append(" ".join([f"{key:<{width}}"] + cells))
         for corner in missing:
             lines.append(f"{corner}: not run")
-        for corner, (figures_found, faults, notes) in runs.items():
+        for corner, (figures_found, faults, notes) in list(runs.items()) + list(known.items()):
             if not figures_found:
                 lines.append(f"{corner}: no figures printed")
             for fault in faults:
@@ -126,33 +148,35 @@ def summary(decks, conditions, root, references, reference_root):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="run every design bench once at each crossing")
+    parser = argparse.ArgumentParser(description="run every design bench at each crossing and at the corners")
     parser.add_argument("--benches", default="benches/blocks")
     parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--reference", default="build/sim")
+    parser.add_argument("--models", default="build/models")
     parser.add_argument("--jobs", type=int, default=0, help="parallel runs, nproc when 0")
-    parser.add_argument("--conditions", nargs="+", choices=list(CROSSINGS), default=list(CROSSINGS),
-                        help="run only these crossings, to finish an interrupted run")
+    parser.add_argument("--conditions", nargs="+", choices=list(CROSSINGS) + list(REFERENCES),
+                        default=list(CROSSINGS) + list(REFERENCES),
+                        help="run only these conditions, to finish an interrupted run")
     parser.add_argument("--summary-only", action="store_true")
     args = parser.parse_args()
 
-    # Collect every bench, so none is skipped silently, and run the short decks first
-    decks = sorted(Path(args.benches).glob("*.sp"), key=lambda deck: (deck.stat().st_size, deck.name))
+    # Collect every bench, so none is skipped silently
+    decks = sorted(Path(args.benches).glob("*.sp"))
     if not decks:
         print(f"no benches in {args.benches}", file=sys.stderr)
         return 1
-    conditions = [name for name in CROSSINGS if name in args.conditions]
+    conditions = [name for name in list(CROSSINGS) + list(REFERENCES) if name in args.conditions]
     jobs = args.jobs or os.cpu_count() or 1
     root = Path(args.out)
     root.mkdir(parents=True, exist_ok=True)
 
-    # Run each bench at each condition in its own folder
+    # Run each bench at each condition in its own folder, the corners in the same tree as the crossings
     failed = []
     if not args.summary_only:
+        write_models(conditions, args.models, os.environ.get("PDK_ROOT", "/opt/pdk"))
+        runs = plan(decks, conditions)
         print(f"{len(decks)} benches at {len(conditions)} conditions, {jobs} at once", flush=True)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {pool.submit(run_one, deck, corner, root): (deck.stem, corner)
-                       for deck in decks for corner in conditions}
+            futures = {pool.submit(run_one, deck, corner, root): (deck.stem, corner) for deck, corner in runs}
             for future, key in futures.items():
                 code, _ = future.result()
                 if code:
@@ -160,9 +184,9 @@ def main():
 
     # Write the table
     references = [corner for corner in REFERENCES
-                  if any((Path(args.reference) / f"{deck.stem}_{corner}" / "run.log").is_file() for deck in decks)]
+                  if any((root / f"{deck.stem}_{corner}" / "run.log").is_file() for deck in decks)]
     try:
-        text = summary(decks, list(CROSSINGS), root, references, args.reference)
+        text = summary(decks, list(CROSSINGS), root, references, root)
     except CrossingError as error:
         print(f"crossings failed: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 cml2cmos design bench
 .include models.spice
 .include cells.spice
-.options method=trap num_threads=1
+.options method=trap klu num_threads=1
 
 .param cm={vdd-0.23} fhi=1.2e9 flo=0.6e9 rring=1k rdiv=2k
 

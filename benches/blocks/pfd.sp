@@ -1,7 +1,7 @@
 Phase-frequency detector design bench
 .include models.spice
 .include cells.spice
-.options method=trap
+.options method=trap klu
 
 * supplies and bias
 vsupply vdd 0 {vdd}

@@ -1,8 +1,9 @@
 TSPC divider with retiming and synchronous release
 .include models.spice
 .include cells.spice
-.options method=trap
-.param tring=833.33p
+* KLU gives the same edges as Sparse in two thirds of the time
+.options method=trap klu
+.param tring=833.33p mval=4
 .param hold_off1='6.37*tring' hold_on2='88.2*tring' hold_off2='95.61*tring'
 
 * Stimulus for one divider: ring clock, cml_div2 stand-in, refd and loads
@@ -40,22 +41,14 @@ Vhold hold_source 0 pwl(0 {vdd} {hold_off1} {vdd} {hold_off1+50p} 0 {hold_on2} 0
 Xhold1 hold_source 0 0 vdd vdd hold_b sky130_fd_sc_hd__inv_2
 Xhold2 hold_b 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 
-* One divider per nsel, refd at N ring periods
-Vref0 ref0 0 pulse(0 {vdd} {3.75*tring} 30p 30p {4*tring} {8*tring})
-Vref1 ref1 0 pulse(0 {vdd} {3.75*tring} 30p 30p {5*tring} {10*tring})
-Vref2 ref2 0 pulse(0 {vdd} {3.75*tring} 30p 30p {6*tring} {12*tring})
-Vref3 ref3 0 pulse(0 {vdd} {3.75*tring} 30p 30p {7*tring} {14*tring})
-Vref4 ref4 0 pulse(0 {vdd} {3.75*tring} 30p 30p {8*tring} {16*tring})
-Vdut0 vdut0 0 {vdd}
-Vdut1 vdut1 0 {vdd}
-Vdut2 vdut2 0 {vdd}
-Vdut3 vdut3 0 {vdd}
-Vdut4 vdut4 0 {vdd}
-X0 ring hold ref0 0 0 0 vdut0 vdd 0 divider_bench
-X1 ring hold ref1 vdd 0 0 vdut1 vdd 0 divider_bench
-X2 ring hold ref2 0 vdd 0 vdut2 vdd 0 divider_bench
-X3 ring hold ref3 vdd vdd 0 vdut3 vdd 0 divider_bench
-X4 ring hold ref4 0 0 vdd vdut4 vdd 0 divider_bench
+* One divider at a time, nsel from the divide ratio and refd at N ring periods
+* The five ratios run one after another, because five dividers in one deck cost half as much again
+Vref ref 0 pulse(0 {vdd} {3.75*tring} 30p 30p {mval*tring} {2*mval*tring})
+Vnsel0 nsel0 0 {abs(abs(mval-6)-1) < 0.5 ? vdd : 0}
+Vnsel1 nsel1 0 {abs(mval-6.5) < 1 ? vdd : 0}
+Vnsel2 nsel2 0 {mval > 7.5 ? vdd : 0}
+Vdut vdut 0 {vdd}
+Xdiv ring hold ref nsel0 nsel1 nsel2 vdut vdd 0 divider_bench
 
 .control
 set num_threads=1
@@ -63,27 +56,28 @@ let ring_periods = vector(2)
 let ring_periods[0] = 833.33e-12
 let ring_periods[1] = 1666.67e-12
 foreach run 0 1
-  let tr = ring_periods[$run]
-  let stop = 130*tr
-  let step = 12*tr/1000
-  let step_max = 24*tr/1000
   if $run = 0
     set ring = 1200
+    set ring_period = 833.33p
   else
     set ring = 600
-    alterparam tring=1666.67p
-    reset
+    set ring_period = 1666.67p
   end
-  echo "running the ring at $ring MHz"
-  tran $&step $&stop 0 $&step_max
-  let half = 0.5*v(vdd)[0]
-  let low = 0.1*v(vdd)[0]
-  let high = 0.9*v(vdd)[0]
-
-  foreach k 0 1 2 3 4
-    let mval = 4 + $k
-    set label = "m{$&mval}_ring{$ring}"
-    echo "measuring divide by $&mval at $ring MHz"
+  foreach mval 4 5 6 7 8
+    setplot const
+    let tr = ring_periods[$run]
+    let stop = 136*tr
+    let step = 12*tr/1000
+    let step_max = 24*tr/1000
+    alterparam tring=$ring_period
+    alterparam mval=$mval
+    reset
+    echo "running divide by $mval at $ring MHz"
+    tran $&step $&stop 0 $&step_max
+    let half = 0.5*v(vdd)[0]
+    let low = 0.1*v(vdd)[0]
+    let high = 0.9*v(vdd)[0]
+    set label = "m{$mval}_ring{$ring}"
 
     * time the first fb after each release
     foreach release 1 2
@@ -93,16 +87,16 @@ foreach run 0 1
       let t_fb_edge = -1
       let t_refd0 = -1
       let t_refd1 = -1
-      meas tran t_run when v(x{$k}.xdut.run)=$&half rise=$release
+      meas tran t_run when v(xdiv.xdut.run)=$&half rise=$release
       let from = t_run - tr
-      meas tran t_release when v(x{$k}.ckr)=$&half rise=1 td=$&from
-      meas tran t_fb1 when v(x{$k}.fb)=$&half rise=1 td=$&t_release
+      meas tran t_release when v(xdiv.ckr)=$&half rise=1 td=$&from
+      meas tran t_fb1 when v(xdiv.fb)=$&half rise=1 td=$&t_release
       let from = t_fb1 - tr
-      meas tran t_fb_edge when v(x{$k}.ckr)=$&half rise=1 td=$&from
+      meas tran t_fb_edge when v(xdiv.ckr)=$&half rise=1 td=$&from
       let from = t_release - 1.5*tr
-      meas tran t_refd0 when v(x{$k}.refd)=$&half rise=1 td=$&from
+      meas tran t_refd0 when v(xdiv.refd)=$&half rise=1 td=$&from
       let from = t_refd0 + tr
-      meas tran t_refd1 when v(x{$k}.refd)=$&half rise=1 td=$&from
+      meas tran t_refd1 when v(xdiv.refd)=$&half rise=1 td=$&from
       if (t_run > 0) & (t_release > 0) & (t_fb1 > 0) & (t_fb_edge > 0) & (t_refd0 > 0) & (t_refd1 > 0)
         let edges = floor((t_fb_edge - t_release)/tr + 0.5)
         let refd_to_fb = (t_fb1 - t_refd0)/tr
@@ -117,26 +111,80 @@ foreach run 0 1
       end
     end
 
-    * check the ratio over three fb periods after the first release
+    * time the first fb after hold falls against the refd edges that follow
+    foreach release 1 2
+      let t_hold = -1
+      let t_div_run = -1
+      let t_pfd_run = -1
+      let t_fb_first = -1
+      let t_edge1 = -1
+      let t_edge2 = -1
+      let t_edge3 = -1
+      let t_edge4 = -1
+      meas tran t_hold when v(hold)=$&half fall=$release
+      meas tran t_div_run when v(xdiv.div_rst)=$&half fall=1 td=$&t_hold
+      meas tran t_pfd_run when v(xdiv.pfd_rst)=$&half fall=1 td=$&t_hold
+      meas tran t_fb_first when v(xdiv.fb)=$&half rise=1 td=$&t_hold
+      meas tran t_edge1 when v(xdiv.refd)=$&half rise=1 td=$&t_hold
+      meas tran t_edge2 when v(xdiv.refd)=$&half rise=2 td=$&t_hold
+      meas tran t_edge3 when v(xdiv.refd)=$&half rise=3 td=$&t_hold
+      let t_edge_next = 2*t_edge3 - t_edge2
+      if t_edge_next lt stop
+        meas tran t_edge4 when v(xdiv.refd)=$&half rise=4 td=$&t_hold
+      end
+      if (t_hold > 0) & (t_div_run > 0) & (t_pfd_run > 0) & (t_fb_first > 0) & (t_edge1 > 0) & (t_edge2 > 0) & (t_edge3 > 0)
+        let edge_times = vector(4)
+        let edge_times[0] = t_edge1
+        let edge_times[1] = t_edge2
+        let edge_times[2] = t_edge3
+        let edge_times[3] = t_edge4
+        let div_edge = 0
+        let pfd_edge = 0
+        let fb_edge = 0
+        let fb_error = 1
+        let e = 0
+        while e lt 4
+          if edge_times[e] gt 0
+            let div_edge = div_edge + (t_div_run gt edge_times[e])
+            let pfd_edge = pfd_edge + (t_pfd_run gt edge_times[e])
+            if abs(t_fb_first - edge_times[e]) lt abs(fb_error)
+              let fb_error = t_fb_first - edge_times[e]
+              let fb_edge = e + 1
+            end
+          end
+          let e = e + 1
+        end
+        let error_ps = fb_error*1e12
+        let hold_to_fb = (t_fb_first - t_hold)*1e9
+        echo "{$label}_hold{$release}_div_rst_refd_edge = $&div_edge"
+        echo "{$label}_hold{$release}_pfd_rst_refd_edge = $&pfd_edge"
+        echo "{$label}_hold{$release}_first_fb_refd_edge = $&fb_edge"
+        echo "{$label}_hold{$release}_first_fb_error_ps = $&error_ps"
+        echo "{$label}_hold{$release}_hold_to_fb_ns = $&hold_to_fb"
+      else
+        echo "{$label} hold $release release failed"
+      end
+    end
+
+    * check the ratio over two fb periods after the first release, before hold rises again
     let t_run = -1
     let t_release = -1
     let t_fb1 = -1
     let t_fb2 = -1
     let t_fb3 = -1
-    let t_fb4 = -1
-    meas tran t_run when v(x{$k}.xdut.run)=$&half rise=1
+    let t_hold_again = -1
+    meas tran t_run when v(xdiv.xdut.run)=$&half rise=1
     let from = t_run - tr
-    meas tran t_release when v(x{$k}.ckr)=$&half rise=1 td=$&from
-    meas tran t_fb1 when v(x{$k}.fb)=$&half rise=1 td=$&t_release
-    meas tran t_fb2 when v(x{$k}.fb)=$&half rise=2 td=$&t_release
-    meas tran t_fb3 when v(x{$k}.fb)=$&half rise=3 td=$&t_release
-    meas tran t_fb4 when v(x{$k}.fb)=$&half rise=4 td=$&t_release
-    if (t_fb1 > 0) & (t_fb2 > 0) & (t_fb3 > 0) & (t_fb4 > 0)
-      let ratio = (t_fb4 - t_fb1)/(3*tr)
-      let periods = vector(3)
+    meas tran t_release when v(xdiv.ckr)=$&half rise=1 td=$&from
+    meas tran t_fb1 when v(xdiv.fb)=$&half rise=1 td=$&t_release
+    meas tran t_fb2 when v(xdiv.fb)=$&half rise=2 td=$&t_release
+    meas tran t_fb3 when v(xdiv.fb)=$&half rise=3 td=$&t_release
+    meas tran t_hold_again when v(hold)=$&half rise=1
+    if (t_fb1 > 0) & (t_fb2 > 0) & (t_fb3 > 0) & (t_fb3 lt t_hold_again)
+      let ratio = (t_fb3 - t_fb1)/(2*tr)
+      let periods = vector(2)
       let periods[0] = (t_fb2 - t_fb1)/tr
       let periods[1] = (t_fb3 - t_fb2)/tr
-      let periods[2] = (t_fb4 - t_fb3)/tr
       let spread = (vecmax(periods) - vecmin(periods))*tr*1e12
       echo "{$label}_ratio = $&ratio"
       echo "{$label}_period_spread_ps = $&spread"
@@ -145,24 +193,31 @@ foreach run 0 1
     end
 
     * take the power and the fb rise time over the same periods
-    let power = -1
+    if (t_fb1 > 0) & (t_fb3 > t_fb1)
+      meas tran current avg i(vdut) from=$&t_fb1 to=$&t_fb3
+      let power = -current*v(vdd)[0]*1e6
+      echo "{$label}_power_uw = $&power"
+    else
+      echo "{$label} power failed"
+    end
     let rise = -1
-    meas tran current avg i(vdut$k) from=$&t_fb1 to=$&t_fb4
-    let power = -current*v(vdd)[0]*1e6
-    meas tran rise trig v(x{$k}.fb) val=$&low rise=2 targ v(x{$k}.fb) val=$&high rise=2
-    let rise_ps = rise*1e12
-    echo "{$label}_power_uw = $&power"
-    echo "{$label}_fb_rise_ps = $&rise_ps"
+    meas tran rise trig v(xdiv.fb) val=$&low rise=2 targ v(xdiv.fb) val=$&high rise=2
+    if rise gt 0
+      let rise_ps = rise*1e12
+      echo "{$label}_fb_rise_ps = $&rise_ps"
+    else
+      echo "{$label} fb rise failed"
+    end
 
     * time data against clock at the ckr retiming flop
     let t_data_rise = -1
     let t_data_fall = -1
     let t_capture_rise = -1
     let t_capture_fall = -1
-    meas tran t_data_rise when v(x{$k}.xdut.pulse)=$&half rise=1 td=$&t_release
-    meas tran t_data_fall when v(x{$k}.xdut.pulse)=$&half fall=1 td=$&t_release
-    meas tran t_capture_rise when v(x{$k}.ckr)=$&half rise=1 td=$&t_data_rise
-    meas tran t_capture_fall when v(x{$k}.ckr)=$&half rise=1 td=$&t_data_fall
+    meas tran t_data_rise when v(xdiv.xdut.pulse)=$&half rise=1 td=$&t_release
+    meas tran t_data_fall when v(xdiv.xdut.pulse)=$&half fall=1 td=$&t_release
+    meas tran t_capture_rise when v(xdiv.ckr)=$&half rise=1 td=$&t_data_rise
+    meas tran t_capture_fall when v(xdiv.ckr)=$&half rise=1 td=$&t_data_fall
     if (t_data_rise > 0) & (t_data_fall > 0) & (t_capture_rise > 0) & (t_capture_fall > 0)
       let setup_rise = (t_capture_rise - t_data_rise)*1e12
       let hold_rise = tr*1e12 - setup_rise
@@ -179,8 +234,8 @@ foreach run 0 1
     * time the terminal count against ck
     let t_terminal = -1
     let t_ck_capture = -1
-    meas tran t_terminal when v(x{$k}.xdut.terminal)=$&half rise=1 td=$&t_release
-    meas tran t_ck_capture when v(x{$k}.ck)=$&half rise=1 td=$&t_terminal
+    meas tran t_terminal when v(xdiv.xdut.terminal)=$&half rise=1 td=$&t_release
+    meas tran t_ck_capture when v(xdiv.ck)=$&half rise=1 td=$&t_terminal
     if (t_terminal > 0) & (t_ck_capture > 0)
       let count_setup = (t_ck_capture - t_terminal)*1e12
       let count_delay = 2*tr*1e12 - count_setup
@@ -190,26 +245,31 @@ foreach run 0 1
       echo "{$label} count window failed"
     end
 
-    * time refd and the release against ckr
+    * time refd and the counter release against ckr, and the divider release against its own ckr edge
     let t_run_next = -1
     let t_refd0 = -1
+    let t_hold = -1
     let t_div_rst = -1
+    let t_div_edge = -1
     let t_ck = -1
     let t_ck_edge = -1
     let from = t_release - tr
-    meas tran t_run_next when v(x{$k}.xdut.run_next)=$&half rise=1 td=$&from
+    meas tran t_run_next when v(xdiv.xdut.run_next)=$&half rise=1 td=$&from
     let from = t_release - 1.5*tr
-    meas tran t_refd0 when v(x{$k}.refd)=$&half rise=1 td=$&from
-    meas tran t_div_rst when v(x{$k}.div_rst)=$&half fall=1 td=$&t_release
-    meas tran t_ck when v(x{$k}.ck)=$&half rise=1 td=$&t_release
+    meas tran t_refd0 when v(xdiv.refd)=$&half rise=1 td=$&from
+    meas tran t_hold when v(hold)=$&half fall=1
+    meas tran t_div_rst when v(xdiv.div_rst)=$&half fall=1 td=$&t_hold
+    let from = t_div_rst - tr
+    meas tran t_div_edge when v(xdiv.ckr)=$&half rise=1 td=$&from
+    meas tran t_ck when v(xdiv.ck)=$&half rise=1 td=$&t_div_rst
     let from = t_ck - tr
-    meas tran t_ck_edge when v(x{$k}.ckr)=$&half rise=1 td=$&from
-    if (t_run_next > 0) & (t_refd0 > 0) & (t_div_rst > 0) & (t_ck > 0) & (t_ck_edge > 0)
+    meas tran t_ck_edge when v(xdiv.ckr)=$&half rise=1 td=$&from
+    if (t_run_next > 0) & (t_refd0 > 0) & (t_div_rst > 0) & (t_div_edge > 0) & (t_ck > 0) & (t_ck_edge > 0)
       let release_setup = (t_release - t_run_next)*1e12
       let release_hold = (t_refd0 - t_release + tr)*1e12
-      let div_rst_delay = (t_div_rst - t_release)*1e12
+      let div_rst_delay = (t_div_rst - t_div_edge)*1e12
       let ck_delay = (t_ck - t_ck_edge)*1e12
-      let first_ck_edges = floor((t_ck_edge - t_release)/tr + 0.5)
+      let first_ck_edges = floor((t_ck_edge - t_div_edge)/tr + 0.5)
       echo "{$label}_release_setup_window_ps = $&release_setup"
       echo "{$label}_release_hold_window_ps = $&release_hold"
       echo "{$label}_div_rst_delay_ps = $&div_rst_delay"
@@ -218,6 +278,7 @@ foreach run 0 1
     else
       echo "{$label} release window failed"
     end
+    destroy all
   end
 end
 .endc
