@@ -1,132 +1,416 @@
 Crossings
 =========
 
-Each block's shortest design bench was run once, outside CI, at the crossings of the
-specification's ranges that the sign-off corners do not reach: slow and cold (ss_cold: ss, 1.71 V,
--40 C), fast and hot at low supply (ff_hot_low: ff, 1.71 V, 125 C), and passives against
-transistors (ss_lowrc: ss, 1.71 V, 125 C with low resistors and capacitors; ff_highrc: ff, 1.89 V,
--40 C with high resistors and capacitors). The runs were made with ``make crossings`` on the
-schematics of this tree with estimated wire loads, before the last trim of the ``refd`` replica
-and the change of the ``tspc_div`` release. ``build/crossings/summary.txt`` holds every figure.
-The design benches were not rerun at tt, ss_hot and ff_cold in the same tree, so the corner
-columns below come from the sign-off benches or from the design benches of the blocks as
-recorded in the README.
+The sign-off corners pair slow devices with heat, a low supply and high passives, and fast
+devices with cold, a high supply and low passives. The specification's ranges also allow the
+crossings of those pairs. Each block's shortest design bench in ``benches/blocks`` is run once,
+outside CI, at the four crossings below, and again at the three sign-off corners in the same tree,
+so that every figure of a row comes from one set of schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 16 40
+
+   * - Condition
+     - Devices
+     - Supply, V
+     - Temperature, C
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - typical
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 125
+     - typical
+   * - ss_lowrc
+     - ss
+     - 1.71
+     - 125
+     - low
+   * - ff_highrc
+     - ff
+     - 1.89
+     - -40
+     - high
+
+Running
+-------
+
+``make crossings JOBS=2`` netlists the cells, writes the model header of every condition, runs
+each bench at each condition in its own folder under ``build/crossings`` and writes
+``build/crossings/summary.txt``. The summary lists every figure that a bench prints, with a ``*``
+beside a crossing figure that lies outside the span of tt, ss_hot and ff_cold by more than a tenth
+of that span or 2%, and it lists the failed measures and ngspice faults of every run. The whole set
+takes about 100 minutes with two runs at once, of which ``tspc_div`` takes half.
 
 Results
 -------
 
+Every figure below comes from one ``make crossings JOBS=2`` run on the schematics of this tree
+with estimated wire loads, except ``ring_inject``, whose deck was mended after that run and rerun
+at all seven conditions with ``python -m nemtrak.crossings --decks ring_inject``. A figure in bold
+lies outside the span of the three corners. A failure at a corner and at a crossing alike is
+not bold, and the text below covers it. Where a bench reports several values, the row gives
+the worst.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 11 11 11 26
+   :widths: 28 8 8 8 8 8 8 8 16
 
    * - Figure (design bench)
+     - tt
+     - ss_hot
+     - ff_cold
      - ss_cold
      - ff_hot_low
      - ss_lowrc
      - ff_highrc
-     - At the corners, or the target
-   * - Acquisition pump up / down at 0.85 V, uA (``cp``)
-     - 9.92 / 9.96
-     - 10.0 / 10.1
-     - 9.98 / 9.99
-     - 10.0 / 10.1
-     - 10
+     - Target
    * - Tracking pump up / down at 0.85 V, uA (``cp``)
-     - 418 / 421
-     - 420 / 419
-     - 421 / 421
-     - 418 / 419
-     - 420
-   * - Divider current at codes 5 and 7, uA (``div_dac``)
+     - 439 / 440
+     - 441 / 441
+     - 438 / 438
+     - 438 / 442
+     - 439 / 439
+     - 441 / 441
+     - 438 / 438
+     - about 420
+   * - Tracking pump mismatch, 0.4 to 1.3 V, % (``cp``)
+     - -0.5
+     - -2.6
+     - 0.4
+     - -1.8
+     - -1.3
+     - -2.6
+     - 0.4
+     - within 3
+   * - Dummy follower offset in tracking at 0.4 V, mV (``cp``)
+     - -15
+     - 6
+     - -40
+     - **-189**
+     - 14
+     - 1
+     - -32
+     -
+   * - Charge with up and down both on at 0.4 V, fC (``cp``)
+     - -15
+     - -14
+     - -18
+     - **-98**
+     - -7
+     - -16
+     - -16
+     -
+   * - PFD static offset at 0.4 / 0.85 / 1.3 V, ps (``pfd``)
+     - -20 / -1 / 40
+     - 5 / 6 / 18
+     - -40 / -2 / 34
+     - **-374** / -2 / 19
+     - 11 / **11** / 35
+     - -5 / 4 / 11
+     - -32 / 0 / 37
+     -
+   * - Lock window, early / late edge, ps (``pfd``)
+     - -91 / 108
+     - -131 / 131
+     - -70 / 92
+     - -130 / **151**
+     - -85 / 109
+     - -131 / 131
+     - -70 / 92
+     - -100 / 100
+   * - ``ckr`` delay at 1.2 GHz and 0.45 V, ps (``cml2cmos``)
+     - 215
+     - 264
+     - 164
+     - **339**
+     - 202
+     - 256
+     - 176
+     -
+   * - Output duty cycle at 1.2 GHz, % (``cml2cmos``)
+     - 49.2
+     - 50.6
+     - 48.2
+     - 48.7
+     - 51.0
+     - 51.3
+     - 47.7
+     - 45 to 55
+   * - Injection pulse width, ps (``inj_pulse``)
+     - 90
+     - 106
+     - 82
+     - **121**
+     - 95
+     - 106
+     - 82
+     - 100 to 150
+   * - Replica error, ``refd`` against pulse centre and ``fb`` path, ps (``inj_pulse``)
+     - -25
+     - -1
+     - -20
+     - **-79**
+     - -19
+     - **6**
+     - **-32**
+     -
+   * - Injection strength with an ideal 120 ps pulse at 0.81 V, band 2 (``ring_inject``)
+     - 0.41
+     - 0.29
+     - 0.42
+     - **0.24**
+     - **0.27**
+     - 0.40
+     - **0.24**
+     - see the ``ring`` bench
+   * - Free-running frequency in that run, GHz (``ring_inject``)
+     - 1.20
+     - 0.97
+     - 1.52
+     - 1.08
+     - 1.08
+     - 1.28
+     - 1.09
+     -
+   * - Ring at 0.85 V, band 2, GHz / swing, V (``ring_osc``)
+     - 1.12 / 0.44
+     - 0.91 / 0.41
+     - 1.42 / 0.47
+     - 1.01 / 0.43
+     - 1.02 / 0.44
+     - 1.20 / 0.43
+     - 1.03 / 0.47
+     - swing 0.35 to 0.55
+   * - Settling after ``en``, divider enabled together, ns (``ring_settle``)
+     - 63
+     - 84
+     - 47
+     - **116**
+     - 56
+     - 62
+     - 65
+     -
+   * - Ring bias current, uA (``bias_gen``)
+     - 19.9
+     - 21.4
+     - 19.8
+     - **16.6**
+     - **23.9**
+     - **30.0**
+     - **14.1**
+     - 20
+   * - Output overshoot during a 1 us supply ramp, ratio (``bias_gen``)
+     - 1.9
+     - 1.0
+     - 3.1
+     - 2.2
+     - 1.1
+     - 1.0
+     - **4.2**
+     -
+   * - Divider current at codes 5 and 7 after 200 ns of clock, uA (``div_dac``)
+     - 116 / 317
+     - 99 / 256
+     - 127 / 384
      - **29 / 75**
      - 115 / 315
      - 103 / 271
      - 128 / 364
-     - about 110 / 300 at the corners
-   * - Ring bias current, uA (``bias_gen``)
-     - 16.6
-     - 23.9
-     - **30.0**
-     - **14.1**
-     - 20
+     -
+   * - Least ratio between adjacent codes (``div_dac``)
+     - 1.53
+     - 1.42
+     - 1.56
+     - **1.20**
+     - 1.51
+     - 1.51
+     - 1.56
+     - at least 1.5
+   * - Divider current at code 5, 20 ns after reset, uA (``div_reset``)
+     - 119
+     - 111
+     - 127
+     - 121
+     - 115
+     - 110
+     - 128
+     -
+   * - Ring stage 3 source resistance (series), kOhm (``div_source``)
+     - 1.40
+     - 1.35
+     - 1.48
+     - **0.82**
+     - **1.52**
+     - 1.45
+     - **1.17**
+     - 1.44 in the divider benches
    * - Tracking-gear series resistance, kOhm (``loop_filter``)
+     - 1.05
+     - 1.18
+     - 0.69
      - **8.70**
      - 0.86
      - 0.99
      - 0.83
      - about 1
-   * - Injection pulse width at half supply, ps (``inj_pulse``)
-     - **178**
-     - 110
-     - 125
-     - 106
-     - 100 to 150
-   * - PFD static offset at 0.4 V, ps (``pfd``)
-     - **-297**
-     - -5
-     - -50
-     - -42
-     - -15 to +5 at the corners
-   * - Lock window, late edge, ps (``pfd``)
-     - 151
-     - 109
-     - 131
-     - 92
-     - 100
-   * - ``ckr`` delay at 1.2 GHz, ps (``cml2cmos``)
-     - 339
-     - 202
-     - 256
-     - 176
-     - 163 to 270 at the corners
-   * - Injection strength with an ideal pulse (``ring_inject``)
-     - 0.25
-     - 0.28
-     - 0.41
-     - 0.24
-     - see the ``ring`` bench for ``inj_pulse`` driving the ring
-   * - Ring at 0.85 V, band 2, GHz / swing, V (``ring_osc``)
-     - 1.03 / 0.43
-     - 1.02 / 0.43
-     - 1.21 / 0.41
-     - 1.03 / 0.46
-     - swing 0.35 to 0.55
-   * - Settling after ``en``, ns (``ring_settle``)
-     - **116**
-     - 55
-     - 61
-     - 65
-     - 51 to 85 at the corners with the divider enabled together
-   * - Divider source resistance, kOhm (``div_source``)
-     - 9.50
-     - 3.87
-     - 3.19
-     - 7.34
-     - 
-   * - Standby leakage on ``vctrl`` (``vctrl_leakage``)
-     - under 1 nA
-     - under 1 nA
-     - under 1 nA
-     - under 1 nA
-     - under 3 nA
+   * - First ``fb`` after ``hold`` falls, against its ``refd`` edge, 1.2 / 0.6 GHz, ps (``tspc_div``)
+     - 14 / 15
+     - 1684 / 17
+     - 15 / 15
+     - 1689 / 20
+     - **3349 / 6682**
+     - 1684 / 17
+     - 15 / 15
+     - within 100
+   * - ``refd`` edge after ``hold`` that releases the counter at 1.2 GHz (``tspc_div``)
+     - 2
+     - 1
+     - 2
+     - 1
+     - 2
+     - 1
+     - 2
+     - 2
+   * - Least setup of the retiming flop at 1.2 GHz, ps (``tspc_div``)
+     - 268
+     - 64
+     - 396
+     - **31**
+     - 299
+     - 64
+     - 396
+     -
+   * - Leakage on ``vctrl`` at 125 C, worst held state, nA (``vctrl_leakage``)
+     - 0.22
+     - 0.22
+     - 0.22
+     - 0.22
+     - **2.2**
+     - 0.22
+     - 0.22
+     - under 3
 
-Figures in bold are out of line with the corners. Every bench ran without an ngspice error except
-``tspc_div``, whose measurements of the first ``fb`` after release failed at every crossing,
-because the bench was written for a release on the first ``refd`` edge and the divider now waits
-for a second one. The ``ring_settle`` logs carry one failed measure at the end of their search
-loop, which does not touch the figure.
+The ``tspc_div`` bench drives ``ckr`` from kit inverters, so its high phase at ss_hot is 383 ps
+at 1.2 GHz. The ``vctrl_leakage`` bench sets 125 C at every condition, so its columns differ in
+process, supply and passives only. ``ring_osc`` takes its figures from 12 to 24 ns after start,
+before the ring has settled.
 
-Findings
---------
+What the figures mean
+---------------------
 
-The crossings show these cases, which stay open in ``signoff/pending`` under ``crossings``:
+Divider release at the slow conditions
+  At 1.2 GHz and ss devices (ss_hot, ss_cold and ss_lowrc) the counter is released on the first
+  ``refd`` edge after ``hold`` instead of the second, and the first ``fb`` lands two ring periods
+  (1684 to 1689 ps) after its ``refd`` edge at every N. This is the whole-period error that the
+  Realignment paragraph of the architecture exists to prevent, so the loop would have to slip
+  cycles to lock. The sign-off corner ss_hot fails in the same way in this bench. The ``loop``
+  bench at ss_hot does not show it, probably because its ``ckr`` comes from ``cml2cmos`` with a
+  longer high phase. At 0.6 GHz the release is right at every condition. A probe of the release
+  at ss_hot shows the cause. The ``refd`` sample flop (a kit ``dfsbp_1``) takes a rising ``refd``
+  into its slave only about 60 ps after ``ckr`` has fallen again, so the slave falls back and the
+  capture takes three ``ckr`` cycles. ``run`` then sees ``refd_last_b`` still high once
+  ``arm_late`` has risen. A probe copy of the cell with a ``dfrbp_1`` in its place, reset in
+  ``hold`` and sampling the inverted ``refd``, releases the counter on the second edge at ss_hot,
+  ss_cold, tt and ff_cold, with the same ``fb`` timing as the present cell at tt. Moving the
+  retiming phase of ``refd`` by -300 to 0 ps does not help the present cell.
 
-- Slow and cold is the slowest case for every CMOS path, not ss_hot. The injection pulse is
-  178 ps wide, outside its 100 to 150 ps target, ``ckr`` comes 339 ps after the ring, and the PFD
-  carries a static offset of -297 ps at 0.4 V.
-- The divider's current at slow and cold is a quarter of its value at the corners at every code,
-  so the divider's sensitivity there must be checked in the ``divider`` bench.
-- The tracking gear's switch leaves 8.7 kOhm at slow and cold, against about 1 kOhm at the
-  corners, which changes the tracking loop's zero by a factor of 8.
-- The constant-gm bias spreads from 14 to 30 uA when the passives run against the transistors.
-- Settling after ``en`` takes 116 ns at slow and cold.
+Counter release at ff_hot_low
+  Fast devices at 125 C and 1.71 V release the counter on the right edge, but the first ``fb``
+  comes two divider clock periods (four ring periods) late at both frequencies, so the same
+  realignment fails. The counter is released while ``ck`` is high, and at tt its first two stages
+  both take a count in the 110 ps before ``ck`` falls. At ff_hot_low the second stage's output
+  node is left at 1.09 V when ``ck`` falls, so that stage misses the count and the counter starts
+  from 0 instead of 2. The release should move into the low phase of ``ck``, so that the first
+  count comes from a whole ``ck`` edge, with the counter's reset state or the ``fb`` pipeline
+  trimmed by the count that the release no longer takes.
+
+Divider bias at ss_cold
+  After 200 ns of clock the divider draws a quarter of its corner current at every code (29 uA
+  at code 5), and the code steps shrink to 1.2, while 20 ns after reset it still draws 121 uA.
+  A probe shows why. The divider's copy of ``vbias``, behind its enable transmission gate, sags
+  100 mV below ``vbias`` at code 5 and 170 mV at code 7, while at tt it follows within 2 mV at
+  code 5 and 20 mV at code 7. The W 0.42 gate is nearly off at 0.8 to 1.0 V with slow devices at
+  -40 C and 1.71 V, and the clock coupled onto the pair's gates probably pulls the node down. The
+  calibration would then pick a higher code or set ``cal_fail``. The divider's 3 dB margin at
+  ss_cold is unknown, because the ``divider`` bench runs at the corners only. A wider or
+  low-threshold pass device, or a capacitor on the divider's bias node, should hold it.
+
+Tracking gear at ss_cold
+  The gear switch leaves 8.7 kOhm in series with C1 instead of about 1 kOhm, because both halves
+  of the transmission gate at 0.85 V are nearly off with slow cold devices at 1.71 V. The
+  tracking loop's proportional gain rises about eight times, which would take the tracking
+  bandwidth above 2 MHz and cut its phase margin, so the loop bandwidth and phase margin rows
+  are at risk at ss_cold. A low-threshold NMOS half or a wider switch should bring it back under
+  about 1.5 kOhm, with the standby leakage on ``vctrl`` checked again.
+
+Slow CMOS paths at ss_cold
+  ``cml2cmos`` reaches ``ckr`` 339 ps after the ring's crossing, 75 ps later than at ss_hot,
+  while the ``refd`` replica in ``inj_pulse``, made of kit gates and inverters, is no slower
+  than at ss_hot. The replica error grows from -25 to -1 ps at the corners to -79 ps. With beta
+  near 0.4 the injection then corrects about 20 ps each reference cycle, which would miss the
+  alignment row (10 ps) and the deterministic jitter row (15 ps) at ss_cold. The architecture's
+  Alignment paragraph asks for a ``cml2cmos`` stage biased from ``ibias`` in the replica, which
+  the present ``inj_pulse`` does not hold. The same cold slowness widens the pulse to 121 ps and
+  the lock window's late edge to 151 ps, leaves 31 ps of setup at the retiming flop with an
+  inverter-driven ``ckr``, and stretches settling after ``en`` to 116 ns. The ``retime`` bench,
+  which drives ``ckr`` from ``cml2cmos``, was not run at ss_cold. The pulse stays inside 100 to
+  150 ps there. It is narrower at tt and ff_cold, where it was narrowed to hold beta in its window.
+
+Pump at the bottom of the control range when cold
+  At 0.4 V and ss_cold the dummy follower sits 189 mV below ``vctrl`` in the tracking gear. The
+  pump's charge with ``up`` and ``down`` both on is then -98 fC, and the PFD bench's static offset
+  is -374 ps. Both are in line at 0.85 and 1.3 V. The range design keeps ``vctrl`` in the middle
+  70% of a band (above about 0.55 V) in lock, so no row is missed unless a band leaves the loop
+  near 0.4 V when cold. At ff_hot_low the offset at 0.85 V is 11 ps, against 5 ps in the jitter
+  budget's pump line.
+
+Bias current against the passives
+  The constant-gm reference gives 14.1 uA at ff_highrc and 30.0 uA at ss_lowrc against about
+  20 uA, because its current follows the resistor. Every block mirrors it, so the pump gain and
+  the tracking bandwidth move by the same ratio, and the pump gain row should be checked at these
+  two crossings. At ff_highrc the outputs overshoot to 4.2 times their final value during a 1 us
+  supply ramp. The series resistance of the ring's output seen by the divider (0.82 to 1.52 kOhm)
+  stays near the 1.44 kOhm that the divider benches put in front of it.
+
+Injection with an ideal pulse
+  With an ideal 120 ps pulse at 0.81 V in band 2, beta falls to 0.24 at ss_cold and ff_highrc and
+  0.27 at ff_hot_low, where the ring runs near 1.08 GHz. The ``ring`` bench measures beta with
+  ``inj_pulse`` at 0.6 and 1.2 GHz at the corners and both temperature ends, so the 0.3 to 0.45
+  window is not shown at the crossings by this run.
+
+The control-node leakage at ff_hot_low (2.2 nA with the tracking gear on and ``up`` held) stays
+under 3 nA, and standby drops the gear. The least code step at ss_hot (1.42, codes 0 to 1) lies
+below 1.5 at a corner, away from the codes that the loop uses.
+
+What was run and what was not
+-----------------------------
+
+All 14 design benches ran at all seven conditions. ``ring_inject`` stopped at ss_hot in the first
+run, because the ring there runs at 0.97 GHz and a 20 ns run did not reach the twentieth
+crossing. Its runs now last 24 ns and print no figure where a point is missing, and it was rerun at
+every condition. The ``ring_settle`` logs keep one failed measure at the end of their crossing
+search, which does not touch the figure. The sign-off benches (``ring``, ``pump``, ``retime``,
+``divider``, ``loop`` and ``align``) were not run at the crossings, so beta with ``inj_pulse``,
+the divider's margin, the retiming setup with ``cml2cmos`` and the closed loop remain unchecked
+there.

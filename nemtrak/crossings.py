@@ -156,6 +156,8 @@ def main():
     parser.add_argument("--conditions", nargs="+", choices=list(CROSSINGS) + list(REFERENCES),
                         default=list(CROSSINGS) + list(REFERENCES),
                         help="run only these conditions, to finish an interrupted run")
+    parser.add_argument("--decks", nargs="+", metavar="NAME",
+                        help="rerun only these benches, after a bench was mended; the summary covers every bench")
     parser.add_argument("--summary-only", action="store_true")
     args = parser.parse_args()
 
@@ -165,6 +167,13 @@ def main():
         print(f"no benches in {args.benches}", file=sys.stderr)
         return 1
     conditions = [name for name in list(CROSSINGS) + list(REFERENCES) if name in args.conditions]
+    chosen = decks
+    if args.decks:
+        chosen = [deck for deck in decks if deck.stem in args.decks]
+        unknown = sorted(set(args.decks) - {deck.stem for deck in chosen})
+        if unknown:
+            print(f"no such bench in {args.benches}: {', '.join(unknown)}", file=sys.stderr)
+            return 1
     jobs = args.jobs or os.cpu_count() or 1
     root = Path(args.out)
     root.mkdir(parents=True, exist_ok=True)
@@ -173,8 +182,8 @@ def main():
     failed = []
     if not args.summary_only:
         write_models(conditions, args.models, os.environ.get("PDK_ROOT", "/opt/pdk"))
-        runs = plan(decks, conditions)
-        print(f"{len(decks)} benches at {len(conditions)} conditions, {jobs} at once", flush=True)
+        runs = plan(chosen, conditions)
+        print(f"{len(chosen)} benches at {len(conditions)} conditions, {jobs} at once", flush=True)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {pool.submit(run_one, deck, corner, root): (deck.stem, corner) for deck, corner in runs}
             for future, key in futures.items():

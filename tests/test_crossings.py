@@ -99,3 +99,14 @@ def test_model_headers_for_corners_and_crossings(tmp_path):
     assert ".temp 27" in (tmp_path / "tt.spice").read_text()
     with pytest.raises(crossings.CrossingError):
         crossings.write_models(["ss_warm"], tmp_path, "/kit")
+
+
+def test_unknown_bench_name_fails(tmp_path, monkeypatch):
+    print("rerun of a bench that does not exist")
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    (benches / "pfd.sp").write_text("pfd design bench\n")
+    monkeypatch.setattr("sys.argv", ["crossings", "--benches", str(benches), "--out", str(tmp_path / "out"),
+                                     "--decks", "pdf"])
+    assert crossings.main() == 1
+    assert not list((tmp_path / "out").glob("pfd_*"))

@@ -53,14 +53,20 @@ setplot const
 let vsup = supply
 
 * Run free to find the period and the reference crossings
-tran 16p 20n
+* Run 24 ns, so that a ring near 0.9 GHz at ss_hot still makes its twentieth crossing
+tran 16p 24n
 let vd = v(ringp) - v(ringn)
+let tlate = 0
 meas tran t1 when vd=0 rise=6 > /dev/null
 meas tran t2 when vd=0 rise=11 > /dev/null
 meas tran tlate when vd=0 rise=20 > /dev/null
 meas tran common avg v(ringp) from=10n to=20n > /dev/null
 meas tran supply_current avg i(vring) from=10n to=20n > /dev/null
 setplot const
+if tran1.tlate le 0
+  echo "free run failed: no twentieth crossing"
+  quit
+end
 let common_mode_v = tran1.common
 let ring_power_mw = -tran1.supply_current * vsup * 1e3
 print common_mode_v ring_power_mw
@@ -75,23 +81,34 @@ print f_free_ghz
 let points = 12
 let advance = vector(12) * 0
 let phase = vector(12) * 0
+let missed = 0
 let m = 0
 while m lt points
   let delay = start + m / points * period
   alter @vtest[pulse] = [ 0 $&vsup $&delay 30p 30p 120p 1 ]
-  tran 16p 20n
+  tran 16p 24n
   let vd = v(ringp) - v(ringn)
+  let tlate = 0
   meas tran tlate when vd=0 rise=20 > /dev/null
   setplot const
   let phase[m] = m / points
-  let shift = (tfree - tran1.tlate) / period
-  let advance[m] = shift
-  echo "pulse at $&m twelfths of a period: advance $&shift cycles"
+  if tran1.tlate gt 0
+    let shift = (tfree - tran1.tlate) / period
+    let advance[m] = shift
+    echo "pulse at $&m twelfths of a period: advance $&shift cycles"
+  else
+    let missed = missed + 1
+    echo "pulse at $&m twelfths of a period failed"
+  end
   destroy tran1
   let m = m + 1
 end
 
 * Take beta as the slope at the stable zero, where the advance turns positive
+if missed gt 0
+  echo "phase response failed at $&missed points"
+  quit
+end
 let m = 0
 let beta = -1
 while m lt points
