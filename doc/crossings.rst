@@ -323,17 +323,18 @@ Divider release at the slow conditions
   At 1.2 GHz and ss devices (ss_hot, ss_cold and ss_lowrc) the counter is released on the first
   ``refd`` edge after ``hold`` instead of the second, and the first ``fb`` lands two ring periods
   (1684 to 1689 ps) after its ``refd`` edge at every N. This is the whole-period error that the
-  Realignment paragraph of the architecture exists to prevent, so the loop would have to slip
-  cycles to lock. The sign-off corner ss_hot fails in the same way in this bench. The ``loop``
-  bench at ss_hot does not show it, probably because its ``ckr`` comes from ``cml2cmos`` with a
-  longer high phase. At 0.6 GHz the release is right at every condition. A probe of the release
-  at ss_hot shows the cause. The ``refd`` sample flop (a kit ``dfsbp_1``) takes a rising ``refd``
-  into its slave only about 60 ps after ``ckr`` has fallen again, so the slave falls back and the
-  capture takes three ``ckr`` cycles. ``run`` then sees ``refd_last_b`` still high once
-  ``arm_late`` has risen. A probe copy of the cell with a ``dfrbp_1`` in its place, reset in
-  ``hold`` and sampling the inverted ``refd``, releases the counter on the second edge at ss_hot,
-  ss_cold, tt and ff_cold, with the same ``fb`` timing as the present cell at tt. Moving the
-  retiming phase of ``refd`` by -300 to 0 ps does not help the present cell.
+  Realignment paragraph of the architecture exists to prevent, so the loop would have to slip cycles
+  to lock. The sign-off corner ss_hot fails in the same way in this bench. At 0.6 GHz the release is
+  right at every condition. A probe of the release at ss_hot shows the cause. The ``refd`` sample
+  flop (a kit ``dfsbp_1``) takes a rising ``refd`` into its slave only about 60 ps after ``ckr`` has
+  fallen again, so the slave falls back and the capture takes three ``ckr`` cycles. ``run`` then
+  sees ``refd_last_b`` still high once ``arm_late`` has risen. A probe copy of the cell with a
+  ``dfrbp_1`` in its place, reset in ``hold`` and sampling the inverted ``refd``, releases the
+  counter on the second edge at ss_hot, ss_cold, tt and ff_cold, with the same ``fb`` timing as the
+  present cell at tt. Moving the retiming phase of ``refd`` by -300 to 0 ps does not help the
+  present cell, but a ``ckr`` high phase 10 ps longer (393 ps) does. The ``loop`` bench at ss_hot
+  probably passes because its ``ckr`` comes from ``cml2cmos`` with a high phase near half the
+  period, so the present cell works there with a few tens of ps to spare.
 
 Counter release at ff_hot_low
   Fast devices at 125 C and 1.71 V release the counter on the right edge, but the first ``fb``
