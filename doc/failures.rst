@@ -201,6 +201,29 @@ Injection strength above its window (open)
   smaller second injection leg or a different shape of phase response. At ss_hot and -40 C the
   pulse peaks at only 1.35 V.
 
+  A Fourier fit of the phase response at the four failing points then showed why. The pull from
+  ``outn`` is one-sided, so it also pulls the common mode down, and the response carries a mean
+  retard of about -0.009 cycles, a quarter to a third of its fundamental, which lowers the advance
+  and leaves the slope. Without the mean the slope would be 7.7 times the advance. About 14 of the
+  21 fC that a pulse moved came from ``injs`` charging through the switch at the leading edge.
+  Attempts at ff_cold, -40 C and 0.6 GHz in a copy of the ring bench: a wider pulse alone (163 to
+  299 ps) gave a ratio of 11.0 (attempt 6). Switching the mirror at its source dipped ``vbn``
+  10 mV a pulse and grew the mean retard to -0.039 (attempt 7). Steering the mirror to vdd between
+  pulses left 0.001 cycles of advance (attempt 8). A 2 to 5 fF capacitor from ``inj`` to ``vbn``
+  cancelled the mean but ``vbn`` took several ring cycles to recover (attempt 9). A sink steered
+  between the outputs pulled the ring from 0.6 to 0.43 GHz (attempt 10). Switched PMOS devices from
+  vdd to both stage-3 outputs, on during the pulse, lower the stage's load and cancel the mean,
+  and are independent of the common mode. With a fixed kick and a 120 to 200 ps pulse, beta fell
+  to 0.23 at ff_cold (attempt 11). A weak pair in every band and a stronger one from band 4 up, a
+  mirror of W 4.7 um and a 92 to 136 ps pulse put beta at 0.317 to 0.397 at all twelve points with
+  the least advance 0.043 and every other ring row met, but the least retard fell to 0.0394 at tt,
+  -40 C and 0.6 GHz (attempt 12), and a band pair at L 0.18 um with a band leg of W 3.2 um fixed
+  that point in a copy but left the ring bench unable to sample the response at two points
+  (attempt 13). The pulse centre moves 26 to 45 ps later with these gates, so ``refd`` would need
+  its trim again. None of these is in the design yet, because the retard row is met today.
+  Above an advance of about 0.055 cycles the bench's test pulses pull the ring toward lock and
+  bunch, which caps the strength that the bench can measure.
+
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating
   patterns, so the pulses now take van der Corput offsets. A straight line through the pulses
