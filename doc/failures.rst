@@ -291,6 +291,27 @@ First divider edges lost after a long reset
   releases. A stronger reset to the tail (W 2 um) did not stop the buffer from losing edges
   (attempt), and a short reset pulse at the release left the divider running through it.
 
+Counter released a reference edge early at the slow corner
+  The ``tspc_div`` design bench, run at the crossings with its release measurements, released the
+  counter on the first ``refd`` edge after ``hold`` instead of the second at 1.2 GHz with ss
+  devices (ss_hot, ss_cold and ss_lowrc), so the first ``fb`` landed two ring periods (1684 to
+  1689 ps) after its ``refd``. The ``refd`` sample flop, a kit ``dfsbp_1``, took a rising ``refd``
+  into its slave only about 60 ps after ``ckr`` had fallen again, so the slave fell back and the
+  capture took three ``ckr`` cycles, and ``run`` followed ``arm`` a ``refd`` edge early. The
+  ``loop`` bench at ss_hot passed because ``cml2cmos`` gives ``ckr`` a longer high phase than the
+  bench's inverters (383 ps). The sample is now a ``dfrbp_1`` cleared in ``hold`` on the inverted
+  ``refd``, and ``fb`` drives a copy of the new inverter. The first ``fb`` then lands 20 ps after
+  its ``refd`` at ss_cold at every N and both frequencies.
+
+Counter release at fast devices, hot and low supply (open)
+  At ff devices, 125 C and 1.71 V the counter is released on the right edge, but the first
+  ``fb`` comes four ring periods late at 1.2 GHz (+3350 ps, and -3317 ps at N = 8) and at
+  0.6 GHz. The release comes while ``ck`` is high, and at tt the counter's first two stages both
+  take a count in the 110 ps before ``ck`` falls. There the second stage's output is left at
+  1.09 V when ``ck`` falls, so the counter starts from 0 instead of 2. The release should move into
+  the low phase of ``ck``, with the counter's reset state trimmed by the count that it no longer
+  takes. That change has not been made.
+
 PFD, charge pump and loop filter
 --------------------------------
 
