@@ -23,41 +23,24 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l4 lab=gn}
 T {150 fF: as C1} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R5 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l5 lab=gp}
-C {devices/lab_pin.sym} 640 30 0 0 {name=l6 lab=vbint}
+C {devices/lab_pin.sym} 640 30 0 0 {name=l6 lab=vbias}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l7 lab=vss}
 T {21 kOhm: high-pass corner 50 MHz, light load on the ring} 680 40 0 0 0.2 0.2 {}
+T {vbias drives the tail and clock gates with no enable switch. A pass gate here held the charge of the ring's turn-on step for tens of ns} 1280 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R6 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l8 lab=gn}
-C {devices/lab_pin.sym} 960 30 0 0 {name=l9 lab=vbint}
+C {devices/lab_pin.sym} 960 30 0 0 {name=l9 lab=vbias}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l10 lab=vss}
 T {21 kOhm: as R5} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l11 lab=vbint}
-C {devices/lab_pin.sym} 1260 0 0 1 {name=l12 lab=en}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l13 lab=vbias}
-C {devices/lab_pin.sym} 1300 0 0 0 {name=l14 lab=vss}
-T {pass for vbias, DC only, with M21 as a transmission gate} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l103 lab=vbias}
-C {devices/lab_pin.sym} 1580 0 0 1 {name=l104 lab=enb}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l105 lab=vbint}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l106 lab=vdd}
-T {PMOS half of the pass. M1 alone stops near vdd - 0.75 V, so vbias over 1 V never reached the tails} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 210 0 0 {name=l15 lab=vbint}
+C {devices/lab_pin.sym} 20 210 0 0 {name=l15 lab=vbias}
 C {devices/lab_pin.sym} -20 240 0 1 {name=l16 lab=enb}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 20 240 0 0 {name=l18 lab=vss}
-T {grounds the clock and tail gates in standby} 40 280 0 0 0.2 0.2 {}
+T {grounds vbias, the clock and tail gates in standby, with the DAC's own pull-down} 40 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +64,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 210 0 0 {name=l27 lab=tailm}
-C {devices/lab_pin.sym} 940 240 0 1 {name=l28 lab=vbint}
+C {devices/lab_pin.sym} 940 240 0 1 {name=l28 lab=vbias}
 C {devices/lab_pin.sym} 980 270 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 980 240 0 0 {name=l30 lab=vss}
 T {W 4: master tail, twice the replica} 1000 280 0 0 0.2 0.2 {}
@@ -90,7 +73,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1300 210 0 0 {name=l31 lab=tails}
-C {devices/lab_pin.sym} 1260 240 0 1 {name=l32 lab=vbint}
+C {devices/lab_pin.sym} 1260 240 0 1 {name=l32 lab=vbias}
 C {devices/lab_pin.sym} 1300 270 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1300 240 0 0 {name=l34 lab=vss}
 T {W 4: slave tail, twice the replica} 1320 280 0 0 0.2 0.2 {}
