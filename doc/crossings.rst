@@ -67,7 +67,9 @@ Results
 
 Every figure below comes from one ``make crossings JOBS=2`` run on the schematics of this tree
 with estimated wire loads, except ``ring_inject``, whose deck was mended after that run and rerun
-at all seven conditions with ``python -m nemtrak.crossings --decks ring_inject``. A figure in bold
+at all seven conditions with ``python -m nemtrak.crossings --decks ring_inject``, and the
+``tspc_div``, ``div_dac``, ``div_reset`` and ``div_source`` rows, which were rerun at all seven
+conditions with ``--decks`` after the release and divider-bias fixes below. A figure in bold
 lies outside the span of the three corners. A failure at a corner and at a crossing alike is
 not bold, and the text below covers it. Where a bench reports several values, the row gives
 the worst.
@@ -230,31 +232,31 @@ the worst.
      - **4.2**
      -
    * - Divider current at codes 5 and 7 after 200 ns of clock, uA (``div_dac``)
-     - 116 / 317
-     - 99 / 256
-     - 127 / 384
-     - **29 / 75**
-     - 115 / 315
-     - 103 / 271
-     - 128 / 364
+     - 118 / 340
+     - 110 / 281
+     - 127 / 386
+     - 118 / 293
+     - 115 / 321
+     - 110 / 286
+     - 127 / 372
      -
    * - Least ratio between adjacent codes (``div_dac``)
-     - 1.53
-     - 1.42
      - 1.56
-     - **1.20**
-     - 1.51
-     - 1.51
+     - 1.48
+     - 1.57
+     - 1.53
+     - 1.53
+     - 1.55
      - 1.56
      - at least 1.5
    * - Divider current at code 5, 20 ns after reset, uA (``div_reset``)
-     - 119
-     - 111
+     - 118
+     - 110
      - 127
-     - 121
+     - 118
      - 115
      - 110
-     - 128
+     - 127
      -
    * - Ring stage 3 source resistance (series), kOhm (``div_source``)
      - 1.40
@@ -275,21 +277,21 @@ the worst.
      - 0.83
      - about 1
    * - First ``fb`` after ``hold`` falls, against its ``refd`` edge, 1.2 / 0.6 GHz, ps (``tspc_div``)
-     - 14 / 15
-     - 1684 / 17
-     - 15 / 15
-     - 1689 / 20
-     - **3349 / 6682**
-     - 1684 / 17
-     - 15 / 15
+     - 15 / 16
+     - 17 / 18
+     - 16 / 16
+     - 21 / 21
+     - **3350 / 6683**
+     - 17 / 18
+     - 16 / 16
      - within 100
    * - ``refd`` edge after ``hold`` that releases the counter at 1.2 GHz (``tspc_div``)
      - 2
-     - 1
      - 2
-     - 1
      - 2
-     - 1
+     - 2
+     - 2
+     - 2
      - 2
      - 2
    * - Least setup of the retiming flop at 1.2 GHz, ps (``tspc_div``)
@@ -319,22 +321,17 @@ before the ring has settled.
 What the figures mean
 ---------------------
 
-Divider release at the slow conditions
-  At 1.2 GHz and ss devices (ss_hot, ss_cold and ss_lowrc) the counter is released on the first
-  ``refd`` edge after ``hold`` instead of the second, and the first ``fb`` lands two ring periods
-  (1684 to 1689 ps) after its ``refd`` edge at every N. This is the whole-period error that the
-  Realignment paragraph of the architecture exists to prevent, so the loop would have to slip cycles
-  to lock. The sign-off corner ss_hot fails in the same way in this bench. At 0.6 GHz the release is
-  right at every condition. A probe of the release at ss_hot shows the cause. The ``refd`` sample
-  flop (a kit ``dfsbp_1``) takes a rising ``refd`` into its slave only about 60 ps after ``ckr`` has
-  fallen again, so the slave falls back and the capture takes three ``ckr`` cycles. ``run`` then
-  sees ``refd_last_b`` still high once ``arm_late`` has risen. A probe copy of the cell with a
-  ``dfrbp_1`` in its place, reset in ``hold`` and sampling the inverted ``refd``, releases the
-  counter on the second edge at ss_hot, ss_cold, tt and ff_cold, with the same ``fb`` timing as the
-  present cell at tt. Moving the retiming phase of ``refd`` by -300 to 0 ps does not help the
-  present cell, but a ``ckr`` high phase 10 ps longer (393 ps) does. The ``loop`` bench at ss_hot
-  probably passes because its ``ckr`` comes from ``cml2cmos`` with a high phase near half the
-  period, so the present cell works there with a few tens of ps to spare.
+Divider release at the slow conditions (mended)
+  At 1.2 GHz and ss devices (ss_hot, ss_cold and ss_lowrc) the counter was released on the first
+  ``refd`` edge after ``hold`` instead of the second, and the first ``fb`` landed two ring periods
+  (1684 to 1689 ps) after its ``refd`` edge at every N, the whole-period error that the
+  Realignment paragraph of the architecture exists to prevent. The sign-off corner ss_hot failed
+  in the same way in this bench, whose ``ckr`` comes from kit inverters with a 383 ps high phase.
+  The ``refd`` sample flop, a kit ``dfsbp_1``, took a rising ``refd`` into its slave only about
+  60 ps after ``ckr`` had fallen again, so the slave fell back, the capture took three ``ckr``
+  cycles, and ``run`` followed ``arm`` a ``refd`` edge early. The sample is now a ``dfrbp_1``
+  cleared in ``hold`` on the inverted ``refd``. Every condition now releases the counter on the
+  second edge, and the first ``fb`` lands 15 to 21 ps after its ``refd`` except at ff_hot_low.
 
 Counter release at ff_hot_low
   Fast devices at 125 C and 1.71 V release the counter on the right edge, but the first ``fb``
@@ -346,16 +343,14 @@ Counter release at ff_hot_low
   count comes from a whole ``ck`` edge, with the counter's reset state or the ``fb`` pipeline
   trimmed by the count that the release no longer takes.
 
-Divider bias at ss_cold
-  After 200 ns of clock the divider draws a quarter of its corner current at every code (29 uA
-  at code 5), and the code steps shrink to 1.2, while 20 ns after reset it still draws 121 uA.
-  A probe shows why. The divider's copy of ``vbias``, behind its enable transmission gate, sags
-  100 mV below ``vbias`` at code 5 and 170 mV at code 7, while at tt it follows within 2 mV at
-  code 5 and 20 mV at code 7. The W 0.42 gate is nearly off at 0.8 to 1.0 V with slow devices at
-  -40 C and 1.71 V, and the clock coupled onto the pair's gates probably pulls the node down. The
-  calibration would then pick a higher code or set ``cal_fail``. The divider's 3 dB margin at
-  ss_cold is unknown, because the ``divider`` bench runs at the corners only. A wider or
-  low-threshold pass device, or a capacitor on the divider's bias node, should hold it.
+Divider bias at ss_cold (mended)
+  After 200 ns of clock the divider drew a quarter of its corner current at every code (29 uA at
+  code 5), and the code steps shrank to 1.2. The divider's copy of ``vbias`` sat behind an enable
+  transmission gate of W 0.42 um that is nearly off at 0.8 to 1.0 V with slow devices at -40 C
+  and 1.71 V, and sagged 100 to 170 mV below ``vbias``. The same gate held the ring's settling at
+  tt and -40 C. The divider's bias now hangs on ``vbias`` directly, and ss_cold draws 118 and
+  293 uA at codes 5 and 7, in line with the corners. The least ratio between adjacent codes is
+  1.48 at ss_hot, between codes 0 and 1, below 1.5 and away from the codes that the loop uses.
 
 Tracking gear at ss_cold
   The gear switch leaves 8.7 kOhm in series with C1 instead of about 1 kOhm, because both halves
@@ -401,8 +396,7 @@ Injection with an ideal pulse
   window is not shown at the crossings by this run.
 
 The control-node leakage at ff_hot_low (2.2 nA with the tracking gear on and ``up`` held) stays
-under 3 nA, and standby drops the gear. The least code step at ss_hot (1.42, codes 0 to 1) lies
-below 1.5 at a corner, away from the codes that the loop uses.
+under 3 nA, and standby drops the gear.
 
 What was run and what was not
 -----------------------------

@@ -35,8 +35,9 @@ First review
      - ``div_hold`` resets ``cml_div2``, ``tspc_div`` and the retiming flop, and ``tspc_div``
        releases them on the first ``refd`` edge retimed on ``ckr``.
      - ``loop`` bench releases the divider from hold after seven reference edges of injection and
-       prints ``first_fb_error_ps`` (22 ps at tt and ss_hot, 8.6 ps at ff_cold, row
-       ``first_fb_error``). Model and logic cases
+       prints ``first_fb_error_ps`` (17 ps at tt, 4.3 ps at ss_hot and 5.7 ps at ff_cold, row
+       ``first_fb_error``). The ``tspc_div`` bench times the release at the corners and
+       crossings. Model and logic cases
        for standby exit and a failing final code are pending.
    * - R3
      - Lock judged by 16-cycle counts reads right for errors 40 to 60 times the injection's lock
@@ -234,7 +235,7 @@ below, with the run that now covers each.
      - minor
      - Presets run on ring-level decks without the divider logic and pump, and the code search
        is one transient.
-     - ``loop`` bench ``cpu_min`` at every corner (13.9 to 19.2 minutes on a busy machine with
+     - ``loop`` bench ``cpu_min`` at every corner (14.5 to 17.6 minutes on a busy machine with
        KLU, pending).
    * - R18
      - The loop bench with its later step and ripple cycles would pass its limit.

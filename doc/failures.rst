@@ -92,11 +92,29 @@ V-to-I start-up
   it near its working level, and the divider units are half as long. That moved the ss drift to
   6.91%, which a trim of RR and the lower units recentred to +6.10% at ss and -6.30% at ff.
 
-Settling held by the divider bias (open)
-  With the divider enabled together with the ring, ``ring_settle`` gives 66 ns at tt, 85 ns at
-  ss_hot and 51 ns at ff_cold, because the bias DAC output of ``cml_div2`` takes that long
-  (0.66 V at 30 ns against 0.847 V final) and the divider loads the ring. With the divider
-  already biased the figures are 21, 29 and 18 ns.
+Settling held by the divider bias
+  With the divider enabled together with the ring, ``ring_settle`` gave 66 ns at tt, 85 ns at
+  ss_hot and 51 ns at ff_cold, and later the ``ring`` bench 16 to 58 ns (58 ns at tt and -40 C).
+  A short copy of the ring bench's settling run, which gave the bench's figures at all six points,
+  found the cause. In ``cml_div2`` the tail and clock-gate bias reached ``vbias`` only through an
+  enable pass gate of W 0.42 um, which passes about 0.88 V with both devices below threshold
+  (about 61 kOhm at tt and -40 C, 1.3 MOhm at ss and -40 C). The ring's common mode steps from
+  1.8 to 1.52 V at enable, the 150 fF couplings carry the step onto that node, and the node held
+  it for tens of ns (67, 36 and 18 mV high at 20, 40 and 60 ns, with the ring 868, 774 and 446 ppm
+  slow). A pass gate of W 4 um fixed tt but not ss at -40 C (63.7 ns). The gates now hang on
+  ``vbias`` directly, with the standby pull-down kept, and the ``ring`` bench settles in 18.9 to
+  29.2 ns, with every divider row met.
+
+Ring start-up after the divider fix (open)
+  At 125 C the ring still takes 25 ns at tt and 29 ns at ss_hot to settle, against about 20 ns.
+  There the current mirror of ``ring_vtoi`` overshoots (``vbn`` 0.16 to 0.29 V high for about
+  4 ns), which collapses the swing replica, and ``vbp`` in ``ring_replica`` takes 15 to 20 ns to
+  recover. A smaller gate-kick capacitor in ``ring_vtoi`` (11 to 7 um, 56.9 to 54.1 ns before the
+  divider fix), a res_high_po in the mirror's gate (55.2 and 51.6 ns), the sum node held at vdd in
+  standby with a 6.5 um kick (38 ns, but the ring settled 2.6% slower and took 107 to 121 ns when
+  hot, because of the floating band plates) and a bias DAC output capacitor of 50 fF instead of
+  0.5 pF (ss at 125 C from 29.0 to 25.8 ns) were tried in probe decks. The fix needs the swing
+  loop and the V-to-I together, after the band plates have a defined level.
 
 Floating plates of the switched-off band capacitors (open)
   A probe of the ring bench's settling run found that the bottom plates of the switched-off band
@@ -568,6 +586,14 @@ Replica early at the typical corner (open)
   still leave samples outside 10 ps, and the replica's spread over corners is about 18 ps
   (loop bench corrections at tt, ss_hot and ff_cold). Earlier attempts are under "Replica from a
   CML copy" and "Replica delay that does not track".
+
+Injection correction at the edge of its row
+  The ``loop`` bench gave an injection correction of -5.6 ps at tt and -5.4 ps at ss_hot against
+  6 ps, and +0.1 ps at ff_cold, because the replica was about 23 ps early at tt (``align`` bench
+  without mismatch) and about 15 ps early at ss_hot. A fourth inverter input hung on ``t1a`` moves
+  ``refd`` 11, 16 and 8 ps later at tt, ss_hot and ff_cold (a deck of ``inj_pulse`` alone driven
+  through 50 Ohm), and the corrections are now -2.7, -2.6 and +1.0 ps (``loop`` bench, design run
+  ``me_loop17``).
 
 Replica trimmed without the chain's wire loads
   The replica's inverter chain was first trimmed in copies of the loop deck whose chain nodes had

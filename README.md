@@ -40,23 +40,23 @@ the analog top there ran 300 ppm slower with the divider held than with it runni
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.882 V | 1, 1.021 V | 3, 0.685 V | |
-| Ring gain near 1.2 GHz, MHz/V | 365 | 269 | 371 | |
-| Divider code (lowest good code) | 3 (2) | 3 (2) | 5 (4) | |
-| Ring settling in the preset deck, ns | 8.9 | 11.3 | 7.2 | |
-| Free-running error before the loop closes, ppm | 582 | 667 | 402 | |
-| First `fb` after the loop closes against `refd`, ps | 22 | 22 | 8.6 | within 75 |
-| Output frequency error, last 10 cycles, ppm | 6.3 | 23 | 4.0 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 9.7 | 12.1 | 7.8 | at most 15 |
-| Output drift over cycles 30 to 40, ps | -0.9 | 2.6 | 0.3 | |
-| Injection correction per reference cycle, ps | -5.6 | -5.4 | 0.1 | within 6 |
-| Mean `fb` against `refd`, last 10 cycles, ps | 5.3 | -19.5 | 5.0 | |
-| Supply power with the 100 fF load, mW | 6.74 | 6.03 | 8.01 | at most 10 at tt |
-| CPU time of the bench, presets included, min | 15.4 (2.0) | 13.9 (2.0) | 19.2 (2.0) | 12 planned |
+| Band and control voltage for 1.2 GHz | 2, 0.885 V | 1, 1.025 V | 3, 0.685 V | |
+| Ring gain near 1.2 GHz, MHz/V | 366 | 292 | 369 | |
+| Divider code (lowest good code) | 4 (3) | 4 (3) | 5 (4) | |
+| Ring settling in the preset deck, ns | 8.1 | 10.5 | 6.3 | |
+| Free-running error before the loop closes, ppm | 584 | 953 | 393 | |
+| First `fb` after the loop closes against `refd`, ps | 17 | 4.3 | 5.7 | within 75 |
+| Output frequency error, last 10 cycles, ppm | 1.5 | 21 | 15 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 8.4 | 11.0 | 9.3 | at most 15 |
+| Output drift over cycles 30 to 40, ps | 0.1 | 2.3 | 2.1 | |
+| Injection correction per reference cycle, ps | -2.7 | -2.6 | 1.0 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | 2.5 | -20.6 | 4.0 | |
+| Supply power with the 100 fF load, mW | 6.73 | 6.03 | 8.00 | at most 10 at tt |
+| CPU time of the bench, presets included, min | 15.4 (1.9) | 14.5 (1.9) | 17.6 (2.1) | 12 planned |
 
 The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
-on this tree (schematic, design run `me_loop14`). The CPU times, with the preset runs' share in
-parentheses, were taken with seven other ngspice runs on the machine's eight cores.
+on this tree (schematic, design run `me_loop17`). The CPU times, with the preset runs' share in
+parentheses, were taken with five to eight other ngspice runs on the machine's eight cores.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
@@ -69,20 +69,22 @@ output against the reference at each reference edge.
 | Lowest frequency, GHz | 0.399 | 0.303 | 0.529 | at most 0.6 |
 | Highest frequency, GHz | 1.74 | 1.52 | 2.00 | at least 1.2 |
 | Least band overlap, % | 16.6 | 22.0 | 12.8 | at least 10 |
-| Swing, V differential peak | 0.417 to 0.520 | 0.381 to 0.507 | 0.451 to 0.540 | 0.35 to 0.55, floor 0.37 |
-| Drift from -40 to 125 C, % | 1.03 | 6.40 | 6.57 | at most 7 |
-| Tuning left in the held band, % | 8.53 | 9.23 | 5.01 | at least 2 |
-| Least advance of one `inj_pulse` pulse, cycles | 0.041 | 0.040 | 0.042 | at least 0.04 |
-| Least retard of one pulse, cycles | 0.046 | 0.050 | 0.047 | at least 0.04 |
-| Injection strength beta | 0.39 to 0.47 | 0.37 to 0.47 | 0.37 to 0.49 | 0.3 to 0.45 |
-| Settling after `en`, ns | 25 to 58 | 25 to 29 | 16 to 21 | |
+| Swing, V differential peak | 0.417 to 0.521 | 0.381 to 0.507 | 0.451 to 0.540 | 0.35 to 0.55, floor 0.37 |
+| Drift from -40 to 125 C, % | 1.02 | 6.39 | 6.56 | at most 7 |
+| Tuning left in the held band, % | 8.53 | 9.25 | 5.04 | at least 2 |
+| Least advance of one `inj_pulse` pulse, cycles | 0.040 | 0.041 | 0.041 | at least 0.04 |
+| Least retard of one pulse, cycles | 0.045 | 0.049 | 0.047 | at least 0.04 |
+| Injection strength beta | 0.39 to 0.49 | 0.37 to 0.51 | 0.37 to 0.48 | 0.3 to 0.45 |
+| Settling after `en`, ns | 18.9 to 25.0 | 24.6 to 29.2 | 19.8 to 21.3 | |
 
-The ring figures come from the `ring` bench of `signoff run signoff/nemtrak.toml` in a CI run of
-this tree at each corner (schematic with wire loads). The injection figures are the phase response of one pulse from the real `inj_pulse`,
-driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz. Beta is above its window at -40 C
-at tt (0.47 at both frequencies) and at 0.6 GHz at ss_hot (0.47) and ff_cold (0.49),
-because the ring takes more from a pulse when cold. At these points beta is about 11 times the
-advance, so a weaker pulse would take the advance below 0.04.
+The ring figures come from design runs of `signoff sim signoff/nemtrak.toml ring` at each corner
+on this tree (schematic with wire loads). The injection figures are the phase response of one
+pulse from the real `inj_pulse`, driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz.
+Beta is above its window at -40 C at 0.6 GHz at every corner (0.49 at tt, 0.51 at ss_hot and
+0.48 at ff_cold), because the ring takes more from a pulse when cold. The one-sided pull also
+retards the ring on average, which lowers the advance but not the slope, so a weaker pulse would
+take the advance below 0.04. Settling is measured with the divider enabled together with the
+ring.
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -110,13 +112,14 @@ spread both figures by more than their limits (doc/failures.rst).
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Margin at the chosen code, dB | 6.37 | 6.12 | 7.37 | at least 3 |
-| Least margin of five mismatch samples, dB | 5.12 | 4.37 | 5.37 | at least 3 |
-| Hysteresis, dB | 1.5 | 0.75 | 1.75 | |
-| Code chosen at 1.2 GHz | 5 | 5 | 4 | |
+| Margin at the chosen code, dB | 7.37 | 6.12 | 7.37 | at least 3 |
+| Least margin of five mismatch samples, dB | 6.37 | 5.12 | 6.62 | at least 3 |
+| Hysteresis, dB | 1.25 | 0.75 | 1.75 | |
+| Code chosen at 1.2 GHz | 5 | 5 | 5 | |
 
-The divider current at tt (`div_dac` design bench, 1.2 GHz and 0.45 V of clock) is 120 uA at
-code 5, the code that the loop runs at, against 338 uA at the top code 7. The tuning curves of
+The divider figures come from a design run of `signoff sim signoff/nemtrak.toml divider` at the
+three corners (schematic with wire loads). The divider current at tt (`div_dac` design bench,
+1.2 GHz and 0.45 V of clock) is 120 uA at code 5, the code that the loop runs at, against 338 uA at the top code 7. The tuning curves of
 every band at tt and 125 C are in `doc/plots/tuning.png` (`ring` bench through `signoff sim`, schematic).
 
 ![Ring tuning at tt](doc/plots/tuning.png)
@@ -133,7 +136,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
 | `inj_pulse` | Kit-cell NAND gate after a slow custom inverter that narrows the pulse when cold, `refd` replica from copies of the pulse gate and driver, six inverters with three trim loads, and a kit flip-flop | 82 to 104 ps pulse over corners and temperature (a probe deck with the real ring on `inj`, schematic; the deck is not kept in the tree) |
-| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next | exact N for M = 4 to 8 (`tspc_div`, run before the two-step release, whose release measurements it no longer makes), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
+| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken inverted in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 15 to 17 ps after its `refd` after a release at the corners (`tspc_div`, crossings run), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
 | `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates, C1 preset switch of its own | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
