@@ -68,8 +68,10 @@ Results
 Every figure below comes from one ``make crossings JOBS=2`` run on the schematics of this tree
 with estimated wire loads, except ``ring_inject``, whose deck was mended after that run and rerun
 at all seven conditions with ``python -m nemtrak.crossings --decks ring_inject``, and the
-``tspc_div``, ``div_dac``, ``div_reset`` and ``div_source`` rows, which were rerun at all seven
-conditions with ``--decks`` after the release and divider-bias fixes below. A figure in bold
+benches that hold ``tspc_div``, ``cml_div2``, ``pfd`` or ``inj_pulse`` (``tspc_div``, ``div_dac``,
+``div_reset``, ``div_source``, ``cml2cmos``, ``inj_pulse``, ``pfd``, ``ring_inject`` and
+``ring_settle``), which were rerun at all seven conditions with ``--decks`` after the release,
+divider-bias, tie and replica-trim changes below. A figure in bold
 lies outside the span of the three corners. A failure at a corner and at a crossing alike is
 not bold, and the text below covers it. Where a bench reports several values, the row gives
 the worst.
@@ -169,20 +171,20 @@ the worst.
      - 82
      - 100 to 150
    * - Replica error, ``refd`` against pulse centre and ``fb`` path, ps (``inj_pulse``)
-     - -25
-     - -1
-     - -20
-     - **-79**
-     - -19
-     - **6**
-     - **-32**
+     - -13
+     - 16
+     - -11
+     - **-64**
+     - -7
+     - **23**
+     - **-23**
      -
    * - Injection strength with an ideal 120 ps pulse at 0.81 V, band 2 (``ring_inject``)
-     - 0.41
+     - 0.28
      - 0.29
      - 0.42
      - **0.24**
-     - **0.27**
+     - 0.27
      - 0.40
      - **0.24**
      - see the ``ring`` bench
@@ -193,7 +195,7 @@ the worst.
      - 1.08
      - 1.08
      - 1.28
-     - 1.09
+     - 1.10
      -
    * - Ring at 0.85 V, band 2, GHz / swing, V (``ring_osc``)
      - 1.12 / 0.44
@@ -205,13 +207,13 @@ the worst.
      - 1.03 / 0.47
      - swing 0.35 to 0.55
    * - Settling after ``en``, divider enabled together, ns (``ring_settle``)
-     - 63
-     - 84
-     - 47
-     - **116**
-     - 56
+     - 52
      - 62
-     - 65
+     - 44
+     - 62
+     - 50
+     - 45
+     - 59
      -
    * - Ring bias current, uA (``bias_gen``)
      - 19.9
@@ -316,7 +318,9 @@ the worst.
 The ``tspc_div`` bench drives ``ckr`` from kit inverters, so its high phase at ss_hot is 383 ps
 at 1.2 GHz. The ``vctrl_leakage`` bench sets 125 C at every condition, so its columns differ in
 process, supply and passives only. ``ring_osc`` takes its figures from 12 to 24 ns after start,
-before the ring has settled.
+before the ring has settled. ``ring_settle`` judges every single period against the mean of its last 20
+and gives 44 to 62 ns at the corners, while the ``ring`` bench gives 18.9 to 29.2 ns there. The
+difference was not probed.
 
 What the figures mean
 ---------------------
@@ -363,13 +367,13 @@ Tracking gear at ss_cold
 Slow CMOS paths at ss_cold
   ``cml2cmos`` reaches ``ckr`` 339 ps after the ring's crossing, 75 ps later than at ss_hot,
   while the ``refd`` replica in ``inj_pulse``, made of kit gates and inverters, is no slower
-  than at ss_hot. The replica error grows from -25 to -1 ps at the corners to -79 ps. With beta
-  near 0.4 the injection then corrects about 20 ps each reference cycle, which would miss the
+  than at ss_hot. The replica error grows from -13 to +16 ps at the corners to -64 ps. With beta
+  near 0.4 the injection then corrects about 25 ps each reference cycle, which would miss the
   alignment row (10 ps) and the deterministic jitter row (15 ps) at ss_cold. The architecture's
   Alignment paragraph asks for a ``cml2cmos`` stage biased from ``ibias`` in the replica, which
   the present ``inj_pulse`` does not hold. The same cold slowness widens the pulse to 121 ps and
   the lock window's late edge to 151 ps, leaves 31 ps of setup at the retiming flop with an
-  inverter-driven ``ckr``, and stretches settling after ``en`` to 116 ns. The ``retime`` bench,
+  inverter-driven ``ckr``, and settling after ``en`` takes 62 ns, as at ss_hot. The ``retime`` bench,
   which drives ``ckr`` from ``cml2cmos``, was not run at ss_cold. The pulse stays inside 100 to
   150 ps there. It is narrower at tt and ff_cold, where it was narrowed to hold beta in its window.
 
