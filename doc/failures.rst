@@ -542,9 +542,10 @@ First fb late at the slow corner after the shift
   ss_hot and ff_cold (``loop`` bench, design run ``me_loop14``).
 
 Pump charge at zero offset under mismatch (open)
-  The ``align`` bench at tt puts the tracking pump's net charge at zero offset at -2.2 fC without
+  The ``align`` bench at tt put the tracking pump's net charge at zero offset at -2.2 fC without
   mismatch and at +8.6, -8.1, -6.8, -18.8 and -0.9 fC in the five mismatch samples, against
-  2.2 fC (5 ps at 440 uA). Probes of every sample (up and down edges, steering gates, switch
+  2.2 fC (5 ps at 440 uA), and the CI run of the present tree gives +12.6, -4.5, -5.7, -2.3 and
+  -17.9 fC. Probes of every sample (up and down edges, steering gates, switch
   currents) put the spread in the PFD's kit flip-flops, whose devices are 0.36 to 0.84 um wide at
   L 0.15 um: ``refd`` to up rising spreads with a sigma of 8.5 ps, ``fb`` to down rising 10.6 ps,
   the reset to up falling 7.3 ps and to down falling 13.3 ps, while the pump's own steering delays
@@ -582,7 +583,9 @@ Replica early at the typical corner (open)
   neutral point at tt, so the replica is about 23 ps early, which matches the loop bench's
   -5.6 ps correction (beta times 17.8 ps). Mismatch spreads it with a sigma of about 13 ps, 9 ps of
   it from the replica against the path and 5 ps from the ring's own neutral phase, so the five
-  samples give -4.5, 23.9, 17.5, 10.2 and 28.3 ps against 10 ps. A replica centred at tt would
+  samples gave -4.5, 23.9, 17.5, 10.2 and 28.3 ps against 10 ps. With a fourth trim load (see
+  "Injection correction at the edge of its row") and the later cell changes, which also redraw
+  the mismatch, the CI run gives -10.0, 23.1, 10.3, 2.2 and 15.9 ps. A replica centred at tt would
   still leave samples outside 10 ps, and the replica's spread over corners is about 18 ps
   (loop bench corrections at tt, ss_hot and ff_cold). Earlier attempts are under "Replica from a
   CML copy" and "Replica delay that does not track".

@@ -98,17 +98,18 @@ with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_
 retiming flops keep at least 94.7 ps of setup at 1.2 GHz over the corners (`retime` bench, least
 at ss_hot).
 
-| Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | No mismatch | Limit |
-|---|---|---|---|---|---|---|---|
-| `fb` after `refd` at the injection's neutral point, ps | -4.5 | 23.9 | 17.5 | 10.2 | 28.3 | 22.8 | within 10 |
-| Tracking pump's charge at zero offset, fC | +8.6 | -8.1 | -6.8 | -18.8 | -0.9 | -2.2 | within 2.2 |
-| Slope of the pull against phase | 0.36 | 0.22 | 0.29 | 0.31 | 0.33 | 0.32 | |
+| Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | Limit |
+|---|---|---|---|---|---|---|
+| `fb` after `refd` at the injection's neutral point, ps | -10.0 | 23.1 | 10.3 | 2.2 | 15.9 | within 10 |
+| Tracking pump's charge at zero offset, fC | +12.6 | -4.5 | -5.7 | -2.3 | -17.9 | within 2.2 |
+| Slope of the pull against phase | 0.35 | 0.22 | 0.30 | 0.30 | 0.33 | |
 
-The alignment figures come from `signoff sim signoff/nemtrak.toml align --corner tt` (schematic
-with wire loads), and the column without mismatch from the same bench run directly. Each sample
-takes its own band, code and control voltage from the loop bench's preset search on the same
-die. The replica is about 23 ps early at tt, and the kit cells of the replica and of the PFD
-spread both figures by more than their limits (doc/failures.rst).
+The alignment figures come from the `align` bench of `signoff run signoff/nemtrak.toml` in a CI
+run of this tree (schematic with wire loads). Each sample takes its own band, code and control
+voltage from the loop bench's preset search on the same die. Before the fourth trim load on the
+replica, the same bench without mismatch put `fb` 22.8 ps after `refd` and the pump's charge at
+-2.2 fC. The kit cells of the replica and of the PFD spread both figures by more than their
+limits (doc/failures.rst).
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
