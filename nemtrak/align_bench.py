@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from nemtrak import loop_bench, measure, sensitivity
-from nemtrak.loop_bench import FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes
+from nemtrak import decks, measure, sensitivity
+from nemtrak.decks import FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes
 from nemtrak.spice import Setting, SimulationError, run
 
 SHIFT = 275e-12
@@ -37,7 +37,7 @@ def pump_apart(core_text):
     found = {"head": False, "xcp": False, "xlf": False}
     out = []
     inside = False
-    for tokens in loop_bench.netlist_lines(core_text):
+    for tokens in decks.netlist_lines(core_text):
         line = " ".join(tokens)
         word = tokens[0].lower()
         if word == ".subckt" and tokens[1] == "nemtrak_core":
@@ -73,7 +73,7 @@ def reference_edges():
 
 def reference_source(edges):
     """Reference through 50 ohm with real edges"""
-    return loop_bench.pulse_train("vref", "refsource", edges, TREF / 2)
+    return decks.pulse_train("vref", "refsource", edges, TREF / 2)
 
 
 # Pump load as the pump bench has it: the filter node carries a copy of the ring's V-to-I,
@@ -102,14 +102,14 @@ def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TR
     edges = reference_edges()
     step = edges[STEP_CYCLE] + TREF / 2
     stop = edges[last] + tail
-    levels = loop_bench.fixed_levels(preset["band"], preset["code"])
+    levels = decks.fixed_levels(preset["band"], preset["code"])
     levels.pop("div_rst")
     sources = "\n".join([
-        loop_bench.level_sources(levels),
-        loop_bench.pwl_source("div_hold", [(0, 1), (FIRST_EDGE + HOLD_RELEASE * TREF, 0)]),
-        loop_bench.pwl_source("cp_en", [(0, 0), (FIRST_EDGE + PUMP_ON * TREF, 1)]),
+        decks.level_sources(levels),
+        decks.pwl_source("div_hold", [(0, 1), (FIRST_EDGE + HOLD_RELEASE * TREF, 0)]),
+        decks.pwl_source("cp_en", [(0, 0), (FIRST_EDGE + PUMP_ON * TREF, 1)]),
         reference_source(edges),
-        loop_bench.stepped_control(controls, [0.0, step]),
+        decks.stepped_control(controls, [0.0, step]),
         # Mismatch is drawn in netlist order, so the pump load follows the analog top to
         # leave its blocks the draws that the ring-level calibration decks give them
         PUMP_LOAD,
@@ -118,8 +118,8 @@ def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TR
     body = (core + f".ic v(pump_filter)={start:.5f} v(xcore.xlf.rcap)={start:.5f} "
             f"v(xcore.xlf.rmid)={start:.5f}\n")
     analysis = f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\nwrdata {tag}.txt {VECTORS}"
-    instance = "xcore " + loop_bench.CORE_PORTS + " pump_out pump_filter align_core"
-    return loop_bench.deck(setting, f"alignment at {controls[0]:.4f} and {controls[1]:.4f} V", instance,
+    instance = "xcore " + decks.CORE_PORTS + " pump_out pump_filter align_core"
+    return decks.deck(setting, f"alignment at {controls[0]:.4f} and {controls[1]:.4f} V", instance,
                            sources, body, analysis, above=("ring",))
 
 
@@ -190,7 +190,7 @@ def cycles(vectors, edges):
                                        f"the divider does not divide by {N}")
 
     # Free-running drift between the pulses of successive edges
-    starts, found = loop_bench.free_run_corrections(vectors, half)
+    starts, found = decks.free_run_corrections(vectors, half)
     corrections = np.full(indices.size, np.nan)
     for position, index in enumerate(indices[:-1]):
         inside = (starts > edges[index]) & (starts < edges[index + 1])
@@ -277,7 +277,7 @@ def probe_correction(vectors):
         if name not in vectors:
             raise measure.MeasurementError(f"record has no {name}")
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
-    _, corrections = loop_bench.free_run_corrections(vectors, half)
+    _, corrections = decks.free_run_corrections(vectors, half)
     return float(corrections[-1])
 
 
@@ -329,7 +329,7 @@ def main():
         edges = reference_edges()
 
         # Calibrate band and code as the logic does, because mismatch moves the ring by percents
-        preset = loop_bench.presets(setting)
+        preset = decks.presets(setting)
         print(f"band {preset['band']}, code {preset['code']} (lowest good {preset['lowest']}), "
               f"{preset['control']:.5f} V, {preset['gain'] / 1e6:.1f} MHz/V, "
               f"cpu {cpu_minutes():.2f} min", flush=True)

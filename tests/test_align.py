@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from nemtrak import align_bench, measure
-from nemtrak.loop_bench import N, TARGET, TREF
+from nemtrak.decks import N, TARGET, TREF
 from nemtrak.spice import SimulationError
 
 CORE = """** analog top

@@ -1,8 +1,8 @@
-"""Loop bench deck building and preset tests"""
+"""Analog-top decks, presets and the loop bench's reference timing"""
 
 import pytest
 
-from nemtrak import loop_bench
+from nemtrak import decks, loop_bench
 from nemtrak.spice import SimulationError
 
 CORE = """** analog top
@@ -22,7 +22,7 @@ Cwire_divck divck vss 4.00f
 
 def test_ring_level_drops_the_logic_and_pump():
     print("cutting the ring level out of an analog top")
-    text, ports = loop_bench.ring_level(CORE)
+    text, ports = decks.ring_level(CORE)
     assert "xtspc" not in text and "xcp" not in text
     assert "xring" in text and "xdiv" in text
     assert "Cwire_ringp ringp vss 5.00f" in text and "Cwire_divck" in text
@@ -33,31 +33,31 @@ def test_ring_level_drops_the_logic_and_pump():
 
 def test_ring_level_needs_the_top():
     with pytest.raises(SimulationError):
-        loop_bench.ring_level(".subckt other a b\n.ends\n")
+        decks.ring_level(".subckt other a b\n.ends\n")
 
 
 def test_control_for_target_on_a_straight_line():
     levels = [0.7, 0.85, 1.0]
     frequencies = [1.1e9, 1.19e9, 1.28e9]
-    control, gain = loop_bench.control_for_target(levels, frequencies)
+    control, gain = decks.control_for_target(levels, frequencies)
     assert control == pytest.approx(0.85 + 0.01 / 0.09 * 0.15)
     assert gain == pytest.approx(0.09e9 / 0.15)
-    assert loop_bench.control_for_target(levels[::-1], frequencies[::-1])[0] == pytest.approx(control)
+    assert decks.control_for_target(levels[::-1], frequencies[::-1])[0] == pytest.approx(control)
 
 
 @pytest.mark.parametrize("frequencies", [[1.3e9, 1.25e9, 1.1e9], [1.21e9, 1.25e9, 1.3e9]])
 def test_control_for_target_fails_when_it_cannot_solve(frequencies):
     with pytest.raises(SimulationError):
-        loop_bench.control_for_target([0.7, 0.85, 1.0], frequencies)
+        decks.control_for_target([0.7, 0.85, 1.0], frequencies)
 
 
 def test_reference_shift_comes_before_the_loop_closes():
     cycle = 3
     edges = loop_bench.reference_edges(cycle)
     steps = [later - earlier for earlier, later in zip(edges, edges[1:])]
-    shifted = [index for index, step in enumerate(steps) if step > loop_bench.TREF * 1.001]
+    shifted = [index for index, step in enumerate(steps) if step > decks.TREF * 1.001]
     assert shifted == [0]
-    assert steps[0] - loop_bench.TREF == pytest.approx(200e-12)
+    assert steps[0] - decks.TREF == pytest.approx(200e-12)
     assert len(edges) == cycle + loop_bench.CYCLES + 3
 
 
@@ -69,13 +69,13 @@ def test_release_waits_for_the_ring_to_settle():
 def test_release_waits_for_injection_after_the_shift():
     cycle = loop_bench.release_cycle(0.0)
     edges = loop_bench.reference_edges(cycle)
-    hold_release = loop_bench.FIRST_EDGE + (cycle + 0.5) * loop_bench.TREF
+    hold_release = decks.FIRST_EDGE + (cycle + 0.5) * decks.TREF
     pulses_after_shift = [edge for edge in edges[1:] if edge < hold_release]
     assert len(pulses_after_shift) == loop_bench.INJECTION_CYCLES
 
 
 def test_stepped_bits_follow_the_codes():
-    text = loop_bench.stepped_bits("dac_t", [7, 3], [0.0, 30e-9])
+    text = decks.stepped_bits("dac_t", [7, 3], [0.0, 30e-9])
     lines = text.splitlines()
     assert len(lines) == 7
     assert lines[2].startswith("vdac_t2 dac_t2 0 pwl(0 {1*vdd} 3.0000e-08 {1*vdd}")

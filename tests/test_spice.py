@@ -2,7 +2,7 @@
 
 import pytest
 
-from nemtrak import loop_bench
+from nemtrak import decks
 from nemtrak.spice import Setting, SimulationError, figures, run
 
 
@@ -43,7 +43,7 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
 
 
 def test_codes_are_thermometer_and_binary():
-    assert loop_bench.thermometer("band_t", 2) == {
+    assert decks.thermometer("band_t", 2) == {
         "band_t0": 1, "band_t1": 1, "band_t2": 0, "band_t3": 0, "band_t4": 0, "band_t5": 0, "band_t6": 0}
-    assert loop_bench.nsel_bits(16) == {"nsel0": 0, "nsel1": 0, "nsel2": 1}
-    assert loop_bench.nsel_bits(10) == {"nsel0": 1, "nsel1": 0, "nsel2": 0}
+    assert decks.nsel_bits(16) == {"nsel0": 0, "nsel1": 0, "nsel2": 1}
+    assert decks.nsel_bits(10) == {"nsel0": 1, "nsel1": 0, "nsel2": 0}
