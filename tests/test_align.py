@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from nemtrak import align_bench, measure
+from nemtrak import alignment, measure
 from nemtrak.decks import N, TARGET, TREF
 from nemtrak.spice import SimulationError
 
@@ -68,8 +68,8 @@ def known_loop(lead=-10e-12):
 
     fb carries the pull of its own edge's pulse, as in the analog top.
     """
-    edges = align_bench.reference_edges()
-    step = edges[align_bench.STEP_CYCLE] + TREF / 2
+    edges = alignment.reference_edges()
+    step = edges[alignment.STEP_CYCLE] + TREF / 2
     time = np.arange(0, edges[-2] + TREF / 4, 2e-12)
     centres = [edge + PULSE_DELAY + PULSE_WIDTH / 2 for edge in edges]
     slow, fast = (1 + SLOW) / TARGET, (1 + FAST) / TARGET
@@ -77,7 +77,7 @@ def known_loop(lead=-10e-12):
     drifts = {"slow": N * (slow - 1 / TARGET), "fast": N * (fast - 1 / TARGET)}
 
     # fb against refd from the ring's phase after each pulse
-    indices = range(align_bench.FIRST_FB, len(edges) - 1)
+    indices = range(alignment.FIRST_FB, len(edges) - 1)
     by_centre = {round(centre * 1e15): (ring, pull) for centre, ring, pull in found}
     rings = np.array([by_centre[round(centres[index] * 1e15)][0] for index in indices])
     pulls = np.array([by_centre[round(centres[index] * 1e15)][1] for index in indices])
@@ -105,7 +105,7 @@ def known_loop(lead=-10e-12):
 
 def test_pump_apart_moves_only_the_pump_and_filter():
     print("moving the pump and filter off vctrl")
-    text = align_bench.pump_apart(CORE)
+    text = alignment.pump_apart(CORE)
     lines = text.splitlines()
     assert lines[0] == ".subckt align_core ref fb vctrl vdd vss pump_out pump_filter"
     assert "xcp up upb pump_out vdd vss cp" in lines
@@ -119,24 +119,24 @@ def test_pump_apart_moves_only_the_pump_and_filter():
 def test_pump_apart_needs_the_pump_and_filter(dropped):
     core = "\n".join(line for line in CORE.splitlines() if not line.startswith(dropped))
     with pytest.raises(SimulationError):
-        align_bench.pump_apart(core)
+        alignment.pump_apart(core)
 
 
 def test_later_reference_edges_are_shifted():
-    edges = align_bench.reference_edges()
-    assert edges[1] - edges[0] == pytest.approx(TREF + align_bench.SHIFT)
+    edges = alignment.reference_edges()
+    assert edges[1] - edges[0] == pytest.approx(TREF + alignment.SHIFT)
     assert edges[-1] - edges[1] == pytest.approx((len(edges) - 2) * TREF)
 
 
 def test_cycles_on_a_known_loop():
     print("measuring a synthetic run with a straight phase response")
     vectors, edges, phases, drifts, rings, pulls = known_loop()
-    indices, measured, corrections, ring_phases, measured_pulls, charges = align_bench.cycles(vectors, edges)
-    assert list(indices) == list(range(align_bench.FIRST_FB, len(edges) - 1))
+    indices, measured, corrections, ring_phases, measured_pulls, charges = alignment.cycles(vectors, edges)
+    assert list(indices) == list(range(alignment.FIRST_FB, len(edges) - 1))
     assert measured == pytest.approx(phases, abs=0.05e-12)
 
     # Slow ring before the step, fast after, nothing across it or after the last pulse
-    step = list(indices).index(align_bench.STEP_CYCLE)
+    step = list(indices).index(alignment.STEP_CYCLE)
     assert corrections[:step] == pytest.approx(drifts["slow"], abs=0.05e-12)
     assert drifts["slow"] > 0 > drifts["fast"]
     assert corrections[step + 1:-1] == pytest.approx(drifts["fast"], abs=0.05e-12)
@@ -150,11 +150,11 @@ def test_cycles_on_a_known_loop():
     assert charges[:-1] == pytest.approx(CURRENT * phases[:-1] + ZERO_CHARGE, abs=0.02e-15)
 
     # Both figures from the cycles
-    neutral, slope = align_bench.neutral_phase(measured, measured_pulls)
+    neutral, slope = alignment.neutral_phase(measured, measured_pulls)
     assert neutral == pytest.approx(NEUTRAL, abs=0.2e-12)
     assert slope == pytest.approx(1 / BETA - 1, rel=0.02)
-    assert align_bench.injection_beta(ring_phases, measured_pulls) == pytest.approx(BETA, rel=0.02)
-    charge, current = align_bench.zero_offset_charge(measured, charges)
+    assert alignment.injection_beta(ring_phases, measured_pulls) == pytest.approx(BETA, rel=0.02)
+    charge, current = alignment.zero_offset_charge(measured, charges)
     assert charge == pytest.approx(ZERO_CHARGE, abs=0.02e-15)
     assert current == pytest.approx(CURRENT, rel=1e-3)
 
@@ -163,28 +163,28 @@ def test_cycles_needs_every_vector():
     vectors, edges, *_ = known_loop()
     del vectors["v(fb)"]
     with pytest.raises(measure.MeasurementError):
-        align_bench.cycles(vectors, edges)
+        alignment.cycles(vectors, edges)
 
 
 @pytest.mark.parametrize("slip", [1, -1])
 def test_cycles_fails_a_divider_that_miscounts(slip):
     print("slipping fb by one ring period")
     vectors, edges, phases, *_ = known_loop()
-    refd = [edges[index] + REFD_DELAY for index in range(align_bench.FIRST_FB, len(edges) - 1)]
+    refd = [edges[index] + REFD_DELAY for index in range(alignment.FIRST_FB, len(edges) - 1)]
     fb = [moment + phase for moment, phase in zip(refd, phases)]
     fb[4:] = [moment + slip / TARGET for moment in fb[4:]]
     vectors["v(fb)"] = square(vectors["time"], fb, TREF / 2)
     with pytest.raises(measure.MeasurementError, match="divide"):
-        align_bench.cycles(vectors, edges)
+        alignment.cycles(vectors, edges)
 
 
 def test_cycles_fails_an_extra_fb_edge():
     vectors, edges, phases, *_ = known_loop()
-    refd = [edges[index] + REFD_DELAY for index in range(align_bench.FIRST_FB, len(edges) - 1)]
+    refd = [edges[index] + REFD_DELAY for index in range(alignment.FIRST_FB, len(edges) - 1)]
     fb = sorted([moment + phase for moment, phase in zip(refd, phases)] + [refd[3] + TREF / 3])
     vectors["v(fb)"] = square(vectors["time"], fb, TREF / 8)
     with pytest.raises(measure.MeasurementError, match="divide"):
-        align_bench.cycles(vectors, edges)
+        alignment.cycles(vectors, edges)
 
 
 def test_cycles_needs_the_whole_record():
@@ -192,14 +192,14 @@ def test_cycles_needs_the_whole_record():
     keep = vectors["time"] < edges[-3]
     short = {name: values[keep] for name, values in vectors.items()}
     with pytest.raises(measure.MeasurementError):
-        align_bench.cycles(short, edges)
+        alignment.cycles(short, edges)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_neutral_phase_in_either_order(order):
     pulls = np.array([-4, -1, 2, 6, 9]) * 1e-12
     phases = 5e-12 + 2.5 * pulls
-    neutral, slope = align_bench.neutral_phase(phases[order], pulls[order])
+    neutral, slope = alignment.neutral_phase(phases[order], pulls[order])
     assert neutral == pytest.approx(5e-12)
     assert slope == pytest.approx(2.5)
 
@@ -208,30 +208,30 @@ def test_neutral_phase_leaves_out_the_bent_part_and_gaps():
     pulls = np.array([30, 9, 6, 2, -1, np.nan]) * 1e-12
     phases = 5e-12 + 2.5 * pulls
     phases[0] = 40e-12
-    neutral, _ = align_bench.neutral_phase(phases, pulls)
+    neutral, _ = alignment.neutral_phase(phases, pulls)
     assert neutral == pytest.approx(5e-12)
 
 
 def test_neutral_phase_needs_a_spread_of_pulls():
     pulls = np.array([2, 3, 4, 5]) * 1e-12
     with pytest.raises(measure.MeasurementError):
-        align_bench.neutral_phase(5e-12 + 2.5 * pulls, pulls)
+        alignment.neutral_phase(5e-12 + 2.5 * pulls, pulls)
 
 
 def test_neutral_phase_rejects_fb_that_leads_with_the_pull():
     pulls = np.array([-4, -1, 2, 6]) * 1e-12
     with pytest.raises(measure.MeasurementError):
-        align_bench.neutral_phase(5e-12 - 2.5 * pulls, pulls)
+        alignment.neutral_phase(5e-12 - 2.5 * pulls, pulls)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_injection_beta_in_either_order(order):
     ring_phases = np.array([-55, -45, -38, -30, -25]) * 1e-12
     pulls = 0.35 * (ring_phases + 40e-12)
-    assert align_bench.injection_beta(ring_phases[order], pulls[order]) == pytest.approx(0.35)
-    assert align_bench.injection_beta(ring_phases[order], 2 * pulls[order]) == pytest.approx(0.7)
+    assert alignment.injection_beta(ring_phases[order], pulls[order]) == pytest.approx(0.35)
+    assert alignment.injection_beta(ring_phases[order], 2 * pulls[order]) == pytest.approx(0.7)
     with pytest.raises(measure.MeasurementError):
-        align_bench.injection_beta(ring_phases[order], -pulls[order])
+        alignment.injection_beta(ring_phases[order], -pulls[order])
 
 
 def ring_with_pulls(shifts, period=1 / TARGET):
@@ -253,7 +253,7 @@ def test_pulse_pulls_known_answer_and_sign():
     print("measuring the pulls of pulses that advance and retard a ring")
     shifts = [0.0, 8e-12, -5e-12, 16e-12, 0.0]
     crossings, pulses = ring_with_pulls(shifts)
-    centres, ring_phases, pulls = align_bench.pulse_pulls(crossings, pulses, 1 / TARGET)
+    centres, ring_phases, pulls = alignment.pulse_pulls(crossings, pulses, 1 / TARGET)
     assert pulls == pytest.approx(shifts[1:-1], abs=1e-15)
     assert centres == pytest.approx([0.5 * sum(pulse) for pulse in pulses[1:-1]])
     lead = -0.3 / TARGET
@@ -263,23 +263,23 @@ def test_pulse_pulls_known_answer_and_sign():
 def test_pulse_pulls_needs_free_edges():
     crossings, pulses = ring_with_pulls([0.0, 8e-12, 0.0])
     with pytest.raises(measure.MeasurementError):
-        align_bench.pulse_pulls(crossings[:3], pulses, 1 / TARGET)
+        alignment.pulse_pulls(crossings[:3], pulses, 1 / TARGET)
     with pytest.raises(measure.MeasurementError):
-        align_bench.pulse_pulls(crossings, pulses, 0.0)
+        alignment.pulse_pulls(crossings, pulses, 0.0)
 
 
 def test_line_fit_needs_spread_and_points():
     with pytest.raises(measure.MeasurementError):
-        align_bench.line_fit([1e-12, 2e-12, 3e-12], [1, 2, 3])
+        alignment.line_fit([1e-12, 2e-12, 3e-12], [1, 2, 3])
     with pytest.raises(measure.MeasurementError):
-        align_bench.line_fit([0, 20e-12], [1, 2])
+        alignment.line_fit([0, 20e-12], [1, 2])
 
 
 def test_zero_offset_charge_leaves_out_another_ring_edge():
     phases = np.array([-20, -5, 10, 30, 30 + 1e12 / TARGET]) * 1e-12
     charges = 420e-6 * phases - 2e-15
     charges[-1] = 0.0
-    charge, current = align_bench.zero_offset_charge(phases, charges)
+    charge, current = alignment.zero_offset_charge(phases, charges)
     assert charge == pytest.approx(-2e-15)
     assert current == pytest.approx(420e-6)
 
@@ -288,17 +288,17 @@ def test_zero_offset_charge_with_a_missing_cycle():
     phases = np.array([-20, -5, 10, 30]) * 1e-12
     charges = 420e-6 * phases - 2e-15
     charges[1] = np.nan
-    charge, current = align_bench.zero_offset_charge(phases, charges)
+    charge, current = alignment.zero_offset_charge(phases, charges)
     assert charge == pytest.approx(-2e-15)
     assert current == pytest.approx(420e-6)
 
 
 def test_probe_correction_takes_the_last_interval():
     vectors, _, _, drifts, *_ = known_loop()
-    assert align_bench.probe_correction(vectors) == pytest.approx(drifts["fast"], abs=0.05e-12)
+    assert alignment.probe_correction(vectors) == pytest.approx(drifts["fast"], abs=0.05e-12)
     del vectors["v(xcore.inj)"]
     with pytest.raises(measure.MeasurementError):
-        align_bench.probe_correction(vectors)
+        alignment.probe_correction(vectors)
 
 
 GAIN = 400e6
@@ -308,49 +308,49 @@ def test_next_control_speeds_up_a_slow_ring():
     print("stepping a slow and a fast ring toward zero correction")
     slope = N * GAIN / TARGET ** 2
     assert slope == pytest.approx(4.444e-9, rel=1e-3)
-    assert align_bench.next_control([(0.86, slope * 2e-3)], GAIN) == pytest.approx(0.862)
-    assert align_bench.next_control([(0.86, -slope * 1e-3)], GAIN) == pytest.approx(0.859)
+    assert alignment.next_control([(0.86, slope * 2e-3)], GAIN) == pytest.approx(0.862)
+    assert alignment.next_control([(0.86, -slope * 1e-3)], GAIN) == pytest.approx(0.859)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_next_control_solves_a_line(order):
     tried = [(0.80, 30e-12), (0.90, -10e-12)][order]
-    assert align_bench.next_control(tried, GAIN) == pytest.approx(0.875)
+    assert alignment.next_control(tried, GAIN) == pytest.approx(0.875)
     with pytest.raises(measure.MeasurementError):
-        align_bench.next_control([(0.80, 5e-12), (0.90, 5e-12)], GAIN)
+        alignment.next_control([(0.80, 5e-12), (0.90, 5e-12)], GAIN)
 
 
 @pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
 def test_measured_slope_from_two_probes(order):
     tried = [(0.80, 30e-12), (0.90, -10e-12)][order]
-    assert align_bench.measured_slope(tried, GAIN) == pytest.approx(0.4e-9)
-    assert align_bench.measured_slope(tried[:1], GAIN) == pytest.approx(N * GAIN / TARGET ** 2)
+    assert alignment.measured_slope(tried, GAIN) == pytest.approx(0.4e-9)
+    assert alignment.measured_slope(tried[:1], GAIN) == pytest.approx(N * GAIN / TARGET ** 2)
 
 
 def test_measured_slope_rejects_a_rising_correction_and_no_gain():
     with pytest.raises(measure.MeasurementError):
-        align_bench.measured_slope([(0.80, -10e-12), (0.90, 30e-12)], GAIN)
+        alignment.measured_slope([(0.80, -10e-12), (0.90, 30e-12)], GAIN)
     with pytest.raises(measure.MeasurementError):
-        align_bench.measured_slope([(0.85, 5e-12)], 0.0)
+        alignment.measured_slope([(0.85, 5e-12)], 0.0)
     with pytest.raises(measure.MeasurementError):
-        align_bench.measured_slope([(0.85, 5e-12)], float("nan"))
+        alignment.measured_slope([(0.85, 5e-12)], float("nan"))
 
 
 def test_plateau_controls_drift_the_ring_either_way():
     print("placing the plateaus for 6 ps a cycle at 4 ps/mV")
-    low, high = align_bench.plateau_controls(0.85, 4e-9, 6e-12)
+    low, high = alignment.plateau_controls(0.85, 4e-9, 6e-12)
     assert low == pytest.approx(0.8485)
     assert high == pytest.approx(0.8515)
     # The lower plateau runs the ring slow, so its correction is positive
     assert 4e-9 * (0.85 - low) == pytest.approx(6e-12)
     with pytest.raises(measure.MeasurementError):
-        align_bench.plateau_controls(0.85, -4e-9)
+        alignment.plateau_controls(0.85, -4e-9)
 
 
 def test_fold_keeps_small_phases_and_folds_whole_periods():
     period = 1 / TARGET
     phases = np.array([-40e-12, 12e-12, period - 40e-12, -2 * period + 12e-12])
-    assert align_bench.fold(phases) == pytest.approx([-40e-12, 12e-12, -40e-12, 12e-12], abs=1e-18)
+    assert alignment.fold(phases) == pytest.approx([-40e-12, 12e-12, -40e-12, 12e-12], abs=1e-18)
 
 
 class FakeSetting:
@@ -361,7 +361,7 @@ class FakeSetting:
 def test_pump_load_follows_the_analog_top():
     print("checking that the pump load comes after the analog top in the deck")
     preset = {"band": 2, "code": 4}
-    text = align_bench.alignment_deck(FakeSetting(), "", preset, [0.85, 0.86], "align")
+    text = alignment.alignment_deck(FakeSetting(), "", preset, [0.85, 0.86], "align")
     lines = text.splitlines()
     top = next(number for number, line in enumerate(lines) if line.startswith("xcore "))
     for name in ("xpbias ", "xpvtoi ", "vmeter "):
