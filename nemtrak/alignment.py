@@ -313,3 +313,38 @@ def plateau_controls(centre, slope, correction=PLATEAU_CORRECTION):
 def fold(phases, period=1 / TARGET):
     """Phases brought within half a ring period of zero"""
     return (np.asarray(phases, dtype=float) + period / 2) % period - period / 2
+
+
+def locked_control(controls, indices, phases, corrections, pulls, charges):
+    """Control voltage at which the locked loop holds the ring, from a run at two held voltages.
+
+    The locked loop holds fb where the pump's charge per cycle is zero, and there each pulse
+    must take back the ring's free-running correction. The line of fb against the pull gives
+    the pull at that phase, and the line of the correction against the control voltage through
+    the two plateaus gives the voltage at which the correction equals it. Returns the voltage
+    and the correction that the locked loop holds.
+    """
+    indices = np.asarray(indices)
+    phases = np.asarray(phases, dtype=float)
+    if np.any(np.abs(fold(phases) - phases) > 0.25 / TARGET):
+        raise measure.MeasurementError("fb lands whole ring periods from refd")
+    neutral, slope = neutral_phase(phases, pulls)
+
+    # The pump's first cycle after the PFD's release is left out
+    charge, current = zero_offset_charge(phases[1:], np.asarray(charges, dtype=float)[1:])
+    if not current > 0:
+        raise measure.MeasurementError(f"pump charge falls as fb lags ({current * 1e6:.3g} uA)")
+    held = (-charge / current - neutral) / slope
+
+    # Correction on each plateau, without the cycle that the step falls in
+    corrections = np.asarray(corrections, dtype=float)
+    plateaus = [corrections[(indices > FIRST_FB) & (indices <= STEP_CYCLE)],
+                corrections[indices > STEP_CYCLE + 1]]
+    if any(not np.any(np.isfinite(values)) for values in plateaus) or controls[1] == controls[0]:
+        raise measure.MeasurementError("no correction on one of the plateaus")
+    low, high = (float(np.nanmean(values)) for values in plateaus)
+    falling = (low - high) / (controls[1] - controls[0])
+    if not falling > 0:
+        raise measure.MeasurementError(f"the correction rises with the control voltage "
+                                       f"({falling * 1e9:.3g} ps/mV)")
+    return controls[0] + (low - held) / falling, held

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from nemtrak import measure, sensitivity
+from nemtrak import alignment, measure, sensitivity
 from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes, deck,
                            fixed_levels, free_run_corrections, level_sources, presets, pulse_train,
                            pwl_source)
@@ -15,6 +15,11 @@ REFERENCE_SHIFT = 200e-12
 INJECTION_CYCLES = 7
 CYCLES = 40
 LAST = 10
+# The record runs past the last judged cycle to hold the pulse that ends cycle 40
+TAIL = 1.5e-9
+SKIPPED_PERIODS = 3
+FIRST_CYCLES = (1, 5)
+DRIFT_CYCLES = ((31, 35), (36, 40))
 
 
 def release_cycle(settle):
@@ -33,7 +38,18 @@ def reference_edges(cycle):
             for index in range(cycle + CYCLES + 3)]
 
 
-def closed_loop(setting, preset):
+def locked_preset(setting, preset):
+    """Control voltage that the locked loop will hold, from an injection-only run of the analog
+    top at two held voltages either side of the free-running preset, and the correction there"""
+    core = alignment.pump_apart((setting.root / "build" / "nemtrak_core.spice").read_text())
+    controls = alignment.plateau_controls(preset["control"], alignment.correction_slope(preset["gain"]))
+    run(alignment.alignment_deck(setting, core, preset, controls, "detuning"), setting.folder, "detuning")
+    vectors = measure.read_vectors(setting.folder / "detuning.txt")
+    indices, phases, corrections, _, pulls, charges = alignment.cycles(vectors, alignment.reference_edges())
+    return alignment.locked_control(controls, indices, phases, corrections, pulls, charges)
+
+
+def closed_loop(setting, preset, control):
     """40 reference cycles after the loop closes, from a reference shifted 200 ps.
 
     div_hold falls in the middle of a reference cycle. tspc_div releases the divider on the
@@ -49,10 +65,9 @@ def closed_loop(setting, preset):
     sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
     sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
     sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle), TREF / 2)
-    control = preset["control"]
     body = f".ic v(vctrl)={control:.5f} v(xcore.xlf.rcap)={control:.5f} v(xcore.xlf.rmid)={control:.5f}\n"
     analysis = (
-        f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\n"
+        f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
         "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
         "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
     )
@@ -65,7 +80,8 @@ def closed_loop(setting, preset):
 def measure_loop(path, release, stop):
     vectors = measure.read_vectors(path)
     time = vectors["time"]
-    stop = min(stop, time[-1])
+    if time[-1] < stop:
+        raise measure.MeasurementError(f"record ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
     start, stop = measure.window_of_last_cycles(stop, TREF, LAST)
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
     output = vectors["v(clk_out)"]
@@ -90,7 +106,8 @@ def measure_loop(path, release, stop):
     if before.size == 0:
         raise measure.MeasurementError("no free-running ring periods before the release")
     free_period = 1 / TARGET + before[-1] / N
-    result["start_error_ppm"] = measure.frequency_error_ppm(1 / free_period, TARGET)
+    result["freerun_before_release_ppm"] = measure.frequency_error_ppm(1 / free_period, TARGET)
+    result.update(settling_figures(vectors, half, release))
     last = corrections[(starts >= start) & (starts < stop)]
     if last.size < LAST - 1:
         raise measure.MeasurementError(f"{last.size} injection intervals in the last {LAST} cycles")
@@ -104,7 +121,45 @@ def measure_loop(path, release, stop):
         raise measure.MeasurementError("no fb edge after the divider's release")
     result["first_fb_error_ps"] = -measure.phase_errors(first[:1], refd)[0] * 1e12
     result["pfd_offset_ps"] = float(np.mean(errors[refd >= start])) * 1e12
+
+    # Control voltage at the start and where the loop holds it
+    result["vctrl_start_v"] = float(vectors["v(vctrl)"][0])
+    inside = (time >= start) & (time <= stop)
+    result["vctrl_locked_v"] = float(np.trapezoid(vectors["v(vctrl)"][inside], time[inside]) /
+                                     (time[inside][-1] - time[inside][0]))
+
+    # Output edges by their place in the reference cycle
+    # Take the reference edge that ends cycle 40 too, from the record's tail
+    whole = measure.in_window(measure.crossings(time, vectors["v(ref)"], half), start, stop + TAIL)
+    tie = measure.tie_by_position(whole, measure.in_window(measure.crossings(time, output, half), start),
+                                  1 / TARGET, N)
+    for position, value in enumerate(tie):
+        result[f"tie_position_{position:02d}_ps"] = value * 1e12
+    result["tie_position_pp_ps"] = float(np.ptp(tie)) * 1e12
     return result
+
+
+def settling_figures(vectors, half, release):
+    """The ring's free-running error after the loop closes: its change between cycles 31 to 35
+    and 36 to 40, and its start, cycles 1 to 5, against cycles 36 to 40"""
+    for name in ("time", "v(xcore.ringp)", "v(xcore.ringn)", "v(xcore.inj)"):
+        if name not in vectors:
+            raise measure.MeasurementError(f"record has no {name}")
+    time = vectors["time"]
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    stops, errors = measure.free_running_errors(ring, pulses, 1 / TARGET, skip=SKIPPED_PERIODS)
+    first, earlier, later = (measure.cycle_mean(stops, errors, release, TREF, *cycles)
+                             for cycles in (FIRST_CYCLES,) + DRIFT_CYCLES)
+    # Print magnitudes for the rows, because a lone max passes a negative value
+    return {
+        "freerun_first_ppm": first,
+        "freerun_last_ppm": later,
+        "freerun_drift_ppm": abs(later - earlier),
+        "freerun_drift_signed_ppm": later - earlier,
+        "start_error_ppm": abs(first - later),
+        "start_error_signed_ppm": first - later,
+    }
 
 
 def main():
@@ -118,7 +173,13 @@ def main():
         print(f"kvco_mhz_per_v = {preset['gain'] / 1e6:.1f}")
         print(f"preset_settle_ns = {preset['settle'] * 1e9:.1f}")
         print(f"preset_cpu_min = {cpu_minutes():.2f}", flush=True)
-        result = closed_loop(setting, preset)
+        control, held = locked_preset(setting, preset)
+        print(f"vctrl_preset_v = {control:.5f}")
+        print(f"detuning_mv = {(control - preset['control']) * 1e3:.4g}")
+        print(f"detuning_correction_ps = {held * 1e12:.4g}")
+        print(f"detuning_cpu_min = {cpu_minutes():.2f}", flush=True)
+        result = closed_loop(setting, preset, control)
+        result["preset_offset_mv"] = (control - result["vctrl_locked_v"]) * 1e3
     except (SimulationError, measure.MeasurementError, sensitivity.SensitivityError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -349,3 +349,69 @@ def phase_drift(reference_edges, output_edges):
     errors = phase_errors(reference_edges, output_edges)
     slope = np.polyfit(reference_edges - reference_edges[0], errors, 1)[0]
     return float(slope * (reference_edges[-1] - reference_edges[0]))
+
+
+# Free-running error of an injected ring
+
+def free_running_errors(edges, pulses, period, skip=3, guard=None):
+    """Return the end of each pulse and the ring's free-running frequency error after it, in ppm.
+
+    The periods between successive pulses are taken without the first skip periods after a
+    pulse, which the pulse still disturbs, and without edges within guard of the next pulse.
+    The error is positive when the ring runs fast.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    guard = period if guard is None else guard
+    if not period > 0 or skip < 0 or guard < 0:
+        raise MeasurementError("free-running error needs a positive period")
+    stops, errors = [], []
+    for (_, stop), (following, _) in zip(pulses, pulses[1:]):
+        free = edges[(edges > stop) & (edges < following - guard)][skip:]
+        if free.size < 3:
+            continue
+        mean_period = (free[-1] - free[0]) / (free.size - 1)
+        stops.append(stop)
+        errors.append((period / mean_period - 1.0) * 1e6)
+    if not errors:
+        raise MeasurementError(f"no interval between pulses holds two periods after skipping {skip}")
+    return np.array(stops), np.array(errors)
+
+
+def cycle_mean(times, values, origin, reference_period, first, last):
+    """Mean of the values whose times fall in reference cycles first to last after origin.
+
+    Cycle k runs from origin + (k - 1) periods to origin + k periods. Every cycle must hold one
+    value at least.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or not reference_period > 0 or not 1 <= first <= last:
+        raise MeasurementError("cycle mean needs matching times and values and cycles from 1")
+    cycle = np.floor((times - origin) / reference_period).astype(int) + 1
+    chosen = (cycle >= first) & (cycle <= last)
+    missing = sorted(set(range(first, last + 1)) - set(cycle[chosen].tolist()))
+    if missing:
+        raise MeasurementError(f"no value in reference cycles {missing}")
+    return float(np.mean(values[chosen]))
+
+
+def tie_by_position(reference_edges, output_edges, period, multiplier):
+    """Mean time interval error of the output edges by their position in the reference cycle.
+
+    Position 0 is the first output edge after each reference edge. The output's edges in each
+    whole reference cycle are compared with an ideal clock of the given period whose phase is
+    fitted over all of them, so only the pattern that repeats every reference cycle is left.
+    """
+    reference_edges = np.sort(np.asarray(reference_edges, dtype=float))
+    output_edges = np.sort(np.asarray(output_edges, dtype=float))
+    if reference_edges.size < 2 or not period > 0 or multiplier < 1:
+        raise MeasurementError("TIE by position needs two reference edges and a positive period")
+    rows = []
+    for start, stop in zip(reference_edges, reference_edges[1:]):
+        inside = output_edges[(output_edges >= start) & (output_edges < stop)]
+        if inside.size != multiplier:
+            raise MeasurementError(f"{inside.size} output edges in a reference cycle, expected {multiplier}")
+        rows.append(inside)
+    edges = np.concatenate(rows)
+    tie = time_interval_error(edges, period)
+    return tie.reshape(len(rows), multiplier).mean(axis=0)

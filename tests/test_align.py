@@ -368,3 +368,50 @@ def test_pump_load_follows_the_analog_top():
         assert next(number for number, line in enumerate(lines) if line.startswith(name)) > top
     assert "vband_t1 band_t1 0 {1*vdd}" in lines and "vband_t2 band_t2 0 {0*vdd}" in lines
     assert "vdac_t3 dac_t3 0 {1*vdd}" in lines and "vdac_t4 dac_t4 0 {0*vdd}" in lines
+
+
+# Control voltage that the locked loop holds
+
+def plateau_run(low=3e-12, high=-3e-12, neutral=7e-12, slope=2.5, zero_charge_phase=12e-12, current=430e-6):
+    """Per-cycle figures of an injection-only run with known lines"""
+    indices = np.arange(alignment.FIRST_FB, alignment.LAST_EDGE)
+    pulls = np.linspace(-6e-12, 8e-12, indices.size)
+    phases = neutral + slope * pulls
+    charges = current * (phases - zero_charge_phase)
+    corrections = np.where(indices <= alignment.STEP_CYCLE, low, high)
+    corrections[(indices == alignment.FIRST_FB) | (indices == alignment.STEP_CYCLE)] = np.nan
+    return indices, phases, corrections, pulls, charges
+
+
+def test_locked_control_from_two_plateaus():
+    print("solving the locked control voltage from two plateaus")
+    indices, phases, corrections, pulls, charges = plateau_run()
+    control, held = alignment.locked_control([0.86, 0.864], indices, phases, corrections, pulls, charges)
+    assert held == pytest.approx(2e-12, rel=1e-6)
+    assert control == pytest.approx(0.86 + 1e-12 / 1.5e-9, rel=1e-9)
+
+
+def test_locked_control_follows_the_pump_offset():
+    indices, phases, corrections, pulls, charges = plateau_run(zero_charge_phase=2e-12)
+    control, held = alignment.locked_control([0.86, 0.864], indices, phases, corrections, pulls, charges)
+    assert held == pytest.approx(-2e-12, rel=1e-6)
+    assert control == pytest.approx(0.86 + 5e-12 / 1.5e-9, rel=1e-9)
+
+
+def test_locked_control_rejects_a_correction_that_rises():
+    indices, phases, corrections, pulls, charges = plateau_run(low=-3e-12, high=3e-12)
+    with pytest.raises(measure.MeasurementError):
+        alignment.locked_control([0.86, 0.864], indices, phases, corrections, pulls, charges)
+
+
+def test_locked_control_rejects_a_pump_of_the_wrong_sign():
+    indices, phases, corrections, pulls, charges = plateau_run(current=-430e-6)
+    with pytest.raises(measure.MeasurementError):
+        alignment.locked_control([0.86, 0.864], indices, phases, corrections, pulls, charges)
+
+
+def test_locked_control_needs_both_plateaus():
+    indices, phases, corrections, pulls, charges = plateau_run()
+    corrections[indices > alignment.STEP_CYCLE] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        alignment.locked_control([0.86, 0.864], indices, phases, corrections, pulls, charges)

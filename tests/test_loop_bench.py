@@ -1,8 +1,9 @@
 """Analog-top decks, presets and the loop bench's reference timing"""
 
+import numpy as np
 import pytest
 
-from nemtrak import decks, loop_bench
+from nemtrak import decks, loop_bench, measure
 from nemtrak.spice import SimulationError
 
 CORE = """** analog top
@@ -80,3 +81,53 @@ def test_stepped_bits_follow_the_codes():
     assert len(lines) == 7
     assert lines[2].startswith("vdac_t2 dac_t2 0 pwl(0 {1*vdd} 3.0000e-08 {1*vdd}")
     assert lines[3].endswith("3.0000e-08 {1*vdd} 3.0100e-08 {0*vdd})")
+
+
+def injected_record(errors_ppm, release, step=2e-12):
+    """Waveforms of a ring whose free-running error in reference cycle k after release is
+    errors_ppm[k - 1], with a pulse on inj at each reference edge and the three periods after
+    it stretched by 15 ps"""
+    period = 1 / loop_bench.TARGET
+    pulses = release - loop_bench.TREF + 0.4e-9 + loop_bench.TREF * np.arange(len(errors_ppm) + 2)
+    edges = []
+    for pulse, error in zip(pulses, [errors_ppm[0]] + list(errors_ppm) + [errors_ppm[-1]]):
+        free = period / (1 + error * 1e-6)
+        periods = [period + 15e-12] * 3 + [free] * 12
+        edges.extend(pulse + 0.2 * period + np.concatenate(([0.0], np.cumsum(periods))))
+    times = np.arange(pulses[0] - 1e-9, edges[-1] - 1e-10, step)
+    phase = np.interp(times, edges, np.arange(len(edges)), left=-1, right=len(edges))
+    inj = np.zeros_like(times)
+    for pulse in pulses:
+        inj[(times > pulse - 50e-12) & (times < pulse + 50e-12)] = 1.8
+    return {"time": times, "v(xcore.ringp)": 0.2 * np.sin(2 * np.pi * phase),
+            "v(xcore.ringn)": -0.2 * np.sin(2 * np.pi * phase), "v(xcore.inj)": inj}
+
+
+def test_settling_figures_of_a_drifting_ring():
+    print("reading drift and start error from a ring whose error falls 2 ppm a cycle")
+    release = 100e-9
+    errors = 300.0 - 2.0 * np.arange(1, 41)
+    figures = loop_bench.settling_figures(injected_record(errors, release), 0.9, release)
+    assert figures["freerun_drift_signed_ppm"] == pytest.approx(-10.0, abs=0.5)
+    assert figures["freerun_drift_ppm"] == pytest.approx(10.0, abs=0.5)
+    assert figures["start_error_signed_ppm"] == pytest.approx(70.0, abs=0.5)
+    assert figures["freerun_last_ppm"] == pytest.approx(300.0 - 76.0, abs=2.0)
+
+
+def test_settling_figures_of_a_rising_ring():
+    release = 100e-9
+    errors = -100.0 + 4.0 * np.arange(1, 41)
+    figures = loop_bench.settling_figures(injected_record(errors, release), 0.9, release)
+    assert figures["freerun_drift_signed_ppm"] == pytest.approx(20.0, abs=0.5)
+    assert figures["start_error_signed_ppm"] == pytest.approx(-140.0, abs=0.5)
+    assert figures["start_error_ppm"] == pytest.approx(140.0, abs=0.5)
+
+
+def test_settling_figures_fail_on_a_short_record():
+    release = 100e-9
+    vectors = injected_record(np.zeros(40), release)
+    short = vectors["time"] < release + 37 * loop_bench.TREF
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.settling_figures({name: values[short] for name, values in vectors.items()}, 0.9, release)
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.settling_figures({"time": vectors["time"]}, 0.9, release)

@@ -270,3 +270,91 @@ def test_whole_cycle_frequency_ignores_repeating_pattern():
 def test_whole_cycle_frequency_needs_a_cycle():
     with pytest.raises(measure.MeasurementError):
         measure.whole_cycle_frequency(np.arange(10) * 1e-9, 16)
+
+
+# Free-running error between injection pulses
+
+def injected_ring(errors_ppm, period=1 / 1.2e9, multiplier=16, disturbed=3, kick=20 * PS):
+    """Ring edges and pulses for reference cycles whose free-running error is given in ppm.
+
+    The first disturbed periods after each pulse are stretched by kick, as a pulse's pull would.
+    """
+    edges, pulses = [], []
+    time = 0.0
+    for error in errors_ppm:
+        pulses.append((time - 60 * PS, time + 60 * PS))
+        free = period / (1 + error * 1e-6)
+        for index in range(multiplier):
+            time += free + (kick if index < disturbed else 0.0)
+            edges.append(time)
+        time = edges[-1] + 0.4 * free
+    pulses.append((time - 60 * PS, time + 60 * PS))
+    return np.array(edges), pulses
+
+
+def test_free_running_error_skips_the_disturbed_periods():
+    print("reading the free-running error of an injected ring")
+    edges, pulses = injected_ring([100.0, -250.0, 40.0])
+    stops, errors = measure.free_running_errors(edges, pulses, 1 / 1.2e9)
+    assert stops.size == 3
+    np.testing.assert_allclose(errors, [100.0, -250.0, 40.0], atol=0.5)
+
+
+def test_free_running_error_sees_the_pull_without_skipping():
+    edges, pulses = injected_ring([0.0, 0.0])
+    _, errors = measure.free_running_errors(edges, pulses, 1 / 1.2e9, skip=0)
+    assert np.all(errors < -1000)
+
+
+def test_free_running_error_needs_free_periods():
+    edges, pulses = injected_ring([0.0, 0.0], multiplier=4)
+    with pytest.raises(MeasurementError):
+        measure.free_running_errors(edges, pulses, 1 / 1.2e9)
+    with pytest.raises(MeasurementError):
+        measure.free_running_errors(edges, pulses, 0.0)
+
+
+def test_cycle_mean_takes_the_named_cycles():
+    period = 1 / 75e6
+    times = 5 * NS + period * (np.arange(40) + 0.3)
+    values = np.arange(1.0, 41.0)
+    assert measure.cycle_mean(times, values, 5 * NS, period, 36, 40) == pytest.approx(38.0)
+    assert measure.cycle_mean(times, values, 5 * NS, period, 1, 5) == pytest.approx(3.0)
+    assert measure.cycle_mean(times, values, 5 * NS, period, 31, 35) == pytest.approx(33.0)
+
+
+def test_cycle_mean_fails_on_a_missing_cycle():
+    period = 1 / 75e6
+    times = period * (np.arange(40) + 0.3)
+    with pytest.raises(MeasurementError):
+        measure.cycle_mean(np.delete(times, 37), np.ones(39), 0.0, period, 36, 40)
+    with pytest.raises(MeasurementError):
+        measure.cycle_mean(times, np.ones(39), 0.0, period, 36, 40)
+
+
+# Time interval error by position in the reference cycle
+
+@pytest.mark.parametrize("position", [0, 7, 15])
+def test_tie_by_position_finds_the_early_edge(position):
+    print(f"placing a 6 ps early edge at position {position}")
+    period = 1 / 1.2e9
+    multiplier = 16
+    reference = 1 * NS + np.arange(11) * multiplier * period
+    output = []
+    for start in reference[:-1]:
+        edges = start + 10 * PS + period * np.arange(multiplier)
+        edges[position] -= 6 * PS
+        output.extend(edges)
+    tie = measure.tie_by_position(reference, output, period, multiplier)
+    assert tie.size == multiplier
+    assert np.argmin(tie) == position
+    assert tie.max() - tie.min() == pytest.approx(6 * PS, rel=1e-6)
+    assert tie[position] == pytest.approx(-6 * PS * (1 - 1 / multiplier), rel=1e-6)
+
+
+def test_tie_by_position_fails_on_a_miscount():
+    period = 1 / 1.2e9
+    reference = np.arange(3) * 16 * period
+    output = np.delete(np.arange(32) * period + 5 * PS, 20)
+    with pytest.raises(MeasurementError):
+        measure.tie_by_position(reference, output, period, 16)
