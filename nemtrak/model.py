@@ -68,3 +68,35 @@ class Blocks:
     bias_startup: float
     fref: float = FREF
     notes: dict = field(default_factory=dict)
+
+
+class ModelError(ValueError):
+    pass
+
+
+# Functions that the model bench and the controller work call
+
+def operating_point(blocks, n, code=None):
+    """Band at the preset nearest n * fref in log, the control voltage and ring gain there"""
+    raise NotImplementedError
+
+
+def beta(blocks, frequency):
+    """Injection strength: minus the phase response's slope at its stable zero"""
+    raise NotImplementedError
+
+
+def tracking_loop(blocks, n, gear="tracking", injection=True, code=None):
+    """Bandwidth, phase margin and crossover of the linear tracking loop"""
+    raise NotImplementedError
+
+
+def pull_in_cycles(blocks, n, offset=5e-3, cycles=300, tolerance=2e-12, code=None):
+    """Reference cycles until fb minus refd stays within tolerance of its final value"""
+    raise NotImplementedError
+
+
+def simulate(blocks, n, cycles, control=None, phase=0.0, steps=None, *, bottom=None, injection=True,
+             gear="tracking", band=None, code=None, pump=True, dividing=True, disturbance=None):
+    """Edge-by-edge run, per reference cycle"""
+    raise NotImplementedError
