@@ -562,8 +562,9 @@ def pull_in_cycles(blocks, n, offset=5e-3, cycles=300, tolerance=SETTLE_BAND, co
     with the ring on its ideal edge and both filter nodes offset volts above the operating
     point's control. The result is the first reference cycle, counted from 0, from which fb
     minus refd stays within tolerance of its final value, the mean over the last 10 cycles.
-    A run whose ring slips a cycle (lateness beyond half a ring period), whose divider stops
-    dividing or which does not hold the tolerance over its last 50 cycles raises ModelError.
+    A run raises ModelError when its ring slips a cycle (lateness beyond half a ring period),
+    its divider stops dividing, or fb minus refd still moves by more than a tenth of the
+    tolerance over the last 50 cycles.
     """
     point = operating_point(blocks, n, code)
     run = simulate(blocks, n, cycles, control=point["control"] + offset, code=code)
@@ -573,8 +574,8 @@ def pull_in_cycles(blocks, n, offset=5e-3, cycles=300, tolerance=SETTLE_BAND, co
         raise ModelError("the divider stops dividing in the pull-in")
     feedback = run["feedback"]
     final = np.mean(feedback[-FINAL_CYCLES:])
-    outside = np.flatnonzero(np.abs(feedback - final) > tolerance)
-    settled = 0 if outside.size == 0 else int(outside[-1]) + 1
-    if settled > cycles - HELD_CYCLES:
+    tail = feedback[-HELD_CYCLES:]
+    if tail.max() - tail.min() > 0.1 * tolerance:
         raise ModelError(f"the pull-in from {offset * 1e3:.1f} mV has not settled in {cycles} cycles")
-    return settled
+    outside = np.flatnonzero(np.abs(feedback - final) > tolerance)
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
