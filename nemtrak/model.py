@@ -113,6 +113,7 @@ def _rising(value, name, least=2):
 
 def check_blocks(blocks):
     """Raise ModelError on a fitted block that the model cannot use"""
+    # Check the ring
     ring = blocks.ring
     controls = _rising(ring.controls, "ring controls")
     bands = _positive(ring.bands, "ring bands")
@@ -127,14 +128,14 @@ def check_blocks(blocks):
     if not _finite(ring.settle, "ring settling") >= 0:
         raise ModelError("ring settling time is negative")
 
-    # Injection
+    # Check the injection
     frequencies = _rising(blocks.injection.frequencies, "injection frequencies", least=1)
     coefficients = _finite(blocks.injection.coefficients, "injection coefficients")
     if coefficients.ndim != 2 or coefficients.shape[0] != frequencies.size or coefficients.shape[1] % 2 != 1 \
             or coefficients.shape[1] < 3:
         raise ModelError(f"injection coefficients have shape {coefficients.shape}")
 
-    # Divider
+    # Check the divider
     divider = blocks.divider
     points = _rising(divider.frequencies, "divider frequencies", least=1).size
     for name in ("downward", "upward"):
@@ -151,7 +152,7 @@ def check_blocks(blocks):
         raise ModelError("divider stretch must be positive or infinite")
     _positive(divider.swing, "divider swing")
 
-    # Pump and filter
+    # Check the pump and filter
     pump = blocks.pump
     for name, values in (("up", pump.up), ("down", pump.down), ("standing", pump.standing)):
         if len(values) != len(GEARS):
@@ -190,7 +191,7 @@ def frequency_scale(ring, code=None, held=False):
     if code != ring.reference_code and code not in ring.code_shift:
         raise ModelError(f"no ring frequency shift is known for code {code}")
     shift = ring.code_shift.get(code, 0.0) if code != ring.reference_code else 0.0
-    return (1 + shift) * (1 + ring.hold_shift if held else 1.0)
+    return (1 + shift) * ((1 + ring.hold_shift) if held else 1.0)
 
 
 def _on_curve(curve, controls):
@@ -246,7 +247,7 @@ def response_coefficients(injection, frequency):
 
 
 def jump(coefficients, phase):
-    """Phase jump in ring cycles (positive advances the ring) of a pulse at phase cycles after the ring's crossing"""
+    """Jump in ring cycles (positive advances the ring) of a pulse phase cycles after the ring's crossing"""
     return evaluate_response(coefficients, np.atleast_1d(phase))[0]
 
 
@@ -276,6 +277,7 @@ def held_lateness(blocks, n, drift):
 
     Raises ModelError when the drift lies outside the injection's lock range.
     """
+    check_blocks(blocks)
     period = 1 / (_multiplier(n) * blocks.fref)
     coefficients = response_coefficients(blocks.injection, n * blocks.fref)
     lock = lock_phase(coefficients)
@@ -319,6 +321,7 @@ def divided_edges(blocks, code, frequency, duration, dividing=True, released=Fal
     first period to its stretch in ring periods, and below its curve it runs at its own
     free-running frequency whatever the ring does.
     """
+    check_blocks(blocks)
     divider = blocks.divider
     dividing = divides(divider, code, frequency, dividing, swing)
     start = 0.5 / frequency
@@ -388,7 +391,8 @@ def transition_and_integral(matrix, interval):
 
 
 def charge_response(blocks, gear, cycles):
-    """g_m: integral of vctrl over reference cycle m after a unit charge on vctrl at the start of cycle 0 (V s/C)"""
+    """g_m, the integral of vctrl over cycle m after a unit charge on vctrl at the start of cycle 0 (V s/C)"""
+    check_blocks(blocks)
     step, area = transition_and_integral(filter_matrix(blocks, gear)[:2, :2], 1 / blocks.fref)
     state = np.array([1 / blocks.filter.c2, 0.0])
     response = []
@@ -400,6 +404,7 @@ def charge_response(blocks, gear, cycles):
 
 def standby_drift(blocks, duration):
     """Change of vctrl over a standby of duration, with the pump off and the filter floating"""
+    check_blocks(blocks)
     return blocks.pump.leakage * duration / (blocks.filter.c1 + blocks.filter.c2)
 
 
@@ -440,7 +445,7 @@ def tracking_loop(blocks, n, gear="tracking", injection=True, code=None):
     phase = np.unwrap(np.angle(values))
     phase -= 2 * np.pi * np.ceil(phase[0] / (2 * np.pi))
 
-    # Crossovers and their margins
+    # Find each crossover and its margin
     crossings = np.flatnonzero(np.diff(np.sign(magnitude - 1)) != 0)
     if crossings.size == 0:
         raise ModelError(f"|L| never crosses 1 below {blocks.fref / 2e6:.1f} MHz")
@@ -452,7 +457,7 @@ def tracking_loop(blocks, n, gear="tracking", injection=True, code=None):
         margins.append((180 + np.degrees(angle), crossover))
     margin, crossover = min(margins)
 
-    # First fall of the closed loop below -3 dB
+    # Find the closed loop's first fall below -3 dB
     level = 1 / np.sqrt(2)
     below = np.flatnonzero(closed < level)
     if below.size == 0 or below[0] == 0:
@@ -477,6 +482,82 @@ def _wrapped(error, interval):
     return (error + 0.5 * interval) % interval - 0.5 * interval
 
 
+@dataclass
+class LoopState:
+    """The loop at a reference edge, before the pulse"""
+    lateness: float
+    control: float
+    bottom: float
+    dividing: bool = True
+    slip: float = 0.0
+    free_error: float = 0.0
+
+
+class Loop:
+    """The fitted blocks at one N, band, code and gear, stepped one reference edge at a time"""
+
+    def __init__(self, blocks, n, band=None, code=None, gear="tracking"):
+        point = operating_point(blocks, n, code)
+        self.blocks = blocks
+        self.n = n
+        self.point = point
+        self.band = point["band"] if band is None else band
+        self.code = blocks.ring.reference_code if code is None else code
+        self.gear = gear
+        self.index = gear_index(gear)
+        self.period = 1 / point["frequency"]
+        self.curve = band_curve(blocks.ring, self.band)
+        self.scale = frequency_scale(blocks.ring, self.code)
+        self.coefficients = response_coefficients(blocks.injection, point["frequency"])
+        self.lock = lock_phase(self.coefficients)
+        self.matrix = filter_matrix(blocks, gear)
+        self.nodes, self.weights = np.polynomial.legendre.leggauss(GAUSS_POINTS)
+        self.transitions = {}
+
+    def transition(self, interval):
+        """Filter transition over the interval and to each Gauss point inside it"""
+        if interval not in self.transitions:
+            inside = [expm(self.matrix * 0.5 * interval * (1 + node)) for node in self.nodes]
+            self.transitions[interval] = (expm(self.matrix * interval), np.array(inside))
+        return self.transitions[interval]
+
+    def edge(self, state, interval, injection=True, pump=True, disturbance=0.0):
+        """Advance the state over one reference edge and the interval after it, and return
+        fb minus refd, the pulse's correction, the pump's charge and the ring's mean frequency"""
+        blocks, period = self.blocks, self.period
+
+        # Compare fb with refd
+        feedback = state.lateness + blocks.alignment + state.slip if state.dividing else state.free_error
+        charge = pump_charge(blocks, self.gear, feedback) if pump else 0.0
+        current = blocks.pump.standing[self.index] if pump else blocks.pump.leakage
+        levels = np.array([state.control + charge / blocks.filter.c2, state.bottom, current])
+
+        # Pull the ring toward the pulse
+        correction = jump(self.coefficients, self.lock - state.lateness / period)[0] * period if injection else 0.0
+        state.lateness -= correction
+
+        # Run the ring free to the next edge on the filter's exact trajectory
+        step, inside = self.transition(interval)
+        turns = 0.5 * interval * self.weights @ _on_curve(self.curve, inside[:, 0, :] @ levels) * self.scale
+        state.lateness += (self.n - turns) * period + disturbance
+        state.control, state.bottom, _ = step @ levels
+        frequency = turns / interval
+
+        # Divide, or run free below the curve and come back a whole number of ring periods off
+        dividing = divides(blocks.divider, self.code, frequency, state.dividing)
+        if state.dividing and not dividing:
+            state.free_error = feedback
+        if not state.dividing and dividing:
+            state.slip = period * np.round((state.free_error - state.lateness - blocks.alignment) / period)
+        if not dividing:
+            free_period = (self.n // 2) / blocks.divider.free_running[self.code]
+            if not np.isfinite(free_period):
+                raise ModelError(f"code {self.code} fails and has no free-running frequency")
+            state.free_error = _wrapped(state.free_error + free_period - interval, 1 / blocks.fref)
+        state.dividing = dividing
+        return {"feedback": feedback, "correction": correction, "charge": charge, "frequency": frequency}
+
+
 def simulate(blocks, n, cycles, control=None, phase=0.0, steps=None, *, bottom=None, injection=True,
              gear="tracking", band=None, code=None, pump=True, dividing=True, disturbance=None):
     """Run the loop edge by edge for cycles reference cycles.
@@ -487,71 +568,27 @@ def simulate(blocks, n, cycles, control=None, phase=0.0, steps=None, *, bottom=N
     lateness in each cycle. With the pump off the filter takes the standby leakage.
     Returns arrays with one value a cycle, taken at the reference edge before the pulse.
     """
-    point = operating_point(blocks, n, code)
-    band = point["band"] if band is None else band
-    code = blocks.ring.reference_code if code is None else code
-    control = point["control"] if control is None else control
-    bottom = control if bottom is None else bottom
+    loop = Loop(blocks, n, band, code, gear)
+    control = loop.point["control"] if control is None else control
+    state = LoopState(float(phase), control, control if bottom is None else bottom, dividing)
     disturbance = np.zeros(cycles) if disturbance is None else _finite(disturbance, "disturbance")
     if disturbance.shape != (cycles,):
         raise ModelError("disturbance needs one value a cycle")
-    index = gear_index(gear)
-    period = 1 / point["frequency"]
     reference = 1 / blocks.fref
     delays = reference_delays(cycles + 1, steps)
-    curve = band_curve(blocks.ring, band)
-    scale = frequency_scale(blocks.ring, code)
-    coefficients = response_coefficients(blocks.injection, point["frequency"])
-    lock = lock_phase(coefficients)
-    matrix = filter_matrix(blocks, gear)
-    nodes, weights = np.polynomial.legendre.leggauss(GAUSS_POINTS)
-    transitions = {}
 
-    current = blocks.pump.standing[index] if pump else blocks.pump.leakage
-    state = np.array([control, bottom, current])
-    lateness = float(phase)
-    slip = free_error = 0.0
-    names = ("time", "phase_error", "feedback", "control", "bottom", "correction", "charge", "frequency",
-             "dividing")
-    record = {name: [] for name in names}
+    record = {name: [] for name in ("time", "phase_error", "control", "bottom", "feedback", "correction",
+                                    "charge", "frequency", "dividing")}
     for cycle in range(cycles):
+        record["time"].append(cycle * reference + delays[cycle])
+        record["phase_error"].append(state.lateness)
+        record["control"].append(state.control)
+        record["bottom"].append(state.bottom)
         interval = reference + delays[cycle + 1] - delays[cycle]
-
-        # Compare fb with refd
-        feedback = lateness + blocks.alignment + slip if dividing else free_error
-        charge = pump_charge(blocks, gear, feedback) if pump else 0.0
-        row = [cycle * reference + delays[cycle], lateness, feedback, state[0], state[1]]
-        state[0] += charge / blocks.filter.c2
-
-        # Pull the ring toward the pulse
-        correction = jump(coefficients, lock - lateness / period)[0] * period if injection else 0.0
-        lateness -= correction
-
-        # Run the ring free to the next edge on the filter's exact trajectory
-        if interval not in transitions:
-            inside = [expm(matrix * 0.5 * interval * (1 + node)) for node in nodes]
-            transitions[interval] = (expm(matrix * interval), np.array(inside))
-        step, inside = transitions[interval]
-        levels = inside[:, 0, :] @ state
-        turns = 0.5 * interval * weights @ _on_curve(curve, levels) * scale
-        lateness += (n - turns) * period + disturbance[cycle]
-        state = step @ state
-        frequency = turns / interval
-
-        # Divide, or run free below the curve and come back a whole number of ring periods off
-        now = divides(blocks.divider, code, frequency, dividing)
-        if dividing and not now:
-            free_error = feedback
-        if not dividing and now:
-            slip = period * np.round((free_error - lateness - blocks.alignment) / period)
-        if not now:
-            free_period = (n // 2) / blocks.divider.free_running[code]
-            if not np.isfinite(free_period):
-                raise ModelError(f"code {code} fails and has no free-running frequency")
-            free_error = _wrapped(free_error + free_period - interval, reference)
-        dividing = now
-        for name, value in zip(names, row + [correction, charge, frequency, dividing]):
+        values = loop.edge(state, interval, injection, pump, disturbance[cycle])
+        for name, value in values.items():
             record[name].append(value)
+        record["dividing"].append(state.dividing)
     return {name: np.array(values) for name, values in record.items()}
 
 

@@ -272,7 +272,8 @@ def test_acquisition_gear_without_injection_is_type_two():
 
 def test_bandwidth_follows_the_pump():
     print("tracking bandwidth at 210, 420 and 840 uA")
-    widths = [model.tracking_loop(make_blocks(current=current), 16)["crossover"] for current in (210e-6, 420e-6, 840e-6)]
+    currents = (210e-6, 420e-6, 840e-6)
+    widths = [model.tracking_loop(make_blocks(current=current), 16)["crossover"] for current in currents]
     assert widths[0] < widths[1] < widths[2]
     assert widths[2] / widths[0] == pytest.approx(4, rel=0.15)
 
