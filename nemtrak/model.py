@@ -433,12 +433,16 @@ def loop_gain(blocks, n, gear="tracking", injection=True, code=None):
 
 
 def tracking_loop(blocks, n, gear="tracking", injection=True, code=None):
+    """Bandwidth, phase margin and crossover of the linear tracking loop in a gear"""
+    return loop_figures(loop_gain(blocks, n, gear, injection, code), blocks.fref)
+
+
+def loop_figures(gain, fref):
     """Crossover and phase margin of L, and the closed-loop -3 dB bandwidth of L / (1 + L), below fref / 2.
 
     Where |L| crosses 1 more than once the crossover with the least margin is given.
     """
-    gain = loop_gain(blocks, n, gear, injection, code)
-    grid = np.logspace(np.log10(blocks.fref) - 7, np.log10(blocks.fref / 2), LOOP_GRID)
+    grid = np.logspace(np.log10(fref) - 7, np.log10(fref / 2), LOOP_GRID)
     values = gain(grid)
     magnitude = np.abs(values)
     closed = np.abs(values / (1 + values))
@@ -448,7 +452,7 @@ def tracking_loop(blocks, n, gear="tracking", injection=True, code=None):
     # Find each crossover and its margin
     crossings = np.flatnonzero(np.diff(np.sign(magnitude - 1)) != 0)
     if crossings.size == 0:
-        raise ModelError(f"|L| never crosses 1 below {blocks.fref / 2e6:.1f} MHz")
+        raise ModelError(f"|L| never crosses 1 below {fref / 2e6:.1f} MHz")
     margins = []
     for index in crossings:
         crossover = brentq(lambda frequency: abs(gain(frequency)[0]) - 1, grid[index], grid[index + 1])

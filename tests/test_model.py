@@ -278,6 +278,22 @@ def test_bandwidth_follows_the_pump():
     assert widths[2] / widths[0] == pytest.approx(4, rel=0.15)
 
 
+def test_least_margin_is_picked_in_both_orders():
+    print("|L| crossing 1 three times, margins falling and then rising along frequency")
+    decades = [0.0, 4.0, 4.5, 5.0, 5.5, 7.6]
+    decibels = [40.0, 6.0, -6.0, 6.0, -6.0, -60.0]
+    for phases, expected in (([-100.0, -100.0, -110.0, -120.0, -130.0, -170.0], 10 ** 5.25),
+                             ([-160.0, -160.0, -150.0, -140.0, -130.0, -90.0], 10 ** 4.25)):
+        def gain(frequencies):
+            decade = np.log10(np.atleast_1d(frequencies))
+            size = 10 ** (np.interp(decade, decades, decibels) / 20)
+            return size * np.exp(1j * np.radians(np.interp(decade, decades, phases)))
+        figures = model.loop_figures(gain, FREF)
+        print(f"least margin {figures['phase_margin']:.1f} deg at {figures['crossover'] / 1e3:.1f} kHz")
+        assert figures["crossover"] == pytest.approx(expected, rel=1e-3)
+        assert figures["phase_margin"] == pytest.approx(180 + np.angle(gain(expected)[0], deg=True), abs=0.1)
+
+
 # Edge-by-edge runs
 
 def test_injection_alone_pulls_a_late_ring_in():
