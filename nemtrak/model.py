@@ -502,6 +502,8 @@ class Loop:
 
     def __init__(self, blocks, n, band=None, code=None, gear="tracking"):
         point = operating_point(blocks, n, code)
+        if band is not None and band not in range(BANDS):
+            raise ModelError(f"band {band} is not one of 0 to {BANDS - 1}")
         self.blocks = blocks
         self.n = n
         self.point = point
@@ -530,7 +532,8 @@ class Loop:
         fb minus refd, the pulse's correction, the pump's charge and the ring's mean frequency"""
         blocks, period = self.blocks, self.period
 
-        # Compare fb with refd
+        # Compare fb with refd, and land the pump's charge on vctrl as an impulse, because the
+        # pulse is far shorter than a reference cycle
         feedback = state.lateness + blocks.alignment + state.slip if state.dividing else state.free_error
         charge = pump_charge(blocks, self.gear, feedback) if pump else 0.0
         current = blocks.pump.standing[self.index] if pump else blocks.pump.leakage
