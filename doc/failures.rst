@@ -130,6 +130,14 @@ Floating plates of the switched-off band capacitors (open)
   least advance to 0.0392 cycles. The fix needs a defined plate level in the off state and the
   bands recentred with it, which has not been made.
 
+Settling from standby in the analog top (open)
+  The ``model`` bench enables the ring and divider together from standby, with the bias up, at
+  the 1.2 GHz point of its ring-level deck cut from the analog top. At tt and 27 C the ring had
+  not settled 45 ns after ``en``: it ran at 1.238 GHz 20 ns after the edge and still fell 0.32%
+  over the last 12 ns, 2.3% above the 1.2 GHz that the same deck gives when the ring starts with
+  its enable already high. This is the floating-plate start of the note above. The bench leaves
+  its settling figure out until the plates have a defined level.
+
 Divider and bias DAC
 --------------------
 
@@ -241,6 +249,18 @@ Injection strength above its window (open)
   its trim again. None of these is in the design yet, because the retard row is met today.
   Above an advance of about 0.055 cycles the bench's test pulses pull the ring toward lock and
   bunch, which caps the strength that the bench can measure.
+
+Pulse cut by the analog top's wire load on inj (open)
+  In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
+  ``inj_pulse`` gives a 60 ps pulse peaking at 1.17 V at tt and 27 C, and the phase response gives
+  beta 0.26 and 0.27 with 0.025 and 0.028 cycles of advance at 0.6 and 1.2 GHz. The ``ring``
+  bench at the same corner and temperature (``signoff sim`` with ``--at temp=27``) gives 86 ps,
+  1.65 V, beta 0.42 and 0.042 cycles. The ring bench has no top-level load on ``inj``, and a copy
+  of the model bench's deck without the top's 4 fF on ``inj`` gives back 86 ps and 1.65 V. The
+  ``nand3_1`` output is low for only about 120 ps, so the ``inv_2`` driver is still rising when it
+  turns off, and a few fF take a third of the pulse. The ``align`` bench's slopes of 0.22 to 0.35
+  in the whole top agree. The pulse needs more drive or width before the cell is drawn, and the
+  ring bench needs the top's load on ``inj``.
 
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating
