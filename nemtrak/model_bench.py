@@ -165,6 +165,19 @@ def cycle_charges(time, current, edges, lead=CHARGE_LEAD):
     return np.array(charges)
 
 
+def repeated_cycles(scheduled, skip=2):
+    """Cycles that repeat the offset of the cycle before, after the first skip cycles.
+
+    The pump's charge in the first cycle at a new offset still carries the recovery from the
+    step, so only the repeats are judged.
+    """
+    scheduled = np.asarray(scheduled, dtype=float)
+    keep = np.zeros(scheduled.size, dtype=bool)
+    keep[1:] = scheduled[1:] == scheduled[:-1]
+    keep[:skip] = False
+    return keep
+
+
 def pump_currents(offsets, charges, scheduled, period=TREF):
     """UP and DN current magnitudes and the standing current of one gear.
 
@@ -403,8 +416,7 @@ def measure_pump(setting, control):
             raise MeasurementError(f"{refd.size} refd edges for {scheduled.size} cycles")
         measured = measure.phase_errors(refd[:-1], measure.crossings(time, vectors["v(fb)"], half))
         charges = cycle_charges(time, vectors["i(vmeter)"], refd)
-        # Take the second cycle of each pair, after the pump has recovered from the step
-        keep = np.array([index >= 1 and offsets[index] == offsets[index - 1] for index in range(scheduled.size)])
+        keep = repeated_cycles(scheduled)
         found.append(pump_currents(measured[keep], charges[keep], scheduled[keep]))
     return tuple(tuple(value[index] for value in found) for index in range(3))
 

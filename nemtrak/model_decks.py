@@ -8,12 +8,13 @@ from nemtrak import decks
 from nemtrak.decks import EDGE, FIRST_EDGE, TREF
 
 REFERENCE_CODE = 5
-CONTROLS = (0.40, 0.70, 1.00, 1.30)
+# The curves bend most at low control, so the points are closer there
+CONTROLS = (0.40, 0.55, 0.70, 1.00, 1.30)
 BAND_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 STEPS_PER_CYCLE = 50
 START_CYCLES = 10
 BAND_SETTLE_CYCLES = 2
-JUDGED_CYCLES = 3
+JUDGED_CYCLES = 2
 
 # Ring frequency at the 0.85 V preset by band, and its change with control, at tt and 27 C
 BAND_GUESS = (1.65e9, 1.41e9, 1.19e9, 0.98e9, 0.81e9, 0.66e9, 0.545e9, 0.447e9)
@@ -51,7 +52,7 @@ FREE_RUN = 25e-9
 FREE_RUN_JUDGED = 18e-9
 FREE_RUN_FREQUENCY = 1.2e9
 
-PUMP_OFFSETS = (0, 0, 1000e-12, 1000e-12, -1000e-12, -1000e-12, 0, 0)
+PUMP_OFFSETS = (0, 0, 0, 1000e-12, 1000e-12, -1000e-12, -1000e-12, 0, 0, 0)
 PUMP_ENABLE = 16e-9
 PUMP_RELEASE = 18e-9
 PUMP_FIRST = 22e-9

@@ -208,6 +208,12 @@ def test_pump_currents_keep_the_sign_of_a_swapped_pump():
     assert found[2] == pytest.approx(-20e-9, rel=0.2)
 
 
+def test_repeated_cycles_skip_each_step():
+    print("keeping the cycles that repeat their offset")
+    keep = bench.repeated_cycles([0, 0, 0, 1, 1, -1, -1, 0, 0, 0])
+    assert list(keep) == [False, False, True, False, True, False, True, False, True, True]
+
+
 def test_pump_currents_fail_on_garbled_input():
     print("checking a schedule with one side missing and a garbled charge")
     measured, charges, scheduled = pump_cycles(10e-6, 10e-6, 0)
