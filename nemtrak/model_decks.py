@@ -24,6 +24,7 @@ CONTROL_SLOPE_HIGH = 0.31
 SLOW_MARGIN = 0.7
 FAST_MARGIN = 1.3
 MEASURED_MARGIN = 0.05
+BAND_MARGIN = 0.1
 
 ENABLE_TIME = 1e-9
 ENABLE_RUN = 45e-9
@@ -99,19 +100,35 @@ RING_VECTORS = "v(xcore.ringp) v(xcore.ringn) v(vdd)"
 
 # Band curves
 
+def band_estimate(band, control, known):
+    """A band's frequency at control from the corner's measured points.
+
+    Two measured controls of the band give a straight line through them. The curves bend up, so
+    the line reads low beyond them, which lengthens the plateaus rather than cutting them short.
+    With one point, or only other bands, the guess's shape scales from the nearest point.
+    """
+    levels = sorted((level for (other, level) in known if other == band), key=lambda level: abs(level - control))
+    if len(levels) >= 2:
+        low, high = sorted(levels[:2])
+        slope = (known[(band, high)] - known[(band, low)]) / (high - low)
+        return known[(band, low)] + slope * (control - low)
+    (other, level), frequency = min(known.items(), key=lambda item: (abs(item[0][1] - control),
+                                                                   abs(item[0][0] - band)))
+    return frequency * BAND_GUESS[band] * control_factor(control) / (BAND_GUESS[other] * control_factor(level))
+
+
 def band_plan(bands, control, known=None):
     """Plateau lengths, judged windows and time step for one run over bands at one control.
 
-    known maps (band, control) to measured frequencies of this corner. The nearest one scales
-    the guess, so only the corner's first run needs wide margins.
+    known maps (band, control) to measured frequencies of this corner, which set the estimates,
+    so only the corner's first run needs wide margins.
     """
-    guess = np.array([BAND_GUESS[band] for band in bands]) * control_factor(control)
-    slow, fast = SLOW_MARGIN, FAST_MARGIN
     if known:
-        (band, level), frequency = min(known.items(), key=lambda item: (abs(item[0][1] - control),
-                                                                      abs(item[0][0] - bands[0])))
-        guess *= frequency / (BAND_GUESS[band] * control_factor(level))
-        slow, fast = 1 - MEASURED_MARGIN, 1 + MEASURED_MARGIN
+        guess = np.array([band_estimate(band, control, known) for band in bands])
+        slow, fast = 1 - BAND_MARGIN, 1 + BAND_MARGIN
+    else:
+        guess = np.array([BAND_GUESS[band] for band in bands]) * control_factor(control)
+        slow, fast = SLOW_MARGIN, FAST_MARGIN
     # A window of JUDGED_CYCLES + 1 periods holds at least that many edges
     lengths = [(BAND_SETTLE_CYCLES + JUDGED_CYCLES + 1) / (slow * frequency) for frequency in guess]
     lengths[0] += START_CYCLES / (slow * guess[0])

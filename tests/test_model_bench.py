@@ -329,8 +329,17 @@ def test_band_plan_scales_from_a_measured_band():
     assert step == pytest.approx(1 / (decks.STEPS_PER_CYCLE * decks.FAST_MARGIN * decks.BAND_GUESS[0]))
     slower = {(0, 0.85): decks.BAND_GUESS[0] / 2}
     _, stops_slow, _, step_slow = decks.band_plan((0, 1, 2, 3), 0.85, slower)
-    assert step_slow == pytest.approx(2 / (decks.STEPS_PER_CYCLE * (1 + decks.MEASURED_MARGIN) * decks.BAND_GUESS[0]))
+    assert step_slow == pytest.approx(2 / (decks.STEPS_PER_CYCLE * (1 + decks.BAND_MARGIN) * decks.BAND_GUESS[0]))
     assert stops_slow[-1] > stops[-1]
+
+
+def test_band_estimate_follows_two_measured_points():
+    print("estimating a band from two of its points, and from another band")
+    known = {(2, 0.7): 1.1e9, (2, 1.0): 1.2e9}
+    assert decks.band_estimate(2, 0.55, known) == pytest.approx(1.05e9)
+    assert decks.band_estimate(2, 1.3, known) == pytest.approx(1.3e9)
+    found = decks.band_estimate(3, 0.7, known)
+    assert found == pytest.approx(1.1e9 * decks.BAND_GUESS[3] / decks.BAND_GUESS[2])
 
 
 def test_code_plan_runs_each_code_and_the_hold():
