@@ -436,6 +436,21 @@ Tracking bandwidth limited by the pump
   R. At 250 uA it stayed near 0.56 MHz. The tracking pump gives 290 uA, and R in the tracking gear
   is about 1 kOhm.
 
+Standing current at the loop's own control voltage (open)
+  The ``model`` bench runs the pump at the control voltage of the 1.2 GHz point, where the
+  ``pump`` bench holds the 0.85 V preset. At ss_hot that point is 1.024 V, and there the tracking
+  gear leaves +5.2 to +5.6 fC a cycle at zero offset in every repeated cycle, +402 nA, against
+  -38 nA at 0.85 V in the pump bench and -45 nA at tt's 0.883 V. With 437 uA that is a static
+  offset of about 12 ps. Not mended.
+
+Tracking bandwidth above 2 MHz with the weak pulse (open)
+  The ``model`` bench gives a tracking bandwidth of 1.77 to 2.28 MHz at ss_hot, 2.28 MHz at N = 8,
+  against at most 2 MHz, and 1.54 to 1.83 MHz at tt. The tracking gear was sized for beta 0.3 to
+  0.45, while in the analog top the pulse gives beta 0.20 at ss_hot and 0.26 to 0.27 at tt (see
+  "Pulse cut by the analog top's wire load on inj"). A weaker pulse moves the injection's pole
+  toward the free-running ring's integrator and raises the loop gain. A pulse inside the beta
+  window, or a lower tracking current at the low N, would bring it back.
+
 Bias generator
 --------------
 

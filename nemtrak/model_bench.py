@@ -17,7 +17,6 @@ from nemtrak.spice import Setting, SimulationError, run
 
 PRESET = model.PRESET
 MULTIPLIERS = model.MULTIPLIERS
-INJECT_FREQUENCIES = (0.6e9, 1.2e9)
 SETTLE_TOLERANCE = 5e-4
 STARTUP_TOLERANCE = 0.01
 STARTUP_WINDOW = 20e-9
@@ -44,7 +43,7 @@ def window_frequencies(edges, windows, least=4):
     return np.array(found)
 
 
-def band_table(measured, bands=decks.CODES, controls=md.CONTROLS):
+def band_table(measured, bands=model.BANDS, controls=md.CONTROLS):
     """Frequencies as an array of bands by controls from a mapping (band, control) -> Hz.
 
     Every curve must rise with control, and every band must run slower than the one below it.
@@ -112,7 +111,7 @@ def injection_fit(vectors, first, harmonics=5):
     and the response's (advance, retard, beta, lock phase)"""
     time = vectors["time"]
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
-    edges = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    edges = ring_edges(vectors)
     starts, stops = injection.pulse_centres(time, vectors["v(xcore.inj)"], half)
     tests = starts > first - 0.5e-9
     if np.count_nonzero(tests) < 3:
