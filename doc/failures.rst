@@ -253,7 +253,8 @@ Injection strength above its window (open)
 Pulse cut by the analog top's wire load on inj (open)
   In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
   ``inj_pulse`` gives a 60 ps pulse peaking at 1.17 V at tt and 27 C, and the phase response gives
-  beta 0.26 and 0.27 with 0.025 and 0.028 cycles of advance at 0.6 and 1.2 GHz. The ``ring``
+  beta 0.25 to 0.29 with 0.022 to 0.029 cycles of advance at 0.6 and 1.2 GHz over five runs (0.20
+  and 0.21 at ss_hot, 0.16 and 0.17 at ss, 1.71 V and -40 C). The ``ring``
   bench at the same corner and temperature (``signoff sim`` with ``--at temp=27``) gives 86 ps,
   1.65 V, beta 0.42 and 0.042 cycles. The ring bench has no top-level load on ``inj``, and a copy
   of the model bench's deck without the top's 4 fF on ``inj`` gives back 86 ps and 1.65 V. The
@@ -444,12 +445,21 @@ Standing current at the loop's own control voltage (open)
   offset of about 12 ps. Not mended.
 
 Tracking bandwidth above 2 MHz with the weak pulse (open)
-  The ``model`` bench gives a tracking bandwidth of 1.77 to 2.28 MHz at ss_hot, 2.28 MHz at N = 8,
-  against at most 2 MHz, and 1.54 to 1.83 MHz at tt. The tracking gear was sized for beta 0.3 to
-  0.45, while in the analog top the pulse gives beta 0.20 at ss_hot and 0.26 to 0.27 at tt (see
-  "Pulse cut by the analog top's wire load on inj"). A weaker pulse moves the injection's pole
-  toward the free-running ring's integrator and raises the loop gain. A pulse inside the beta
-  window, or a lower tracking current at the low N, would bring it back.
+  The ``model`` bench gives a tracking bandwidth of 1.75 to 2.19 MHz at ss_hot, 2.19 MHz at N = 8,
+  against at most 2 MHz, and 1.55 to 1.72 MHz at tt. The tracking gear was sized for beta 0.3 to
+  0.45, while in the analog top the pulse gives beta 0.20 and 0.21 at ss_hot and 0.27 and 0.29 at
+  tt (see "Pulse cut by the analog top's wire load on inj"). A weaker pulse moves the injection's
+  pole toward the free-running ring's integrator and raises the loop gain. At ff, 1.71 V and
+  125 C beta is 0.30 and 0.39, but the tracking pump gives 545 to 552 uA, 30% above its 420 uA,
+  and the bandwidth reaches 2.14 MHz at N = 8. A pulse inside the beta window, or a lower tracking
+  current at the low N, would bring both back.
+
+Tracking loop at slow devices and -40 C (open)
+  At ss, 1.71 V and -40 C the ``model`` bench measures 9.16 kOhm in the tracking gear at the
+  1.2 GHz control voltage, a tracking pump of 301 to 319 uA and beta 0.16 and 0.17, and the model
+  gives a tracking bandwidth of 12.3 to 12.5 MHz at N = 8, 10 and 16, 46.4 deg of phase margin at
+  N = 16 and a pull-in of 100 cycles from 5 mV. This is the gear switch of Crossings, "Tracking gear
+  at ss_cold". Not mended.
 
 Bias generator
 --------------
