@@ -80,12 +80,13 @@ def fractional_shift(frequency, reference):
     return frequency / reference - 1
 
 
-def restart_stretch(divided, release, ring_period, periods=STRETCH_PERIODS):
-    """Longest of the first divided periods after a release, in ring periods; inf if fewer come"""
+def restart_stretch(divided, release, ring_period, stop=math.inf, periods=STRETCH_PERIODS):
+    """Longest of the first divided periods after a release, in ring periods; inf if fewer come
+    before stop"""
     if not ring_period > 0:
         raise MeasurementError("ring period must be positive")
     after = np.sort(np.asarray(divided, dtype=float))
-    after = after[after > release]
+    after = after[(after > release) & (after < stop)]
     if after.size < periods + 1:
         return math.inf
     return float(np.max(np.diff(after[:periods + 1]))) / ring_period
@@ -380,7 +381,7 @@ def measure_divider(setting, frequency, swing, common_mode):
     tag = f"divider_{int(round(frequency / 1e6))}"
     free_run = frequency == md.FREE_RUN_FREQUENCY
     run(md.divider_deck(setting, frequency, swing, common_mode, tag), setting.folder, tag)
-    _, down_windows, up_windows, free_window, _ = md.divider_plan(frequency, swing, free_run)
+    steps, down_windows, up_windows, free_window, _ = md.divider_plan(frequency, swing, free_run)
     down_levels, up_levels = md.divider_levels()
     downward, upward, free, stretch = [], [], [], []
     for code in range(decks.CODES):
@@ -392,7 +393,8 @@ def measure_divider(setting, frequency, swing, common_mode):
         downward.append(low)
         upward.append(high)
         free.append(free_running(edges, free_window) if free_run else math.nan)
-        stretch.append(restart_stretch(edges, md.DIVIDER_RESET, 1 / frequency))
+        # Judge the first periods at the ring's swing only, before the sweep raises the amplitude
+        stretch.append(restart_stretch(edges, md.DIVIDER_RESET, 1 / frequency, stop=steps[1][0]))
         print(f"divider code {code} at {frequency / 1e9:.2f} GHz: downward {low:.4f} V, upward {high:.4f} V, "
               f"longest of the first periods {stretch[-1]:.2f} ring periods"
               + (f", free-running {free[-1] / 1e9:.4f} GHz" if free_run else ""), flush=True)

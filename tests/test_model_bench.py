@@ -95,6 +95,7 @@ def test_restart_stretch_reads_the_first_periods():
     assert bench.restart_stretch(divided, 9 * NS, ring / 2) == pytest.approx(6.0)
     assert bench.restart_stretch(divided[:3], 9 * NS, ring) == np.inf
     assert bench.restart_stretch(divided, 30 * NS, ring) == np.inf
+    assert bench.restart_stretch(divided, 9 * NS, ring, stop=15 * NS) == np.inf
 
 
 def test_swing_of_a_sine():
