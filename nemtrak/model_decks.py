@@ -69,6 +69,7 @@ STARTUP_STEP = 2e-9
 PRESET_ON = 10e-9
 PRESET_STOP = 2.5e-6
 BIAS_OUTPUTS = ("ring", "div", "buf", "fb", "cp")
+RING_VECTORS = "v(xcore.ringp) v(xcore.ringn) v(vdd)"
 
 # Consumers of the bias outputs that a deck does not otherwise load, as the pump bench has them
 DIODE = ("sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
@@ -93,9 +94,6 @@ def ring_deck(setting, ring, title, sources, analysis):
 
 def transient(step, stop, vectors, tag):
     return f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\nwrdata {tag}.txt {vectors}"
-
-
-RING_VECTORS = "v(xcore.ringp) v(xcore.ringn) v(vdd)"
 
 
 # Band curves

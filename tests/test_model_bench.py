@@ -344,12 +344,14 @@ def test_band_estimate_follows_two_measured_points():
 
 
 def test_code_plan_runs_each_code_and_the_hold():
+    print("planning a run at each divider code and one held")
     states, stop, window = decks.code_plan(1.2e9)
     assert states == [(code, False) for code in range(8)] + [(decks.REFERENCE_CODE, True)]
     assert window[1] == stop and (stop - window[0]) * 1.2e9 > decks.JUDGED_CYCLES + 1
 
 
 def test_divider_plan_releases_at_the_swing_before_the_sweeps():
+    print("planning the divider release and its sweeps")
     steps, down, up, free, stop = decks.divider_plan(1.2e9, 0.45, free_run=True)
     assert steps[0] == (0.0, 0.45) and steps[1][1] == decks.DIVIDER_TOP
     assert steps[1][0] > decks.DIVIDER_RESET + 8 / 1.2e9
@@ -358,6 +360,7 @@ def test_divider_plan_releases_at_the_swing_before_the_sweeps():
 
 
 def test_inject_plan_spreads_the_phases():
+    print("spreading the test pulses over the ring cycle")
     rises, first, stop = decks.inject_plan(1.2e9)
     phases = np.sort([((rise - first) * 1.2e9) % 1 for rise in rises[1:]])
     assert len(rises) == decks.INJECT_PULSES + 1 and stop > rises[-1]
@@ -365,6 +368,7 @@ def test_inject_plan_spreads_the_phases():
 
 
 def test_divider_levels_sweep_down_and_back():
+    print("checking the sweep levels")
     down, up = decks.divider_levels()
     assert down[0] == decks.DIVIDER_TOP and np.all(np.diff(down) < 0) and np.all(np.diff(up) > 0)
     assert up[-1] == pytest.approx(decks.DIVIDER_TOP)
@@ -372,6 +376,7 @@ def test_divider_levels_sweep_down_and_back():
 
 
 def test_source_resistance_falls_with_frequency():
+    print("checking the ring's source resistance")
     assert decks.source_ohm(1.2e9) == pytest.approx(1443, rel=0.01)
     assert decks.source_ohm(0.6e9) > decks.source_ohm(1.2e9)
 
