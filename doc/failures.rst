@@ -130,6 +130,14 @@ Floating plates of the switched-off band capacitors (open)
   least advance to 0.0392 cycles. The fix needs a defined plate level in the off state and the
   bands recentred with it, which has not been made.
 
+Settling from standby in the analog top (open)
+  The ``model`` bench enables the ring and divider together from standby, with the bias up, at
+  the 1.2 GHz point of its ring-level deck cut from the analog top. At tt and 27 C the ring had
+  not settled 45 ns after ``en``: it ran at 1.238 GHz 20 ns after the edge and still fell 0.32%
+  over the last 12 ns, 2.3% above the 1.2 GHz that the same deck gives when the ring starts with
+  its enable already high. This is the floating-plate start of the note above. The bench leaves
+  its settling figure out until the plates have a defined level.
+
 Divider and bias DAC
 --------------------
 
@@ -241,6 +249,19 @@ Injection strength above its window (open)
   its trim again. None of these is in the design yet, because the retard row is met today.
   Above an advance of about 0.055 cycles the bench's test pulses pull the ring toward lock and
   bunch, which caps the strength that the bench can measure.
+
+Pulse cut by the analog top's wire load on inj (open)
+  In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
+  ``inj_pulse`` gives a 60 ps pulse peaking at 1.17 V at tt and 27 C, and the phase response gives
+  beta 0.25 to 0.29 with 0.022 to 0.029 cycles of advance at 0.6 and 1.2 GHz over five runs (0.20
+  and 0.21 at ss_hot, 0.16 and 0.17 at ss, 1.71 V and -40 C). The ``ring``
+  bench at the same corner and temperature (``signoff sim`` with ``--at temp=27``) gives 86 ps,
+  1.65 V, beta 0.42 and 0.042 cycles. The ring bench has no top-level load on ``inj``, and a copy
+  of the model bench's deck without the top's 4 fF on ``inj`` gives back 86 ps and 1.65 V. The
+  ``nand3_1`` output is low for only about 120 ps, so the ``inv_2`` driver is still rising when it
+  turns off, and a few fF take a third of the pulse. The ``align`` bench's slopes of 0.22 to 0.35
+  in the whole top agree. The pulse needs more drive or width before the cell is drawn, and the
+  ring bench needs the top's load on ``inj``.
 
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating
@@ -415,6 +436,30 @@ Tracking bandwidth limited by the pump
   With C1 fixed at 47 pF, the lowest tracking bandwidth is set by the pump current and hardly by
   R. At 250 uA it stayed near 0.56 MHz. The tracking pump gives 290 uA, and R in the tracking gear
   is about 1 kOhm.
+
+Standing current at the loop's own control voltage (open)
+  The ``model`` bench runs the pump at the control voltage of the 1.2 GHz point, where the
+  ``pump`` bench holds the 0.85 V preset. At ss_hot that point is 1.024 V, and there the tracking
+  gear leaves +5.2 to +5.6 fC a cycle at zero offset in every repeated cycle, +402 nA, against
+  -38 nA at 0.85 V in the pump bench and -45 nA at tt's 0.883 V. With 437 uA that is a static
+  offset of about 12 ps. Not mended.
+
+Tracking bandwidth above 2 MHz with the weak pulse (open)
+  The ``model`` bench gives a tracking bandwidth of 1.75 to 2.19 MHz at ss_hot, 2.19 MHz at N = 8,
+  against at most 2 MHz, and 1.55 to 1.72 MHz at tt. The tracking gear was sized for beta 0.3 to
+  0.45, while in the analog top the pulse gives beta 0.20 and 0.21 at ss_hot and 0.27 and 0.29 at
+  tt (see "Pulse cut by the analog top's wire load on inj"). A weaker pulse moves the injection's
+  pole toward the free-running ring's integrator and raises the loop gain. At ff, 1.71 V and
+  125 C beta is 0.30 and 0.39, but the tracking pump gives 545 to 552 uA, 30% above its 420 uA,
+  and the bandwidth reaches 2.14 MHz at N = 8. A pulse inside the beta window, or a lower tracking
+  current at the low N, would bring both back.
+
+Tracking loop at slow devices and -40 C (open)
+  At ss, 1.71 V and -40 C the ``model`` bench measures 9.16 kOhm in the tracking gear at the
+  1.2 GHz control voltage, a tracking pump of 301 to 319 uA and beta 0.16 and 0.17, and the model
+  gives a tracking bandwidth of 12.3 to 12.5 MHz at N = 8, 10 and 16, 46.4 deg of phase margin at
+  N = 16 and a pull-in of 100 cycles from 5 mV. This is the gear switch of Crossings, "Tracking gear
+  at ss_cold". Not mended.
 
 Bias generator
 --------------
