@@ -74,16 +74,23 @@ foreach chain slow fast
   * that node has to settle before the clock cuts off its pull-up stack. The hold figure
   * is the time from the clock edge before the data edge, and stays well above zero while
   * each edge is taken on the intended clock.
-  foreach stage 1 2
+  foreach stage 1 2 3
     if $stage = 1
       set data = terminal
       set clock = divck
       set node = r1_a
       let period = 2*tr
-    else
+    end
+    if $stage = 2
       set data = pulse
       set clock = xtspc.ckr_retime
       set node = r2_a
+      let period = tr
+    end
+    if $stage = 3
+      set data = phase
+      set clock = xtspc.ckr_retime
+      set node = p2_a
       let period = tr
     end
     foreach edge 1 0
@@ -120,17 +127,26 @@ foreach chain slow fast
     end
   end
 
-  * time the first fb flop behind the retiming flop
+  * time the fb flop behind the pulse select, and the delay flop's margin against taking
+  * pulse_ring on the edge that launched it
   foreach edge 1 0
     let t_data = -1
     let t_capture = -1
+    let t_launch = -1
+    let t_delayed = -1
     if $edge = 1
       set label = rise
-      meas tran t_data when v(x{$chain}.xtspc.pulse_ring)=$&half rise=2 td=$&t_release
+      meas tran t_data when v(x{$chain}.xtspc.pulse_selected)=$&half rise=2 td=$&t_release
+      meas tran t_delayed when v(x{$chain}.xtspc.pulse_ring)=$&half rise=2 td=$&t_release
     else
       set label = fall
-      meas tran t_data when v(x{$chain}.xtspc.pulse_ring)=$&half fall=2 td=$&t_release
+      meas tran t_data when v(x{$chain}.xtspc.pulse_selected)=$&half fall=2 td=$&t_release
+      meas tran t_delayed when v(x{$chain}.xtspc.pulse_ring)=$&half fall=2 td=$&t_release
     end
+    let from = t_delayed - tr
+    meas tran t_launch when v(x{$chain}.xtspc.ckr_retime)=$&half rise=1 td=$&from
+    let delay_hold = (t_delayed - t_launch)*1e12
+    echo "{$chain}_delay_flop_{$label}_hold_ps = $&delay_hold"
     meas tran t_capture when v(x{$chain}.ckr)=$&half rise=1 td=$&t_data
     let window = (t_capture - t_data)*1e12
     echo "{$chain}_fb_flop_{$label}_window_ps = $&window"
