@@ -66,14 +66,17 @@ xvtoi vctrl vdd ibias_ring vbn vdd vss ring_vtoi
 cvbn vbn vss 200f
 
 * Hold the filter nodes in the op only, at the preset level or at 0 V for the preset run
-.ic v(vctrl)={vstart} v(xlf.rcap)={vstart}
+.ic v(vctrl)={vstart}
 
-* filter copy for C1 and C2 at this corner, fed a test current and biased through 1 GOhm
+* filter copies in each gear at this corner, fed a test current and biased through 1 GOhm
 xcal calvctrl calpreset vss vss vdd vss loop_filter
+xcaltrack caltrack calpreset vss vdd vdd vss loop_filter
 vcalpreset calpreset 0 0.85
 vcalhold calhold 0 0.85
 rcalhold calhold calvctrl 1g
+rcaltrackhold calhold caltrack 1g
 ical 0 calvctrl dc 0 ac 1
+icaltrack 0 caltrack dc 0 ac 1
 
 .control
 set num_threads=1
@@ -94,6 +97,18 @@ set final = "$&level"
 let supply = v(vdd)
 set supply = "$&supply"
 echo "pump_preset_level $final"
+
+* Admittance of each gear's filter copy at 1 MHz, held at the preset level, for R
+alter vcalhold dc = $final
+ac lin 1 1meg 1meg
+let yacq = 1 / v(calvctrl)
+let ytrack = 1 / v(caltrack)
+let yacq_re = real(yacq)
+let yacq_im = imag(yacq)
+let ytrack_re = real(ytrack)
+let ytrack_im = imag(ytrack)
+echo "pump_admittance 0 1e6 $&yacq_re $&yacq_im"
+echo "pump_admittance 1 1e6 $&ytrack_re $&ytrack_im"
 alterparam vstart = $final
 reset
 
@@ -107,9 +122,10 @@ foreach gear 0 1
   meas tran held find v(vctrl) at=15.8n
   echo "pump_follower $gear $&follower $&held"
   let k = 0
+  let c1_voltage = v(vctrl) - v(xlf.c1_bottom)
   foreach offset $offsets 0
     let sample = 22e-9 + k * 13.3333e-9 - 2.5e-9
-    meas tran node_c1 find v(xlf.rcap) at=$&sample
+    meas tran node_c1 find c1_voltage at=$&sample
     meas tran node_ctrl find v(vctrl) at=$&sample
     echo "pump_sample $gear $&k $offset $&node_c1 $&node_ctrl"
     let k = k + 1
@@ -125,7 +141,8 @@ alterparam vclock = 0
 reset
 alter vgear dc = 0
 tran 2n 3u
-wrdata preset.txt v(vctrl) v(xlf.rcap)
+let c1_voltage = v(vctrl) - v(xlf.c1_bottom)
+wrdata preset.txt v(vctrl) c1_voltage
 echo "pump_preset_file preset.txt"
 .endc
 .end

@@ -115,8 +115,7 @@ def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TR
         PUMP_LOAD,
     ])
     start = controls[0]
-    body = (core + f".ic v(pump_filter)={start:.5f} v(xcore.xlf.rcap)={start:.5f} "
-            f"v(xcore.xlf.rmid)={start:.5f}\n")
+    body = core + f".ic v(pump_filter)={start:.5f}\n"
     analysis = f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\nwrdata {tag}.txt {VECTORS}"
     instance = "xcore " + decks.CORE_PORTS + " pump_out pump_filter align_core"
     return decks.deck(setting, f"alignment at {controls[0]:.4f} and {controls[1]:.4f} V", instance,

@@ -50,7 +50,7 @@ def closed_loop(setting, preset):
     sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
     sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle), TREF / 2)
     control = preset["control"]
-    body = f".ic v(vctrl)={control:.5f} v(xcore.xlf.rcap)={control:.5f} v(xcore.xlf.rmid)={control:.5f}\n"
+    body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
         f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\n"
         "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "

@@ -17,7 +17,7 @@ PRESET_BAND = 0.01
 
 def parse_log(text):
     """Return capacitances, preset level, follower readings and node samples from the deck's lines"""
-    record = {"samples": {}, "follower": {}}
+    record = {"samples": {}, "follower": {}, "admittance": {}}
     for line in text.splitlines():
         words = line.split()
         if not words or not words[0].startswith("pump_"):
@@ -32,6 +32,8 @@ def parse_log(text):
                 record["preset_file"] = values[0]
             elif kind == "pump_follower":
                 record["follower"][GEARS[values[0]]] = (float(values[1]), float(values[2]))
+            elif kind == "pump_admittance":
+                record["admittance"][GEARS[values[0]]] = (float(values[1]), complex(float(values[2]), float(values[3])))
             elif kind == "pump_sample":
                 gear = GEARS[values[0]]
                 row = (int(float(values[1])), float(values[2]), float(values[3]), float(values[4]))
@@ -86,6 +88,16 @@ def gear_figures(offsets, charges, nominal, period=PERIOD):
     }
 
 
+def series_resistance(hertz, admittance, c2):
+    """R of the filter from its admittance at vctrl, with C2 taken out: R plus C1 is what is left"""
+    if hertz <= 0:
+        raise measure.MeasurementError(f"frequency must be positive, not {hertz}")
+    branch = admittance - 2j * np.pi * hertz * c2
+    if abs(branch) == 0:
+        raise measure.MeasurementError("no admittance left beside C2")
+    return (1 / branch).real
+
+
 def preset_time(time, nodes, final, band=PRESET_BAND):
     """Time after which every node stays within band of final
 
@@ -123,6 +135,11 @@ def figures(record, folder):
             ("follower_offset_mv", abs(offset_mv)),
             (f"follower_offset_signed_{gear}_mv", offset_mv),
         ]
+    for gear in NOMINAL:
+        if gear not in record["admittance"]:
+            raise measure.MeasurementError(f"no {gear} admittance in the log")
+        hertz, admittance = record["admittance"][gear]
+        rows.append((f"{gear}_resistance_ohm", series_resistance(hertz, admittance, record["c2"])))
     if "preset_file" not in record:
         raise measure.MeasurementError("log names no preset record")
     table = np.loadtxt(folder / record["preset_file"], ndmin=2)

@@ -8,13 +8,22 @@ from nemtrak import measure, pump
 C1 = 47e-12
 C2 = 3e-12
 SCHEDULE = [0] * 4 + [-1000, -1000, 1000, 1000, -500, -500, 500, 500, 0, 0]
+RESISTANCE = {"0": 16.9e3, "1": 1.0e3}
 
 
-def synthetic_log(current, standing, scale=1.0, gears=("0", "1")):
+def admittance(resistance, hertz=1e6):
+    """Admittance at vctrl of R in series with C1, beside C2"""
+    omega = 2 * np.pi * hertz
+    return 1 / (resistance + 1 / (1j * omega * C1)) + 1j * omega * C2
+
+
+def synthetic_log(current, standing, scale=1.0, gears=("0", "1"), resistance=RESISTANCE):
     """Log lines for a pump giving current times the offset plus a standing charge each cycle"""
     lines = [f"pump_capacitance {C1:.6e} {C2:.6e}", "pump_preset_level 0.85",
              "pump_preset_file preset.txt"]
     for gear in gears:
+        value = admittance(resistance[gear])
+        lines.append(f"pump_admittance {gear} 1e6 {value.real:.9e} {value.imag:.9e}")
         lines.append(f"pump_follower {gear} 0.852 0.85")
         level = 0.85
         for k, offset in enumerate(SCHEDULE + [0]):
@@ -42,6 +51,8 @@ def test_known_slope_and_standing(tmp_path):
     assert named["standing_signed_tracking_na"] == pytest.approx(50, rel=1e-6)
     assert named["follower_offset_mv"] == pytest.approx(2, rel=1e-6)
     assert named["preset_us"] == pytest.approx(0.5, abs=0.01)
+    assert named["acquisition_resistance_ohm"] == pytest.approx(16.9e3, rel=1e-6)
+    assert named["tracking_resistance_ohm"] == pytest.approx(1.0e3, rel=1e-6)
     assert [name for name, _ in rows].count("gain_error_pct") == 2
 
 
@@ -92,3 +103,34 @@ def test_garbled_and_empty_logs_fail():
     record = pump.parse_log(text)
     with pytest.raises(measure.MeasurementError):
         pump.cycle_charges(record["samples"]["tracking"], C1, C2)
+
+
+def test_resistance_follows_its_gear(tmp_path):
+    print("checking R in each gear at twice the resistance and with the gears swapped")
+    preset_table(tmp_path / "preset.txt", 0.5e-6)
+    currents = {"0": 10e-6, "1": 420e-6}
+    doubled = dict(pump.figures(pump.parse_log(synthetic_log(currents, 0, resistance={"0": 33.8e3, "1": 2e3})), tmp_path))
+    assert doubled["tracking_resistance_ohm"] == pytest.approx(2e3, rel=1e-6)
+    swapped = dict(pump.figures(pump.parse_log(synthetic_log(currents, 0, resistance={"0": 1e3, "1": 16.9e3})), tmp_path))
+    assert swapped["tracking_resistance_ohm"] == pytest.approx(16.9e3, rel=1e-6)
+    assert swapped["acquisition_resistance_ohm"] == pytest.approx(1e3, rel=1e-6)
+
+
+def test_resistance_without_c2_taken_out_differs():
+    print("checking that C2 is taken out of the admittance")
+    value = admittance(1e3)
+    assert pump.series_resistance(1e6, value, C2) == pytest.approx(1e3, rel=1e-9)
+    assert pump.series_resistance(1e6, value, 0) != pytest.approx(1e3, rel=0.05)
+    with pytest.raises(measure.MeasurementError):
+        pump.series_resistance(0, value, C2)
+
+
+def test_missing_admittance_fails(tmp_path):
+    print("checking that a log without the tracking admittance raises")
+    text = "\n".join(line for line in synthetic_log({"0": 10e-6, "1": 420e-6}, 0).splitlines()
+                     if not line.startswith("pump_admittance 1"))
+    preset_table(tmp_path / "preset.txt", 0.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        pump.figures(pump.parse_log(text), tmp_path)
+    with pytest.raises(measure.MeasurementError):
+        pump.parse_log("pump_admittance 1 1e6 0.001")

@@ -25,13 +25,17 @@ vhold hold 0 0.85
 rhold hold vctrl 100meg
 
 * test current into vctrl
-itest 0 vctrl dc 0 ac 1 pulse(0 10u 0.1u 1n 1n 1 2)
+itest 0 vctrl dc 0 ac 1
 
 .control
 set num_threads=1
-let c1share = 47 / 50
+* C2 at 100 MHz in acquisition, where R isolates C1
+alter vgear dc = 0
+ac lin 1 100meg 100meg
+let ctwo = imag(1 / v(vctrl)) / (2 * pi * 100e6)
+set c2 = "$&ctwo"
 
-* impedance and series resistance in each gear
+* impedance in each gear at 0.85 V
 foreach gear 0 1.8
   alter vgear dc = $gear
   if $gear = 0
@@ -49,18 +53,30 @@ foreach gear 0 1.8
   echo "z_ohm_1m_$name = $&zmag1m"
   echo "z_phase_deg_1m_$name = $&phase1m"
   echo "z_ohm_10m_$name = $&zmag10m"
+end
 
-* ramp with 10 uA from 0.85 V, the drop across R over C1's share of the current
-  tran 1n 0.6u
-  let drop = v(vctrl) - v(xfilter.rcap)
-  meas tran vdrop avg drop from=0.45u to=0.55u
-  let rseries = vdrop / (10e-6 * c1share)
-  echo "r_series_ohm_$name = $&rseries"
+* series resistance in each gear over the control range: R plus C1 is what the admittance at
+* 1 MHz leaves once C2 is taken out
+foreach level 0.4 0.85 1.3
+  alter vhold dc = $level
+  let tag_value = 100 * $level
+  set tag = "$&tag_value"
+  foreach gear 0 1.8
+    alter vgear dc = $gear
+    if $gear = 0
+      set name = acquisition
+    else
+      set name = tracking
+    end
+    ac lin 1 1meg 1meg
+    let branch = 1 / (1 / v(vctrl) - j(2 * pi * 1e6 * $c2))
+    let rseries = real(branch)
+    echo "r_series_ohm_{$name}_v{$tag} = $&rseries"
+  end
 end
 
 * preset from 0 V through the switch, at both ends of the source resistance
 echo "preset"
-alter @itest[pulse] = [ 0 0 1 1n 1n 1 2 ]
 alter vgear dc = 0
 alter vpresetctl dc = 1.8
 foreach source 11500 16000
