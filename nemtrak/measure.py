@@ -1,6 +1,9 @@
 """Edge and power measurements on ngspice waveforms"""
 
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -349,3 +352,24 @@ def phase_drift(reference_edges, output_edges):
     errors = phase_errors(reference_edges, output_edges)
     slope = np.polyfit(reference_edges - reference_edges[0], errors, 1)[0]
     return float(slope * (reference_edges[-1] - reference_edges[0]))
+
+
+# Post scripts of deck benches
+
+def print_figures(bench, parse_log, figures):
+    """Print the figures of a run folder's log and records, and return the exit status
+
+    The folder is the first argument or $SIGNOFF_DIR. A log or record that cannot give every
+    figure prints nothing and returns 1.
+    """
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    print(f"reading {log}", file=sys.stderr)
+    try:
+        rows = figures(parse_log(log.read_text()), folder)
+    except (OSError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    return 0

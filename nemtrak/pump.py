@@ -1,8 +1,6 @@
 """Pump bench figures from its log"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -151,18 +149,7 @@ def figures(record, folder):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    print(f"reading {log}", file=sys.stderr)
-    try:
-        record = parse_log(log.read_text())
-        rows = figures(record, folder)
-    except (OSError, ValueError, measure.MeasurementError) as error:
-        print(f"pump: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("pump", parse_log, figures)
 
 
 if __name__ == "__main__":

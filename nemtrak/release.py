@@ -1,6 +1,5 @@
 """Release bench figures from its records"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -134,18 +133,7 @@ def figures(record, folder):
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    log = folder / "run.log"
-    print(f"reading {log}", file=sys.stderr)
-    try:
-        record = parse_log(log.read_text())
-        rows = figures(record, folder)
-    except (OSError, ValueError, MeasurementError) as error:
-        print(f"release: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("release", parse_log, figures)
 
 
 if __name__ == "__main__":
