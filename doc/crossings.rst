@@ -71,7 +71,10 @@ at all seven conditions with ``python -m nemtrak.crossings --decks ring_inject``
 benches that hold ``tspc_div``, ``cml_div2``, ``pfd`` or ``inj_pulse`` (``tspc_div``, ``div_dac``,
 ``div_reset``, ``div_source``, ``cml2cmos``, ``inj_pulse``, ``pfd``, ``ring_inject`` and
 ``ring_settle``), which were rerun at all seven conditions with ``--decks`` after the release,
-divider-bias, tie and replica-trim changes below. A figure in bold
+divider-bias, tie and replica-trim changes below. After the counter-release and gear-switch
+changes below, ``loop_filter`` and ``vctrl_leakage`` were rerun at all seven conditions and
+``tspc_div`` at tt, ss_cold and ff_hot_low with ``make sim``, and the ``tspc_div`` rows leave
+the conditions that were not rerun blank. A figure in bold
 lies outside the span of the three corners. A failure at a corner and at a crossing alike is
 not bold, and the text below covers it. Where a bench reports several values, the row gives
 the worst.
@@ -270,49 +273,49 @@ the worst.
      - **1.17**
      - 1.44 in the divider benches
    * - Tracking-gear series resistance, kOhm (``loop_filter``)
-     - 1.05
-     - 1.18
-     - 0.69
-     - **8.70**
+     - 1.04
+     - 1.26
      - 0.86
-     - 0.99
-     - 0.83
+     - 1.01
+     - 1.13
+     - 0.98
+     - 1.12
      - about 1
    * - First ``fb`` after ``hold`` falls, against its ``refd`` edge, 1.2 / 0.6 GHz, ps (``tspc_div``)
      - 15 / 16
-     - 17 / 18
+     -
+     -
+     - 21 / 20
      - 16 / 16
-     - 21 / 21
-     - **3350 / 6683**
-     - 17 / 18
-     - 16 / 16
+     -
+     -
      - within 100
    * - ``refd`` edge after ``hold`` that releases the counter at 1.2 GHz (``tspc_div``)
      - 2
+     -
+     -
      - 2
      - 2
-     - 2
-     - 2
-     - 2
-     - 2
+     -
+     -
      - 2
    * - Least setup of the retiming flop at 1.2 GHz, ps (``tspc_div``)
-     - 268
-     - 64
-     - 396
-     - **31**
-     - 299
-     - 64
-     - 396
+     - 230
+     -
+     -
+     - 805
+     - 259
+     -
+     -
      -
    * - Leakage on ``vctrl`` at 125 C, worst held state, nA (``vctrl_leakage``)
-     - 0.22
-     - 0.22
-     - 0.22
-     - 0.22
+     - 0.18
+     - 0.19
+     - 0.18
+     - 0.19
      - **2.2**
-     - 0.22
-     - 0.22
+     - 0.19
+     - 0.18
      - under 3
 
 The ``tspc_div`` bench drives ``ckr`` from kit inverters, so its high phase at ss_hot is 383 ps
@@ -337,15 +340,23 @@ Divider release at the slow conditions (mended)
   cleared in ``hold`` on the inverted ``refd``. Every condition now releases the counter on the
   second edge, and the first ``fb`` lands 15 to 21 ps after its ``refd`` except at ff_hot_low.
 
-Counter release at ff_hot_low
-  Fast devices at 125 C and 1.71 V release the counter on the right edge, but the first ``fb``
-  comes two divider clock periods (four ring periods) late at both frequencies, so the same
-  realignment fails. The counter is released while ``ck`` is high, and at tt its first two stages
-  both take a count in the 110 ps before ``ck`` falls. At ff_hot_low the second stage's output
-  node is left at 1.09 V when ``ck`` falls, so that stage misses the count and the counter starts
-  from 0 instead of 2. The release should move into the low phase of ``ck``, so that the first
-  count comes from a whole ``ck`` edge, with the counter's reset state or the ``fb`` pipeline
-  trimmed by the count that the release no longer takes.
+Counter release at ff_hot_low (mended)
+  Fast devices at 125 C and 1.71 V released the counter on the right edge, but the first ``fb``
+  came two divider clock periods (four ring periods) late at both frequencies. The counter was
+  released while ``ck`` was high, and at ff_hot_low its second stage's output node was left at
+  1.09 V when ``ck`` fell, so that stage missed the count. The counter is now released by a
+  ``ck`` falling-edge flop, at a ``ck`` phase that a copy of the retiming path reads on
+  ``ckr_retime``, and starts from 3. The ``tspc_div`` reruns put the first ``fb`` 15 to 16 ps
+  after its ``refd`` at tt, 20 to 21 ps at ss_cold and 16 ps at ff_hot_low, for every N and
+  both frequencies, each ratio exact. The ``release`` sign-off bench, whose ``ckr`` and ``ck``
+  come from ``cml2cmos`` behind the real ``cml_div2``, puts it -1.0 to +2.7 ps from its ``refd``
+  at tt, ss_hot and ff_cold with both supply ends and both temperature ends, which include fast
+  devices at 125 C and 1.71 V and slow devices at -40 C and 1.71 V (Design failures, TSPC
+  divider).
+  The setup of the retiming flop in this bench, with ``ckr`` from kit inverters, moved from 31 to
+  805 ps at ss_cold, so ``pulse`` now meets the ``ckr`` edge after the one that it met before.
+  The added load on ``ck`` is the likely cause, which was not probed. The first ``fb`` still
+  meets its ``refd``, because the phase copy moves with ``pulse``.
 
 Divider bias at ss_cold (mended)
   After 200 ns of clock the divider drew a quarter of its corner current at every code (29 uA at
@@ -356,13 +367,13 @@ Divider bias at ss_cold (mended)
   293 uA at codes 5 and 7, in line with the corners. The least ratio between adjacent codes is
   1.48 at ss_hot, between codes 0 and 1, below 1.5 and away from the codes that the loop uses.
 
-Tracking gear at ss_cold
-  The gear switch leaves 8.7 kOhm in series with C1 instead of about 1 kOhm, because both halves
-  of the transmission gate at 0.85 V are nearly off with slow cold devices at 1.71 V. The
-  tracking loop's proportional gain rises about eight times, which would take the tracking
-  bandwidth above 2 MHz and cut its phase margin, so the loop bandwidth and phase margin rows
-  are at risk at ss_cold. A low-threshold NMOS half or a wider switch should bring it back under
-  about 1.5 kOhm, with the standby leakage on ``vctrl`` checked again.
+Tracking gear at ss_cold (mended)
+  The gear switch left 8.7 kOhm in series with C1 instead of about 1 kOhm, because both halves
+  of the transmission gate at 0.85 V were nearly off with slow cold devices at 1.71 V. R now sits
+  below C1, and the gear switch is an NMOS device with its source at ``vss``. The ``loop_filter``
+  reruns give 1.01 kOhm at ss_cold and 0.86 to 1.26 kOhm at every condition, the same within
+  0.1% at 0.4, 0.85 and 1.3 V, and the ``vctrl_leakage`` reruns stay at 0.18 to 0.19 nA except
+  ff_hot_low below.
 
 Slow CMOS paths at ss_cold
   ``cml2cmos`` reaches ``ckr`` 339 ps after the ring's crossing, 75 ps later than at ss_hot,
@@ -372,8 +383,9 @@ Slow CMOS paths at ss_cold
   alignment row (10 ps) and the deterministic jitter row (15 ps) at ss_cold. The architecture's
   Alignment paragraph asks for a ``cml2cmos`` stage biased from ``ibias`` in the replica, which
   the present ``inj_pulse`` does not hold. The same cold slowness widens the pulse to 121 ps and
-  the lock window's late edge to 151 ps, leaves 31 ps of setup at the retiming flop with an
-  inverter-driven ``ckr``, and settling after ``en`` takes 62 ns, as at ss_hot. The ``retime`` bench,
+  the lock window's late edge to 151 ps, left 31 ps of setup at the retiming flop with an
+  inverter-driven ``ckr`` before the release change, and settling after ``en`` takes 62 ns, as at
+  ss_hot. The ``retime`` bench,
   which drives ``ckr`` from ``cml2cmos``, was not run at ss_cold. The pulse stays inside 100 to
   150 ps there. It is narrower at tt and ff_cold, where it was narrowed to hold beta in its window.
 
@@ -409,7 +421,12 @@ All 14 design benches ran at all seven conditions. ``ring_inject`` stopped at ss
 run, because the ring there runs at 0.97 GHz and a 20 ns run did not reach the twentieth
 crossing. Its runs now last 24 ns and print no figure where a point is missing, and it was rerun at
 every condition. The ``ring_settle`` logs keep one failed measure at the end of their crossing
-search, which does not touch the figure. The sign-off benches (``ring``, ``pump``, ``retime``,
+search, which does not touch the figure. The ``tspc_div`` reruns log a failed measure in the
+second release's ``release`` window for N = 12 to 16, whose next ``refd`` edge falls after the end
+of the run. The first ``fb`` figures come from the ``hold`` windows, which every N completes. The
+sign-off benches (``ring``, ``pump``, ``retime``,
 ``divider``, ``loop`` and ``align``) were not run at the crossings, so beta with ``inj_pulse``,
 the divider's margin, the retiming setup with ``cml2cmos`` and the closed loop remain unchecked
-there.
+there. The ``release`` sign-off bench runs at both supply ends and both temperature ends of each
+corner, which puts slow devices at -40 C and fast devices at 125 C at 1.71 V, with the corner's
+passives rather than typical ones.

@@ -321,14 +321,40 @@ Counter released a reference edge early at the slow corner
   ``refd``, and ``fb`` drives a copy of the new inverter. The first ``fb`` then lands 20 ps after
   its ``refd`` at ss_cold at every N and both frequencies.
 
-Counter release at fast devices, hot and low supply (open)
-  At ff devices, 125 C and 1.71 V the counter is released on the right edge, but the first
-  ``fb`` comes four ring periods late at 1.2 GHz (+3350 ps, and -3317 ps at N = 8) and at
-  0.6 GHz. The release comes while ``ck`` is high, and at tt the counter's first two stages both
-  take a count in the 110 ps before ``ck`` falls. There the second stage's output is left at
-  1.09 V when ``ck`` falls, so the counter starts from 0 instead of 2. The release should move into
-  the low phase of ``ck``, with the counter's reset state trimmed by the count that it no longer
-  takes. That change has not been made.
+Counter release at fast devices, hot and low supply
+  At ff devices, 125 C and 1.71 V the counter was released on the right edge, but the first
+  ``fb`` came four ring periods late at 1.2 GHz (+3350 ps, and -3317 ps at N = 8) and at 0.6 GHz
+  (``tspc_div`` bench, crossings run). The release came while ``ck`` was high, and at tt the
+  counter's first two stages both took a count in the 110 ps before ``ck`` fell. At ff_hot_low the
+  second stage's output was left at 1.09 V when ``ck`` fell, so the counter started from 0
+  instead of 2. The counter is now released by a ``ck`` falling-edge flop (``XC``), so that no
+  stage takes a partial count, and its reset count is 3 instead of 1 (below).
+
+Divider phase against ckr after the release
+  The ``release`` bench, with ``ckr`` and ``ck`` from ``cml2cmos`` behind the real ``cml_div2``,
+  put the first ``fb`` of the tree before this change one ring period late (+1667 ps) at tt and
+  0.6 GHz for N = 8 and 16, and on its ``refd`` at 1.2 GHz. ``cml_div2`` restarts on a ring
+  edge that depends on where ``div_rst`` falls in the ring cycle, so ``ck`` rises after even
+  ``ckr`` edges at one frequency and after odd ones at the other. The ``tspc_div`` bench did not
+  show it, because its divide-by-2 is a kit flop on ``ckr``. Counting the edges of that run, a
+  release in the low phase of ``ck`` alone would have put 1.2 GHz on its ``refd`` and 0.6 GHz
+  one ring period early (not simulated). A copy of the terminal retiming flop now toggles on
+  every ``ck`` rise, and a copy of ``R2`` retimes it onto ``ckr_retime`` with the margin of
+  ``pulse``. ``run`` rises one ring period after a retimed ``ck`` rise, so that it reaches ``XC``
+  in the low phase of ``ck`` and the counter's first count comes two ``ck`` periods after that
+  rise. When ``run`` had to wait a ring period for a retimed rise (``late``), the pulse skips the
+  delay flop ``R3``. The ``release`` bench then gives -1.0 to +2.7 ps at tt, ss_hot and ff_cold,
+  both supply ends and both temperature ends, and the ``retime`` bench keeps its setup.
+
+Release flags too slow at the slow corner
+  The first build of that logic used kit flops on ``ckr`` for ``run``, ``late`` and the last
+  phase sample, and three TSPC flops on ``ckr_retime`` behind its original buffer. The
+  ``release`` bench at ss_hot, 125 C and 1.71 V, and with the ss_hot models at -40 C and 1.71 V,
+  put the first ``fb`` one ring period early or late at 1.2 GHz (-835, +833 and -840 ps).
+  ``ckr_retime`` came 460 ps after ``ckr``, the phase change reached the flags 10 ps before their
+  edge, and ``late`` was set together with ``run``. The flags and the last phase sample are now
+  small TSPC flops on ``ckr_retime``, its buffer is four times wider, and ``late`` is decided a
+  ring period later from a delayed ``ready``.
 
 PFD, charge pump and loop filter
 --------------------------------
@@ -415,6 +441,16 @@ Tracking bandwidth limited by the pump
   With C1 fixed at 47 pF, the lowest tracking bandwidth is set by the pump current and hardly by
   R. At 250 uA it stayed near 0.56 MHz. The tracking pump gives 290 uA, and R in the tracking gear
   is about 1 kOhm.
+
+Tracking gear at slow devices and cold
+  ``loop_filter`` at ss_cold (crossings run) left 8.7 kOhm in the tracking gear against about
+  1 kOhm, because both halves of the transmission gate across R were nearly off at 0.85 V with
+  slow devices at -40 C and 1.71 V. R now sits below C1, and the gear switch and a new switch
+  that grounds C1 in preset are NMOS devices with their source at ``vss``, which the control
+  voltage no longer touches. ``loop_filter`` gives 0.86 to 1.26 kOhm in the tracking gear and
+  14.2 to 20.3 kOhm in acquisition at the three corners and four crossings, the same within
+  0.1% at 0.4, 0.85 and 1.3 V. The spread is that of res_high_po over its corners. The preset
+  switch now sits on ``vctrl`` and presets C1 and C2 together.
 
 Bias generator
 --------------
