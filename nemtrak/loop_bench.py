@@ -65,7 +65,7 @@ def closed_loop(setting, preset, control):
     sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
     sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
     sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle), TREF / 2)
-    body = f".ic v(vctrl)={control:.5f} v(xcore.xlf.rcap)={control:.5f} v(xcore.xlf.rmid)={control:.5f}\n"
+    body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
         f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
         "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "

@@ -443,7 +443,8 @@ def measure_startup(setting):
     preset = measure.read_vectors(setting.folder / f"{tag}_preset.txt")
     time = preset["time"]
     final = float(np.mean(preset["v(vpreset)"][time >= 0.9 * time[-1]]))
-    return startup, preset_time(time, (preset["v(vctrl)"], preset["v(xlf.rcap)"]), final, PRESET_BAND) - md.PRESET_ON
+    return startup, preset_time(time, (preset["v(vctrl)"], preset["v(vctrl)"] - preset["v(xlf.c1_bottom)"]), final,
+                                PRESET_BAND) - md.PRESET_ON
 
 
 # Model

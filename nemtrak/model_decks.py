@@ -380,7 +380,7 @@ def pump_deck(setting, control, tag):
         decks.level_sources({"gear": 0, "preset": 0, "ring_en": 1}),
         "vmeter pump_out vctrl 0",
         pump_neighbours("pump_out"),
-        f".ic v(vctrl)={control:.5f} v(xlf.rcap)={control:.5f} v(xlf.rmid)={control:.5f}",
+        f".ic v(vctrl)={control:.5f}",
     ])
     stop = edges[-1] + TREF / 4
     lines = []
@@ -440,7 +440,7 @@ def startup_deck(setting, tag):
         "xcp vss vdd vss vdd vss vss ibias_cp vctrl vdd vss cp",
         f"vpreset_control preset 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd:g})",
         "xlf vctrl vpreset preset vss vdd vss loop_filter",
-        ".ic v(vctrl)=0 v(xlf.rcap)=0 v(xlf.rmid)=0",
+        ".ic v(vctrl)=0",
     ])
     meters = " ".join(f"i(vmeter_{name})" for name in BIAS_OUTPUTS)
     preset_pwl = f"0 0 {PRESET_ON:.3e} 0 {PRESET_ON + EDGE:.3e} {vdd:g} 1 {vdd:g}"
@@ -451,7 +451,7 @@ def startup_deck(setting, tag):
         f"alter @vsupply[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]",
         f"alter @vpreset_control[pwl] = [ {preset_pwl} ]",
         f"tran {STARTUP_STEP:.3e} {PRESET_STOP:.3e} 0 {STARTUP_STEP:.3e}",
-        f"wrdata {tag}_preset.txt v(vctrl) v(xlf.rcap) v(vpreset)",
+        f"wrdata {tag}_preset.txt v(vctrl) v(xlf.c1_bottom) v(vpreset)",
     ]
     return block_deck(setting, "bias start-up from the supply ramp, then the filter preset", body, analysis,
                       supply=f"vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd:g})")
