@@ -199,7 +199,7 @@ below, with the run that now covers each.
        settled, and the divider is released only once it has. The replica's swing loop and the
        V-to-I start within tens of ns of ``en``.
      - ``ring`` bench ``settle_ns``, ``loop`` bench ``preset_settle_ns`` and
-       ``start_error_ppm``.
+       ``freerun_before_release_ppm``.
    * - R14
      - The pump was not charge-neutral into the real filter, and its dummy follower sat 45 mV
        off ``vctrl``.
@@ -274,3 +274,62 @@ below, with the run that now covers each.
      - ``pump`` bench ``preset_us`` (row ``filter_preset``), ``retime`` bench (row
        ``retime_setup``), ``ring`` bench (row ``ring_swing_floor``) and
        ``doc/crossings.rst``.
+
+Review of the corner runs
+-------------------------
+
+The corner runs of the closed loop were read cycle by cycle, and a probe deck of the ring with its
+divider and buffer was run at ss_hot and 125 C. The cases are below, with the run that now covers
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The ss_hot run had not settled at cycle 40: ``vctrl`` still fell 0.14 mV a reference
+       cycle while ``fb`` held 20 ps ahead of ``refd``. The bottom plates of the switched-off band
+       capacitors floated, so the ring drifted for hundreds of ns and came back 2 to 3% away after
+       a start from standby.
+     - serious
+     - Each off plate is tied to its own top plate by a PMOS gated by its band bit; the band legs
+       are recentred around it.
+     - ``ring`` bench ``restart_shift_ppm`` at both temperature ends (row ``restart_shift``),
+       ``loop`` bench ``freerun_drift_ppm`` at every corner (row ``freerun_drift``).
+   * - R25
+     - The ring ran 550 to 1300 ppm slower with the divider held than dividing, so every corner
+       run started that far off after the release and every ``div_hold`` pulse kicks the ring.
+     - serious
+     - The divider's reset pulls ``qmn`` up through a PMOS instead of pulling ``qm`` and
+       ``outp`` down, so no conducting device leaves saturation while held. Presets are solved
+       with the divider running, at the detuning that the locked loop holds (R32).
+     - ``loop`` bench ``hold_shift_ppm`` (row ``hold_shift``), ``start_error_ppm`` (row
+       ``start_error``) and ``preset_offset_mv``.
+   * - R26
+     - At ff devices, 125 C and 1.71 V the counter was released while ``ck`` was high and the
+       first ``fb`` landed four ring periods late.
+     - serious
+     - The counter is released after a fall of ``ckr``, with its reset count trimmed by the count
+       that it no longer takes.
+     - ``release`` bench ``first_fb_ps`` at N = 8 and 16, 0.6 and 1.2 GHz, both supply ends and
+       both temperature ends of every corner (row ``release_first_fb``).
+   * - R27
+     - At ss devices, -40 C and 1.71 V the tracking gear's switch left 8.7 kOhm where about
+       1 kOhm was designed.
+     - serious
+     - An NMOS gear switch at ``vss`` below C1, with the resistor above it.
+     - ``pump`` bench ``tracking_resistance_ohm``; ``model`` bench bandwidth and phase margin at
+       slow-cold and fast-hot at low supply (rows ``loop_bandwidth_*_slow_cold``,
+       ``loop_bandwidth_*_fast_hot``, ``loop_phase_margin_*``).
+   * - R28
+     - The output edge beside each injection pulse sits 6 to 6.5 ps early against its
+       neighbours, which sets most of the deterministic jitter.
+     - margin
+     - Not a failure of any row; no circuit change yet.
+     - ``loop`` bench ``tie_position_00_ps`` to ``tie_position_15_ps`` and
+       ``tie_position_pp_ps`` beside ``dj_pp_ps``.
