@@ -301,6 +301,23 @@ def settling_time(edges, tolerance, start=None):
     return float(edges[outside[-1] + 1] - start)
 
 
+def preset_time(time, nodes, final, band):
+    """Time after which every node stays within band of final
+
+    A node must then hold for the last fifth of the record, so that a ramp which just reaches the
+    band at the end does not read as settled.
+    """
+    outside = np.zeros(len(time), dtype=bool)
+    for node in nodes:
+        outside |= np.abs(np.asarray(node) - final) > band
+    if not outside.any():
+        return float(time[0])
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(time) - 1 or time[last + 1] > time[0] + 0.8 * (time[-1] - time[0]):
+        raise MeasurementError("the preset does not settle within the run")
+    return float(time[last + 1])
+
+
 def pulse_windows(time, signal, threshold):
     """Return (start, stop) of every complete pulse above threshold"""
     rises = crossings(time, signal, threshold, "rising")

@@ -12,7 +12,6 @@ from nemtrak import decks, injection, measure, model, sensitivity
 from nemtrak import model_decks as md
 from nemtrak.decks import TREF, cpu_minutes
 from nemtrak.measure import MeasurementError
-from nemtrak.pump import preset_time
 from nemtrak.spice import Setting, SimulationError, run
 
 PRESET = model.PRESET
@@ -443,8 +442,8 @@ def measure_startup(setting):
     preset = measure.read_vectors(setting.folder / f"{tag}_preset.txt")
     time = preset["time"]
     final = float(np.mean(preset["v(vpreset)"][time >= 0.9 * time[-1]]))
-    return startup, preset_time(time, (preset["v(vctrl)"], preset["v(vctrl)"] - preset["v(xlf.c1_bottom)"]), final,
-                                PRESET_BAND) - md.PRESET_ON
+    nodes = (preset["v(vctrl)"], preset["v(vctrl)"] - preset["v(xlf.c1_bottom)"])
+    return startup, measure.preset_time(time, nodes, final, PRESET_BAND) - md.PRESET_ON
 
 
 # Model

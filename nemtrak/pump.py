@@ -96,23 +96,6 @@ def series_resistance(hertz, admittance, c2):
     return (1 / branch).real
 
 
-def preset_time(time, nodes, final, band=PRESET_BAND):
-    """Time after which every node stays within band of final
-
-    A node must then hold for the last fifth of the record, so that a ramp which just reaches the
-    band at the end does not read as settled.
-    """
-    outside = np.zeros(len(time), dtype=bool)
-    for node in nodes:
-        outside |= np.abs(np.asarray(node) - final) > band
-    if not outside.any():
-        return float(time[0])
-    last = int(np.nonzero(outside)[0][-1])
-    if last == len(time) - 1 or time[last + 1] > time[0] + 0.8 * (time[-1] - time[0]):
-        raise measure.MeasurementError("the preset does not settle within the run")
-    return float(time[last + 1])
-
-
 def figures(record, folder):
     """Every figure of the bench as (name, value) pairs"""
     rows = [("c1_pf", record["c1"] * 1e12), ("c2_pf", record["c2"] * 1e12)]
@@ -143,7 +126,7 @@ def figures(record, folder):
     table = np.loadtxt(folder / record["preset_file"], ndmin=2)
     if table.shape[1] < 4:
         raise measure.MeasurementError("preset record needs time, vctrl, time, C1 node")
-    settle = preset_time(table[:, 0], (table[:, 1], table[:, 3]), record["preset_level"])
+    settle = measure.preset_time(table[:, 0], (table[:, 1], table[:, 3]), record["preset_level"], PRESET_BAND)
     rows.append(("preset_us", settle * 1e6))
     return rows
 

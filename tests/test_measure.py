@@ -358,3 +358,19 @@ def test_tie_by_position_fails_on_a_miscount():
     output = np.delete(np.arange(32) * period + 5 * PS, 20)
     with pytest.raises(MeasurementError):
         measure.tie_by_position(reference, output, period, 16)
+
+
+def test_preset_time_takes_the_slower_node():
+    print("checking that the preset waits for the slower node, in both orders")
+    time = np.linspace(0, 1e-6, 101)
+    fast = np.where(time < 0.2e-6, 0.0, 0.85)
+    slow = np.where(time < 0.6e-6, 0.0, 0.85)
+    assert measure.preset_time(time, (fast, slow), 0.85, 0.01) == pytest.approx(0.6e-6)
+    assert measure.preset_time(time, (slow, fast), 0.85, 0.01) == pytest.approx(0.6e-6)
+
+
+def test_unsettled_preset_fails():
+    print("checking that a preset still moving at the end raises")
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasurementError):
+        measure.preset_time(time, (0.85 * time / 1e-6,), 0.85, 0.01)

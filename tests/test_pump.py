@@ -69,22 +69,6 @@ def test_factor_of_two_and_swapped_sign():
     assert result["gain_error_pct"] == pytest.approx(-200, rel=1e-6)
 
 
-def test_preset_time_takes_the_slower_node():
-    print("checking that the preset waits for the slower node, in both orders")
-    time = np.linspace(0, 1e-6, 101)
-    fast = np.where(time < 0.2e-6, 0.0, 0.85)
-    slow = np.where(time < 0.6e-6, 0.0, 0.85)
-    assert pump.preset_time(time, (fast, slow), 0.85) == pytest.approx(0.6e-6)
-    assert pump.preset_time(time, (slow, fast), 0.85) == pytest.approx(0.6e-6)
-
-
-def test_unsettled_preset_fails():
-    print("checking that a preset still moving at the end raises")
-    time = np.linspace(0, 1e-6, 101)
-    with pytest.raises(measure.MeasurementError):
-        pump.preset_time(time, (0.85 * time / 1e-6,), 0.85)
-
-
 def test_missing_gear_fails(tmp_path):
     print("checking that a log without the tracking run raises")
     record = pump.parse_log(synthetic_log({"0": 10e-6}, 0, gears=("0",)))
