@@ -13,6 +13,10 @@ CONTROLS = (0.40, 0.55, 0.70, 1.00, 1.30)
 BAND_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7))
 STEPS_PER_CYCLE = 50
 START_CYCLES = 10
+# Start the ring soon after time zero, because before the kick the circuit only idles at its
+# operating point. The band runs shorten their first plateau by the idle time saved, so that
+# every plateau keeps its time after the kick.
+KICK = 0.1e-9
 BAND_SETTLE_CYCLES = 2
 JUDGED_CYCLES = 2
 
@@ -26,7 +30,7 @@ FAST_MARGIN = 1.3
 MEASURED_MARGIN = 0.05
 BAND_MARGIN = 0.1
 
-ENABLE_TIME = 1e-9
+ENABLE_TIME = KICK
 ENABLE_RUN = 45e-9
 ENABLE_FINAL = 12e-9
 
@@ -54,9 +58,10 @@ FREE_RUN_JUDGED = 18e-9
 FREE_RUN_FREQUENCY = 1.2e9
 
 PUMP_OFFSETS = (0, 0, 0, 1000e-12, 1000e-12, -1000e-12, -1000e-12, 0, 0, 0)
-PUMP_ENABLE = 16e-9
-PUMP_RELEASE = 18e-9
-PUMP_FIRST = 22e-9
+PUMP_ENABLE = 1e-9
+PUMP_RELEASE = 3e-9
+PUMP_FIRST = 7e-9
+PUMP_TAIL = 1e-9
 PUMP_STEP = 40e-12
 PUMP_EDGE = 50e-12
 
@@ -90,6 +95,11 @@ def ring_deck(setting, ring, title, sources, analysis):
     subckt, ports = ring
     return decks.deck(setting, title, "xcore " + " ".join(ports) + " ring_level", sources, subckt,
                       analysis, above=("ring",))
+
+
+def kick():
+    """One reference edge that starts the ring through the injection"""
+    return f"vref refsource 0 pwl(0 0 {KICK:.3e} 0 {KICK + EDGE:.3e} {{vdd}})"
 
 
 def transient(step, stop, vectors, tag):
@@ -129,7 +139,7 @@ def band_plan(bands, control, known=None):
         slow, fast = SLOW_MARGIN, FAST_MARGIN
     # A window of JUDGED_CYCLES + 1 periods holds at least that many edges
     lengths = [(BAND_SETTLE_CYCLES + JUDGED_CYCLES + 1) / (slow * frequency) for frequency in guess]
-    lengths[0] += START_CYCLES / (slow * guess[0])
+    lengths[0] += START_CYCLES / (slow * guess[0]) - (FIRST_EDGE - KICK)
     starts, stops = decks.plateaus(lengths)
     windows = [(stop - (JUDGED_CYCLES + 1) / (slow * frequency), stop) for stop, frequency in zip(stops, guess)]
     step = 1 / (STEPS_PER_CYCLE * fast * guess.max())
@@ -139,7 +149,7 @@ def band_plan(bands, control, known=None):
 def band_deck(setting, ring, bands, control, starts, stops, step, tag):
     sources = "\n".join([
         decks.level_sources(decks.fixed_levels(code=REFERENCE_CODE)),
-        decks.stepped_bits("band_t", bands, starts), decks.kick(),
+        decks.stepped_bits("band_t", bands, starts), kick(),
         f"vcontrol vctrl 0 {control:.4f}"])
     return ring_deck(setting, ring, f"band curves at {control:.2f} V", sources,
                      transient(step, stops[-1], RING_VECTORS, tag))
@@ -176,8 +186,8 @@ def inject_plan(frequency):
     """Rising reference edges: one that starts the ring, then test edges spaced INJECT_SPACING
     ring periods apart, offset so that their phases follow a van der Corput sequence"""
     period = 1 / frequency
-    first = FIRST_EDGE + INJECT_START_CYCLES * period
-    rises = [FIRST_EDGE]
+    first = KICK + INJECT_START_CYCLES * period
+    rises = [KICK]
     for index in range(INJECT_PULSES):
         offset = (van_der_corput(index) - (INJECT_SPACING % 1) * index) % 1.0
         rises.append(first + (INJECT_SPACING * index + offset) * period)
@@ -191,7 +201,7 @@ def code_plan(frequency):
     takes tens of ns after a code step at the low codes.
     """
     states = [(code, False) for code in range(decks.CODES)] + [(REFERENCE_CODE, True)]
-    stop = (START_CYCLES + BAND_SETTLE_CYCLES + JUDGED_CYCLES + 1) / (frequency * (1 - MEASURED_MARGIN)) + FIRST_EDGE
+    stop = (START_CYCLES + BAND_SETTLE_CYCLES + JUDGED_CYCLES + 1) / (frequency * (1 - MEASURED_MARGIN)) + KICK
     window = (stop - (JUDGED_CYCLES + 1) / (frequency * (1 - MEASURED_MARGIN)), stop)
     return states, stop, window
 
@@ -201,7 +211,7 @@ def codes_deck(setting, ring, band, control, frequency, tag):
     reference code"""
     states, stop, _ = code_plan(frequency)
     levels = decks.fixed_levels(band, 0)
-    sources = "\n".join([decks.level_sources(levels), decks.kick(), f"vcontrol vctrl 0 {control:.5f}"])
+    sources = "\n".join([decks.level_sources(levels), kick(), f"vcontrol vctrl 0 {control:.5f}"])
     lines = []
     for index, (code, held) in enumerate(states):
         lines += [f"alter vdac_t{bit} dc = {setting.vdd if bit < code else 0:g}" for bit in range(7)]
@@ -382,7 +392,7 @@ def pump_deck(setting, control, tag):
         pump_neighbours("pump_out"),
         f".ic v(vctrl)={control:.5f}",
     ])
-    stop = edges[-1] + TREF / 4
+    stop = edges[-1] + PUMP_TAIL
     lines = []
     for gear in (0, 1):
         lines += [f"alter vgear dc = {setting.vdd * gear:g}",
