@@ -161,9 +161,9 @@ def fixed_levels(band=None, code=None):
     return levels
 
 
-def kick():
+def kick(time=FIRST_EDGE):
     """One reference edge that starts the ring through the injection"""
-    return f"vref refsource 0 pwl(0 0 {FIRST_EDGE:.3e} 0 {FIRST_EDGE + EDGE:.3e} {{vdd}})"
+    return f"vref refsource 0 pwl(0 0 {time:.3e} 0 {time + EDGE:.3e} {{vdd}})"
 
 
 def preset_run(setting, ring, tag, sources, stop):

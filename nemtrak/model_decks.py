@@ -97,11 +97,6 @@ def ring_deck(setting, ring, title, sources, analysis):
                       analysis, above=("ring",))
 
 
-def kick():
-    """One reference edge that starts the ring through the injection"""
-    return f"vref refsource 0 pwl(0 0 {KICK:.3e} 0 {KICK + EDGE:.3e} {{vdd}})"
-
-
 def transient(step, stop, vectors, tag):
     return f"tran {step:.4e} {stop:.5e} 0 {step:.4e}\nwrdata {tag}.txt {vectors}"
 
@@ -149,7 +144,7 @@ def band_plan(bands, control, known=None):
 def band_deck(setting, ring, bands, control, starts, stops, step, tag):
     sources = "\n".join([
         decks.level_sources(decks.fixed_levels(code=REFERENCE_CODE)),
-        decks.stepped_bits("band_t", bands, starts), kick(),
+        decks.stepped_bits("band_t", bands, starts), decks.kick(KICK),
         f"vcontrol vctrl 0 {control:.4f}"])
     return ring_deck(setting, ring, f"band curves at {control:.2f} V", sources,
                      transient(step, stops[-1], RING_VECTORS, tag))
@@ -211,7 +206,7 @@ def codes_deck(setting, ring, band, control, frequency, tag):
     reference code"""
     states, stop, _ = code_plan(frequency)
     levels = decks.fixed_levels(band, 0)
-    sources = "\n".join([decks.level_sources(levels), kick(), f"vcontrol vctrl 0 {control:.5f}"])
+    sources = "\n".join([decks.level_sources(levels), decks.kick(KICK), f"vcontrol vctrl 0 {control:.5f}"])
     lines = []
     for index, (code, held) in enumerate(states):
         lines += [f"alter vdac_t{bit} dc = {setting.vdd if bit < code else 0:g}" for bit in range(7)]

@@ -334,6 +334,21 @@ def test_band_plan_scales_from_a_measured_band():
     assert stops_slow[-1] > stops[-1]
 
 
+def test_band_plan_starts_the_ring_before_the_first_window():
+    print("checking that the first band runs its start cycles after the kick")
+    starts, stops, windows, _ = decks.band_plan((0, 1, 2, 3), 0.85)
+    period = 1 / (decks.BAND_GUESS[0] * decks.control_factor(0.85))
+    assert starts[0] == 0 and decks.KICK < windows[0][0]
+    assert windows[0][0] - decks.KICK > decks.START_CYCLES * period
+
+
+def test_pump_plan_enables_before_the_first_edge():
+    print("checking the pump's enable, release and first refd edge")
+    offsets, edges = decks.pump_plan()
+    assert decks.PUMP_ENABLE < decks.PUMP_RELEASE < edges[0] - bench.CHARGE_LEAD
+    assert len(edges) == len(offsets) + 1 and edges[1] - edges[0] == pytest.approx(decks.TREF)
+
+
 def test_band_estimate_follows_two_measured_points():
     print("estimating a band from two of its points, and from another band")
     known = {(2, 0.7): 1.1e9, (2, 1.0): 1.2e9}
