@@ -703,6 +703,39 @@ Closed loop too slow for its time limit (open)
   ``me_loop14``), the preset runs 2.0 of them. What is left is the transistor count of the
   logic or a longer step, which the tool notes advise against.
 
+Model bench
+-----------
+
+Model bench over its CPU budget (open)
+  The ``model`` bench took 10.3 to 15.7 CPU minutes a run against the 6 that the plan gives it.
+  A run at tt with one other ngspice run on the machine (load average 2.2 to 2.7 on 8 cores) took
+  9.8 CPU minutes for 96,800 time steps. The band curves took 3.5 minutes (23,900 steps in ten
+  runs), the two injection runs 2.1 (15,500), the nine divider-code runs 1.1 (8,200), the enable
+  run 0.35 (2,900), the pump 1.3 (8,400), the sixteen divider runs 1.1 (34,400 steps of a smaller
+  circuit), and the filter and the bias start-up 0.3. The ring-level decks take 7 to 12 ms a step
+  at 3.4 Newton iterations a step (a copy of one band run with ``rusage``), and every ngspice start
+  costs about 2 s for parsing and the operating point.
+
+  Attempt 1 removed idle time. The decks held the operating point for 1 ns before the kick and the
+  pump for 16 ns before its enable. The kick now comes at 0.1 ns, the first band plateau is
+  shorter by the time saved, so every judged window keeps its time after the kick, and the pump
+  starts at 1 ns and stops 1 ns after its last ``refd`` edge. This removed 2,100 steps (2.2%).
+  The run at tt took 10.1 CPU minutes with the load average at 2.9, and every figure stayed within
+  0.08% of the run before except ``code_shift_c7_ppm`` (-752.8 to -743.4 ppm), which moved with
+  the step grid. ss_hot and ff_cold then took 9.6 and 11.2 CPU minutes.
+
+  The remaining steps are the ones the fits need, and the tt run's own records show why:
+
+  - The band curves still drift by about 0.05% a ns when their windows are judged. At tt, N = 8
+    prefers band 6 to band 5 by only 0.57% in log distance, so a shorter start shifts the curves
+    enough to change that band and its ring gain by about 15%.
+  - A code window 1 ns earlier moves the code shifts by 1 to 3%.
+  - The phase-response fit needs at least 22 usable pulses, and its 24 pulses are already as close
+    (5.5 ring cycles) as the edges of the jump's fit allow.
+
+  A copy of the tt divider-code deck without ``fbuf``, which loads only the divider's output,
+  failed to find its operating point, so ``fbuf`` stays in the ring-level decks.
+
 Testbench traps
 ---------------
 
