@@ -169,7 +169,9 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 | `pump` | ngspice deck `benches/pump.sp`, then `python3 -m nemtrak.pump` | `pfd` and `cp` into the real `loop_filter` and `ring_vtoi`: charge per cycle against phase offset in both gears, standing current, follower offset, filter preset time |
 | `retime` | ngspice deck `benches/retime.sp` | Setup of the retiming flops at 1.2 GHz with `ckr` from `cml2cmos`, at the least and greatest swing |
 | `divider` | `python3 -m nemtrak.divider_bench` | Sensitivity curves by upward and downward amplitude sweeps, the code search at five frequencies and three swings, margin at the chosen code |
-| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, then 40 reference cycles of the whole transistor loop |
+| `release` | ngspice deck `benches/release.sp`, then `python3 -m nemtrak.release` | `tspc_div` with `ckr` from `cml2cmos`: the first `fb` against its `refd` after `div_hold` falls, at N = 8 and 16 and at 0.6 and 1.2 GHz, at both supply ends and both temperature ends |
+| `model` | `python3 -m nemtrak.model_bench` | Short runs of each block at its corner (band curves, divider codes and state, the injection's phase response, the divider's sensitivity and restart, pump, filter, bias and preset), the edge-by-edge model fitted to them, and the tracking loop's bandwidth, phase margin and pull-in over N = 8 to 16 |
+| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop |
 | `align` | `python3 -m nemtrak.align_bench` | The analog top with the ring held at two control voltages around its own 1.2 GHz point and injection alone holding it, at tt in five fixed-seed mismatch samples: `fb` against `refd` at the injection's neutral point, and the tracking pump's charge at zero offset into its own filter |
 
 ## Design flow
