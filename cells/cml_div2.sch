@@ -205,21 +205,30 @@ C {devices/lab_pin.sym} 0 1170 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l93 lab=outn}
 C {devices/lab_pin.sym} -20 1200 0 1 {name=l94 lab=vss}
 T {7.2 kOhm} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=M19 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 320 1200 0 0 {name=MR1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 340 1170 0 0 {name=l95 lab=qm}
+C {devices/lab_pin.sym} 340 1170 0 0 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 300 1200 0 1 {name=l96 lab=rst}
-C {devices/lab_pin.sym} 340 1230 0 0 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 340 1200 0 0 {name=l98 lab=vss}
-T {reset pull-down, weak so the CML nodes recover in one cycle} 360 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=M20 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 340 1230 0 0 {name=l97 lab=rstb}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l98 lab=vdd}
+T {reset inverter, wide pull-up so that MR3 lets go of qmn soon after rst falls} 360 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=MR2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 660 1170 0 0 {name=l99 lab=outp}
+C {devices/lab_pin.sym} 660 1170 0 0 {name=l99 lab=rstb}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l100 lab=rst}
 C {devices/lab_pin.sym} 660 1230 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 660 1200 0 0 {name=l102 lab=vss}
-T {reset pull-down, qm and outp low is a consistent state} 680 1240 0 0 0.2 0.2 {}
+T {reset inverter} 680 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1200 0 0 {name=MR3 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 980 1170 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 940 1200 0 1 {name=l104 lab=rstb}
+C {devices/lab_pin.sym} 980 1230 0 0 {name=l105 lab=qmn}
+C {devices/lab_pin.sym} 980 1200 0 0 {name=l106 lab=vdd}
+T {W 4: holds qmn high in reset against the master's sense current, so that qm and outp are low at release (W 2 lost the state at the top code at ff_cold). Reset only pulls a high node up, so no conducting device leaves saturation and the clock pair loads the ring nearly as it does dividing. Two fingers halve the drain on qmn} 1000 1240 0 0 0.2 0.2 {}
