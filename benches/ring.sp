@@ -305,6 +305,38 @@ if failures = 0
         let tstep = tring / 50
       end
       destroy tran1
+
+      * Run the ring for 1 us from its operating point with its enable high, as the preset decks
+      * start it, then hold it in standby for 20 ns with the bias up and restart it with one pulse.
+      * This covers the 1.2 GHz band and control voltage only. 20 steps a cycle give the same shift
+      * and settling as 50 (tt, 125 C) in about half the time, because the shift compares the ring
+      * with itself.
+      let tcoarse = tring / 20
+      alter @vring_en[pulse] = [ $&vsup 0 1005n 100p 100p 20n 1 ]
+      compose restart values 0 $&vsup 1e-9 $&vsup 1.1e-9 0 2e-9 0 2.1e-9 $&vsup 1026e-9 $&vsup 1026.1e-9 0 1027e-9 0 1027.1e-9 $&vsup
+      alter @vref[pwl] = restart
+      tran $&tcoarse 1180n
+      wrdata restart v(ringp) v(ringn) v(ring_en) v(vdd_load)
+      destroy tran1
+    else
+      * Take the period from a short run started as the injection run starts. The control voltage
+      * interpolated from the sweep leaves the ring up to 0.5% off the point, and test pulses spaced
+      * by the nominal period then fall into repeating phases.
+      alter @vring_en[pulse] = [ $&vsup $&vsup 1n 100p 100p 1 2 ]
+      alter @vref[pwl] = start
+      let tstop = 30e-9 + 12 * tring
+      tran $&tstep $&tstop
+      let vd = v(ringp) - v(ringn)
+      let ta = -1
+      let tb = -1
+      meas tran ta when vd=0 rise=1 td=30n > /dev/null
+      meas tran tb when vd=0 rise=11 td=30n > /dev/null
+      setplot const
+      if tran1.ta gt 0 and tran1.tb gt tran1.ta
+        let tring = (tran1.tb - tran1.ta) / 10
+        let tstep = tring / 50
+      end
+      destroy tran1
     end
 
     * Start the ring enabled, its bias at the operating point, and space the test pulses 6.5 ring periods

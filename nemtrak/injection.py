@@ -184,6 +184,43 @@ def settling_time(time, ring, enable, threshold, tolerance=5e-4, final=10e-9, gr
     return stops[outside[-1]] - enable, settled
 
 
+# Restart against a long run
+
+def window_frequency(edges, start, stop, least=8):
+    """Return the mean frequency of the rising edges in a window"""
+    window = measure.in_window(edges, start, stop)
+    if window.size < least:
+        raise MeasurementError(f"{window.size} ring edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, too few")
+    return (window.size - 1) / (window[-1] - window[0])
+
+
+def restart_shift(time, ring, standby, enable, threshold, running=1e-6, settled=100e-9, window=50e-9):
+    """Return the ring's fractional frequency change from its last window before standby to a settled
+    window after it restarts, at one band and control voltage.
+
+    The ring must have run for at least running before standby, and the window after the
+    restart starts settled after enable. A positive shift means that the ring comes back faster.
+    """
+    edges = measure.crossings(time, ring, threshold, "rising")
+    if edges.size == 0 or standby - edges[0] < running:
+        raise MeasurementError(f"ring ran {(standby - edges[0]) * 1e9 if edges.size else 0:.0f} ns before standby, "
+                               f"less than {running * 1e9:.0f} ns")
+    if time[-1] < enable + settled + window:
+        raise MeasurementError(f"record ends {(time[-1] - enable) * 1e9:.0f} ns after the restart, "
+                               f"before its window at {settled * 1e9:.0f} ns")
+    before = window_frequency(edges, standby - window, standby)
+    after = window_frequency(edges, enable + settled, enable + settled + window)
+    return after / before - 1
+
+
+def worst_shift(shifts):
+    """Return the shift of largest magnitude, with its sign"""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or shifts.size == 0 or not np.all(np.isfinite(shifts)):
+        raise MeasurementError("no finite shifts to compare")
+    return float(shifts[np.argmax(np.abs(shifts))])
+
+
 # Figures of one bench run
 
 def point_figures(vectors):
@@ -215,16 +252,41 @@ def point_figures(vectors):
     ]
 
 
-def settle_figures(vectors):
-    """Return the settling figures of the ring bench's free run after enable"""
+def enable_edge(vectors, edge="rising"):
+    """Return the one edge of the ring's enable in a record"""
     time = vectors["time"]
     half = 0.5 * np.mean(vectors["v(vdd_load)"])
-    enable = measure.crossings(time, vectors["v(ring_en)"], half, "rising")
+    enable = measure.crossings(time, vectors["v(ring_en)"], half, edge)
     if enable.size != 1:
-        raise MeasurementError(f"ring enable rises {enable.size} times in the settling run")
+        raise MeasurementError(f"ring enable has {enable.size} {edge} edges in the record")
+    return enable[0]
+
+
+def settle_figures(vectors):
+    """Return the settling figures of the ring bench's free run after enable"""
+    enable = enable_edge(vectors)
     ring = vectors["v(ringp)"] - vectors["v(ringn)"]
-    settle, settled = settling_time(time, ring, enable[0], 0.0, final=15e-9)
+    settle, settled = settling_time(vectors["time"], ring, enable, 0.0, final=15e-9)
     return [("settle_ns", settle * 1e9), ("settled_ghz", settled / 1e9)]
+
+
+def restart_figures(records):
+    """Return the worst restart shift of the ring bench's restart runs, in ppm.
+
+    In each record the ring runs from its operating point with its enable high, goes to
+    standby once and restarts. The magnitude goes to the row, because a lone max passes a
+    negative value.
+    """
+    shifts = []
+    for vectors in records:
+        ring = vectors["v(ringp)"] - vectors["v(ringn)"]
+        standby = enable_edge(vectors, "falling")
+        enable = enable_edge(vectors, "rising")
+        if enable <= standby:
+            raise MeasurementError("the ring's enable rises before it falls in the restart run")
+        shifts.append(restart_shift(vectors["time"], ring, standby, enable, 0.0))
+    worst = worst_shift(shifts) * 1e6
+    return [("restart_shift_ppm", abs(worst)), ("restart_shift_signed_ppm", worst)]
 
 
 def main():
@@ -241,20 +303,22 @@ def main():
     # Read every record first, because a missing or garbled one means that the deck failed
     parts = [(f"inject_{name}", point_figures) for name in arguments.points.split(",")]
     parts.append(("settle", settle_figures))
-    records = []
+    records = {}
     try:
-        for file_name, function in parts:
-            records.append((file_name, function, measure.read_vectors(folder / file_name)))
+        for file_name in [name for name, _ in parts] + ["restart"]:
+            records[file_name] = measure.read_vectors(folder / file_name)
     except MeasurementError as error:
         print(f"ring bench records: {error}", file=sys.stderr)
         return 1
 
     # Print what each record gives, and leave out a figure that it cannot give
-    for file_name, function, vectors in records:
+    jobs = [(file_name, function, records[file_name]) for file_name, function in parts]
+    jobs.append(("restart", restart_figures, [records["restart"]]))
+    for label, function, argument in jobs:
         try:
-            figures = function(vectors)
+            figures = function(argument)
         except MeasurementError as error:
-            print(f"{file_name}: not measured: {error}", file=sys.stderr)
+            print(f"{label}: not measured: {error}", file=sys.stderr)
             continue
         for name, value in figures:
             print(f"{name} = {value:.6g}")

@@ -188,7 +188,7 @@ def test_main_fails_without_files(tmp_path, monkeypatch, capsys):
 
 
 def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
-    for name in ("inject_1200", "inject_600", "settle"):
+    for name in ("inject_1200", "inject_600", "settle", "restart"):
         (tmp_path / name).write_text("time v(ringp) v(ringn) v(inj)\n0 1 0.5 0\n1e-9 x 1 1\n")
     assert run_main(tmp_path, monkeypatch) == 1
     assert "=" not in capsys.readouterr().out
@@ -202,7 +202,7 @@ def test_main_leaves_out_what_a_record_cannot_give(tmp_path, monkeypatch, capsys
                "v(vdd_load)": flat + 1.8}
     header = "time " + " ".join(columns)
     rows = np.column_stack([time] + list(columns.values()))
-    for name in ("inject_1200", "inject_600", "settle"):
+    for name in ("inject_1200", "inject_600", "settle", "restart"):
         np.savetxt(tmp_path / name, rows, header=header, comments="")
     assert run_main(tmp_path, monkeypatch) == 0
     assert "=" not in capsys.readouterr().out
@@ -227,3 +227,127 @@ def test_point_figures_of_a_synthetic_record():
     assert figures["inject_advance_cycles"] == pytest.approx(expected_advance, abs=3e-3)
     assert figures["inject_retard_cycles"] == pytest.approx(expected_retard, abs=3e-3)
     assert figures["inject_beta"] == pytest.approx(0.514, rel=0.05)
+
+
+# Restart shift
+
+def restart_record(shift, standby=1005 * NS, restart=1025 * NS, stop=1180 * NS, step=20 * PS, before=1.2e9):
+    """A ring enabled from the start that goes to standby and comes back shift off its frequency before it"""
+    time = np.arange(0, stop, step)
+    frequency = np.where(time < standby, before, before * (1 + shift))
+    phase = np.cumsum(frequency) * step
+    running = (time > 2 * NS) & ((time < standby) | (time > restart + 1 * NS))
+    ring = np.where(running, np.sin(2 * np.pi * phase), -1.0)
+    enable = np.where((time > standby) & (time < restart), 0.0, 1.8)
+    return {"time": time, "v(ringp)": 1.5 + 0.2 * ring, "v(ringn)": 1.5 - 0.2 * ring,
+            "v(ring_en)": enable, "v(vdd_load)": np.full_like(time, 1.8), "v(inj)": np.zeros_like(time)}
+
+
+def shift_of(vectors, **keywords):
+    ring = vectors["v(ringp)"] - vectors["v(ringn)"]
+    return injection.restart_shift(vectors["time"], ring, 1005 * NS, 1025 * NS, 0.0, **keywords)
+
+
+def test_restart_shift_of_a_known_step():
+    print("restart shift of a ring that comes back 250 ppm fast")
+    assert shift_of(restart_record(250e-6)) == pytest.approx(250e-6, abs=5e-6)
+
+
+def test_restart_shift_keeps_its_sign():
+    print("restart shift of a ring that comes back 120 ppm slow")
+    figures = dict(injection.restart_figures([restart_record(-120e-6)]))
+    assert figures["restart_shift_signed_ppm"] == pytest.approx(-120, abs=5)
+    assert figures["restart_shift_ppm"] == pytest.approx(120, abs=5)
+
+
+def test_restart_shift_of_a_steady_ring_is_zero():
+    print("restart shift of a ring that comes back where it was")
+    assert abs(shift_of(restart_record(0.0))) < 2e-6
+
+
+def test_worst_shift_in_either_order():
+    print("worst of unequal shifts, forwards and backwards")
+    for shifts in ([-3e-4, 1e-4, 2e-4], [2e-4, 1e-4, -3e-4]):
+        assert injection.worst_shift(shifts) == -3e-4
+    for shifts in ([3e-4, -1e-4], [-1e-4, 3e-4]):
+        assert injection.worst_shift(shifts) == 3e-4
+
+
+def test_restart_figures_take_the_worst_record():
+    print("restart figures over two records")
+    records = [restart_record(80e-6), restart_record(-200e-6)]
+    for ordered in (records, records[::-1]):
+        figures = dict(injection.restart_figures(ordered))
+        assert figures["restart_shift_signed_ppm"] == pytest.approx(-200, abs=5)
+
+
+def test_restart_shift_needs_1_us_of_running():
+    print("restart shift of a ring that went to standby after 500 ns")
+    vectors = restart_record(0.0)
+    ring = vectors["v(ringp)"] - vectors["v(ringn)"]
+    with pytest.raises(MeasurementError):
+        injection.restart_shift(vectors["time"], ring, 500 * NS, 1025 * NS, 0.0)
+
+
+def test_restart_shift_rejects_a_short_record():
+    print("restart shift of a record that stops 60 ns after the restart")
+    with pytest.raises(MeasurementError):
+        shift_of(restart_record(0.0, stop=1085 * NS))
+
+
+def test_restart_shift_rejects_a_ring_that_does_not_restart():
+    print("restart shift of a ring that stays stopped after standby")
+    vectors = restart_record(0.0)
+    after = vectors["time"] > 1005 * NS
+    vectors["v(ringp)"][after] = 1.3
+    vectors["v(ringn)"][after] = 1.7
+    with pytest.raises(MeasurementError):
+        injection.restart_figures([vectors])
+
+
+def test_restart_figures_need_one_standby():
+    print("restart figures of a record whose enable never falls")
+    vectors = restart_record(0.0)
+    vectors["v(ring_en)"] = np.full_like(vectors["time"], 1.8)
+    with pytest.raises(MeasurementError):
+        injection.restart_figures([vectors])
+
+
+def test_worst_shift_rejects_no_shifts():
+    with pytest.raises(MeasurementError):
+        injection.worst_shift([])
+    with pytest.raises(MeasurementError):
+        injection.worst_shift([1e-4, np.nan])
+
+
+def save_records(folder, vectors, names):
+    header = "time " + " ".join(name for name in vectors if name != "time")
+    rows = np.column_stack([vectors[name] for name in vectors])
+    for name in names:
+        np.savetxt(folder / name, rows, header=header, comments="")
+    return header
+
+
+def test_main_prints_the_restart_shift_from_its_record(tmp_path, monkeypatch, capsys):
+    print("restart shift through the post script, with the other records unusable")
+    save_records(tmp_path, restart_record(150e-6), ("inject_1200", "inject_600", "settle", "restart"))
+    assert run_main(tmp_path, monkeypatch) == 0
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["restart_shift_ppm"]) == pytest.approx(150, abs=5)
+    assert float(figures["restart_shift_signed_ppm"]) == pytest.approx(150, abs=5)
+
+
+def test_main_fails_on_a_garbled_restart_record(tmp_path, monkeypatch, capsys):
+    print("post script with a garbled restart record")
+    header = save_records(tmp_path, restart_record(0.0), ("inject_1200", "inject_600", "settle"))
+    (tmp_path / "restart").write_text(header + "\n0 1 1 1 1 1 0\n1e-9 1 x 1 1 1 0\n")
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "restart_shift" not in capsys.readouterr().out
+
+
+def test_main_fails_without_the_restart_record(tmp_path, monkeypatch, capsys):
+    print("post script with every record but the restart run's")
+    save_records(tmp_path, restart_record(0.0), ("inject_1200", "inject_600", "settle"))
+    assert run_main(tmp_path, monkeypatch) == 1
+    assert "=" not in capsys.readouterr().out
