@@ -27,6 +27,9 @@ JUDGED = 6e-9
 RESTART = 2e-9
 SLOW_START = 2.5
 SETTLE_TOLERANCE = 5e-4
+# The ring moves to its held frequency within about 10 ns of div_rst
+HOLD_PLATEAU = 25e-9
+HOLD_WINDOW = 12e-9
 CONTROL_STEPS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 FINE_STEPS = (-0.015, -0.005, 0.005, 0.015)
 FINE_ATTEMPTS = 3
@@ -318,6 +321,39 @@ def presets(setting):
     solved, gain = control_for_target(fine, frequencies)
     return {"band": band, "code": code, "lowest": lowest, "control": solved, "gain": gain,
             "settle": settle}
+
+
+# Divider held against running
+
+def hold_shift(edges, running, held):
+    """Fractional frequency of the ring in the held window against the mean of the running windows.
+
+    Running windows on both sides of the held one cancel a slow drift of the ring.
+    """
+    if not running:
+        raise measure.MeasurementError("no running window")
+    frequencies = []
+    for start, stop in list(running) + [held]:
+        window = measure.in_window(edges, start, stop)
+        if window.size < 8:
+            raise measure.MeasurementError(f"{window.size} ring edges from {start * 1e9:.1f} to "
+                                           f"{stop * 1e9:.1f} ns, too few")
+        frequencies.append((window.size - 1) / (window[-1] - window[0]))
+    return frequencies[-1] / float(np.mean(frequencies[:-1])) - 1
+
+
+def divider_hold_shift(setting, preset):
+    """Ring's fractional frequency shift with div_rst high against running, at the preset band,
+    code and control voltage, from one ring-level deck: running, held, running again"""
+    ring = ring_level((setting.root / "build" / "nemtrak_core.spice").read_text())
+    starts, stops = plateaus([SETTLE + HOLD_PLATEAU, HOLD_PLATEAU, HOLD_PLATEAU])
+    levels = fixed_levels(preset["band"], preset["code"])
+    levels.pop("div_rst")
+    sources = "\n".join([level_sources(levels), kick(), f"vcontrol vctrl 0 {preset['control']:.5f}",
+                         pwl_source("div_rst", [(0, 0), (starts[1], 1), (starts[2], 0)])])
+    vectors = preset_run(setting, ring, "hold", sources, stops[-1])
+    windows = [(stop - HOLD_WINDOW, stop) for stop in stops]
+    return hold_shift(ring_edges(vectors), [windows[0], windows[2]], windows[1])
 
 
 def free_run_corrections(vectors, half):

@@ -7,8 +7,8 @@ import numpy as np
 
 from nemtrak import measure, sensitivity
 from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes, deck,
-                           fixed_levels, free_run_corrections, level_sources, presets, pulse_train,
-                           pwl_source)
+                           divider_hold_shift, fixed_levels, free_run_corrections, level_sources, presets,
+                           pulse_train, pwl_source)
 from nemtrak.spice import Setting, SimulationError, run
 
 REFERENCE_SHIFT = 200e-12
@@ -118,6 +118,15 @@ def main():
         print(f"kvco_mhz_per_v = {preset['gain'] / 1e6:.1f}")
         print(f"preset_settle_ns = {preset['settle'] * 1e9:.1f}")
         print(f"preset_cpu_min = {cpu_minutes():.2f}", flush=True)
+
+        # Print the shift's magnitude for its row, because a lone max passes a negative value
+        try:
+            shift = divider_hold_shift(setting, preset) * 1e6
+        except measure.MeasurementError as error:
+            print(f"hold shift not measured: {error}", file=sys.stderr)
+        else:
+            print(f"hold_shift_ppm = {abs(shift):.1f}")
+            print(f"hold_shift_signed_ppm = {shift:.1f}", flush=True)
         result = closed_loop(setting, preset)
     except (SimulationError, measure.MeasurementError, sensitivity.SensitivityError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -1,8 +1,9 @@
 """Analog-top decks, presets and the loop bench's reference timing"""
 
+import numpy as np
 import pytest
 
-from nemtrak import decks, loop_bench
+from nemtrak import decks, loop_bench, measure
 from nemtrak.spice import SimulationError
 
 CORE = """** analog top
@@ -80,3 +81,55 @@ def test_stepped_bits_follow_the_codes():
     assert len(lines) == 7
     assert lines[2].startswith("vdac_t2 dac_t2 0 pwl(0 {1*vdd} 3.0000e-08 {1*vdd}")
     assert lines[3].endswith("3.0000e-08 {1*vdd} 3.0100e-08 {0*vdd})")
+
+
+# Divider held against running
+
+NS = 1e-9
+
+
+def ring_edges_with_hold(shift, drift=0.0, stop=105 * NS, held=(55 * NS, 80 * NS)):
+    """Rising edges of a 1.2 GHz ring that runs shift off while held and drifts linearly in frequency"""
+    edges = []
+    time = 0.0
+    while time < stop:
+        frequency = 1.2e9 * (1 + drift * time / NS)
+        if held[0] <= time < held[1]:
+            frequency *= 1 + shift
+        time += 1 / frequency
+        edges.append(time)
+    return np.array(edges)
+
+
+WINDOWS = [(43 * NS, 55 * NS), (93 * NS, 105 * NS)]
+HELD = (68 * NS, 80 * NS)
+
+
+def test_hold_shift_of_a_known_step():
+    print("hold shift of a ring 300 ppm slower while held")
+    shift = decks.hold_shift(ring_edges_with_hold(-300e-6), WINDOWS, HELD)
+    assert shift == pytest.approx(-300e-6, abs=3e-6)
+
+
+def test_hold_shift_keeps_its_sign():
+    print("hold shift of a ring 150 ppm faster while held")
+    assert decks.hold_shift(ring_edges_with_hold(150e-6), WINDOWS, HELD) == pytest.approx(150e-6, abs=3e-6)
+
+
+def test_hold_shift_cancels_a_linear_drift():
+    print("hold shift with the ring drifting 2 ppm a nanosecond")
+    shift = decks.hold_shift(ring_edges_with_hold(-100e-6, drift=2e-6), WINDOWS, HELD)
+    assert shift == pytest.approx(-100e-6, abs=5e-6)
+
+
+def test_hold_shift_rejects_a_ring_that_stops():
+    print("hold shift of a ring that stops in the held window")
+    edges = ring_edges_with_hold(0.0)
+    edges = edges[(edges < 60 * NS) | (edges > 85 * NS)]
+    with pytest.raises(measure.MeasurementError):
+        decks.hold_shift(edges, WINDOWS, HELD)
+
+
+def test_hold_shift_needs_a_running_window():
+    with pytest.raises(measure.MeasurementError):
+        decks.hold_shift(ring_edges_with_hold(0.0), [], HELD)
