@@ -116,19 +116,32 @@ Ring start-up after the divider fix (open)
   0.5 pF (ss at 125 C from 29.0 to 25.8 ns) were tried in probe decks. The fix needs the swing
   loop and the V-to-I together, after the band plates have a defined level.
 
-Floating plates of the switched-off band capacitors (open)
+Floating plates of the switched-off band capacitors
   A probe of the ring bench's settling run found that the bottom plates of the switched-off band
-  capacitors in ``ring_stage`` have no DC path, so each start leaves them where its transient
-  pumps them: +0.64 V after the bench's enable edge at tt and -40 C, about -0.04 V when the ring
-  starts with its enable already high. At the same band and control voltage the ring then runs
-  1.2197 against 1.1952 GHz at tt and -40 C (2.0% apart) and 1.2339 against 1.1982 GHz at ss and
-  125 C (2.9%), and at 125 C it drifts by a few hundred ppm over 100 ns. This is why the ring
-  bench's settled frequency reads up to 1.234 GHz at a setting solved for 1.2 GHz, and after
-  standby the ring can come back several lock ranges from its frequency before standby. A
-  what-if run with ideal 2 MOhm ties from each plate to its top plate kept the settling but moved
-  the tuning, so overlap fell to 6.85%, the swing ceiling rose to 0.554 V, drift to 7.09% and the
-  least advance to 0.0392 cycles. The fix needs a defined plate level in the off state and the
-  bands recentred with it, which has not been made.
+  capacitors in ``ring_stage`` had no DC path, so each start left them where its transient pumped
+  them: +0.64 V after the bench's enable edge at tt and -40 C, about -0.04 V when the ring started
+  with its enable already high. A probe deck of the ring with its divider and buffer at ss_hot,
+  band 1 and 1.0249 V ran at 1.2227 GHz started with its enable high and climbed 2 ppm/ns to
+  1.2248 GHz at 675 ns, and at 1.2591 GHz started from standby (3.0% apart). At tt, band 2 and
+  0.885 V the two starts gave 1.2215 and 1.2467 GHz (2.1%). With each off plate held at vdd
+  through an ideal 1 MOhm both starts gave 1.29818 GHz at ss_hot within 10 ppm after 125 ns.
+
+  A minimum PMOS from each plate to vdd, on while its band switch is off (attempt 1), stopped the
+  ring at ss_hot (0.012 V of swing), because its 10 kOhm or so in series with each off leg loads
+  the ring like a lossy half-on leg. Each plate is now tied to its own top plate by a minimum PMOS
+  gated by the band bit, which leaves almost no signal across the tie. In the same probe both
+  starts then gave 1.177052 GHz at ss_hot and 1.182029 GHz at tt, within 1 ppm. The off plates'
+  junctions and wires now sit on the ring node, which moved every band 5 to 10% slower: with the
+  tie alone, the held band at tt fell to 0.77% and 1.2 GHz sat at 17% of band 1 at 125 C
+  (``ring`` bench at tt). Sweep-only copies of the ring bench at the six corner and temperature
+  points then set the recentring. Band switches with two fingers on one drain at the plate gave
+  a held band of 5.1% but raised ss_hot drift to 7.30% (attempt 2). MIM legs 10% smaller gave
+  2.9% (attempt 3). Two-finger switches with legs 6% smaller put 0.6 GHz in band 6 at tt, where
+  one pulse advanced the ring only 0.038 cycles at -40 C (attempt 4, ``ring`` bench at tt). The
+  switches now have two fingers, legs 0 to 2 are 6% smaller and legs 3 and 4 6% larger than the
+  1.2x grid, so 0.6 GHz stays in band 5 at tt. The restart shift (``ring`` bench,
+  ``restart_shift_ppm``), the ring's frequency settled after a standby against the same ring after
+  1 us of running from its operating point, is RESTART_FIGURES.
 
 Divider and bias DAC
 --------------------
@@ -155,6 +168,27 @@ Code step under 3 dB in mismatch (open)
   2.4 dB, and one code moved the sensitivity by 2.0 dB. The calibration keeps one code above the
   lowest good code, so its margin is one code step. The DAC ratio around the chosen codes has to
   grow.
+
+Ring slower with the divider held
+  A probe deck of the ring with its buffer and divider (plates tied, code 5, ``rst`` from a
+  source) ran the ring 1055, 1331 and 621 ppm slower with ``rst`` high than dividing at tt,
+  ss_hot and ff_cold, and it moved within 10 ns of each ``rst`` edge. The weak reset pull-downs
+  on ``qm`` and ``outp`` fought the master's sense current in every sense phase and dragged those
+  nodes below the CML low level (``qm`` 1.24 V on average against 1.59 V at tt), which pushed the
+  conducting latch and sense devices toward triode and lowered the clock pair's drains (``holdm``
+  0.92 against 1.02 V, ``senses`` 0.92 against 1.05 V). At the ring's clock inputs the held
+  divider loaded each side by about 0.2 fF more at ss_hot. The reset is now a PMOS that pulls
+  ``qmn`` up, so no conducting device leaves saturation, and ``qm`` and ``outp`` still come out low.
+  Attempts in the same probe at ss_hot and code 5: a pull-up of W 1.5 um held the divider with
+  -266 ppm but lost the state at code 7 at ss_hot and ff_cold. Pull-ups of W 0.42 to 1.5 um at
+  L 0.5 to 2 um did not stop the divider, which kept dividing. A second pull-up on ``outn`` gave
+  -229 ppm, keeping the ``qm`` pull-down -625 ppm and a shorter one -474 ppm, a device steering
+  the master's sense current into ``qm`` -415 to -514 ppm and one clocked through the master's
+  hold tail -240 to -309 ppm. A divider held by any of these loads the ring differently from a
+  dividing one, because its nodes settle fully each cycle, and the difference grows with the
+  code. With the final W 4 um pull-up (two fingers) the probe gives +24 and -176 ppm at tt
+  (codes 4 and 5), +50, -278 and -626 ppm at ss_hot and +32, -68 and -1 ppm at ff_cold (codes 4,
+  5 and 7). HOLD_FIGURES
 
 Reset edge too fast for the solver
   The first ``div_reset`` run stopped with "timestep too small" at a 50 ps reset edge. The bench
