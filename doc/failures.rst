@@ -143,6 +143,14 @@ Floating plates of the switched-off band capacitors
   ``restart_shift_ppm``), the ring's frequency settled after a standby against the same ring after
   1 us of running from its operating point, is RESTART_FIGURES.
 
+Settling from standby in the analog top (open)
+  The ``model`` bench enables the ring and divider together from standby, with the bias up, at
+  the 1.2 GHz point of its ring-level deck cut from the analog top. At tt and 27 C the ring had
+  not settled 45 ns after ``en``: it ran at 1.238 GHz 20 ns after the edge and still fell 0.32%
+  over the last 12 ns, 2.3% above the 1.2 GHz that the same deck gives when the ring starts with
+  its enable already high. This is the floating-plate start of the note above. The bench leaves
+  its settling figure out until the plates have a defined level.
+
 Divider and bias DAC
 --------------------
 
@@ -276,6 +284,19 @@ Injection strength above its window (open)
   Above an advance of about 0.055 cycles the bench's test pulses pull the ring toward lock and
   bunch, which caps the strength that the bench can measure.
 
+Pulse cut by the analog top's wire load on inj (open)
+  In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
+  ``inj_pulse`` gives a 60 ps pulse peaking at 1.17 V at tt and 27 C, and the phase response gives
+  beta 0.25 to 0.29 with 0.022 to 0.029 cycles of advance at 0.6 and 1.2 GHz over five runs (0.20
+  and 0.21 at ss_hot, 0.16 and 0.17 at ss, 1.71 V and -40 C). The ``ring``
+  bench at the same corner and temperature (``signoff sim`` with ``--at temp=27``) gives 86 ps,
+  1.65 V, beta 0.42 and 0.042 cycles. The ring bench has no top-level load on ``inj``, and a copy
+  of the model bench's deck without the top's 4 fF on ``inj`` gives back 86 ps and 1.65 V. The
+  ``nand3_1`` output is low for only about 120 ps, so the ``inv_2`` driver is still rising when it
+  turns off, and a few fF take a third of the pulse. The ``align`` bench's slopes of 0.22 to 0.35
+  in the whole top agree. The pulse needs more drive or width before the cell is drawn, and the
+  ring bench needs the top's load on ``inj``.
+
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating
   patterns, so the pulses now take van der Corput offsets. A straight line through the pulses
@@ -355,14 +376,40 @@ Counter released a reference edge early at the slow corner
   ``refd``, and ``fb`` drives a copy of the new inverter. The first ``fb`` then lands 20 ps after
   its ``refd`` at ss_cold at every N and both frequencies.
 
-Counter release at fast devices, hot and low supply (open)
-  At ff devices, 125 C and 1.71 V the counter is released on the right edge, but the first
-  ``fb`` comes four ring periods late at 1.2 GHz (+3350 ps, and -3317 ps at N = 8) and at
-  0.6 GHz. The release comes while ``ck`` is high, and at tt the counter's first two stages both
-  take a count in the 110 ps before ``ck`` falls. There the second stage's output is left at
-  1.09 V when ``ck`` falls, so the counter starts from 0 instead of 2. The release should move into
-  the low phase of ``ck``, with the counter's reset state trimmed by the count that it no longer
-  takes. That change has not been made.
+Counter release at fast devices, hot and low supply
+  At ff devices, 125 C and 1.71 V the counter was released on the right edge, but the first
+  ``fb`` came four ring periods late at 1.2 GHz (+3350 ps, and -3317 ps at N = 8) and at 0.6 GHz
+  (``tspc_div`` bench, crossings run). The release came while ``ck`` was high, and at tt the
+  counter's first two stages both took a count in the 110 ps before ``ck`` fell. At ff_hot_low the
+  second stage's output was left at 1.09 V when ``ck`` fell, so the counter started from 0
+  instead of 2. The counter is now released by a ``ck`` falling-edge flop (``XC``), so that no
+  stage takes a partial count, and its reset count is 3 instead of 1 (below).
+
+Divider phase against ckr after the release
+  The ``release`` bench, with ``ckr`` and ``ck`` from ``cml2cmos`` behind the real ``cml_div2``,
+  put the first ``fb`` of the tree before this change one ring period late (+1667 ps) at tt and
+  0.6 GHz for N = 8 and 16, and on its ``refd`` at 1.2 GHz. ``cml_div2`` restarts on a ring
+  edge that depends on where ``div_rst`` falls in the ring cycle, so ``ck`` rises after even
+  ``ckr`` edges at one frequency and after odd ones at the other. The ``tspc_div`` bench did not
+  show it, because its divide-by-2 is a kit flop on ``ckr``. Counting the edges of that run, a
+  release in the low phase of ``ck`` alone would have put 1.2 GHz on its ``refd`` and 0.6 GHz
+  one ring period early (not simulated). A copy of the terminal retiming flop now toggles on
+  every ``ck`` rise, and a copy of ``R2`` retimes it onto ``ckr_retime`` with the margin of
+  ``pulse``. ``run`` rises one ring period after a retimed ``ck`` rise, so that it reaches ``XC``
+  in the low phase of ``ck`` and the counter's first count comes two ``ck`` periods after that
+  rise. When ``run`` had to wait a ring period for a retimed rise (``late``), the pulse skips the
+  delay flop ``R3``. The ``release`` bench then gives -1.0 to +2.7 ps at tt, ss_hot and ff_cold,
+  both supply ends and both temperature ends, and the ``retime`` bench keeps its setup.
+
+Release flags too slow at the slow corner
+  The first build of that logic used kit flops on ``ckr`` for ``run``, ``late`` and the last
+  phase sample, and three TSPC flops on ``ckr_retime`` behind its original buffer. The
+  ``release`` bench at ss_hot, 125 C and 1.71 V, and with the ss_hot models at -40 C and 1.71 V,
+  put the first ``fb`` one ring period early or late at 1.2 GHz (-835, +833 and -840 ps).
+  ``ckr_retime`` came 460 ps after ``ckr``, the phase change reached the flags 10 ps before their
+  edge, and ``late`` was set together with ``run``. The flags and the last phase sample are now
+  small TSPC flops on ``ckr_retime``, its buffer is four times wider, and ``late`` is decided a
+  ring period later from a delayed ``ready``.
 
 PFD, charge pump and loop filter
 --------------------------------
@@ -449,6 +496,40 @@ Tracking bandwidth limited by the pump
   With C1 fixed at 47 pF, the lowest tracking bandwidth is set by the pump current and hardly by
   R. At 250 uA it stayed near 0.56 MHz. The tracking pump gives 290 uA, and R in the tracking gear
   is about 1 kOhm.
+
+Standing current at the loop's own control voltage (open)
+  The ``model`` bench runs the pump at the control voltage of the 1.2 GHz point, where the
+  ``pump`` bench holds the 0.85 V preset. At ss_hot that point is 1.024 V, and there the tracking
+  gear leaves +5.2 to +5.6 fC a cycle at zero offset in every repeated cycle, +402 nA, against
+  -38 nA at 0.85 V in the pump bench and -45 nA at tt's 0.883 V. With 437 uA that is a static
+  offset of about 12 ps. Not mended.
+
+Tracking bandwidth above 2 MHz with the weak pulse (open)
+  The ``model`` bench gives a tracking bandwidth of 1.75 to 2.19 MHz at ss_hot, 2.19 MHz at N = 8,
+  against at most 2 MHz, and 1.55 to 1.72 MHz at tt. The tracking gear was sized for beta 0.3 to
+  0.45, while in the analog top the pulse gives beta 0.20 and 0.21 at ss_hot and 0.27 and 0.29 at
+  tt (see "Pulse cut by the analog top's wire load on inj"). A weaker pulse moves the injection's
+  pole toward the free-running ring's integrator and raises the loop gain. At ff, 1.71 V and
+  125 C beta is 0.30 and 0.39, but the tracking pump gives 545 to 552 uA, 30% above its 420 uA,
+  and the bandwidth reaches 2.14 MHz at N = 8. A pulse inside the beta window, or a lower tracking
+  current at the low N, would bring both back.
+
+Tracking loop at slow devices and -40 C (open)
+  At ss, 1.71 V and -40 C the ``model`` bench measures 9.16 kOhm in the tracking gear at the
+  1.2 GHz control voltage, a tracking pump of 301 to 319 uA and beta 0.16 and 0.17, and the model
+  gives a tracking bandwidth of 12.3 to 12.5 MHz at N = 8, 10 and 16, 46.4 deg of phase margin at
+  N = 16 and a pull-in of 100 cycles from 5 mV. This is the gear switch of Crossings, "Tracking gear
+  at ss_cold". Not mended.
+
+Tracking gear at slow devices and cold
+  ``loop_filter`` at ss_cold (crossings run) left 8.7 kOhm in the tracking gear against about
+  1 kOhm, because both halves of the transmission gate across R were nearly off at 0.85 V with
+  slow devices at -40 C and 1.71 V. R now sits below C1, and the gear switch and a new switch
+  that grounds C1 in preset are NMOS devices with their source at ``vss``, which the control
+  voltage no longer touches. ``loop_filter`` gives 0.86 to 1.26 kOhm in the tracking gear and
+  14.2 to 20.3 kOhm in acquisition at the three corners and four crossings, the same within
+  0.1% at 0.4, 0.85 and 1.3 V. The spread is that of res_high_po over its corners. The preset
+  switch now sits on ``vctrl`` and presets C1 and C2 together.
 
 Bias generator
 --------------
