@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1180 300 0 0 {name=l36 lab=vbn}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l38 lab=vss}
 T {W 4u: latch tail, 52 uA at the preset} 1140 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MJ W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MJ W=1.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l39 lab=outn}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l40 lab=inj}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l41 lab=injs}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l42 lab=vss}
-T {W 1.2u: switches the injection current onto outn. The tapered pulse driver gave beta 0.53 at 0.6 GHz with W 2u. The narrower switch limits the two-leg current of bands 4 up and leaves the 1.2 GHz bands nearly as they were (W 1.4u: 0.6 GHz at tt and -40 C from 0.534 to 0.447, 1.2 GHz at ss_hot and -40 C unchanged)} 1540 360 0 0 0.2 0.2 {}
+T {W 1.4u: switches the injection current onto outn. It limits the two-leg current of bands 4 up, where W 2u gave beta 0.53 at 0.6 GHz with the tapered pulse driver; W 1.2u left 0.039 cycles of advance at ff_cold, 125 C and 0.6 GHz} 1540 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=Cp0 model=cap_mim_m3_1 W=2.66 L=2.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l43 lab=outp}
 C {devices/lab_pin.sym} 2000 330 0 0 {name=l44 lab=xp0}
@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l124 lab=band_t6}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l126 lab=vss}
 T {W 3u: on-resistance time constant under 10 ps, two fingers on one drain at the plate} 740 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MJI W=4.9 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MJI W=6.0 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 2420 270 0 0 {name=l127 lab=injs}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l128 lab=vbn}
 C {devices/lab_pin.sym} 2420 330 0 0 {name=l129 lab=vss}
 C {devices/lab_pin.sym} 2420 300 0 0 {name=l130 lab=vss}
-T {W 4.9u: 0.2 of the tail current, so one pulse moves the phase by a set share of a period at any control voltage} 2340 360 0 0 0.2 0.2 {}
+T {W 6u: about a quarter of the tail current, so one pulse moves the phase by a set share of a period at any control voltage. W 4.9u left 0.035 cycles of advance at ss_hot, -40 C and 1.2 GHz} 2340 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MJB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l132 lab=band_t3}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l133 lab=injl}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l134 lab=vss}
 T {W 2u: adds the second leg from band 4 up} 2340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MJL W=2.8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MJL W=1.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 2420 870 0 0 {name=l135 lab=injl}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l136 lab=vbn}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 2420 900 0 0 {name=l138 lab=vss}
-T {W 2.8u: raises the current 1.57 times from band 4 up, where the band capacitors halve the frequency} 2340 960 0 0 0.2 0.2 {}
+T {W 1.7u: raises the current 1.28 times from band 4 up, where the band capacitors halve the frequency and the switch limits the rest} 2340 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MHp0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
