@@ -139,9 +139,11 @@ Floating plates of the switched-off band capacitors
   2.9% (attempt 3). Two-finger switches with legs 6% smaller put 0.6 GHz in band 6 at tt, where
   one pulse advanced the ring only 0.038 cycles at -40 C (attempt 4, ``ring`` bench at tt). The
   switches now have two fingers, legs 0 to 2 are 6% smaller and legs 3 and 4 6% larger than the
-  1.2x grid, so 0.6 GHz stays in band 5 at tt. The restart shift (``ring`` bench,
-  ``restart_shift_ppm``), the ring's frequency settled after a standby against the same ring after
-  1 us of running from its operating point, is RESTART_FIGURES.
+  1.2x grid, so 0.6 GHz stays in band 5 at tt. The restart shift (``restart_shift_ppm``), the
+  ring's frequency settled after a standby against the same ring after 1 us of running from its
+  operating point, is +1.8 and -14.6 ppm at tt and +21.9 and -3.7 ppm at ss_hot, at -40 and
+  125 C, and -0.3 ppm at ff_cold and 125 C (``ring`` bench at each corner, schematic), against at
+  most 300 ppm. The ff_cold run at -40 C did not finish.
 
 Settling from standby in the analog top (open)
   The ``model`` bench enables the ring and divider together from standby, with the bias up, at
@@ -196,7 +198,10 @@ Ring slower with the divider held
   dividing one, because its nodes settle fully each cycle, and the difference grows with the
   code. With the final W 4 um pull-up (two fingers) the probe gives +24 and -176 ppm at tt
   (codes 4 and 5), +50, -278 and -626 ppm at ss_hot and +32, -68 and -1 ppm at ff_cold (codes 4,
-  5 and 7). HOLD_FIGURES
+  5 and 7). The loop bench's hold-shift deck, a ring-level deck of the analog top at the preset
+  band, code and control voltage, run alone after the loop bench's preset search, gives +64.4 ppm
+  at tt (band 2, code 4, 0.9638 V), +121.0 ppm at ss_hot (band 0, code 4, 0.6804 V) and
+  +159.7 ppm at ff_cold (band 3, code 3, 0.7657 V), schematic, against at most 200 ppm.
 
 Reset edge too fast for the solver
   The first ``div_reset`` run stopped with "timestep too small" at a 50 ps reset edge. The bench
@@ -283,6 +288,25 @@ Injection strength above its window (open)
   its trim again. None of these is in the design yet, because the retard row is met today.
   Above an advance of about 0.055 cycles the bench's test pulses pull the ring toward lock and
   bunch, which caps the strength that the bench can measure.
+
+  The tapered pulse driver and the analog top's 4 fF on ``inj`` then raised beta to 0.466 to 0.534
+  at 0.6 GHz and 0.419 to 0.447 at 1.2 GHz, with the injection switch at W 2 um (``ring`` bench at
+  tt and ss_hot, schematic). The least advance fell to 0.0359 cycles at ss_hot, -40 C and 1.2 GHz,
+  where beta is 0.339, so the advance row is missed there. In a copy of the bench's injection run a
+  switch of W 1.4 um took tt, -40 C and 0.6 GHz from beta 0.534 to 0.447 and left ss_hot, -40 C
+  and 1.2 GHz at 0.0358 cycles, because the narrower switch limits the two-leg current of bands 4
+  and up. The switch is now W 1.2 um (attempt 14), which gives beta 0.403 to 0.448 at tt, 0.350
+  to 0.470 at ss_hot and 0.377 to 0.383 at ff_cold and 125 C (``ring`` bench, schematic, ff_cold
+  at -40 C not run). The least advance is still 0.0353 cycles at ss_hot, -40 C and 1.2 GHz, the least retard is 0.0403 cycles there, and
+  the advance at ff_cold, 125 C and 0.6 GHz fell to 0.0391 cycles (beta 0.383), so W 1.2 um is
+  too narrow there. The W 2 um switch was not run at ff_cold. Meeting both rows needs more
+  injection at 1.2 GHz with slow devices and cold than at 0.6 GHz, which a switch width cannot
+  give.
+
+  At ss_hot, -40 C and 0.6 GHz the phase response steps by about 0.04 cycles near phase 0.47. The
+  bench's five-harmonic fit does not follow the step (0.0058 cycles rms against 0.002), so that
+  point gives no injection figures, with the switch at W 2 um as at W 1.2 um. Its raw jumps reach
+  +0.045 and -0.057 cycles.
 
 Pulse cut by the analog top's wire load on inj (open)
   In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
