@@ -70,36 +70,20 @@ C {devices/lab_pin.sym} 1140 300 0 0 {name=l22 lab=refdn}
 C {devices/lab_pin.sym} 1140 340 0 0 {name=l23 lab=enok}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l24 lab=injb}
 T {A input carries the starting edge} 1240 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 300 0 0 {name=xdrv1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1600 300 0 0 {name=xdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1560 300 0 0 {name=l25 lab=injb}
-C {devices/lab_pin.sym} 1640 300 0 0 {name=l26 lab=inj1}
-T {size 1: light load, so the nand3_1 output swings fully within the pulse} 1640 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 2400 300 0 0 {name=xdrv2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2360 300 0 0 {name=l67 lab=inj1}
-C {devices/lab_pin.sym} 2440 300 0 0 {name=l68 lab=inj2}
-T {size 2: taper, fan-out about 2} 2440 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 2800 300 0 0 {name=xdrv3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2760 300 0 0 {name=l69 lab=inj2}
-C {devices/lab_pin.sym} 2840 300 0 0 {name=l70 lab=inj}
-T {size 4: 15 ps edges into the switch gate and 7 fF of wire, far shorter than the pulse} 2840 370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1640 300 0 0 {name=l26 lab=inj}
+T {drives the injection switch gate, about 3 fF} 1640 370 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 2000 300 0 0 {name=xrgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1940 260 0 0 {name=l27 lab=refbuf}
 C {devices/lab_pin.sym} 1940 300 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1940 340 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 2060 300 0 0 {name=l30 lab=repb}
 T {replica of the pulse gate} 2040 370 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 600 0 0 {name=xrdrv1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=xrdrv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -40 600 0 0 {name=l31 lab=repb}
-C {devices/lab_pin.sym} 40 600 0 0 {name=l32 lab=rep1}
+C {devices/lab_pin.sym} 40 600 0 0 {name=l32 lab=rep}
 T {replica of the switch driver} 40 670 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_2.sym} 2400 600 0 0 {name=xrdrv2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2360 600 0 0 {name=l71 lab=rep1}
-C {devices/lab_pin.sym} 2440 600 0 0 {name=l72 lab=rep2}
-T {replica of the switch driver} 2440 670 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 2800 600 0 0 {name=xrdrv3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2760 600 0 0 {name=l73 lab=rep2}
-C {devices/lab_pin.sym} 2840 600 0 0 {name=l74 lab=rep}
-T {replica of the switch driver} 2840 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MRSW W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
