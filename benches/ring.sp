@@ -39,8 +39,6 @@ rref ref_source ref 50
 vinj_en inj_en_source 0 pulse(0 0 1n 100p 100p 1 2)
 rinj_en inj_en_source inj_en 50
 xinject ref inj_en inj refd vdd_load 0 inj_pulse
-* Load inj with the analog top's estimated wire load as well (2 fF and 1 fF for each of its two block pins)
-cinj_top inj 0 4f
 crefd refd 0 5f
 
 xring vctrl ibias ring_en band_t0 band_t1 band_t2 band_t3 band_t4 band_t5 band_t6 inj ringp ringn vdd_ring 0 ring
