@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 2380 600 0 0 {name=l132 lab=band_t3}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l133 lab=injl}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l134 lab=vss}
 T {W 2u: adds the second leg from band 4 up} 2340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MJL W=1.7 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MJL W=2.6 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 2420 870 0 0 {name=l135 lab=injl}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l136 lab=vbn}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l137 lab=vss}
 C {devices/lab_pin.sym} 2420 900 0 0 {name=l138 lab=vss}
-T {W 1.7u: raises the current 1.28 times from band 4 up, where the band capacitors halve the frequency and the switch limits the rest} 2340 960 0 0 0.2 0.2 {}
+T {W 2.6u: raises the current 1.43 times from band 4 up, where the band capacitors halve the frequency; W 1.7u left 0.039 cycles of advance at ff_cold and 0.6 GHz} 2340 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MHp0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -303,6 +303,21 @@ Injection strength above its window (open)
   injection at 1.2 GHz with slow devices and cold than at 0.6 GHz, which a switch width cannot
   give.
 
+  The injection tail ``MJI`` sets the current of bands 0 to 3 and ``MJL`` adds to it from band 4
+  up, so the tail is now W 6 um and the second leg W 1.7 um, with the switch at W 1.4 um
+  (attempt 15). Copies of the bench's injection run (schematic) gave a least advance of 0.0419
+  cycles at ss_hot, -40 C and 1.2 GHz (0.0404 with W 5.8 and 1.9 um, 0.0424 with W 6.2 and
+  1.5 um) and 0.0425 at ff_cold, 125 C and 0.6 GHz, and beta 0.489 at ss_hot, 125 C and 0.6 GHz,
+  0.508 at tt, -40 C and 1.2 GHz and 0.506 at 0.6 GHz there, and 0.472 at ff_cold, -40 C and
+  1.2 GHz. In the closed loop, the tapered driver put the injection correction at -6.78 ps at tt
+  and +7.45 ps at ss_hot, and the deterministic jitter at 14.1 and 18.3 ps (``loop`` bench with the
+  W 1.2 um switch, schematic; -0.63 ps and 9.97 ps at ff_cold), so the correction row was missed
+  at two corners and the jitter row at one, because the stronger pulse in the analog top moves
+  the injection's neutral point against the ``refd`` replica by different amounts at each corner. The pulse driver is therefore
+  back to the single ``inv_2``, and the ring bench has no load on ``inj`` again, so its pulse
+  (86 ps and 1.65 V at tt) is stronger than the analog top's; the tail, leg and switch widths
+  stay. RING_FIGURES
+
   At ss_hot, -40 C and 0.6 GHz the phase response steps by about 0.04 cycles near phase 0.47. The
   bench's five-harmonic fit does not follow the step (0.0058 cycles rms against 0.002), so that
   point gives no injection figures, with the switch at W 2 um as at W 1.2 um. Its raw jumps reach
@@ -318,8 +333,12 @@ Pulse cut by the analog top's wire load on inj (open)
   of the model bench's deck without the top's 4 fF on ``inj`` gives back 86 ps and 1.65 V. The
   ``nand3_1`` output is low for only about 120 ps, so the ``inv_2`` driver is still rising when it
   turns off, and a few fF take a third of the pulse. The ``align`` bench's slopes of 0.22 to 0.35
-  in the whole top agree. The pulse needs more drive or width before the cell is drawn, and the
-  ring bench needs the top's load on ``inj``.
+  in the whole top agree. A switch gate driven through ``inv_1``, ``inv_2`` and ``inv_4`` in a
+  taper, with the replica's driver in step, gave 81 ps and 1.77 V at -40 C and 88 ps and 1.81 V
+  at 125 C into the running ring with the top's 4 fF on ``inj`` (``inj_pulse`` design bench at
+  tt, 72 ps and 1.49 V at -40 C with 4 fF more), but it moved the injection's neutral point
+  against ``refd`` in the closed loop (see "Injection strength above its window"), so it is not
+  in the design. The taper needs the replica trimmed again in the loop.
 
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating

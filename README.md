@@ -23,8 +23,8 @@ ref ─┬─> inj_pulse ──inj──> ring: 3 CML stages, 8 bands, tail tuni
 Every figure below is from a schematic simulation with estimated wire loads (no block is drawn
 yet). Figures of the sign-off benches come from `signoff sim signoff/nemtrak.toml BENCH --corner
 CORNER` on this tree; block figures come from the design benches in `benches/blocks/` run with
-`make sim`. The model bench does not exist yet, so no figure here comes from the model, and no
-random jitter is given.
+`make sim`. Figures of the model come from the `model` bench, which fits the edge-by-edge model to short
+runs of each block at its corner. No random jitter is given yet.
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
 settled ring-level decks and shifts the reference 200 ps late after its first edge. Injection
@@ -98,6 +98,18 @@ with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_
 retiming flops keep at least 94.7 ps of setup at 1.2 GHz over the corners (`retime` bench, least
 at ss_hot).
 
+| Release (`release` bench, worst of N = 8 and 16, 0.6 and 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| First `fb` against its `refd`, 1.71 V and -40 C, ps | +0.95 | +1.49 | +2.70 | within 75 |
+| First `fb` against its `refd`, 1.89 V and -40 C, ps | +1.71 | +1.26 | -0.97 | within 75 |
+| First `fb` against its `refd`, 1.71 V and 125 C, ps | -0.47 | -0.68 | -0.68 | within 75 |
+| First `fb` against its `refd`, 1.89 V and 125 C, ps | -0.75 | -0.64 | -1.04 | within 75 |
+
+The release figures come from design runs of `signoff sim signoff/nemtrak.toml release` on the
+tree before the divider's reset was changed (schematic with wire loads). The counter is released
+after a fall of `ckr`, and the first `fb` lands within 3 ps of the `refd` edge N ring periods
+after the divider's release edge.
+
 | Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | Limit |
 |---|---|---|---|---|---|---|
 | `fb` after `refd` at the injection's neutral point, ps | -10.0 | 23.1 | 10.3 | 2.2 | 15.9 | within 10 |
@@ -110,6 +122,24 @@ voltage from the loop bench's preset search on the same die. Before the fourth t
 replica, the same bench without mismatch put `fb` 22.8 ps after `refd` and the pump's charge at
 -2.2 fC. The kit cells of the replica and of the PFD spread both figures by more than their
 limits (doc/failures.rst).
+
+| Tracking loop (`model` bench, tracking gear with injection, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Closed-loop bandwidth, MHz | 1.44 to 1.60 | 1.72 to 2.12 | 1.38 to 1.55 | 0.5 to 2 |
+| Least phase margin, deg | 90.4 | 88.8 | 87.4 | at least 50 |
+| Pull-in from 5 mV off, cycles | 38 | 36 | 36 | at most 40 |
+| Beta in the analog top, 0.6 and 1.2 GHz | 0.29, 0.27 | 0.21, 0.20 | 0.36, 0.30 | |
+| Tracking pump, up and down, uA | 413, 417 | 447, 427 | 384, 401 | |
+| Tracking resistance, kOhm | 1.03 | 1.24 | 0.84 | |
+
+The tracking-loop figures come from the model (`signoff sim signoff/nemtrak.toml model`, design
+runs on the tree before the band plates were tied, the divider's reset changed and the injection
+tail widened; the model was not rerun on this tree outside CI). The model takes beta from
+injection runs of `inj_pulse` into the ring in ring-level decks with the analog top's wire loads,
+where the pulse is weaker than in the `ring` bench (doc/failures.rst). Bandwidth is above 2 MHz at
+ss_hot for N = 8 and 10. The slow-cold and fast-hot crossings were run before the gear switch was
+mended (12.5 MHz and 46.4 deg at ss, 1.71 V and -40 C; 2.14 MHz at ff, 1.71 V and 125 C) and not
+since.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
