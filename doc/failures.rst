@@ -201,7 +201,9 @@ Ring slower with the divider held
   5 and 7). The loop bench's hold-shift deck, a ring-level deck of the analog top at the preset
   band, code and control voltage, run alone after the loop bench's preset search, gives +64.4 ppm
   at tt (band 2, code 4, 0.9638 V), +121.0 ppm at ss_hot (band 0, code 4, 0.6804 V) and
-  +159.7 ppm at ff_cold (band 3, code 3, 0.7657 V), schematic, against at most 200 ppm.
+  +159.7 ppm at ff_cold (band 3, code 3, 0.7657 V), schematic, against at most 200 ppm. With the
+  wider injection tail the ``loop`` bench gives +13.4, +97.7 and +94.8 ppm at tt, ss_hot and
+  ff_cold (design runs, schematic).
 
 Reset edge too fast for the solver
   The first ``div_reset`` run stopped with "timestep too small" at a 50 ps reset edge. The bench
@@ -315,13 +317,21 @@ Injection strength above its window (open)
   at two corners and the jitter row at one, because the stronger pulse in the analog top moves
   the injection's neutral point against the ``refd`` replica by different amounts at each corner. The pulse driver is therefore
   back to the single ``inv_2``, and the ring bench has no load on ``inj`` again, so its pulse
-  (86 ps and 1.65 V at tt) is stronger than the analog top's; the tail, leg and switch widths
-  stay. RING_FIGURES
+  (86 ps and 1.65 V at tt) is stronger than the analog top's; the tail and switch widths stay.
+  With that pulse the ``ring`` bench (schematic, design runs at the three corners) gave a least
+  advance of 0.0394 cycles at ff_cold, 125 C and 0.6 GHz and 0.0400 at -40 C, so the second leg
+  is now W 2.6 um: copies of the bench's injection run give 0.0422 and 0.0417 there (0.0412 and
+  0.0400 with the switch at W 1.6 um instead). At 1.2 GHz, where the second leg is off, the bench
+  gives advance 0.0463 to 0.0534 and beta 0.404 to 0.513 over the corners and both temperature
+  ends; at 0.6 GHz the copies give advance 0.0417 to 0.0485 and beta 0.388 to 0.523 at five of
+  the six points (tt at 125 C was not copied).
 
   At ss_hot, -40 C and 0.6 GHz the phase response steps by about 0.04 cycles near phase 0.47. The
   bench's five-harmonic fit does not follow the step (0.0058 cycles rms against 0.002), so that
   point gives no injection figures, with the switch at W 2 um as at W 1.2 um. Its raw jumps reach
   +0.045 and -0.057 cycles.
+  With the single ``inv_2`` driver, the tail at W 6 um and the leg at W 1.7 or 2.6 um the point
+  fits again (``ring`` bench at ss_hot and a copy of its injection run).
 
 Pulse cut by the analog top's wire load on inj (open)
   In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
@@ -762,6 +772,32 @@ Replica trimmed without the chain's wire loads
   load made ``refd`` 57 ps later at tt, and with the new pump the injection's correction at tt
   went from -12 to +23 ps. The chain lost an inverter pair,
   and the trim was taken again in the ``loop`` bench itself.
+
+Preset at the ring's free-running frequency
+  The loop's presets were solved for a free-running ring at 1.2 GHz, but the locked loop holds the
+  ring detuned by whatever the injection must correct each cycle, so every corner run started
+  that far off and was still tracking at cycle 40 (0.14 mV a cycle at ss_hot). The ``loop`` bench
+  now runs the analog top with the pump apart and injection alone at two held control voltages
+  either side of the free-running preset, finds where the pulls balance the replica's offset, as
+  the ``align`` bench reads it, and starts the loop there. The control voltage that the loop
+  then holds over its last cycles lies 0.04 to 0.13 mV from that start (``preset_offset_mv``,
+  design runs at the three corners, schematic).
+
+Start error after the release (open)
+  The ring's free-running error over the first five reference cycles after the loop closes
+  differs from that over the last five by 133, 257 and 219 ppm at tt, ss_hot and
+  ff_cold (``loop`` bench ``start_error_ppm``, design runs, schematic) against at most 150 ppm,
+  while the control voltage stays within 0.2 mV of its start (under 65 ppm by the ring's gain). Three changes were made for
+  it: the presets are solved at the locked loop's detuning instead of the free-running frequency
+  (attempt 1: 236 and 292 ppm at tt and ss_hot), the divider's reset holds the ring within 100 ppm
+  of its dividing frequency (attempt 2, "Ring slower with the divider held") and the band plates
+  are tied (attempt 3, "Floating plates of the switched-off band capacitors"). With the tapered
+  pulse driver the figures were 119, 295 and 149.5 ppm. The hold shift now explains at most
+  100 ppm of it. The rest is not explained: the free-running periods are read between injection
+  pulses, skipping the three after each pulse, and a stronger pulse disturbs the ring's swing
+  for longer, so the reading may still carry the pulse's after-effect while the lock phase
+  settles. A probe of the ring's swing and period after each pulse over the first ten cycles has
+  not been run.
 
 Closed loop too slow for its time limit (open)
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a

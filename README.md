@@ -27,36 +27,47 @@ CORNER` on this tree; block figures come from the design benches in `benches/blo
 runs of each block at its corner. No random jitter is given yet.
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
-settled ring-level decks and shifts the reference 200 ps late after its first edge. Injection
+settled ring-level decks, at the control voltage that the locked loop holds, read from an
+injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. Injection
 alone then holds the ring for seven shifted reference edges, as the logic waits before it pulses
 `div_hold`, and the divider is released and the loop closed two reference cycles later. The
 injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
 after the ring's rising crossing, and the tracking loop then trims the ring's free-running
 frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
 outputs uncrossed, so `ckr` comes from the crossing that injection locks beside the pulse. At
-ss_hot the injection pulls in about a quarter of the remaining error a cycle, and a free run of
-the analog top there ran 300 ppm slower with the divider held than with it running, so the first
-`fb` needs the full wait to land within 75 ps of its `refd`.
+ss_hot the injection pulls in about a quarter of the remaining error a cycle, so the first `fb`
+needs the full wait to land within 75 ps of its `refd`. The bottom plates of the switched-off band
+capacitors are tied to their top plates, so the ring's frequency no longer depends on how it
+started, and the divider's reset holds it in a state that loads the ring nearly as it does
+dividing (under 100 ppm apart).
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.885 V | 1, 1.025 V | 3, 0.685 V | |
-| Ring gain near 1.2 GHz, MHz/V | 366 | 292 | 369 | |
-| Divider code (lowest good code) | 4 (3) | 4 (3) | 5 (4) | |
-| Ring settling in the preset deck, ns | 8.1 | 10.5 | 6.3 | |
-| Free-running error before the loop closes, ppm | 584 | 953 | 393 | |
-| First `fb` after the loop closes against `refd`, ps | 17 | 4.3 | 5.7 | within 75 |
-| Output frequency error, last 10 cycles, ppm | 1.5 | 21 | 15 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 8.4 | 11.0 | 9.3 | at most 15 |
-| Output drift over cycles 30 to 40, ps | 0.1 | 2.3 | 2.1 | |
-| Injection correction per reference cycle, ps | -2.7 | -2.6 | 1.0 | within 6 |
-| Mean `fb` against `refd`, last 10 cycles, ps | 2.5 | -20.6 | 4.0 | |
-| Supply power with the 100 fF load, mW | 6.73 | 6.03 | 8.00 | at most 10 at tt |
-| CPU time of the bench, presets included, min | 15.4 (1.9) | 14.5 (1.9) | 17.6 (2.1) | 12 planned |
+| Band and control voltage for 1.2 GHz | 2, 0.947 V | 0, 0.624 V | 3, 0.714 V |  |
+| Ring gain near 1.2 GHz, MHz/V | 361 | 230 | 370 |  |
+| Divider code (lowest good code) | 4 (3) | 4 (3) | 3 (2) |  |
+| Ring settling in the preset deck, ns | 8.1 | 10.6 | 6.4 |  |
+| Ring's shift with the divider held, ppm | +13.4 | +97.7 | +94.8 | within 200 |
+| Locked detuning from the injection-only run, mV | +1.43 | -1.08 | +0.41 |  |
+| Control voltage held in lock against the preset, mV | +0.10 | -0.04 | -0.13 |  |
+| Free-running error before the loop closes, ppm | 1050 | 884 | 894 |  |
+| First `fb` after the loop closes against `refd`, ps | -11.2 | +15.0 | -20.6 | within 75 |
+| Start error after the release, ppm | +133 | +257 | +219 | within 150 |
+| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 0.6 | 5.2 | 4.8 | within 10 |
+| Output frequency error, last 10 cycles, ppm | 0.4 | 6.3 | 1.0 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 9.1 | 10.6 | 8.6 | at most 15 |
+| Spread of the output's error by position in the reference cycle, ps | 9.0 | 9.9 | 8.3 |  |
+| Output drift over cycles 30 to 40, ps | -0.2 | +0.6 | -0.3 |  |
+| Injection correction per reference cycle, ps | -3.5 | +5.5 | +1.0 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | +0.5 | +11.4 | +4.5 |  |
+| Supply power with the 100 fF load, mW | 7.25 | 6.23 | 8.48 | at most 10 at tt |
+| CPU time of the bench, min (presets, detuning run) | 38.3 (4.3, 12.2) | 35.0 (4.1, 11.3) | 48.5 (4.7, 14.0) | 12 planned |
 
-The loop figures come from `signoff sim signoff/nemtrak.toml loop --corner tt,ss_hot,ff_cold`
-on this tree (schematic, design run `me_loop17`). The CPU times, with the preset runs' share in
-parentheses, were taken with five to eight other ngspice runs on the machine's eight cores.
+The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop` at each corner
+on this tree (schematic with wire loads). The CPU times, with the preset and detuning runs'
+shares in parentheses, were taken with eight to ten ngspice runs on the machine's eight cores.
+The start error is above its row at ss_hot and ff_cold (doc/failures.rst, "Start error after the
+release").
 
 ![Lock transient at tt](doc/plots/lock.png)
 
@@ -66,37 +77,42 @@ output against the reference at each reference edge.
 
 | Ring (`ring` bench, worse of -40 and 125 C) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency, GHz | 0.399 | 0.303 | 0.529 | at most 0.6 |
-| Highest frequency, GHz | 1.74 | 1.52 | 2.00 | at least 1.2 |
-| Least band overlap, % | 16.6 | 22.0 | 12.8 | at least 10 |
-| Swing, V differential peak | 0.417 to 0.521 | 0.381 to 0.507 | 0.451 to 0.540 | 0.35 to 0.55, floor 0.37 |
-| Drift from -40 to 125 C, % | 1.02 | 6.39 | 6.56 | at most 7 |
-| Tuning left in the held band, % | 8.53 | 9.25 | 5.04 | at least 2 |
-| Least advance of one `inj_pulse` pulse, cycles | 0.040 | 0.041 | 0.041 | at least 0.04 |
-| Least retard of one pulse, cycles | 0.045 | 0.049 | 0.047 | at least 0.04 |
-| Injection strength beta | 0.39 to 0.49 | 0.37 to 0.51 | 0.37 to 0.48 | 0.3 to 0.45 |
-| Settling after `en`, ns | 18.9 to 25.0 | 24.6 to 29.2 | 19.8 to 21.3 | |
+| Lowest frequency, GHz | 0.394 | 0.300 | 0.521 | at most 0.6 |
+| Highest frequency, GHz | 1.63 | 1.43 | 1.86 | at least 1.2 |
+| Least band overlap, % | 17.0 | 25.0 | 10.3 | at least 10 |
+| Swing, V differential peak | 0.415 to 0.520 | 0.376 to 0.506 | 0.449 to 0.540 | 0.35 to 0.55, floor 0.37 |
+| Drift from -40 to 125 C, % | 0.88 | 6.66 | 6.38 | at most 7 |
+| Tuning left in the held band, % | 6.62 | 5.62 | 6.05 | at least 2 |
+| Least advance of one `inj_pulse` pulse, cycles | 0.044 | 0.045 | 0.039 | at least 0.04 |
+| Least retard of one pulse, cycles | 0.048 | 0.049 | 0.044 | at least 0.04 |
+| Injection strength beta | 0.41 to 0.51 | 0.40 to 0.51 | 0.37 to 0.48 | 0.3 to 0.45 |
+| Restart shift after standby, ppm | +9.8, -15.7 | +26.7, -6.8 | +0.1, -5.3 | within 300 |
+| Settling after `en`, ns | 19.6 to 22.8 | 25.8 to 27.5 | 16.9 to 22.0 | |
 
 The ring figures come from design runs of `signoff sim signoff/nemtrak.toml ring` at each corner
-on this tree (schematic with wire loads). The injection figures are the phase response of one
-pulse from the real `inj_pulse`, driven from the reference through 50 Ohm, at 0.6 and 1.2 GHz.
-Beta is above its window at -40 C at 0.6 GHz at every corner (0.49 at tt, 0.51 at ss_hot and
-0.48 at ff_cold), because the ring takes more from a pulse when cold. The one-sided pull also
-retards the ring on average, which lowers the advance but not the slope, so a weaker pulse would
-take the advance below 0.04. Settling is measured with the divider enabled together with the
-ring.
+(schematic with wire loads), with the injection's second leg at W 1.7 um. The injection figures
+are the phase response of one pulse from the real `inj_pulse`, driven from the reference through
+50 Ohm, at 0.6 and 1.2 GHz; the bench has no wire load on `inj`, so its pulse is stronger than the
+analog top's. The second leg is now W 2.6 um, because the runs above left 0.039 cycles of advance
+at ff_cold and 0.6 GHz; copies of the bench's injection run with it give 0.0422 and 0.0417 cycles
+there at 125 and -40 C, and beta 0.39 to 0.52 at 0.6 GHz over five of the six points (doc/failures.rst,
+"Injection strength above its window"). Beta is above its window (pending). The restart shift is
+the ring's frequency after a start from standby against the same ring after 1 us of running.
+Settling is measured with the divider enabled together with the ring.
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Gain error, acquisition and tracking, % | -5.0, -2.3 | +3.0, +5.4 | -5.8, -5.2 | within 10 |
-| Standing current, acquisition and tracking, nA | +9.6, -59 | +2.4, -38 | +15.9, -32 | under 100 |
-| Follower offset before `cp_en`, mV | 0.8 | 4.5 | 0.4 | under 5 |
-| Filter preset from 0 V, us | 0.60 | 0.82 | 0.44 | under 1 |
+| Gain error, acquisition and tracking, % | -4.3, -2.1 | +3.8, +5.5 | -5.4, -5.2 | within 10 |
+| Standing current, acquisition and tracking, nA | +7.8, -69 | +3.6, -33 | +14.9, -37 | under 100 |
+| Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.43 | under 5 |
+| Filter preset from 0 V, us | 0.62 | 0.85 | 0.45 | under 1 |
+| Filter resistance, acquisition and tracking, kOhm | 17.0, 1.04 | 20.3, 1.26 | 14.3, 0.86 | |
 
-The pump figures come from `signoff sim signoff/nemtrak.toml pump` (schematic with wire loads),
+The pump figures come from design runs of `signoff sim signoff/nemtrak.toml pump` after the gear
+switch was moved below C1 (schematic with wire loads),
 with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The
-retiming flops keep at least 94.7 ps of setup at 1.2 GHz over the corners (`retime` bench, least
-at ss_hot).
+retiming flops keep at least 118 ps of setup at 1.2 GHz over the corners (`retime` bench design
+runs after the counter-release change, least at ss_hot).
 
 | Release (`release` bench, worst of N = 8 and 16, 0.6 and 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -143,13 +159,14 @@ since.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Margin at the chosen code, dB | 7.37 | 6.12 | 7.37 | at least 3 |
-| Least margin of five mismatch samples, dB | 6.37 | 5.12 | 6.62 | at least 3 |
+| Margin at the chosen code, dB | 7.37 | 6.37 | 7.37 | at least 3 |
+| Least margin of five mismatch samples, dB | 6.62 | 5.37 | 6.62 | at least 3 |
 | Hysteresis, dB | 1.25 | 0.75 | 1.75 | |
 | Code chosen at 1.2 GHz | 5 | 5 | 5 | |
 
-The divider figures come from a design run of `signoff sim signoff/nemtrak.toml divider` at the
-three corners (schematic with wire loads). The divider current at tt (`div_dac` design bench,
+The divider figures come from design runs of `signoff sim signoff/nemtrak.toml divider`
+(schematic with wire loads); tt and ss_hot were run with the divider's PMOS reset, ff_cold only
+before it. The divider current at tt (`div_dac` design bench,
 1.2 GHz and 0.45 V of clock) is 120 uA at code 5, the code that the loop runs at, against 338 uA at the top code 7. The tuning curves of
 every band at tt and 125 C are in `doc/plots/tuning.png` (`ring` bench through `signoff sim`, schematic).
 
