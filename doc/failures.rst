@@ -567,6 +567,24 @@ Tracking bandwidth above 2 MHz with the weak pulse (open)
   and the bandwidth reaches 2.14 MHz at N = 8. A pulse inside the beta window, or a lower tracking
   current at the low N, would bring both back.
 
+Pull-in at tt after the wider injection tail (open)
+  The ``model`` bench in the CI run of the tree with the wider injection tail gives a pull-in of
+  41 cycles at tt for N = 16 against at most 40 (35 to 38 for N = 8 to 14; 37 for N = 16 and 38 at
+  worst before the change). The tail raised beta in the analog top at 1.2 GHz from 0.27 to 0.31,
+  and injection turns the tracking loop's integrator into a pole at 1 - beta, so the least
+  bandwidth fell from 1.44 to 1.20 MHz, at N = 16. The tail is there because the ``ring`` bench's
+  pulse, with no wire load on ``inj``, needs it for 0.04 cycles of advance at ss_hot, -40 C and
+  1.2 GHz, while the analog top's pulse is cut by that load. Both rows hold together only with a
+  pulse that is as strong in the top as in the bench (the tapered driver, with the replica
+  retrimmed in the loop) or with more tracking gain at N = 16, which raises the bandwidth at
+  ss_hot further above 2 MHz. Neither has been tried.
+
+No model figures at ff_cold (open)
+  In the CI run of the same tree the ``model`` bench at ff_cold printed beta at 1.2 GHz but none at
+  0.6 GHz, and so no bandwidth, phase margin or pull-in, which fails those rows there. Its
+  injection run at 0.6 GHz, in the analog top's ring-level deck with the second leg at W 2.6 um,
+  gave no phase-response fit; the cause has not been read from the run yet.
+
 Tracking loop at slow devices and -40 C (open)
   At ss, 1.71 V and -40 C the ``model`` bench measures 9.16 kOhm in the tracking gear at the
   1.2 GHz control voltage, a tracking pump of 301 to 319 uA and beta 0.16 and 0.17, and the model
