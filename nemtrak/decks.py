@@ -332,13 +332,7 @@ def hold_shift(edges, running, held):
     """
     if not running:
         raise measure.MeasurementError("no running window")
-    frequencies = []
-    for start, stop in list(running) + [held]:
-        window = measure.in_window(edges, start, stop)
-        if window.size < 8:
-            raise measure.MeasurementError(f"{window.size} ring edges from {start * 1e9:.1f} to "
-                                           f"{stop * 1e9:.1f} ns, too few")
-        frequencies.append((window.size - 1) / (window[-1] - window[0]))
+    frequencies = [measure.window_frequency(edges, start, stop) for start, stop in list(running) + [held]]
     return frequencies[-1] / float(np.mean(frequencies[:-1])) - 1
 
 

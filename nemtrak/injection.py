@@ -186,14 +186,6 @@ def settling_time(time, ring, enable, threshold, tolerance=5e-4, final=10e-9, gr
 
 # Restart against a long run
 
-def window_frequency(edges, start, stop, least=8):
-    """Return the mean frequency of the rising edges in a window"""
-    window = measure.in_window(edges, start, stop)
-    if window.size < least:
-        raise MeasurementError(f"{window.size} ring edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, too few")
-    return (window.size - 1) / (window[-1] - window[0])
-
-
 def restart_shift(time, ring, standby, enable, threshold, running=1e-6, settled=100e-9, window=50e-9):
     """Return the ring's fractional frequency change from its last window before standby to a settled
     window after it restarts, at one band and control voltage.
@@ -208,8 +200,8 @@ def restart_shift(time, ring, standby, enable, threshold, running=1e-6, settled=
     if time[-1] < enable + settled + window:
         raise MeasurementError(f"record ends {(time[-1] - enable) * 1e9:.0f} ns after the restart, "
                                f"before its window at {settled * 1e9:.0f} ns")
-    before = window_frequency(edges, standby - window, standby)
-    after = window_frequency(edges, enable + settled, enable + settled + window)
+    before = measure.window_frequency(edges, standby - window, standby)
+    after = measure.window_frequency(edges, enable + settled, enable + settled + window)
     return after / before - 1
 
 

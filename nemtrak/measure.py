@@ -455,3 +455,11 @@ def print_figures(bench, parse_log, figures):
     for name, value in rows:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def window_frequency(edges, start, stop, least=8):
+    """Return the mean frequency of the rising edges in a window"""
+    window = in_window(edges, start, stop)
+    if window.size < least:
+        raise MeasurementError(f"{window.size} ring edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, too few")
+    return (window.size - 1) / (window[-1] - window[0])
