@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=preset}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
 T {W 0.42: logic inverter} 1540 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RKEEP W=2.85 L=7.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RKEEP W=2.85 L=5.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l25 lab=c1_bottom}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l26 lab=rmid}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=vss}
-T {about 950 Ohm, with the gear switch 1.0 kOhm in tracking} 30 340 0 0 0.2 0.2 {}
+T {about 720 Ohm, with the gear switch 0.8 kOhm in tracking: less damping, so the pull-in at N = 16 is faster with no wider top bandwidth} 30 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 300 0 0 {name=RSHORT W=1 L=48.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l28 lab=rmid}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l29 lab=vss}

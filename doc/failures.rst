@@ -565,32 +565,53 @@ Tracking bandwidth above 2 MHz with the weak pulse (open)
   pole toward the free-running ring's integrator and raises the loop gain. At ff, 1.71 V and
   125 C beta is 0.30 and 0.39, but the tracking pump gives 545 to 552 uA, 30% above its 420 uA,
   and the bandwidth reaches 2.14 MHz at N = 8. A pulse inside the beta window, or a lower tracking
-  current at the low N, would bring both back.
+  current at the low N, would bring both back. After the band plates were tied, the injection tail
+  widened and the tracking resistor shortened (see "Pull-in at tt after the wider injection
+  tail"), design runs give 1.70 to 2.54 MHz at ss_hot and 1.61 to 2.27 MHz at ss, 1.71 V and
+  -40 C, with beta 0.17 to 0.19 at both.
 
-Pull-in at tt after the wider injection tail (open)
-  The ``model`` bench in the CI run of the tree with the wider injection tail gives a pull-in of
+Pull-in at tt after the wider injection tail
+  The ``model`` bench in the CI run of the tree with the wider injection tail gave a pull-in of
   41 cycles at tt for N = 16 against at most 40 (35 to 38 for N = 8 to 14; 37 for N = 16 and 38 at
   worst before the change). The tail raised beta in the analog top at 1.2 GHz from 0.27 to 0.31,
   and injection turns the tracking loop's integrator into a pole at 1 - beta, so the least
   bandwidth fell from 1.44 to 1.20 MHz, at N = 16. The tail is there because the ``ring`` bench's
   pulse, with no wire load on ``inj``, needs it for 0.04 cycles of advance at ss_hot, -40 C and
-  1.2 GHz, while the analog top's pulse is cut by that load. Both rows hold together only with a
-  pulse that is as strong in the top as in the bench (the tapered driver, with the replica
-  retrimmed in the loop) or with more tracking gain at N = 16, which raises the bandwidth at
-  ss_hot further above 2 MHz. Neither has been tried.
+  1.2 GHz, while the analog top's pulse is cut by that load.
 
-No model figures at ff_cold (open)
+  The model, run again on the CI run's fitted blocks with the tracking current, C1 and the
+  tracking resistance scaled one at a time, showed that more current or less C1 buys pull-in only
+  with more bandwidth everywhere (10% more current: 38 cycles at tt, 2.83 MHz at ss_hot against
+  2.55; 10% less C1: 37 cycles, 2.81 MHz), while a smaller tracking resistance speeds the pull-in
+  and leaves the greatest bandwidth where it was (0.8 times: 39 cycles, 2.53 MHz at ss_hot,
+  1.95 MHz at ff, 1.71 V and 125 C). The loop is then less overdamped and its slow pole moves up;
+  its least phase margin falls from 90 to 86 deg at tt and from 83 to 79 deg at ss_hot.
+  Fix: ``RKEEP`` from L 7.1 to 5.4 um, 0.83 kOhm in the tracking gear at tt with the switch
+  (1.03 before). The ``model`` bench then gives 39 cycles at tt, 35 at ss_hot and 38 at ff_cold,
+  1.24 to 1.68 MHz at tt and 1.58 to 1.94 MHz at ff, 1.71 V and 125 C (design runs, schematic).
+  At -40 C the pull-in at N = 16 is 41 cycles at tt and at ss, 1.71 V, where no row judges it.
+
+No model figures at ff_cold
   In the CI run of the same tree the ``model`` bench at ff_cold printed beta at 1.2 GHz but none at
-  0.6 GHz, and so no bandwidth, phase margin or pull-in, which fails those rows there. Its
-  injection run at 0.6 GHz, in the analog top's ring-level deck with the second leg at W 2.6 um,
-  gave no phase-response fit; the cause has not been read from the run yet.
+  0.6 GHz, and so no bandwidth, phase margin or pull-in, which failed those rows there. Read from
+  the run's injection record: the 24 test pulses, planned from the ring's band curve to land on a
+  van der Corput sequence of phases, each landed 0.028 cycles later in the ring's cycle than the
+  one before, because the ring ran 0.32% under the band curve's frequency 12 cycles after its
+  start and each pulse moved it by 0.007 cycles on average. The phases bunched and left 0.170
+  cycles of the cycle without a pulse, over the fit's 0.16. At tt the same run left 0.158.
+  Fix: where the pulses leave a wider gap, the bench measures that drift from the ring's own count
+  of cycles between pulses, runs the injection again with the drift taken out pulse by pulse, and
+  fits the pulses of both runs. At ff_cold and at tt, -40 C the second run was needed, and the
+  bench then gives beta 0.37 and 0.34 at ff_cold (design runs).
 
-Tracking loop at slow devices and -40 C (open)
+Tracking loop at slow devices and -40 C
   At ss, 1.71 V and -40 C the ``model`` bench measures 9.16 kOhm in the tracking gear at the
   1.2 GHz control voltage, a tracking pump of 301 to 319 uA and beta 0.16 and 0.17, and the model
   gives a tracking bandwidth of 12.3 to 12.5 MHz at N = 8, 10 and 16, 46.4 deg of phase margin at
   N = 16 and a pull-in of 100 cycles from 5 mV. This is the gear switch of Crossings, "Tracking gear
-  at ss_cold". Not mended.
+  at ss_cold". Mended by the gear switch below C1 (next note): the CI run of the tree with
+  the band plates tied gave 1.56 to 2.23 MHz and 83 deg there. The bandwidth above 2 MHz is that
+  of the weak pulse (above).
 
 Tracking gear at slow devices and cold
   ``loop_filter`` at ss_cold (crossings run) left 8.7 kOhm in the tracking gear against about
@@ -815,7 +836,9 @@ Start error after the release (open)
   pulses, skipping the three after each pulse, and a stronger pulse disturbs the ring's swing
   for longer, so the reading may still carry the pulse's after-effect while the lock phase
   settles. A probe of the ring's swing and period after each pulse over the first ten cycles has
-  not been run.
+  not been run. With the tracking resistor shortened (see "Pull-in at tt after the wider
+  injection tail") the figures are 161, 266 and 266 ppm (design runs): the first five cycles
+  read 351 ppm at tt against 325 before, and the last five are unchanged.
 
 Closed loop too slow for its time limit (open)
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a

@@ -10,6 +10,10 @@ import numpy as np
 from nemtrak import measure
 from nemtrak.measure import MeasurementError
 
+# Widest stretch of the ring cycle, in cycles, that the pulses may leave unsampled, so that a
+# five-harmonic fit of the phase response is held by points on every part of the cycle
+GAP_LIMIT = 0.16
+
 
 # Phase jump at each pulse
 
@@ -105,7 +109,13 @@ def evaluate_response(coefficients, phases):
     return value, slope
 
 
-def phase_response(phases, jumps, harmonics=5, largest_gap=0.16, tolerance=2e-3):
+def widest_gap(phases):
+    """The widest stretch of the ring cycle, in cycles, that no pulse phase falls in"""
+    ordered = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))))
+
+
+def phase_response(phases, jumps, harmonics=5, gap_limit=GAP_LIMIT, tolerance=2e-3):
     """Return (advance, retard, beta, lock phase) of a phase response, in cycles.
 
     The jumps are fitted with a Fourier series, because the pulses land at
@@ -122,10 +132,9 @@ def phase_response(phases, jumps, harmonics=5, largest_gap=0.16, tolerance=2e-3)
         raise MeasurementError(f"phase response needs at least {least} points")
 
     # Check that the pulses cover the whole cycle
-    ordered = np.sort(phases)
-    gaps = np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))
-    if gaps.max() > largest_gap:
-        raise MeasurementError(f"pulses leave {gaps.max():.3f} cycles of the ring cycle unsampled")
+    gap = widest_gap(phases)
+    if gap > gap_limit:
+        raise MeasurementError(f"pulses leave {gap:.3f} cycles of the ring cycle unsampled")
 
     # Fit the response and reject one that the series cannot follow
     coefficients, residual = fit_response(phases, jumps, harmonics)
@@ -205,14 +214,6 @@ def restart_shift(time, ring, standby, enable, threshold, running=1e-6, settled=
     return after / before - 1
 
 
-def worst_shift(shifts):
-    """Return the shift of largest magnitude, with its sign"""
-    shifts = np.asarray(shifts, dtype=float)
-    if shifts.ndim != 1 or shifts.size == 0 or not np.all(np.isfinite(shifts)):
-        raise MeasurementError("no finite shifts to compare")
-    return float(shifts[np.argmax(np.abs(shifts))])
-
-
 # Figures of one bench run
 
 def point_figures(vectors):
@@ -277,7 +278,7 @@ def restart_figures(records):
         if enable <= standby:
             raise MeasurementError("the ring's enable rises before it falls in the restart run")
         shifts.append(restart_shift(vectors["time"], ring, standby, enable, 0.0))
-    worst = worst_shift(shifts) * 1e6
+    worst = measure.largest_magnitude(shifts) * 1e6
     return [("restart_shift_ppm", abs(worst)), ("restart_shift_signed_ppm", worst)]
 
 
@@ -303,17 +304,24 @@ def main():
         print(f"ring bench records: {error}", file=sys.stderr)
         return 1
 
-    # Print what each record gives, and leave out a figure that it cannot give
+    # Print what each record gives. Both injection points print the same names, so a point
+    # that gives no figure would leave its row judged on the other point alone: the bench
+    # then fails, after printing the rest.
     jobs = [(file_name, function, records[file_name]) for file_name, function in parts]
     jobs.append(("restart", restart_figures, [records["restart"]]))
+    missing = []
     for label, function, argument in jobs:
         try:
             figures = function(argument)
         except MeasurementError as error:
             print(f"{label}: not measured: {error}", file=sys.stderr)
+            missing.append(label)
             continue
         for name, value in figures:
             print(f"{name} = {value:.6g}")
+    if missing:
+        print(f"ring bench failed: no figures from {', '.join(missing)}", file=sys.stderr)
+        return 1
     return 0
 
 

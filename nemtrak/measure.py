@@ -175,6 +175,14 @@ def frequency_error_ppm(frequency, target):
     return (frequency / target - 1.0) * 1e6
 
 
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign; the first of equal magnitudes"""
+    values = np.asarray(list(values), dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to take the largest magnitude of")
+    return float(values[np.argmax(np.abs(values))])
+
+
 # Time interval error
 
 def time_interval_error(edges, period=None):

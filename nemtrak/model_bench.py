@@ -106,9 +106,9 @@ def cut(vectors, start, stop):
 
 # Injection
 
-def injection_fit(vectors, first, harmonics=5):
-    """Free-running frequency before the test pulses, Fourier coefficients of the phase response,
-    and the response's (advance, retard, beta, lock phase)"""
+def injection_record(vectors, first):
+    """Free-running frequency before the test pulses, the test pulses' centres, and the phase and
+    jump of each pulse with undisturbed ring edges either side"""
     time = vectors["time"]
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
     edges = ring_edges(vectors)
@@ -122,6 +122,20 @@ def injection_fit(vectors, first, harmonics=5):
         raise MeasurementError("ring not running before the first test pulse")
     frequency = (free.size - 1) / (free[-1] - free[0])
     phases, jumps = injection.phase_jumps(edges, starts[tests], stops[tests])
+    return frequency, edges, 0.5 * (starts[tests] + stops[tests]), phases, jumps
+
+
+def phase_drift(edges, centres, planned):
+    """Mean phase, in cycles, by which each test pulse lands later in the ring's cycle than the one
+    before it, beyond the planned frequency's spacing: the ring's own count of cycles between
+    pulses against the plan's"""
+    count = np.interp(centres, edges, np.arange(edges.size))
+    return float(np.mean(np.diff(count) - np.diff(centres) * planned))
+
+
+def injection_fit(frequency, phases, jumps, harmonics=5):
+    """Free-running frequency, Fourier coefficients of the phase response, and the response's
+    (advance, retard, beta, lock phase)"""
     figures = injection.phase_response(phases, jumps, harmonics)
     coefficients, _ = injection.fit_response(phases, jumps, harmonics)
     return frequency, coefficients, figures
@@ -346,11 +360,27 @@ def ring_step():
 
 
 def measure_injection(setting, ring, band, control, frequency):
-    """Free-running frequency, phase-response coefficients and figures at one frequency"""
+    """Free-running frequency, phase-response coefficients and figures at one frequency.
+
+    Each pulse moves the ring's phase for good, and the ring may run off the planned frequency,
+    so the pulses' phases drift from the plan by the same amount each pulse. Where that leaves
+    part of the cycle unsampled, a second run places its pulses with the first run's drift taken
+    out, and the fit holds the pulses of both runs.
+    """
     tag = f"inject_{int(round(frequency / 1e6))}"
     vectors = simulate(setting, md.inject_deck(setting, ring, band, control, frequency, tag), tag)
     _, first, _ = md.inject_plan(frequency)
-    return injection_fit(vectors, first)
+    running, edges, centres, phases, jumps = injection_record(vectors, first)
+    if injection.widest_gap(phases) > injection.GAP_LIMIT:
+        drift = phase_drift(edges, centres, frequency)
+        print(f"injection at {frequency / 1e9:.2f} GHz: pulses leave {injection.widest_gap(phases):.3f} cycles "
+              f"unsampled and drift {drift:+.4f} cycles a pulse; running again with the drift taken out",
+              flush=True)
+        again = f"{tag}_again"
+        vectors = simulate(setting, md.inject_deck(setting, ring, band, control, frequency, again, drift), again)
+        _, _, _, more_phases, more_jumps = injection_record(vectors, first)
+        phases, jumps = np.concatenate((phases, more_phases)), np.concatenate((jumps, more_jumps))
+    return injection_fit(running, phases, jumps)
 
 
 def measure_codes(setting, ring, band, control, frequency):

@@ -177,15 +177,20 @@ def van_der_corput(index):
     return spread
 
 
-def inject_plan(frequency):
+def inject_plan(frequency, drift=0.0):
     """Rising reference edges: one that starts the ring, then test edges spaced INJECT_SPACING
-    ring periods apart, offset so that their phases follow a van der Corput sequence"""
+    ring periods apart, offset so that their phases follow a van der Corput sequence.
+
+    drift is the phase, in cycles, by which each pulse lands later in the ring's cycle than the
+    plan puts it, from the ring running off frequency and each pulse's jump; the plan takes it
+    out, pulse by pulse.
+    """
     period = 1 / frequency
     first = KICK + INJECT_START_CYCLES * period
     rises = [KICK]
     for index in range(INJECT_PULSES):
         offset = (van_der_corput(index) - (INJECT_SPACING % 1) * index) % 1.0
-        rises.append(first + (INJECT_SPACING * index + offset) * period)
+        rises.append(first + (INJECT_SPACING * index + offset - drift * index) * period)
     return rises, first, rises[-1] + INJECT_TAIL_CYCLES * period
 
 
@@ -217,9 +222,9 @@ def codes_deck(setting, ring, band, control, frequency, tag):
     return ring_deck(setting, ring, f"divider codes at {frequency / 1e9:.2f} GHz", sources, "\n".join(lines))
 
 
-def inject_deck(setting, ring, band, control, frequency, tag):
+def inject_deck(setting, ring, band, control, frequency, tag, drift=0.0):
     """Test pulses from the reference through inj_pulse"""
-    rises, _, stop = inject_plan(frequency)
+    rises, _, stop = inject_plan(frequency, drift)
     width = min(1.5e-9, INJECT_SPACING / frequency / 3)
     sources = "\n".join([
         decks.level_sources(decks.fixed_levels(band, REFERENCE_CODE)),

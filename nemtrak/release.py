@@ -99,14 +99,6 @@ def case_figures(vectors, threshold, hold, ratio, gap, period):
     return figures
 
 
-def worst(values):
-    """The value of largest magnitude, with its sign"""
-    values = list(values)
-    if not values:
-        raise MeasurementError("no values to take the worst of")
-    return max(values, key=abs)
-
-
 def case_name(ratio, hertz):
     return f"n{ratio}_{hertz / 1e9:.1f}ghz".replace(".", "p")
 
@@ -126,7 +118,7 @@ def figures(record, folder):
         setups.append(result["release_setup"] * 1e12)
         leads.append(result["release_lead"] * 1e12)
         rows.append((f"first_fb_{case_name(ratio, hertz)}_ps", errors[-1]))
-    rows.append(("first_fb_ps", worst(errors)))
+    rows.append(("first_fb_ps", measure.largest_magnitude(errors)))
     rows.append(("release_setup_ps", min(setups)))
     rows.append(("release_lead_ps", min(leads)))
     return rows

@@ -194,7 +194,7 @@ def test_main_fails_on_a_garbled_file(tmp_path, monkeypatch, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def test_main_leaves_out_what_a_record_cannot_give(tmp_path, monkeypatch, capsys):
+def test_main_fails_where_a_record_gives_no_figure(tmp_path, monkeypatch, capsys):
     # A ring that never runs gives no figure, but the records are whole
     time = np.arange(0, 20 * NS, 0.05 * NS)
     flat = np.zeros_like(time)
@@ -204,8 +204,9 @@ def test_main_leaves_out_what_a_record_cannot_give(tmp_path, monkeypatch, capsys
     rows = np.column_stack([time] + list(columns.values()))
     for name in ("inject_1200", "inject_600", "settle", "restart"):
         np.savetxt(tmp_path / name, rows, header=header, comments="")
-    assert run_main(tmp_path, monkeypatch) == 0
-    assert "=" not in capsys.readouterr().out
+    assert run_main(tmp_path, monkeypatch) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out and "inject_600" in captured.err
 
 
 def test_point_figures_of_a_synthetic_record():
@@ -265,14 +266,6 @@ def test_restart_shift_of_a_steady_ring_is_zero():
     assert abs(shift_of(restart_record(0.0))) < 2e-6
 
 
-def test_worst_shift_in_either_order():
-    print("worst of unequal shifts, forwards and backwards")
-    for shifts in ([-3e-4, 1e-4, 2e-4], [2e-4, 1e-4, -3e-4]):
-        assert injection.worst_shift(shifts) == -3e-4
-    for shifts in ([3e-4, -1e-4], [-1e-4, 3e-4]):
-        assert injection.worst_shift(shifts) == 3e-4
-
-
 def test_restart_figures_take_the_worst_record():
     print("restart figures over two records")
     records = [restart_record(80e-6), restart_record(-200e-6)]
@@ -313,13 +306,6 @@ def test_restart_figures_need_one_standby():
         injection.restart_figures([vectors])
 
 
-def test_worst_shift_rejects_no_shifts():
-    with pytest.raises(MeasurementError):
-        injection.worst_shift([])
-    with pytest.raises(MeasurementError):
-        injection.worst_shift([1e-4, np.nan])
-
-
 def save_records(folder, vectors, names):
     header = "time " + " ".join(name for name in vectors if name != "time")
     rows = np.column_stack([vectors[name] for name in vectors])
@@ -329,9 +315,9 @@ def save_records(folder, vectors, names):
 
 
 def test_main_prints_the_restart_shift_from_its_record(tmp_path, monkeypatch, capsys):
-    print("restart shift through the post script, with the other records unusable")
+    print("restart shift through the post script, with the other records unusable, so that it fails")
     save_records(tmp_path, restart_record(150e-6), ("inject_1200", "inject_600", "settle", "restart"))
-    assert run_main(tmp_path, monkeypatch) == 0
+    assert run_main(tmp_path, monkeypatch) == 1
     printed = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
     assert float(figures["restart_shift_ppm"]) == pytest.approx(150, abs=5)

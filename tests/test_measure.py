@@ -374,3 +374,19 @@ def test_unsettled_preset_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasurementError):
         measure.preset_time(time, (0.85 * time / 1e-6,), 0.85, 0.01)
+
+
+def test_largest_magnitude_keeps_its_sign_in_either_order():
+    print("the value of largest magnitude of unequal values, forwards and backwards")
+    for values in ([-3e-4, 1e-4, 2e-4], [2e-4, 1e-4, -3e-4]):
+        assert measure.largest_magnitude(values) == -3e-4
+    for values in ([30.0, -10.0], [-10.0, 30.0]):
+        assert measure.largest_magnitude(values) == 30.0
+
+
+def test_largest_magnitude_needs_finite_values():
+    print("checking an empty list and a nan")
+    with pytest.raises(MeasurementError):
+        measure.largest_magnitude([])
+    with pytest.raises(MeasurementError):
+        measure.largest_magnitude([1e-4, np.nan])

@@ -138,7 +138,8 @@ def ring_vectors(strength, lock=0.3, period=0.8 * NS, pulses=30, spacing=5.5):
 def test_injection_fit_recovers_beta(strength):
     print(f"fitting a ring pulled with beta {strength}")
     vectors, first = ring_vectors(strength)
-    frequency, coefficients, (advance, retard, beta, lock) = bench.injection_fit(vectors, first)
+    running, _, _, phases, jumps = bench.injection_record(vectors, first)
+    frequency, coefficients, (advance, retard, beta, lock) = bench.injection_fit(running, phases, jumps)
     assert frequency == pytest.approx(1.25e9, rel=1e-3)
     assert beta == pytest.approx(strength, rel=0.03)
     assert advance == pytest.approx(strength / (2 * np.pi), rel=0.03)
@@ -150,7 +151,41 @@ def test_injection_fit_needs_pulses():
     print("checking a record without test pulses")
     vectors, first = ring_vectors(0.3)
     with pytest.raises(MeasurementError):
-        bench.injection_fit(vectors, vectors["time"][-1])
+        bench.injection_record(vectors, vectors["time"][-1])
+
+
+def test_phase_drift_of_a_slow_ring():
+    print("a ring 0.4% slower than planned, with pulses 5.5 planned periods apart")
+    planned = 1.2e9
+    edges = np.arange(400) / (planned * 0.996)
+    centres = 20 / planned + 5.5 / planned * np.arange(24)
+    assert bench.phase_drift(edges, centres, planned) == pytest.approx(5.5 * (0.996 - 1), rel=1e-6)
+
+
+def test_injection_runs_again_where_the_pulses_bunch(monkeypatch):
+    print("a first run whose pulses all land at one phase, then a run with the drift taken out")
+    bunched, first = ring_vectors(0.3, spacing=5.0)
+    spread, _ = ring_vectors(0.3)
+    records = iter([bunched, spread])
+    drifts = []
+
+    def deck(*arguments):
+        drifts.append(arguments[6:])
+        return "deck"
+    monkeypatch.setattr(bench.md, "inject_deck", deck)
+    monkeypatch.setattr(bench.md, "inject_plan", lambda frequency, drift=0.0: ([], first, 0.0))
+    monkeypatch.setattr(bench, "simulate", lambda setting, text, tag: next(records))
+    frequency, _, (_, _, beta, _) = bench.measure_injection(None, None, 2, 0.8, 1.25e9)
+    assert len(drifts) == 2 and drifts[0] == () and len(drifts[1]) == 1
+    assert frequency == pytest.approx(1.25e9, rel=1e-3) and beta == pytest.approx(0.3, rel=0.05)
+
+
+def test_inject_plan_takes_the_drift_out():
+    print("a plan with a drift moves each pulse earlier by that drift")
+    plain, first, _ = decks.inject_plan(1.2e9)
+    moved, _, _ = decks.inject_plan(1.2e9, drift=0.02)
+    shifts = (np.array(plain[1:]) - np.array(moved[1:])) * 1.2e9
+    assert moved[0] == plain[0] and shifts == pytest.approx(0.02 * np.arange(decks.INJECT_PULSES))
 
 
 # Divider

@@ -93,16 +93,6 @@ def test_whole_period_late_and_early(tmp_path):
     assert rows["first_fb_n8_1p2ghz_ps"] == pytest.approx(-2 * PERIOD / PS, abs=0.5)
 
 
-def test_worst_keeps_sign_in_both_orders():
-    print("checking the worst of unequal values in both orders")
-    assert release.worst([10.0, -30.0]) == -30.0
-    assert release.worst([-30.0, 10.0]) == -30.0
-    assert release.worst([30.0, -10.0]) == 30.0
-    assert release.worst([-10.0, 30.0]) == 30.0
-    with pytest.raises(MeasurementError):
-        release.worst([])
-
-
 def test_case_names():
     print("checking the figure names of each case")
     assert release.case_name(8, 0.6e9) == "n8_0p6ghz"

@@ -43,31 +43,31 @@ dividing (under 100 ppm apart).
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.947 V | 0, 0.624 V | 3, 0.714 V |  |
-| Ring gain near 1.2 GHz, MHz/V | 361 | 230 | 370 |  |
+| Band and control voltage for 1.2 GHz | 2, 0.947 V | 0, 0.626 V | 3, 0.714 V |  |
+| Ring gain near 1.2 GHz, MHz/V | 366 | 295 | 368 |  |
 | Divider code (lowest good code) | 4 (3) | 4 (3) | 3 (2) |  |
 | Ring settling in the preset deck, ns | 8.1 | 10.6 | 6.4 |  |
-| Ring's shift with the divider held, ppm | +13.4 | +97.7 | +94.8 | within 200 |
-| Locked detuning from the injection-only run, mV | +1.43 | -1.08 | +0.41 |  |
-| Control voltage held in lock against the preset, mV | +0.10 | -0.04 | -0.13 |  |
-| Free-running error before the loop closes, ppm | 1050 | 884 | 894 |  |
-| First `fb` after the loop closes against `refd`, ps | -11.2 | +15.0 | -20.6 | within 75 |
-| Start error after the release, ppm | +133 | +257 | +219 | within 150 |
-| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 0.6 | 5.2 | 4.8 | within 10 |
-| Output frequency error, last 10 cycles, ppm | 0.4 | 6.3 | 1.0 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 9.1 | 10.6 | 8.6 | at most 15 |
+| Ring's shift with the divider held, ppm | +14.6 | +89.6 | +93.4 | within 200 |
+| Locked detuning from the injection-only run, mV | +1.46 | -2.75 | +0.42 |  |
+| Control voltage held in lock against the preset, mV | +0.10 | -0.05 | -0.11 |  |
+| Free-running error before the loop closes, ppm | 910 | 685 | 743 |  |
+| First `fb` after the loop closes against `refd`, ps | -9.8 | +17.4 | -16.7 | within 75 |
+| Start error after the release, ppm | +160 | +266 | +266 | within 150 |
+| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 0.4 | 4.8 | 6.7 | within 10 |
+| Output frequency error, last 10 cycles, ppm | 0.8 | 6.6 | 0.5 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 9.2 | 10.6 | 8.5 | at most 15 |
 | Spread of the output's error by position in the reference cycle, ps | 9.0 | 9.9 | 8.3 |  |
-| Output drift over cycles 30 to 40, ps | -0.2 | +0.6 | -0.3 |  |
-| Injection correction per reference cycle, ps | -3.5 | +5.5 | +1.0 | within 6 |
-| Mean `fb` against `refd`, last 10 cycles, ps | +0.5 | +11.4 | +4.5 |  |
+| Output drift over cycles 30 to 40, ps | -0.3 | +0.7 | -0.3 |  |
+| Injection correction per reference cycle, ps | -3.5 | +5.5 | +0.9 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | +0.5 | +11.5 | +4.5 |  |
 | Supply power with the 100 fF load, mW | 7.25 | 6.23 | 8.48 | at most 10 at tt |
-| CPU time of the bench, min (presets, detuning run) | 38.3 (4.3, 12.2) | 35.0 (4.1, 11.3) | 48.5 (4.7, 14.0) | 12 planned |
+| CPU time of the bench, min (presets, detuning run) | 38.2 (4.8, 12.8) | 36.4 (5.2, 12.8) | 46.4 (5.0, 14.6) | 12 planned |
 
 The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop` at each corner
 on this tree (schematic with wire loads). The CPU times, with the preset and detuning runs'
-shares in parentheses, were taken with eight to ten ngspice runs on the machine's eight cores.
-The start error is above its row at ss_hot and ff_cold (doc/failures.rst, "Start error after the
-release").
+shares in parentheses, were taken with nine to eighteen ngspice runs on the machine's eight cores.
+The start error is above its row at every corner (doc/failures.rst, "Start error after the
+release"); it was 133, 257 and 219 ppm before the tracking resistor was shortened.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
@@ -106,11 +106,13 @@ Settling is measured with the divider enabled together with the ring.
 | Standing current, acquisition and tracking, nA | +7.8, -69 | +3.6, -33 | +14.9, -37 | under 100 |
 | Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.43 | under 5 |
 | Filter preset from 0 V, us | 0.62 | 0.85 | 0.45 | under 1 |
-| Filter resistance, acquisition and tracking, kOhm | 17.0, 1.04 | 20.3, 1.26 | 14.3, 0.86 | |
+| Filter resistance, acquisition and tracking, kOhm | 16.8, 0.83 | 20.0, 1.00 | 14.1, 0.68 | |
 
 The pump figures come from design runs of `signoff sim signoff/nemtrak.toml pump` after the gear
 switch was moved below C1 (schematic with wire loads),
-with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The
+with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The filter
+resistances come from the `model` bench's filter runs after the tracking resistor was shortened
+(design runs on this tree, schematic); the pump bench was not rerun after that change. The
 retiming flops keep at least 118 ps of setup at 1.2 GHz over the corners (`retime` bench design
 runs after the counter-release change, least at ss_hot).
 
@@ -141,21 +143,21 @@ limits (doc/failures.rst).
 
 | Tracking loop (`model` bench, tracking gear with injection, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, MHz | 1.44 to 1.60 | 1.72 to 2.12 | 1.38 to 1.55 | 0.5 to 2 |
-| Least phase margin, deg | 90.4 | 88.8 | 87.4 | at least 50 |
-| Pull-in from 5 mV off, cycles | 38 | 36 | 36 | at most 40 |
-| Beta in the analog top, 0.6 and 1.2 GHz | 0.29, 0.27 | 0.21, 0.20 | 0.36, 0.30 | |
-| Tracking pump, up and down, uA | 413, 417 | 447, 427 | 384, 401 | |
-| Tracking resistance, kOhm | 1.03 | 1.24 | 0.84 | |
+| Closed-loop bandwidth, MHz | 1.24 to 1.68 | 1.70 to 2.54 | 1.30 to 1.41 | 0.5 to 2 |
+| Least phase margin, deg | 86.4 | 78.5 | 87.5 | at least 50 |
+| Pull-in from 5 mV off, cycles | 39 | 35 | 38 | at most 40 |
+| Beta in the analog top, 0.6 and 1.2 GHz | 0.27, 0.31 | 0.17, 0.19 | 0.37, 0.34 | |
+| Tracking pump, up and down, uA | 416, 410 | 425, 424 | 387, 402 | |
+| Tracking resistance, kOhm | 0.83 | 1.00 | 0.68 | |
 
-The tracking-loop figures come from the model (`signoff sim signoff/nemtrak.toml model`, design
-runs on the tree before the band plates were tied, the divider's reset changed and the injection
-tail widened; the model was not rerun on this tree outside CI). The model takes beta from
-injection runs of `inj_pulse` into the ring in ring-level decks with the analog top's wire loads,
-where the pulse is weaker than in the `ring` bench (doc/failures.rst). Bandwidth is above 2 MHz at
-ss_hot for N = 8 and 10. The slow-cold and fast-hot crossings were run before the gear switch was
-mended (12.5 MHz and 46.4 deg at ss, 1.71 V and -40 C; 2.14 MHz at ff, 1.71 V and 125 C) and not
-since.
+The tracking-loop figures come from the model (design runs `signoff sim signoff/nemtrak.toml model`
+on this tree, schematic with wire loads, each block fitted at its corner). The model takes beta
+from injection runs of `inj_pulse` into the ring in ring-level decks with the analog top's wire
+loads, where the pulse is weaker than in the `ring` bench (doc/failures.rst). Bandwidth is above
+2 MHz at ss_hot for N = 8 to 12. At ff, 1.71 V and 125 C the same runs give 1.58 to 1.94 MHz and
+86.9 deg; at ss, 1.71 V and -40 C 1.61 to 2.27 MHz and 78.7 deg. The pull-in row is judged at each
+corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and at ss and
+1.71 V (design runs), where no row judges it.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -187,7 +189,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken inverted in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 15 to 17 ps after its `refd` after a release at the corners (`tspc_div`, crossings run), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
-| `loop_filter` | R 17 kOhm res_high_po, C1 47 pF and C2 3 pF MIM, gear and preset transmission gates, C1 preset switch of its own | 16.9 kOhm and 1.0 kOhm in the two gears (`loop_filter`) |
+| `loop_filter` | R of 16 kOhm and 0.72 kOhm res_high_po, the larger shorted by an NMOS gear switch at `vss` below C1, C1 47 pF and C2 3 pF MIM, preset switch on `vctrl`, C1 preset switch of its own | 16.8 kOhm and 0.83 kOhm in the two gears at tt (`model` bench filter run) |
 | `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a 2.0 to 2.7 kOhm res_high_po divider | 19.9 uA, vpreset 0.850 V, 0.546 mW (`bias_gen`) |
 
 ## Set-up
