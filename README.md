@@ -102,17 +102,15 @@ Settling is measured with the divider enabled together with the ring.
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Gain error, acquisition and tracking, % | -4.3, -2.1 | +3.8, +5.5 | -5.4, -5.2 | within 10 |
-| Standing current, acquisition and tracking, nA | +7.8, -69 | +3.6, -33 | +14.9, -37 | under 100 |
-| Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.43 | under 5 |
+| Gain error, acquisition and tracking, % | -4.1, -2.2 | +3.8, +5.5 | -5.4, -5.2 | within 10 |
+| Standing current, acquisition and tracking, nA | +6.9, -59 | -1.3, -37 | +14.5, -34 | under 100 |
+| Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.35 | under 5 |
 | Filter preset from 0 V, us | 0.62 | 0.85 | 0.45 | under 1 |
-| Filter resistance, acquisition and tracking, kOhm | 16.8, 0.83 | 20.0, 1.00 | 14.1, 0.68 | |
+| Filter resistance, acquisition and tracking, kOhm | 16.8, 0.85 | 20.1, 1.03 | 14.1, 0.70 | |
 
-The pump figures come from design runs of `signoff sim signoff/nemtrak.toml pump` after the gear
-switch was moved below C1 (schematic with wire loads),
-with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The filter
-resistances come from the `model` bench's filter runs after the tracking resistor was shortened
-(design runs on this tree, schematic); the pump bench was not rerun after that change. The
+The pump figures come from design runs of `signoff sim signoff/nemtrak.toml pump` on this tree
+(schematic with wire loads),
+with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The
 retiming flops keep at least 118 ps of setup at 1.2 GHz over the corners (`retime` bench design
 runs after the counter-release change, least at ss_hot).
 
