@@ -128,13 +128,15 @@ after the divider's release edge.
 
 | Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | Limit |
 |---|---|---|---|---|---|---|
-| `fb` after `refd` at the injection's neutral point, ps | -10.0 | 23.1 | 10.3 | 2.2 | 15.9 | within 10 |
-| Tracking pump's charge at zero offset, fC | +12.6 | -4.5 | -5.7 | -2.3 | -17.9 | within 2.2 |
-| Slope of the pull against phase | 0.35 | 0.22 | 0.30 | 0.30 | 0.33 | |
+| `fb` after `refd` at the injection's neutral point, ps | -4.5 | +48.3 | +28.2 | -5.0 | -8.7 | within 10 |
+| Tracking pump's charge at zero offset, fC | +11.5 | -0.5 | +11.7 | -17.2 | -7.5 | within 2.2 |
+| Slope of the pull against phase | 0.39 | 0.25 | 0.33 | 0.32 | 0.33 | |
 
-The alignment figures come from the `align` bench of `signoff run signoff/nemtrak.toml` in a CI
-run of this tree (schematic with wire loads). Each sample takes its own band, code and control
-voltage from the loop bench's preset search on the same die. Before the fourth trim load on the
+The alignment figures come from the `align` bench of `signoff run signoff/nemtrak.toml` in the CI
+run of the tree with the shortened tracking resistor (schematic with wire loads). Each sample takes
+its own band, code and control voltage from the loop bench's preset search on the same die. With
+the same seeds, the CI run before that change gave -10.0, 23.1, 10.3, 2.2 and 15.9 ps and +12.6,
+-4.5, -5.7, -2.3 and -17.9 fC; why each sample moved has not been read from the runs. Before the fourth trim load on the
 replica, the same bench without mismatch put `fb` 22.8 ps after `refd` and the pump's charge at
 -2.2 fC. The kit cells of the replica and of the PFD spread both figures by more than their
 limits (doc/failures.rst).
