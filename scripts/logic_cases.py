@@ -1,0 +1,190 @@
+# Generates the logic bench's case files in tests/cases/logic from pickled fitted blocks
+"""Each case holds the fitted blocks at tt with its own changes, the plant's faults, the run's
+settings and what the controller must reach. The blocks come from the model bench's records of
+a CI run at tt, replayed without ngspice and pickled as {"blocks": Blocks, ...}.
+
+    python scripts/logic_cases.py BLOCKS.pkl [tests/cases/logic]
+"""
+
+import json
+import math
+import pickle
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from nemtrak import model, plant
+
+TYPICAL = {8: 5, 10: 4, 12: 3, 14: 3, 16: 2}
+SEARCH = 32
+MISCOUNT = 40
+
+
+def preset_counts(blocks, n):
+    """Exact fb counts over a search window at the preset, each band at the top code"""
+    counts = []
+    for band in range(model.BANDS):
+        frequency = model.ring_frequency(blocks.ring, band, model.PRESET, code=7)
+        if not model.divides(blocks.divider, 7, frequency, True):
+            free = blocks.divider.free_running[7]
+            frequency = free * 2 if np.isfinite(free) else 0.0
+        counts.append(SEARCH * frequency / (n * blocks.fref))
+    return counts
+
+
+def search_bands(blocks, n):
+    """Bands that the search may keep; two where the counts lie within one count of a tie"""
+    counts = preset_counts(blocks, n)
+    band = min(TYPICAL[n] + 2, model.BANDS - 1)
+    kept, tried = None, []
+    while band >= 0:
+        count = counts[band]
+        tried.append(band)
+        if count <= MISCOUNT and (kept is None or count > counts[kept]):
+            if count >= SEARCH and kept is not None:
+                this, before = abs(count - SEARCH), abs(counts[kept] - SEARCH)
+                if abs(this - before) < 1:
+                    return sorted({band, kept})
+                return [band if this <= before else kept]
+            if count >= SEARCH:
+                return [band]
+            kept = band
+        band -= 1
+    return [min(tried)]
+
+
+def calibrated_code(blocks, n, slips=()):
+    """Code that calibration must end on, or None where cal_fail must rise"""
+    frequency = n * blocks.fref
+    good = [code for code in range(7, -1, -1)]
+    lowest = None
+    for code in good:
+        if code in slips or not model.divides(blocks.divider, code, frequency, True):
+            break
+        lowest = code
+    if lowest is None or lowest == 7:
+        return None
+    chosen = lowest + 1
+    if model.release_slip(blocks, chosen) != 0:
+        chosen += 1
+        if chosen > 7 or model.release_slip(blocks, chosen) != 0:
+            return None
+    return chosen
+
+
+def case(blocks, name, n, about, faults=None, steps=(), **expect):
+    faults = faults or plant.Faults()
+    return name, {
+        "about": about,
+        "n": n,
+        "faults": {key: list(value) if isinstance(value, tuple) else value
+                   for key, value in vars(faults).items()},
+        "steps": list(steps),
+        "expect": expect,
+        "blocks": plant.dump_blocks(blocks),
+    }
+
+
+def normal(blocks, n, **expect):
+    values = {"bands": search_bands(blocks, n), "code": calibrated_code(blocks, n), "locked": True}
+    values.update(expect)
+    return values
+
+
+def build(blocks):
+    cases = []
+
+    # Cold start at each N
+    for n in model.MULTIPLIERS:
+        cases.append(case(blocks, f"cold_start_{n}", n, f"cold start at N = {n} with the fitted blocks at tt",
+                          **normal(blocks, n)))
+
+    # Ring 1% fast whatever its band and control
+    cases.append(case(blocks, "ring_one_percent", 16, "a ring held 1% fast counts right and must never lock",
+                      plant.Faults(stuck=1.01), locked=False, cal_fail=True, never_locked=True))
+
+    # Divider slip in a calibration window
+    slips = (4,)
+    cases.append(case(blocks, "calibration_slip", 16, "the divider slips once while code 4 is judged, so code 4 "
+                      "fails and code 6 is kept", plant.Faults(slips=slips),
+                      **normal(blocks, 16, code=calibrated_code(blocks, 16, slips))))
+
+    # No band reaching the target
+    slow = replace(blocks, ring=replace(blocks.ring, bands=blocks.ring.bands * 0.72))
+    cases.append(case(slow, "slow_ring", 16, "every band at the preset is below 1.2 GHz, so the fastest band "
+                      "tried is kept", bands=[0], locked=True, code=calibrated_code(slow, 16)))
+
+    # Top code self-oscillating in the slowest band
+    divider = blocks.divider
+    frequencies = np.concatenate(([0.45e9, 0.46e9], divider.frequencies))
+    downward = np.concatenate((divider.downward[:, :1], divider.downward[:, :1], divider.downward), axis=1)
+    upward = np.concatenate((divider.upward[:, :1], divider.upward[:, :1], divider.upward), axis=1)
+    downward[7, 0] = upward[7, 0] = 1.0
+    oscillating = replace(blocks, divider=replace(divider, frequencies=frequencies, downward=downward, upward=upward))
+    counts = preset_counts(oscillating, 8)
+    cases.append(case(oscillating, "self_oscillating", 8, f"the top code self-oscillates in band 7 at N = 8 "
+                      f"(count {counts[7]:.0f}), which must be rejected", **normal(oscillating, 8)))
+
+    # Only the top code dividing, then no code at all
+    never = np.full_like(divider.downward, math.nan)
+    for name, lowest, about in (("top_code_only", 7, "only code 7 divides, so calibration must fail"),
+                                ("no_code", 8, "no code divides, so cal_fail must rise")):
+        down, up = never.copy(), never.copy()
+        down[lowest:], up[lowest:] = divider.downward[lowest:], divider.upward[lowest:]
+        changed = replace(blocks, divider=replace(divider, downward=down, upward=up))
+        cases.append(case(changed, name, 16, about, cal_fail=True, locked=False))
+
+    # Stretched first periods at the chosen code
+    chosen = calibrated_code(blocks, 16)
+    stretch = divider.stretch.copy()
+    stretch[chosen] = 3.0
+    stretched = replace(blocks, divider=replace(divider, stretch=stretch))
+    cases.append(case(stretched, "confirm_stretch", 16, f"code {chosen} stretches its first period by one ring "
+                      f"period after div_hold, so its confirm fails and the code steps up once",
+                      **normal(stretched, 16)))
+
+    # Code steps and holds that pull the ring
+    ring = blocks.ring
+    pulling = replace(blocks, ring=replace(ring, hold_shift=-1e-3,
+                                           code_shift={code: 2 * shift for code, shift in ring.code_shift.items()}))
+    cases.append(case(pulling, "ring_pull", 16, "the held divider slows the ring by 1000 ppm and each code step "
+                      "moves it twice the fitted shift", **normal(pulling, 16)))
+
+    # Events in and around lock
+    cases.append(case(blocks, "reference_stop", 16, "the reference stops for 2 us in lock and returns",
+                      steps=[{"after_lock": 100, "stop_cycles": 150}], ref_lost=True, relock=True,
+                      **normal(blocks, 16)))
+    cases.append(case(blocks, "mult_change", 8, "MULT goes from 8 to 16 in lock", steps=[
+        {"after_lock": 50, "write": [1, 16]}], restart=True, **normal(blocks, 16)))
+    cases.append(case(blocks, "loss_of_lock", 16, "the ring jumps 2% fast in lock", plant.Faults(shift=0.02),
+                      steps=[{"after_lock": 50, "shift": True}], lost=True, relock=True,
+                      **normal(replace(blocks, ring=replace(ring, bands=ring.bands * 1.02)), 16)))
+    cases.append(case(blocks, "standby_before_lock", 16, "standby in acquisition, then exit",
+                      steps=[{"state": 2, "wait": 100, "standby_cycles": 200}], restart=True, **normal(blocks, 16)))
+    cases.append(case(blocks, "standby_after_lock", 16, "50 us of standby in lock, then exit",
+                      steps=[{"after_lock": 50, "standby_cycles": 3750}], relock=True, relock_us=2.0,
+                      **normal(blocks, 16)))
+    point = model.operating_point(blocks, 16, code=chosen)
+    cases.append(case(blocks, "test_entry", 16, "test entry at the operating point, held eight edges",
+                      steps=[{"test": [point["band"], chosen, 4], "control": point["control"]}],
+                      bands=[point["band"]], code=chosen, locked=True, hold_edge=8))
+    return cases
+
+
+def main():
+    source = Path(sys.argv[1])
+    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).parents[1] / "tests" / "cases" / "logic"
+    with open(source, "rb") as handle:
+        blocks = pickle.load(handle)["blocks"]
+    model.check_blocks(blocks)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, data in build(blocks):
+        path = folder / f"{name}.json"
+        path.write_text(json.dumps(data, indent=1) + "\n")
+        print(f"wrote {path}: {data['about']}; expect {data['expect']}")
+
+
+if __name__ == "__main__":
+    main()
