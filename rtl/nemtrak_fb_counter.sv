@@ -1,0 +1,45 @@
+// Feedback edge counter
+
+module nemtrak_fb_counter #(
+  parameter int WIDTH = 8
+) (
+  input  logic             fb,
+  input  logic             fb_run,
+  input  logic             clk,
+  input  logic             release_n,
+  output logic [WIDTH-1:0] count
+);
+
+  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] gray;
+  logic [WIDTH-1:0] gray_clk;
+  logic [WIDTH-1:0] binary_next;
+
+  assign binary_next = binary + 1'b1;
+
+  // Count in the fb domain, one gray bit changing an edge
+  always_ff @(posedge fb or negedge fb_run) begin
+    if (!fb_run) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= binary_next;
+      gray   <= binary_next ^ (binary_next >> 1);
+    end
+  end
+
+  // Cross into the clk domain
+  nemtrak_sync #(.WIDTH(WIDTH)) gray_sync (
+    .clk    (clk),
+    .clear_n(release_n),
+    .d      (gray),
+    .q      (gray_clk)
+  );
+
+  // Convert back to binary
+  always_comb begin
+    count[WIDTH-1] = gray_clk[WIDTH-1];
+    for (int i = WIDTH - 2; i >= 0; i--) count[i] = count[i+1] ^ gray_clk[i];
+  end
+
+endmodule
