@@ -16,7 +16,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 ABOVE := $(basename $(notdir $(wildcard spice/*.spice)))
 
-.PHONY: all netlist models sim crossings test signoff lock check clean
+.PHONY: all netlist models sim crossings test logicbench signoff lock check clean
 
 all: netlist models
 
@@ -58,6 +58,10 @@ crossings: netlist $(CROSSINGS:%=build/models/%.spice)
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# Controller RTL against the loop plant, cocotb on Icarus (prints failures = N)
+logicbench: $(VENV)/installed
+	$(PYTHON) -m nemtrak.logic_bench
 
 # Every configuration in signoff/, whole and at once, then the open items
 signoff: netlist

@@ -146,7 +146,7 @@ class _Divider:
     mark: float = math.nan
     free_next: float = math.nan
     level: bool = False
-    release: bool = False
+    waiting: int = 0
     code_cycles: int = 0
     slipped: set = field(default_factory=set)
 
@@ -213,7 +213,8 @@ class Plant:
         # Hold the control inside the measured curve, as the V-to-I stage saturates
         ring = self.blocks.ring
         level = np.clip(control, ring.controls[0], ring.controls[-1])
-        scale = model.frequency_scale(ring, controls.code, held=self.divider.on and self.divider.held)
+        scale = model.frequency_scale(ring, controls.code, held=self.divider.on and self.divider.held
+                                     and self.divider.waiting < 2)
         settling = self._settle_constant()
         since = np.asarray(time) - self.enabled
         restart = 1 + self.faults.restart * np.exp(-since / settling) if np.isfinite(settling) else 1.0
@@ -303,15 +304,16 @@ class Plant:
             divider.on = True
             divider.held = controls.div_hold
             self._lose_count(n)
+        # The divider restarts on the first refd edge after div_hold falls, and the counter and the
+        # PFD on the second, so the first fb meets the third
         if running and controls.div_hold:
             divider.held = True
-            divider.release = False
+            divider.waiting = 0
             divider.level = False
         elif running and divider.held and reference:
-            if divider.release:
+            divider.waiting += 1
+            if divider.waiting == 3:
                 self._release(n)
-            else:
-                divider.release = True
         if controls.nsel != previous.nsel and running and not controls.div_hold:
             self._lose_count(n)
 
@@ -425,11 +427,13 @@ class Plant:
             raise PlantError(f"gear {controls.gear} is not 0 or 1")
         n = controls.n
         coefficients, offset = self._grid(n)
+        held = self.divider.on and self.divider.held
         self._edge_controls(controls, reference)
+        held = held or (self.divider.on and self.divider.held)
 
-        # Set UP on refd and pull the ring with the pulse
+        # Set UP on refd, unless the PFD is held with the counter, and pull the ring with the pulse
         if reference:
-            self.pfd = 0 if self.pfd < 0 else 1
+            self.pfd = 0 if self.pfd < 0 or held else 1
             if controls.inj_en and self.ring_on:
                 self.phase += float(model.jump(coefficients, self.phase % 1.0)[0])
 

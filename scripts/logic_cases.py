@@ -20,6 +20,7 @@ from nemtrak import model, plant
 TYPICAL = {8: 5, 10: 4, 12: 3, 14: 3, 16: 2}
 SEARCH = 32
 MISCOUNT = 40
+EDGE = 0.2
 
 
 def preset_counts(blocks, n):
@@ -55,23 +56,46 @@ def search_bands(blocks, n):
     return [min(tried)]
 
 
-def calibrated_code(blocks, n, slips=()):
-    """Code that calibration must end on, or None where cal_fail must rise"""
-    frequency = n * blocks.fref
-    good = [code for code in range(7, -1, -1)]
-    lowest = None
-    for code in good:
-        if code in slips or not model.divides(blocks.divider, code, frequency, True):
+def judged(blocks, n, code, slips):
+    """Whether a code passes its calibration window: True, False, or None near the window's edge.
+
+    The pump is off, so the ring keeps the frequency it locked at with code 7, and each code
+    moves it by its shift. Injection holds the ring at the lateness that takes that drift back.
+    """
+    if code in slips or not model.divides(blocks.divider, code, n * blocks.fref, True):
+        return False
+    ratio = model.frequency_scale(blocks.ring, code) / model.frequency_scale(blocks.ring, 7)
+    try:
+        lateness = abs(model.held_lateness(blocks, n, (1 - ratio) / blocks.fref))
+    except model.ModelError:
+        return False
+    if abs(lateness - plant.WINDOW) < EDGE * plant.WINDOW:
+        return None
+    return lateness < plant.WINDOW
+
+
+def calibrated_codes(blocks, n, slips=()):
+    """Codes that calibration may end on, empty where cal_fail must rise"""
+    def ends(lowest):
+        if lowest is None or lowest == 7:
+            return []
+        chosen = lowest + 1
+        if model.release_slip(blocks, chosen) != 0:
+            chosen += 1
+            if chosen > 7 or model.release_slip(blocks, chosen) != 0:
+                return []
+        return [chosen]
+
+    codes, lowest = set(), None
+    for code in range(7, -1, -1):
+        verdict = judged(blocks, n, code, slips)
+        if verdict is None:
+            codes.update(ends(lowest))
+        elif not verdict:
             break
         lowest = code
-    if lowest is None or lowest == 7:
-        return None
-    chosen = lowest + 1
-    if model.release_slip(blocks, chosen) != 0:
-        chosen += 1
-        if chosen > 7 or model.release_slip(blocks, chosen) != 0:
-            return None
-    return chosen
+    codes.update(ends(lowest))
+    return sorted(codes)
 
 
 def case(blocks, name, n, about, faults=None, steps=(), **expect):
@@ -88,7 +112,7 @@ def case(blocks, name, n, about, faults=None, steps=(), **expect):
 
 
 def normal(blocks, n, **expect):
-    values = {"bands": search_bands(blocks, n), "code": calibrated_code(blocks, n), "locked": True}
+    values = {"bands": search_bands(blocks, n), "codes": calibrated_codes(blocks, n), "locked": True}
     values.update(expect)
     return values
 
@@ -105,16 +129,18 @@ def build(blocks):
     cases.append(case(blocks, "ring_one_percent", 16, "a ring held 1% fast counts right and must never lock",
                       plant.Faults(stuck=1.01), locked=False, cal_fail=True, never_locked=True))
 
-    # Divider slip in a calibration window
+    # Divider slip in a calibration window, without the code shifts so that only the slip fails a code
+    ring = blocks.ring
+    steady = replace(blocks, ring=replace(ring, code_shift={code: 0.0 for code in ring.code_shift}))
     slips = (4,)
-    cases.append(case(blocks, "calibration_slip", 16, "the divider slips once while code 4 is judged, so code 4 "
+    cases.append(case(steady, "calibration_slip", 16, "the divider slips once while code 4 is judged, so code 4 "
                       "fails and code 6 is kept", plant.Faults(slips=slips),
-                      **normal(blocks, 16, code=calibrated_code(blocks, 16, slips))))
+                      **normal(steady, 16, codes=calibrated_codes(steady, 16, slips))))
 
     # No band reaching the target
     slow = replace(blocks, ring=replace(blocks.ring, bands=blocks.ring.bands * 0.72))
     cases.append(case(slow, "slow_ring", 16, "every band at the preset is below 1.2 GHz, so the fastest band "
-                      "tried is kept", bands=[0], locked=True, code=calibrated_code(slow, 16)))
+                      "tried is kept", bands=[0], locked=True, codes=calibrated_codes(slow, 16)))
 
     # Top code self-oscillating in the slowest band
     divider = blocks.divider
@@ -137,16 +163,15 @@ def build(blocks):
         cases.append(case(changed, name, 16, about, cal_fail=True, locked=False))
 
     # Stretched first periods at the chosen code
-    chosen = calibrated_code(blocks, 16)
+    chosen = calibrated_codes(steady, 16)[0]
     stretch = divider.stretch.copy()
     stretch[chosen] = 3.0
-    stretched = replace(blocks, divider=replace(divider, stretch=stretch))
+    stretched = replace(steady, divider=replace(divider, stretch=stretch))
     cases.append(case(stretched, "confirm_stretch", 16, f"code {chosen} stretches its first period by one ring "
                       f"period after div_hold, so its confirm fails and the code steps up once",
                       **normal(stretched, 16)))
 
     # Code steps and holds that pull the ring
-    ring = blocks.ring
     pulling = replace(blocks, ring=replace(ring, hold_shift=-1e-3,
                                            code_shift={code: 2 * shift for code, shift in ring.code_shift.items()}))
     cases.append(case(pulling, "ring_pull", 16, "the held divider slows the ring by 1000 ppm and each code step "
@@ -166,10 +191,11 @@ def build(blocks):
     cases.append(case(blocks, "standby_after_lock", 16, "50 us of standby in lock, then exit",
                       steps=[{"after_lock": 50, "standby_cycles": 3750}], relock=True, relock_us=2.0,
                       **normal(blocks, 16)))
+    chosen = calibrated_codes(blocks, 16)[-1]
     point = model.operating_point(blocks, 16, code=chosen)
     cases.append(case(blocks, "test_entry", 16, "test entry at the operating point, held eight edges",
                       steps=[{"test": [point["band"], chosen, 4], "control": point["control"]}],
-                      bands=[point["band"]], code=chosen, locked=True, hold_edge=8))
+                      bands=[point["band"]], codes=[chosen], locked=True, hold_edge=8))
     return cases
 
 

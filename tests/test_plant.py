@@ -218,3 +218,20 @@ def test_garbled_case_files_fail(tmp_path):
             plant.read_case(path)
     with pytest.raises(model.ModelError):
         plant.read_case(bad)
+
+
+def test_first_fb_meets_the_third_refd_after_div_hold_falls():
+    blocks = blocks_at_tt()
+    point = model.operating_point(blocks, 16, code=7)
+    machine = plant.Plant(blocks, plant.Faults(restart=0.0))
+    machine.control = machine.bottom = point["control"]
+    base = dict(band=point["band"], gear=1, inj_en=True, cp_en=True)
+    run(machine, running(16, div_hold=True, **base), 4)
+    held_pfd = machine.pfd
+    after = run(machine, running(16, **base), 4)
+    edges = [len(cycle.rises) for cycle in after]
+    print(f"fb edges per cycle after div_hold falls {edges}, PFD state in hold {held_pfd}")
+    assert held_pfd == 0
+    assert edges[:2] == [0, 0] and sum(edges[2:]) >= 1
+    first = after[2].rises[0] if after[2].rises else after[3].rises[0] + machine.reference
+    assert abs(first - machine.reference) < 20e-12
