@@ -26,6 +26,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--keep", type=Path, help="build folder to keep")
     parser.add_argument("--only", help="regular expression of the cases to run")
+    parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the controller's sources")
     args = parser.parse_args(argv)
     if shutil.which("iverilog") is None:
         print("iverilog not found on PATH", file=sys.stderr)
@@ -39,7 +40,7 @@ def main(argv=None):
         results.unlink(missing_ok=True)
         runner = get_runner("icarus")
         print("building nemtrak_ctrl for the bench", flush=True)
-        runner.build(sources=[RTL / name for name in SOURCES], hdl_toplevel="nemtrak_ctrl", build_dir=folder,
+        runner.build(sources=[args.rtl / name for name in SOURCES], hdl_toplevel="nemtrak_ctrl", build_dir=folder,
                      build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
         environment = {"NEMTRAK_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
             [str(ROOT), str(BENCH), os.environ.get("PYTHONPATH", "")])}

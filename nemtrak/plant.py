@@ -66,6 +66,12 @@ class Faults:
     restart: float = 0.01
 
 
+def thermometer(value, width=7):
+    """Count of a thermometer code, or None where its ones are not at the bottom"""
+    count = bin(value).count("1")
+    return count if value == (1 << count) - 1 and count <= width else None
+
+
 # Case files
 
 def _encode(value):

@@ -10,6 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
 from nemtrak import model, plant
+from nemtrak.plant import thermometer
 
 CASES = Path(os.environ.get("NEMTRAK_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases" / "logic"))
 RESULTS = Path(os.environ.get("NEMTRAK_RESULTS", "logic_results.jsonl"))
@@ -25,12 +26,6 @@ CTRL, MULT, STATUS = 0x00, 0x01, 0x02
 
 class Stop(Exception):
     pass
-
-
-def thermometer(value, width=7):
-    """Count of a thermometer code, or None where its ones are not at the bottom"""
-    count = bin(value).count("1")
-    return count if value == (1 << count) - 1 and count <= width else None
 
 
 class Bench:
@@ -239,11 +234,13 @@ class Bench:
             self.check(since / model.FREF * 1e6 <= limit_us,
                        f"lock took {since / model.FREF * 1e6:.2f} us, limit {limit_us} us")
 
-    async def lock(self, limit=2600, text="cold start lock"):
-        """Run to the lock flag and return the cycles from the reference edge of release"""
+    async def lock(self, limit=2600, text="cold start lock", required=False):
+        """Run to the lock flag and return the cycles it took; a required lock that fails ends the case"""
         start = self.cycle
         if await self.until(lambda values: values["locked"], limit, text):
             return self.cycle - start
+        if required:
+            raise Stop
         return None
 
     async def setup_n(self, n):
@@ -380,7 +377,7 @@ async def reference_stop(dut):
     step = bench.case["steps"][0]
     try:
         await bench.start()
-        bench.check(await bench.lock() is not None, "no lock before the reference stops")
+        await bench.lock(text="lock before the reference stops", required=True)
         await bench.cycles(step["after_lock"])
 
         # Stop the reference and watch the watchdog
@@ -413,7 +410,7 @@ async def mult_change(dut):
     try:
         await bench.start()
         await bench.setup_n(8)
-        bench.check(await bench.lock() is not None, "no lock at N = 8")
+        await bench.lock(text="lock at N = 8", required=True)
         bench.check(bench.outputs["nsel"] == 0, f"nsel {bench.outputs['nsel']} at N = 8")
         await bench.cycles(step["after_lock"])
         bench.write(*step["write"])
@@ -433,7 +430,7 @@ async def loss_of_lock(dut):
     step = bench.case["steps"][0]
     try:
         await bench.start()
-        bench.check(await bench.lock() is not None, "no lock before the ring jumps")
+        await bench.lock(text="lock before the ring jumps", required=True)
         await bench.cycles(step["after_lock"])
         bench.plant.shift = bench.faults.shift
         await bench.until(lambda values: not values["locked"], 40, "locked falling after the ring jumps")
@@ -486,7 +483,7 @@ async def standby_after_lock(dut):
     step = bench.case["steps"][0]
     try:
         await bench.start()
-        bench.check(await bench.lock() is not None, "no lock before standby")
+        await bench.lock(text="lock before standby", required=True)
         await bench.cycles(step["after_lock"])
         band, code = bench.band(), bench.code()
         bench.write(CTRL, 0x03)
