@@ -13,10 +13,15 @@ CROSSINGS := ss_cold ff_hot_low ss_lowrc ff_highrc
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
+RTL := rtl/nemtrak_pkg.sv $(sort $(filter-out rtl/nemtrak_pkg.sv,$(wildcard rtl/*.sv)))
+
+SYNTH := read_verilog -sv $(RTL); synth -flatten -top nemtrak_ctrl; check -assert; \
+  select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_* t:$$sr; tee -q -o build/logic/stat.txt stat
+
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 ABOVE := $(basename $(notdir $(wildcard spice/*.spice)))
 
-.PHONY: all netlist models sim crossings test signoff lock check clean
+.PHONY: all netlist models sim crossings test logic signoff lock check clean
 
 all: netlist models
 
@@ -58,6 +63,16 @@ crossings: netlist $(CROSSINGS:%=build/models/%.spice)
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# Controller RTL: lint, synthesis that fails on a latch, and the reset test in Icarus
+logic: $(VENV)/installed
+	@mkdir -p build/logic
+	verilator --lint-only -Wall --top-module nemtrak_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p '$(SYNTH)'
+	@awk '/ cells$$/ {print "logic_cells = " $$1; found = 1} END {exit !found}' build/logic/stat.txt
+	$(PYTHON) -m nemtrak.logic_reset > build/logic/reset.txt || { cat build/logic/reset.txt; exit 1; }
+	@cat build/logic/reset.txt
+	@grep -q '^reset_unknowns = 0$$' build/logic/reset.txt
 
 # Every configuration in signoff/, whole and at once, then the open items
 signoff: netlist

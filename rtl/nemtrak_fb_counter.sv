@@ -37,9 +37,12 @@ module nemtrak_fb_counter #(
   );
 
   // Convert back to binary
-  always_comb begin
-    count[WIDTH-1] = gray_clk[WIDTH-1];
-    for (int i = WIDTH - 2; i >= 0; i--) count[i] = count[i+1] ^ gray_clk[i];
-  end
+  function automatic logic [WIDTH-1:0] binary_of(input logic [WIDTH-1:0] code);
+    logic [WIDTH-1:0] value;
+    for (int i = 0; i < WIDTH; i++) value[i] = ^(code >> i);
+    binary_of = value;
+  endfunction
+
+  assign count = binary_of(gray_clk);
 
 endmodule

@@ -50,6 +50,7 @@ module nemtrak_regs (
   logic mult_valid;
   logic [2:0] mult_nsel;
   logic [7:0] read_data;
+  logic [2:0] band_read;
 
   assign entry_nsel = test_en ? nemtrak_pkg::clamp_nsel(test_mult) : nemtrak_pkg::DEFAULT_NSEL;
 
@@ -110,6 +111,8 @@ module nemtrak_regs (
   assign typical_band = bands[3*nsel_q +: 3];
 
   // Read
+  assign band_read = bands[3*reg_addr[2:0] +: 3];
+
   always_comb begin
     case (reg_addr)
       ADDR_CTRL:   read_data = {6'b0, standby, enable};
@@ -120,7 +123,7 @@ module nemtrak_regs (
       ADDR_HOLD:   read_data = hold_cycles;
       ADDR_SETTLE: read_data = settle_cycles;
       default:
-        if (reg_addr >= ADDR_BAND8 && reg_addr <= ADDR_BAND16) read_data = {5'b0, bands[3*reg_addr[2:0] +: 3]};
+        if (reg_addr >= ADDR_BAND8 && reg_addr <= ADDR_BAND16) read_data = {5'b0, band_read};
         else read_data = 8'h00;
     endcase
   end
