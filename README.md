@@ -190,6 +190,116 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `loop_filter` | R of 16 kOhm and 0.72 kOhm res_high_po, the larger shorted by an NMOS gear switch at `vss` below C1, C1 47 pF and C2 3 pF MIM, preset switch on `vctrl`, C1 preset switch of its own | 16.8 kOhm and 0.83 kOhm in the two gears at tt (`model` bench filter run) |
 | `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a 2.0 to 2.7 kOhm res_high_po divider | 19.9 uA, vpreset 0.850 V, 0.546 mW (`bias_gen`) |
 
+## Controller
+
+The controller `nemtrak_ctrl` is synthesisable SystemVerilog in `rtl/`, one block a file, clocked by
+the 75 MHz reference. It sequences start-up, band search, acquisition, injection, divider
+calibration and lock, and it runs standby and the recovery from a lost reference. The `fb`
+edges are counted in their own clock domain by a gray-coded counter that crosses into the
+reference domain through two flip-flops. A watchdog clocked by `fb` forces `cp_en` and `inj_en`
+low and raises `ref_lost` when the reference stops, and a four-phase handshake makes sure that the
+reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
+gated only by `rst_n` and by the watchdog.
+
+From a cold start the controller holds the Reset settings for 75 cycles (filter preset on, pump
+and injection off, DAC code 7, acquisition gear, ring and divider on). Band search starts two
+bands slower than the typical band for N (CFG_BAND8 to CFG_BAND16) and steps toward faster bands.
+Each band settles for 2 cycles and is then counted over 32 cycles. A count that does not rise
+above the last kept count, or that exceeds 40, is a miscount and is not kept. When a count first
+reaches 32, the band before is kept if its count is nearer 32, and a tie keeps the new band. If no
+count reaches 32, the fastest band tried is kept. Every entry to band search applies the Reset
+settings again. Acquisition then runs the pump in the acquisition gear until 32 consecutive
+cycles fall inside the lock window. After 900 cycles without that, band search is repeated once,
+and the second time `cal_fail` is set. The injection step turns injection on in the tracking
+gear with a 2-cycle `div_hold` pulse and waits for another 32 cycles inside the window.
+Calibration stops the pump and steps the code down from 7, judging each code over 16 cycles after
+2 cycles of settling. A code passes when the count is exactly 16 and the window is never missed.
+At the first failing code the controller sets the lowest good code plus one, pulses `div_hold`
+and confirms over 16 cycles, stepping up one more code if the confirm fails. Lock runs the pump
+in the tracking gear and sets `locked` after 32 cycles inside the window. Once `locked` is set,
+4 misses in 16 cycles are a loss of lock, which sets the sticky lost bit and restarts band
+search.
+
+`cal_fail` is set when code 7 fails, when code 7 is the lowest good code, when the second
+confirm fails, or when acquisition or the injection step times out twice. The controller then
+holds the ring and divider on with the filter preset, until you write CTRL.restart or MULT.
+
+In standby (CTRL.standby) the ring, divider, pump and injection are off, the gear is dropped so
+that the tracking current does not flow through the pump's dummy path, the filter floats, and
+band and code are held. When you clear the bit, the ring and divider restart, injection comes on
+CFG_SETTLE cycles later with a 2-cycle `div_hold` pulse, and the controller returns to Lock. A
+standby that began before `locked` was set returns to band search instead. A write to MULT or
+CTRL.restart during standby takes effect at the exit, again through band search. When the
+reference returns after a loss, the controller waits for `ref_lost` to fall (at most 16 cycles)
+and then takes the same exit path.
+
+The test entry is read from tied inputs while `rst_n` is low. With `test_en` high, the outputs
+hold the loop's starting state from time zero (preset off, injection on, `div_hold` high, pump
+off, tracking gear, the test band, code and N). Counting the first rising `clk` edge with `rst_n`
+high as edge 1, `div_hold` falls on edge CFG_HOLD + 1 (the eighth edge by default), the pump
+turns on in the tracking gear on the same edge, and the controller tracks in Lock with the code
+held. A `test_mult` above 4 is taken as 4.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `clk` | in | 1 | 75 MHz reference |
+| `rst_n` | in | 1 | Asynchronous reset, active low, released synchronously inside |
+| `fb` | in | 1 | Feedback clock, counted in its own domain |
+| `early`, `late` | in | 1 | Lock-window flags, inside the window when both are low |
+| `reg_addr` | in | 8 | Register address |
+| `reg_wdata` | in | 8 | Write data |
+| `reg_we` | in | 1 | Write strobe, sampled on `clk` |
+| `reg_rdata` | out | 8 | Read data of `reg_addr`, combinational, 0 while in reset |
+| `test_en` | in | 1 | Tied input that selects the test entry, read while `rst_n` is low |
+| `test_band`, `test_code` | in | 3 | Tied band and DAC code of the test entry |
+| `test_mult` | in | 3 | Tied `nsel` of the test entry |
+| `band_t` | out | 7 | Band, thermometer (bit i high when i < band) |
+| `nsel` | out | 3 | Divide select, N/2 - 4, always 0 to 4 |
+| `dac_t` | out | 7 | Divider DAC code, thermometer |
+| `ring_en`, `div_en` | out | 1 | Ring and divider enables |
+| `div_hold` | out | 1 | Holds `cml_div2`, `tspc_div` and the retiming flop in reset |
+| `cp_en` | out | 1 | Pump enable |
+| `gear` | out | 1 | Pump and filter gear, 0 acquisition, 1 tracking |
+| `inj_en` | out | 1 | Injection enable |
+| `preset` | out | 1 | Filter preset to 0.85 V |
+| `ref_lost` | out | 1 | Reference lost, from the watchdog in the `fb` domain |
+| `locked` | out | 1 | Lock flag, same as STATUS.locked |
+| `cal_fail` | out | 1 | Calibration failed, same as STATUS.cal_fail |
+
+Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
+
+| Address | Name | Bits | Reset | Description |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 standby, 2 restart | 0x01 | Enable low powers everything down and returns to Reset. Restart reads 0 and returns to band search |
+| 0x01 | MULT | 7:0 N | 16 | N = 8, 10, 12, 14 or 16, another value is ignored. A write restarts at band search |
+| 0x02 | STATUS | 0 locked, 1 lost, 2 cal_fail, 3 ref_lost, 7:4 state | | Read only, except that writing 1 to the sticky lost bit clears it |
+| 0x03 | BAND | 2:0 band, 7 override | 0x00 | Reads the band in use. With bit 7 set, the next band search uses the written band and skips the search |
+| 0x04 | CODE | 2:0 code, 7 override | 0x00 | Reads the code in use. With bit 7 set, the next calibration sets the written code with a `div_hold` pulse and is skipped |
+| 0x05 | CFG_HOLD | 7:0 | 7 | Reference edges after reset release before `div_hold` falls in the test entry |
+| 0x06 | CFG_SETTLE | 7:0 | 3 | Reference cycles from ring enable to injection on after standby |
+| 0x08 to 0x0C | CFG_BAND8 to CFG_BAND16 | 2:0 | 5, 4, 3, 3, 2 | Typical band at the preset for N = 8 to 16 |
+
+| State (STATUS[7:4]) | Code |
+|---|---|
+| Reset, or powered down with enable low | 0 |
+| Band search | 1 |
+| Acquisition | 2 |
+| Injection | 3 |
+| Calibration | 4 |
+| Confirm | 5 |
+| Lock | 6 |
+| Standby, its exit and the wait for the reference | 7 |
+| Test hold | 8 |
+| Fail | 9 |
+
+`make logic` lints the RTL with Verilator (`-Wall`, no warnings), synthesises it with Yosys
+(`synth -flatten -top nemtrak_ctrl`, which fails on any latch) and runs the reset test in Icarus
+(`python3 -m nemtrak.logic_reset`). On this tree the generic synthesis gives 1335 cells, and the
+reset test gives `reset_unknowns = 0` with and without the test entry. The reset test samples
+every output from time zero, through reset and for 120 cycles after release, and counts the
+output bits that are ever x or z. The self-checking bench that closes the loops around the model
+is separate, and its figures are not given here.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice,
@@ -198,6 +308,7 @@ xschem and `signoff` on the path):
 | Command | What it does |
 |---|---|
 | `make lock` | Netlists every cell, runs the transistor loop at the typical corner and draws `doc/plots/lock.png` |
+| `make logic` | Lints and synthesises the controller RTL and runs its reset test in Icarus |
 | `make check` | Runs what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 Both create a Python environment in `.venv` from `requirements.txt` (numpy, scipy, matplotlib,
