@@ -127,7 +127,7 @@ module nemtrak_sequencer (
   logic [2:0] kept_band, confirm_code;
   logic confirm_second;
   logic go_off, go_standby, go_ref_wait, go_search, go_retry, go_fail, go_acquire, go_inject;
-  logic go_calibrate, go_confirm, go_lock, go_wake;
+  logic go_calibrate, go_confirm, go_lock, go_wake, go_count;
 
   assign measured   = fb_count - count_start;
   assign restarting = restart || mult_written;
@@ -172,13 +172,14 @@ module nemtrak_sequencer (
     go_confirm   = 1'b0;
     go_lock      = 1'b0;
     go_wake      = 1'b0;
+    go_count     = 1'b0;
 
     case (state)
       RESET: begin
         band_next = nemtrak_pkg::start_band(typical_band);
         code_next = nemtrak_pkg::TOP_CODE;
         if (!enable) timer_next = '0;
-        else if (timer == RESET_CYCLES - 10'd1) go_search = 1'b1;
+        else if (timer == RESET_CYCLES - 10'd1) go_count = 1'b1;
       end
 
       SEARCH:
@@ -337,17 +338,25 @@ module nemtrak_sequencer (
       locked_next  = 1'b0;
       window_clear = 1'b1;
     end else if (go_search || go_retry) begin
-      state_next      = SEARCH;
-      phase_next      = band_override ? SKIP : NORMAL;
+      // Search again through Reset, so that the filter settles at the preset before counting
+      state_next      = RESET;
+      phase_next      = NORMAL;
       timer_next      = '0;
       pulse_next      = '0;
-      band_next       = band_override ? band_value : nemtrak_pkg::start_band(typical_band);
+      band_next       = nemtrak_pkg::start_band(typical_band);
       code_next       = nemtrak_pkg::TOP_CODE;
       last_valid_next = 1'b0;
       locked_next     = 1'b0;
       calibrated_next = 1'b0;
       cal_fail_next   = 1'b0;
       retry_next      = go_retry && !go_search;
+      window_clear    = 1'b1;
+    end else if (go_count) begin
+      state_next      = SEARCH;
+      phase_next      = band_override ? SKIP : NORMAL;
+      timer_next      = '0;
+      band_next       = band_override ? band_value : nemtrak_pkg::start_band(typical_band);
+      last_valid_next = 1'b0;
       window_clear    = 1'b1;
     end else if (go_fail) begin
       state_next    = FAIL;

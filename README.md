@@ -207,8 +207,9 @@ bands slower than the typical band for N (CFG_BAND8 to CFG_BAND16) and steps tow
 Each band settles for 2 cycles and is then counted over 32 cycles. A count that does not rise
 above the last kept count, or that exceeds 40, is a miscount and is not kept. When a count first
 reaches 32, the band before is kept if its count is nearer 32, and a tie keeps the new band. If no
-count reaches 32, the fastest band tried is kept. Every entry to band search applies the Reset
-settings again. Acquisition then runs the pump in the acquisition gear until 32 consecutive
+count reaches 32, the fastest band tried is kept. Every entry to band search passes through the
+Reset state again for its 75 cycles, so that the filter settles at the preset before a band is
+counted. Acquisition then runs the pump in the acquisition gear until 32 consecutive
 cycles fall inside the lock window. After 900 cycles without that, band search is repeated once,
 and the second time `cal_fail` is set. The injection step turns injection on in the tracking
 gear with a 2-cycle `div_hold` pulse and waits for another 32 cycles inside the window.
