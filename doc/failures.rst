@@ -857,6 +857,28 @@ Closed loop too slow for its time limit (open)
   ``me_loop14``), the preset runs 2.0 of them. What is left is the transistor count of the
   logic or a longer step, which the tool notes advise against.
 
+Controller
+----------
+
+Confirm judged before the first ``fb`` after its release (open)
+  In the controller bench (``make logicbench``, fitted blocks at tt) every cold start ended in the
+  fail state with ``cal_fail`` high. ``tspc_div`` releases ``cml_div2`` on the first ``refd`` edge
+  after ``div_hold`` falls and the counter and PFD on the second, so the first ``fb`` meets the
+  third, and the gray count takes three more cycles to reach ``clk``. The sequencer clears the
+  window in the confirm one cycle too early, so the missing ``fb`` of the second edge counts as a
+  miss, and it opens the 16-cycle count two cycles too early, so the confirm reads 15. Both
+  confirms then fail. A copy of the sequencer with the clear one cycle later and the count window
+  two cycles later, run outside the tree, passed every cold start (8.2 to 11.0 us to lock at
+  N = 8 to 16) and every other case but the slow ring below.
+
+Watchdog trips when ``fb`` runs near half the reference (open)
+  In the bench's slow-ring case (every band 28% slow), band 4 at the preset gives ``fb`` at
+  36 MHz. The watchdog samples the reference's toggle flop on ``fb``, and near half the
+  reference the sample stays unchanged for more than eight ``fb`` cycles, so ``ref_lost`` rises
+  during band search. The sequencer waits in standby, restarts through Reset and trips again, and
+  never leaves that loop. The watchdog needs a reference detector that cannot alias with ``fb``,
+  for example a count of reference edges per ``fb`` window.
+
 Model bench
 -----------
 

@@ -36,7 +36,8 @@ def preset_counts(blocks, n):
 
 
 def search_bands(blocks, n):
-    """Bands that the search may keep; two where the counts lie within one count of a tie"""
+    """Bands that the search may keep; two where the counts lie within two counts of a tie, as each
+    window's count can read one above or below its mean"""
     counts = preset_counts(blocks, n)
     band = min(TYPICAL[n] + 2, model.BANDS - 1)
     kept, tried = None, []
@@ -46,7 +47,7 @@ def search_bands(blocks, n):
         if count <= MISCOUNT and (kept is None or count > counts[kept]):
             if count >= SEARCH and kept is not None:
                 this, before = abs(count - SEARCH), abs(counts[kept] - SEARCH)
-                if abs(this - before) < 1:
+                if abs(this - before) < 2:
                     return sorted({band, kept})
                 return [band if this <= before else kept]
             if count >= SEARCH:

@@ -22,6 +22,7 @@ COLD_START_US = 25.0
 STATES = {"reset": 0, "search": 1, "acquire": 2, "inject": 3, "calibrate": 4, "confirm": 5, "lock": 6,
           "standby": 7, "test": 8, "fail": 9}
 CTRL, MULT, STATUS = 0x00, 0x01, 0x02
+SYNCHRONISER = 3
 
 
 class Stop(Exception):
@@ -107,8 +108,10 @@ class Bench:
                               preset=bool(values["preset"]))
 
     def check_search(self, values, controls):
-        """Every cycle of band search carries the Reset settings"""
-        if values["state"] != STATES["search"]:
+        """Every cycle of Reset and band search carries the Reset settings"""
+        # Registers read 0 until the controller's reset synchroniser lets go
+        if self.released is None or self.cycle < self.released + SYNCHRONISER \
+                or values["state"] not in (STATES["reset"], STATES["search"]):
             return
         wrong = [name for name, value in (("preset", controls.preset), ("cp_en", not controls.cp_en),
                                           ("inj_en", not controls.inj_en), ("code 7", controls.code == 7),
@@ -203,6 +206,13 @@ class Bench:
     async def cycles(self, count):
         for _ in range(count):
             await self.run_cycle()
+
+    async def restarted(self, text):
+        """Band search again, directly or through the Reset state"""
+        entered = await self.until(lambda values: values["state"] in (STATES["reset"], STATES["search"]), 5,
+                                   f"Reset or band search {text}")
+        if entered:
+            await self.until(lambda values: values["state"] == STATES["search"], 90, f"band search {text}")
 
     def write(self, address, data):
         self.writes.append((address, data))
@@ -414,7 +424,7 @@ async def mult_change(dut):
         bench.check(bench.outputs["nsel"] == 0, f"nsel {bench.outputs['nsel']} at N = 8")
         await bench.cycles(step["after_lock"])
         bench.write(*step["write"])
-        await bench.until(lambda values: values["state"] == STATES["search"], 5, "band search after the MULT write")
+        await bench.restarted("after the MULT write")
         bench.check(bench.outputs["locked"] == 0, "locked high in band search")
         cycles = await bench.lock(2600, "relock at N = 16")
         bench.check(bench.outputs["nsel"] == 4, f"nsel {bench.outputs['nsel']} at N = 16")
@@ -434,7 +444,7 @@ async def loss_of_lock(dut):
         await bench.cycles(step["after_lock"])
         bench.plant.shift = bench.faults.shift
         await bench.until(lambda values: not values["locked"], 40, "locked falling after the ring jumps")
-        await bench.until(lambda values: values["state"] == STATES["search"], 5, "band search after loss of lock")
+        await bench.restarted("after loss of lock")
         bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost low after loss of lock")
         cycles = await bench.lock(2600, "relock after loss of lock")
         bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost cleared without a write")
@@ -468,8 +478,7 @@ async def standby_before_lock(dut):
         bench.check(standby_outputs(values), "standby outputs not all low")
         bench.check((bench.band(), bench.code()) == (band, code), "band or code not held in standby")
         bench.write(CTRL, 0x01)
-        await bench.until(lambda values: values["state"] == STATES["search"], 10,
-                          "band search after a standby that began before lock")
+        await bench.restarted("after a standby that began before lock")
         cycles = await bench.lock(2600, "lock after the standby exit")
         bench.check_locked(bench.expect, cycles, COLD_START_US)
     except Stop:
@@ -498,7 +507,7 @@ async def standby_after_lock(dut):
         mark = len(bench.history)
         cycles = await bench.lock(400, "relock after standby")
         states = {values["state"] for values, _, _ in bench.history[mark:]}
-        bench.check(STATES["search"] not in states, "band search in the relock after standby")
+        bench.check(not states & {STATES["reset"], STATES["search"]}, "Reset or band search in the relock after standby")
         pulses = [values["div_hold"] for values, _, _ in bench.history[mark:]]
         bench.check(any(pulses), "no div_hold pulse on standby exit")
         if cycles is not None:
