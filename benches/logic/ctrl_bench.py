@@ -264,12 +264,12 @@ class Bench:
         """Write one line a cycle: state, band, code, controls, fb edges, flags, fb - refd and vctrl"""
         with open(RESULTS.with_name(f"{self.name}.trace"), "w") as handle:
             handle.write("cycle state band code ring div hold pump gear inject preset locked edges early late "
-                         "feedback_ps control missed/streak/count\n")
+                         "feedback_ps control missed/streak/count ref_lost\n")
             for cycle, (values, controls, result) in enumerate(self.history):
                 handle.write(f"{cycle} {values['state']} {controls.band} {controls.code} {controls.ring_en:d} "
                              f"{controls.div_en:d} {controls.div_hold:d} {controls.cp_en:d} {controls.gear} "
                              f"{controls.inj_en:d} {controls.preset:d} {values['locked']} {len(result.rises)} "
-                             f"{result.early:d} {result.late:d} {result.feedback * 1e12:.1f} {result.control:.5f} {values['inner']}\n")
+                             f"{result.early:d} {result.late:d} {result.feedback * 1e12:.1f} {result.control:.5f} {values['inner']} {values['ref_lost']}\n")
 
     def finish(self):
         self.trace()
