@@ -14,12 +14,12 @@ from nemtrak.logic_reset import RTL, SOURCES
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 MODULE = "ctrl_bench"
+CASES = ROOT / "tests" / "cases" / "logic"
 
 
 def cases():
-    """Test names of the bench module, in file order"""
-    text = (BENCH / f"{MODULE}.py").read_text()
-    return re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", text, re.MULTILINE)
+    """Case names, one bench test to each case file"""
+    return sorted(path.stem for path in CASES.glob("*.json"))
 
 
 def main(argv=None):

@@ -312,71 +312,21 @@ async def never_locks(dut, name, limit):
     bench.finish()
 
 
-# Cold start and calibration
+# Cold start and calibration, then cases that must end in cal_fail
 
-@cocotb.test()
-async def cold_start_8(dut):
-    await cold_start(dut, "cold_start_8")
-
-
-@cocotb.test()
-async def cold_start_10(dut):
-    await cold_start(dut, "cold_start_10")
+def case_test(runner, name, *arguments):
+    async def run(dut):
+        await runner(dut, name, *arguments)
+    run.__name__ = run.__qualname__ = name
+    return cocotb.test(run)
 
 
-@cocotb.test()
-async def cold_start_12(dut):
-    await cold_start(dut, "cold_start_12")
+for _name in ("cold_start_8", "cold_start_10", "cold_start_12", "cold_start_14", "cold_start_16",
+              "calibration_slip", "slow_ring", "self_oscillating", "confirm_stretch", "ring_pull"):
+    globals()[_name] = case_test(cold_start, _name)
 
-
-@cocotb.test()
-async def cold_start_14(dut):
-    await cold_start(dut, "cold_start_14")
-
-
-@cocotb.test()
-async def cold_start_16(dut):
-    await cold_start(dut, "cold_start_16")
-
-
-@cocotb.test()
-async def ring_one_percent(dut):
-    await never_locks(dut, "ring_one_percent", 3200)
-
-
-@cocotb.test()
-async def calibration_slip(dut):
-    await cold_start(dut, "calibration_slip")
-
-
-@cocotb.test()
-async def slow_ring(dut):
-    await cold_start(dut, "slow_ring")
-
-
-@cocotb.test()
-async def self_oscillating(dut):
-    await cold_start(dut, "self_oscillating")
-
-
-@cocotb.test()
-async def top_code_only(dut):
-    await never_locks(dut, "top_code_only", 2600)
-
-
-@cocotb.test()
-async def no_code(dut):
-    await never_locks(dut, "no_code", 3200)
-
-
-@cocotb.test()
-async def confirm_stretch(dut):
-    await cold_start(dut, "confirm_stretch")
-
-
-@cocotb.test()
-async def ring_pull(dut):
-    await cold_start(dut, "ring_pull")
+for _name, _limit in (("ring_one_percent", 3200), ("top_code_only", 2600), ("no_code", 3200)):
+    globals()[_name] = case_test(never_locks, _name, _limit)
 
 
 # Events in and around lock
