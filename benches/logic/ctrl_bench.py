@@ -279,47 +279,45 @@ class Bench:
         assert not self.failures, "; ".join(self.failures)
 
 
-async def cold_start(dut, name):
-    bench = Bench(dut, name)
-    try:
-        await bench.start()
-        await bench.setup_n(bench.case["n"])
-        cycles = await bench.lock()
-        if cycles is not None:
-            dut._log.info(f"{name}: locked after {cycles / model.FREF * 1e6:.2f} us, band {bench.band()}, "
-                          f"code {bench.code()}")
-            await bench.until(lambda values: not values["locked"], 100)
-        bench.check_locked(bench.expect, cycles, COLD_START_US)
-    except Stop:
-        pass
-    bench.finish()
+def case_test(body, name=None, *arguments):
+    """A bench test that runs body on its case and records the checks whatever stops it"""
+    name = name or body.__name__
 
-
-async def never_locks(dut, name, limit):
-    """Run the case's window and check that lock never rises and cal_fail does"""
-    bench = Bench(dut, name)
-    try:
-        await bench.start()
-        await bench.setup_n(bench.case["n"])
-        rose = await bench.until(lambda values: values["cal_fail"], limit, "cal_fail rising")
-        if rose:
-            await bench.cycles(50)
-        bench.check(not any(values["locked"] for values, _, _ in bench.history), "locked rose")
-        bench.check_locked(bench.expect, None)
-        dut._log.info(f"{name}: state {bench.outputs['state']}, band {bench.band()}, code {bench.code()}")
-    except Stop:
-        pass
-    bench.finish()
-
-
-# Cold start and calibration, then cases that must end in cal_fail
-
-def case_test(runner, name, *arguments):
     async def run(dut):
-        await runner(dut, name, *arguments)
+        bench = Bench(dut, name)
+        try:
+            await body(bench, *arguments)
+        except Stop:
+            pass
+        bench.finish()
     run.__name__ = run.__qualname__ = name
     return cocotb.test(run)
 
+
+async def cold_start(bench):
+    await bench.start()
+    await bench.setup_n(bench.case["n"])
+    cycles = await bench.lock()
+    if cycles is not None:
+        bench.dut._log.info(f"{bench.name}: locked after {cycles / model.FREF * 1e6:.2f} us, "
+                            f"band {bench.band()}, code {bench.code()}")
+        await bench.until(lambda values: not values["locked"], 100)
+    bench.check_locked(bench.expect, cycles, COLD_START_US)
+
+
+async def never_locks(bench, limit):
+    """Run the case's window and check that lock never rises and cal_fail does"""
+    await bench.start()
+    await bench.setup_n(bench.case["n"])
+    rose = await bench.until(lambda values: values["cal_fail"], limit, "cal_fail rising")
+    if rose:
+        await bench.cycles(50)
+    bench.check(not any(values["locked"] for values, _, _ in bench.history), "locked rose")
+    bench.check_locked(bench.expect, None)
+    bench.dut._log.info(f"{bench.name}: state {bench.outputs['state']}, band {bench.band()}, code {bench.code()}")
+
+
+# Cold start and calibration, then cases that must end in cal_fail
 
 for _name in ("cold_start_8", "cold_start_10", "cold_start_12", "cold_start_14", "cold_start_16",
               "calibration_slip", "slow_ring", "self_oscillating", "confirm_stretch", "ring_pull"):
@@ -331,80 +329,65 @@ for _name, _limit in (("ring_one_percent", 3200), ("top_code_only", 2600), ("no_
 
 # Events in and around lock
 
-@cocotb.test()
-async def reference_stop(dut):
-    bench = Bench(dut, "reference_stop")
+@case_test
+async def reference_stop(bench):
     step = bench.case["steps"][0]
-    try:
-        await bench.start()
-        await bench.lock(text="lock before the reference stops", required=True)
-        await bench.cycles(step["after_lock"])
+    await bench.start()
+    await bench.lock(text="lock before the reference stops", required=True)
+    await bench.cycles(step["after_lock"])
 
-        # Stop the reference and watch the watchdog
-        bench.reference = False
-        seen, forced = False, True
-        for _ in range(step["stop_cycles"]):
-            values = await bench.run_cycle()
-            seen = seen or values["ref_lost"] == 1
-            if values["ref_lost"]:
-                forced = forced and values["cp_en"] == 0 and values["inj_en"] == 0
-        bench.check(seen, "ref_lost never rose while the reference was stopped")
-        bench.check(forced, "cp_en or inj_en high while ref_lost")
+    # Stop the reference and watch the watchdog
+    bench.reference = False
+    seen, forced = False, True
+    for _ in range(step["stop_cycles"]):
+        values = await bench.run_cycle()
+        seen = seen or values["ref_lost"] == 1
+        if values["ref_lost"]:
+            forced = forced and values["cp_en"] == 0 and values["inj_en"] == 0
+    bench.check(seen, "ref_lost never rose while the reference was stopped")
+    bench.check(forced, "cp_en or inj_en high while ref_lost")
 
-        # Return the reference and relock
-        bench.reference = True
-        await bench.until(lambda values: not values["ref_lost"], 20, "ref_lost falling after the reference returns")
-        cycles = await bench.lock(2600, "relock after the reference returns")
-        if cycles is not None:
-            dut._log.info(f"reference_stop: relocked {cycles / model.FREF * 1e6:.2f} us after the reference returned")
-        bench.check_locked(bench.expect, None)
-    except Stop:
-        pass
-    bench.finish()
+    # Return the reference and relock
+    bench.reference = True
+    await bench.until(lambda values: not values["ref_lost"], 20, "ref_lost falling after the reference returns")
+    cycles = await bench.lock(2600, "relock after the reference returns")
+    if cycles is not None:
+        bench.dut._log.info(f"reference_stop: relocked {cycles / model.FREF * 1e6:.2f} us after the reference returned")
+    bench.check_locked(bench.expect, None)
 
 
-@cocotb.test()
-async def mult_change(dut):
-    bench = Bench(dut, "mult_change")
+@case_test
+async def mult_change(bench):
     step = bench.case["steps"][0]
-    try:
-        await bench.start()
-        await bench.setup_n(8)
-        await bench.lock(text="lock at N = 8", required=True)
-        bench.check(bench.outputs["nsel"] == 0, f"nsel {bench.outputs['nsel']} at N = 8")
-        await bench.cycles(step["after_lock"])
-        bench.write(*step["write"])
-        await bench.restarted("after the MULT write")
-        bench.check(bench.outputs["locked"] == 0, "locked high in band search")
-        cycles = await bench.lock(2600, "relock at N = 16")
-        bench.check(bench.outputs["nsel"] == 4, f"nsel {bench.outputs['nsel']} at N = 16")
-        bench.check_locked(bench.expect, cycles, COLD_START_US)
-    except Stop:
-        pass
-    bench.finish()
+    await bench.start()
+    await bench.setup_n(8)
+    await bench.lock(text="lock at N = 8", required=True)
+    bench.check(bench.outputs["nsel"] == 0, f"nsel {bench.outputs['nsel']} at N = 8")
+    await bench.cycles(step["after_lock"])
+    bench.write(*step["write"])
+    await bench.restarted("after the MULT write")
+    bench.check(bench.outputs["locked"] == 0, "locked high in band search")
+    cycles = await bench.lock(2600, "relock at N = 16")
+    bench.check(bench.outputs["nsel"] == 4, f"nsel {bench.outputs['nsel']} at N = 16")
+    bench.check_locked(bench.expect, cycles, COLD_START_US)
 
 
-@cocotb.test()
-async def loss_of_lock(dut):
-    bench = Bench(dut, "loss_of_lock")
+@case_test
+async def loss_of_lock(bench):
     step = bench.case["steps"][0]
-    try:
-        await bench.start()
-        await bench.lock(text="lock before the ring jumps", required=True)
-        await bench.cycles(step["after_lock"])
-        bench.plant.shift = bench.faults.shift
-        await bench.until(lambda values: not values["locked"], 40, "locked falling after the ring jumps")
-        await bench.restarted("after loss of lock")
-        bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost low after loss of lock")
-        cycles = await bench.lock(2600, "relock after loss of lock")
-        bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost cleared without a write")
-        bench.write(STATUS, 0x02)
-        await bench.cycles(3)
-        bench.check(bench.outputs["status"] >> 1 & 1 == 0, "STATUS.lost still set after writing 1")
-        bench.check_locked(bench.expect, cycles, COLD_START_US)
-    except Stop:
-        pass
-    bench.finish()
+    await bench.start()
+    await bench.lock(text="lock before the ring jumps", required=True)
+    await bench.cycles(step["after_lock"])
+    bench.plant.shift = bench.faults.shift
+    await bench.until(lambda values: not values["locked"], 40, "locked falling after the ring jumps")
+    await bench.restarted("after loss of lock")
+    bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost low after loss of lock")
+    cycles = await bench.lock(2600, "relock after loss of lock")
+    bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost cleared without a write")
+    bench.write(STATUS, 0x02)
+    await bench.cycles(3)
+    bench.check(bench.outputs["status"] >> 1 & 1 == 0, "STATUS.lost still set after writing 1")
+    bench.check_locked(bench.expect, cycles, COLD_START_US)
 
 
 def standby_outputs(values):
@@ -412,83 +395,68 @@ def standby_outputs(values):
             values["preset"]) == (0, 0, 0, 0, 0, 0)
 
 
-@cocotb.test()
-async def standby_before_lock(dut):
-    bench = Bench(dut, "standby_before_lock")
+@case_test
+async def standby_before_lock(bench):
     step = bench.case["steps"][0]
-    try:
-        await bench.start()
-        await bench.until(lambda values: values["state"] == step["state"], 800, "acquisition")
-        await bench.cycles(step["wait"])
-        band, code = bench.band(), bench.code()
-        bench.write(CTRL, 0x03)
-        await bench.until(lambda values: values["state"] == STATES["standby"], 5, "standby state")
-        await bench.cycles(step["standby_cycles"])
-        values = bench.outputs
-        bench.check(standby_outputs(values), "standby outputs not all low")
-        bench.check((bench.band(), bench.code()) == (band, code), "band or code not held in standby")
-        bench.write(CTRL, 0x01)
-        await bench.restarted("after a standby that began before lock")
-        cycles = await bench.lock(2600, "lock after the standby exit")
-        bench.check_locked(bench.expect, cycles, COLD_START_US)
-    except Stop:
-        pass
-    bench.finish()
+    await bench.start()
+    await bench.until(lambda values: values["state"] == step["state"], 800, "acquisition")
+    await bench.cycles(step["wait"])
+    band, code = bench.band(), bench.code()
+    bench.write(CTRL, 0x03)
+    await bench.until(lambda values: values["state"] == STATES["standby"], 5, "standby state")
+    await bench.cycles(step["standby_cycles"])
+    values = bench.outputs
+    bench.check(standby_outputs(values), "standby outputs not all low")
+    bench.check((bench.band(), bench.code()) == (band, code), "band or code not held in standby")
+    bench.write(CTRL, 0x01)
+    await bench.restarted("after a standby that began before lock")
+    cycles = await bench.lock(2600, "lock after the standby exit")
+    bench.check_locked(bench.expect, cycles, COLD_START_US)
 
 
-@cocotb.test()
-async def standby_after_lock(dut):
-    bench = Bench(dut, "standby_after_lock")
+@case_test
+async def standby_after_lock(bench):
     step = bench.case["steps"][0]
-    try:
-        await bench.start()
-        await bench.lock(text="lock before standby", required=True)
-        await bench.cycles(step["after_lock"])
-        band, code = bench.band(), bench.code()
-        bench.write(CTRL, 0x03)
-        await bench.until(lambda values: values["state"] == STATES["standby"], 5, "standby state")
-        low = True
-        for _ in range(step["standby_cycles"]):
-            values = await bench.run_cycle()
-            low = low and standby_outputs(values)
-        bench.check(low, "standby outputs not all low through standby")
-        bench.check((bench.band(), bench.code()) == (band, code), "band or code not held in standby")
-        bench.write(CTRL, 0x01)
-        mark = len(bench.history)
-        cycles = await bench.lock(400, "relock after standby")
-        states = {values["state"] for values, _, _ in bench.history[mark:]}
-        bench.check(not states & {STATES["reset"], STATES["search"]}, "Reset or band search in the relock after standby")
-        pulses = [values["div_hold"] for values, _, _ in bench.history[mark:]]
-        bench.check(any(pulses), "no div_hold pulse on standby exit")
-        if cycles is not None:
-            dut._log.info(f"standby_after_lock: relocked {cycles / model.FREF * 1e6:.2f} us after the exit")
-        bench.check_locked(bench.expect, cycles, bench.expect["relock_us"])
-    except Stop:
-        pass
-    bench.finish()
+    await bench.start()
+    await bench.lock(text="lock before standby", required=True)
+    await bench.cycles(step["after_lock"])
+    band, code = bench.band(), bench.code()
+    bench.write(CTRL, 0x03)
+    await bench.until(lambda values: values["state"] == STATES["standby"], 5, "standby state")
+    low = True
+    for _ in range(step["standby_cycles"]):
+        values = await bench.run_cycle()
+        low = low and standby_outputs(values)
+    bench.check(low, "standby outputs not all low through standby")
+    bench.check((bench.band(), bench.code()) == (band, code), "band or code not held in standby")
+    bench.write(CTRL, 0x01)
+    mark = len(bench.history)
+    cycles = await bench.lock(400, "relock after standby")
+    states = {values["state"] for values, _, _ in bench.history[mark:]}
+    bench.check(not states & {STATES["reset"], STATES["search"]}, "Reset or band search in the relock after standby")
+    pulses = [values["div_hold"] for values, _, _ in bench.history[mark:]]
+    bench.check(any(pulses), "no div_hold pulse on standby exit")
+    if cycles is not None:
+        bench.dut._log.info(f"standby_after_lock: relocked {cycles / model.FREF * 1e6:.2f} us after the exit")
+    bench.check_locked(bench.expect, cycles, bench.expect["relock_us"])
 
 
-@cocotb.test()
-async def test_entry(dut):
-    bench = Bench(dut, "test_entry")
+@case_test
+async def test_entry(bench):
     step = bench.case["steps"][0]
     band, code, nsel = step["test"]
     bench.plant.control = bench.plant.bottom = step["control"]
-    try:
-        await bench.start(test=(band, code, nsel))
-        start = len(bench.history)
-        await bench.cycles(12)
-        holds = [values["div_hold"] for values, _, _ in bench.history[start:]]
-        edge = bench.expect["hold_edge"]
-        bench.check(all(holds[:edge - 1]) and not any(holds[edge - 1:]),
-                    f"div_hold after each edge from release {holds}, expected to fall on edge {edge}")
-        cycles = await bench.lock(400, "lock from the test entry")
-        bench.check(not any(values["preset"] for values, _, _ in bench.history), "preset rose in the test entry")
-        codes = {thermometer(values["dac_t"]) for values, _, _ in bench.history}
-        bench.check(codes == {code}, f"codes {sorted(codes)} in the test entry, expected {code} held")
-        pumps = [values["cp_en"] and values["gear"] for values, _, _ in bench.history[start + edge:]]
-        bench.check(any(pumps), "pump never on in the tracking gear after div_hold fell")
-        bench.check_locked(bench.expect, cycles)
-    except Stop:
-        pass
-    bench.finish()
+    await bench.start(test=(band, code, nsel))
+    start = len(bench.history)
+    await bench.cycles(12)
+    holds = [values["div_hold"] for values, _, _ in bench.history[start:]]
+    edge = bench.expect["hold_edge"]
+    bench.check(all(holds[:edge - 1]) and not any(holds[edge - 1:]),
+                f"div_hold after each edge from release {holds}, expected to fall on edge {edge}")
+    cycles = await bench.lock(400, "lock from the test entry")
+    bench.check(not any(values["preset"] for values, _, _ in bench.history), "preset rose in the test entry")
+    codes = {thermometer(values["dac_t"]) for values, _, _ in bench.history}
+    bench.check(codes == {code}, f"codes {sorted(codes)} in the test entry, expected {code} held")
+    pumps = [values["cp_en"] and values["gear"] for values, _, _ in bench.history[start + edge:]]
+    bench.check(any(pumps), "pump never on in the tracking gear after div_hold fell")
+    bench.check_locked(bench.expect, cycles)
