@@ -485,7 +485,3 @@ class Plant:
             self.early = bool(level) and divider.on and not divider.held
             self.late = not self._level(WINDOW, n)
         return Cycle(rises, falls, self.early, self.late, frequency, self.control, feedback)
-
-    def count(self, rises, start, stop):
-        """fb rising edges between two times"""
-        return sum(start <= moment < stop for moment in rises)
