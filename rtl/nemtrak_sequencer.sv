@@ -74,7 +74,10 @@ module nemtrak_sequencer (
   localparam logic [9:0] COUNT_OPEN    = SETTLE + 10'd2 - 10'd1;
   localparam logic [9:0] SEARCH_CLOSE  = COUNT_OPEN + 10'd32;
   localparam logic [9:0] CAL_CLOSE     = COUNT_OPEN + 10'd16;
-  localparam logic [9:0] RELEASE_CLEAR = HOLD_PULSE + SETTLE - 10'd1;
+  // tspc_div releases the divider and then the counter on the two refd edges after div_hold falls
+  localparam logic [9:0] CONFIRM_OPEN  = HOLD_PULSE + COUNT_OPEN + 10'd2;
+  localparam logic [9:0] CONFIRM_CLOSE = CONFIRM_OPEN + 10'd16;
+  localparam logic [9:0] RELEASE_CLEAR = HOLD_PULSE + SETTLE;
   localparam logic [9:0] TIMEOUT       = 10'd900;
   localparam logic [9:0] REF_WAIT      = 10'd16;
   localparam logic [7:0] SEARCH_TARGET = 8'd32;
@@ -250,8 +253,8 @@ module nemtrak_sequencer (
 
       CONFIRM: begin
         if (timer == RELEASE_CLEAR) window_clear = 1'b1;
-        if (timer == HOLD_PULSE + COUNT_OPEN) count_start_next = fb_count;
-        if (timer == HOLD_PULSE + CAL_CLOSE) begin
+        if (timer == CONFIRM_OPEN) count_start_next = fb_count;
+        if (timer == CONFIRM_CLOSE) begin
           if (good) go_lock = 1'b1;
           else if (phase == NORMAL && code != nemtrak_pkg::TOP_CODE) begin
             go_confirm     = 1'b1;

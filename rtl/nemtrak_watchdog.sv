@@ -11,25 +11,33 @@ module nemtrak_watchdog (
 
   localparam logic [3:0] LIMIT = 4'd8;
 
-  logic ref_toggle;
-  logic ref_toggle_fb;
-  logic ref_toggle_last;
+  logic [2:0] ref_binary;
+  logic [2:0] ref_count;
+  logic [2:0] ref_count_fb;
+  logic [2:0] ref_count_last;
   logic ack_fb;
   logic [3:0] idle;
   logic toggled;
 
-  // Toggle on every reference edge
+  // Count reference edges in Gray code
+  // A lone toggle flop looks still to an fb near half the reference, as in a slow band, so the
+  // fb domain watches a count that wraps only after eight reference edges.
   always_ff @(posedge clk or negedge release_n) begin
-    if (!release_n) ref_toggle <= 1'b0;
-    else            ref_toggle <= ~ref_toggle;
+    if (!release_n) begin
+      ref_binary <= '0;
+      ref_count  <= '0;
+    end else begin
+      ref_binary <= ref_binary + 3'd1;
+      ref_count  <= (ref_binary + 3'd1) ^ ((ref_binary + 3'd1) >> 1);
+    end
   end
 
-  // Bring the toggle and the acknowledge into the fb domain
-  nemtrak_sync toggle_sync (
+  // Bring the count and the acknowledge into the fb domain
+  nemtrak_sync #(.WIDTH(3)) count_sync (
     .clk    (fb),
     .clear_n(fb_run),
-    .d      (ref_toggle),
-    .q      (ref_toggle_fb)
+    .d      (ref_count),
+    .q      (ref_count_fb)
   );
 
   nemtrak_sync ack_sync (
@@ -39,15 +47,15 @@ module nemtrak_watchdog (
     .q      (ack_fb)
   );
 
-  assign toggled = ref_toggle_fb != ref_toggle_last;
+  assign toggled = ref_count_fb != ref_count_last;
 
-  // Count fb cycles without a reference toggle
+  // Count fb cycles without a reference edge
   always_ff @(posedge fb or negedge fb_run) begin
     if (!fb_run) begin
-      ref_toggle_last <= 1'b0;
-      idle            <= '0;
+      ref_count_last <= '0;
+      idle           <= '0;
     end else begin
-      ref_toggle_last <= ref_toggle_fb;
+      ref_count_last <= ref_count_fb;
       if (toggled)            idle <= '0;
       else if (idle != LIMIT) idle <= idle + 1'b1;
     end
