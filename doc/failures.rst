@@ -860,7 +860,7 @@ Closed loop too slow for its time limit (open)
 Controller
 ----------
 
-Confirm judged before the first ``fb`` after its release (open)
+Confirm judged before the first ``fb`` after its release
   In the controller bench (``make logicbench``, fitted blocks at tt) every cold start ended in the
   fail state with ``cal_fail`` high. ``tspc_div`` releases ``cml_div2`` on the first ``refd`` edge
   after ``div_hold`` falls and the counter and PFD on the second, so the first ``fb`` meets the
@@ -869,15 +869,17 @@ Confirm judged before the first ``fb`` after its release (open)
   miss, and it opens the 16-cycle count two cycles too early, so the confirm reads 15. Both
   confirms then fail. A copy of the sequencer with the clear one cycle later and the count window
   two cycles later, run outside the tree, passed every cold start (8.2 to 11.0 us to lock at
-  N = 8 to 16) and every other case but the slow ring below.
+  N = 8 to 16) and every other case but the slow ring below. Fix: the sequencer takes exactly that
+  change, with the confirm's count window named after the release.
 
-Watchdog trips when ``fb`` runs near half the reference (open)
+Watchdog trips when ``fb`` runs near half the reference
   In the bench's slow-ring case (every band 28% slow), band 4 at the preset gives ``fb`` at
   36 MHz. The watchdog samples the reference's toggle flop on ``fb``, and near half the
   reference the sample stays unchanged for more than eight ``fb`` cycles, so ``ref_lost`` rises
   during band search. The sequencer waits in standby, restarts through Reset and trips again, and
-  never leaves that loop. The watchdog needs a reference detector that cannot alias with ``fb``,
-  for example a count of reference edges per ``fb`` window.
+  never leaves that loop. Fix: the watchdog samples a 3-bit Gray count of reference edges, which
+  wraps every eight reference edges, so every ``fb`` slower than the reference sees it change. The
+  bench then passes all 19 cases (``make logicbench``, fitted blocks at tt, Icarus 13.0).
 
 Model bench
 -----------
