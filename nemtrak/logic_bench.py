@@ -22,6 +22,23 @@ def cases():
     return sorted(path.stem for path in CASES.glob("*.json"))
 
 
+def run_cocotb(folder, module, tests, environment, rtl=RTL, log=None):
+    """Build nemtrak_ctrl in folder and run the named tests of a bench module there"""
+    from cocotb_tools.runner import get_runner
+
+    # Pass settings through os.environ and sys.path, which the runner copies over its extra_env
+    os.environ.update(environment)
+    sys.path[:0] = [path for path in (str(ROOT), str(BENCH)) if path not in sys.path]
+    runner = get_runner("icarus")
+    print(f"building nemtrak_ctrl for {module}", flush=True)
+    runner.build(sources=[rtl / name for name in SOURCES], hdl_toplevel="nemtrak_ctrl", build_dir=folder,
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), always=True, log_file=log)
+    print(f"running {len(tests)} tests of {module}", flush=True)
+    runner.test(hdl_toplevel="nemtrak_ctrl", test_module=module, build_dir=folder, test_dir=folder,
+                test_filter=rf"\.({'|'.join(tests)})$", timescale=("1ps", "1ps"),
+                log_file=log)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--keep", type=Path, help="build folder to keep")
@@ -31,25 +48,13 @@ def main(argv=None):
     if shutil.which("iverilog") is None:
         print("iverilog not found on PATH", file=sys.stderr)
         return 1
-    from cocotb_tools.runner import get_runner
-
     with tempfile.TemporaryDirectory() as scratch:
         folder = (args.keep or Path(scratch)).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         results = folder / "logic_results.jsonl"
         results.unlink(missing_ok=True)
-        runner = get_runner("icarus")
-        print("building nemtrak_ctrl for the bench", flush=True)
-        runner.build(sources=[args.rtl / name for name in SOURCES], hdl_toplevel="nemtrak_ctrl", build_dir=folder,
-                     build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
-        environment = {"NEMTRAK_RESULTS": str(results), "PYTHONPATH": os.pathsep.join(
-            [str(ROOT), str(BENCH), os.environ.get("PYTHONPATH", "")])}
-        os.environ.update(environment)
-        sys.path[:0] = [str(ROOT), str(BENCH)]
-        print("running the bench cases", flush=True)
         wanted = [name for name in cases() if re.search(args.only or "", name)]
-        runner.test(hdl_toplevel="nemtrak_ctrl", test_module=MODULE, build_dir=folder, test_dir=folder,
-                    extra_env=environment, test_filter=rf"\.({'|'.join(wanted)})$", timescale=("1ps", "1ps"))
+        run_cocotb(folder, MODULE, wanted, {"NEMTRAK_RESULTS": str(results)}, args.rtl)
 
         # Count each case's failed checks, and a case that left no record as one
         recorded = {}
