@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from nemtrak import decks, injection, measure, model, sensitivity
+from nemtrak import decks, injection, measure, model, sensitivity, startup
 from nemtrak import model_decks as md
 from nemtrak.decks import TREF, cpu_minutes
 from nemtrak.measure import MeasurementError
@@ -517,6 +517,16 @@ def model_rows(found):
     return {name: value for name, value in rows.items() if value is not None}
 
 
+def startup_rows(found):
+    """Cold start and relock in us, worst over N, and the code that calibration kept at 1.2 GHz"""
+    rows = {}
+    for name in ("cold_start", "relock"):
+        times = {n: found[n][name] * 1e6 for n in found if found[n].get(name) is not None}
+        rows[f"{name}_us"] = over_multipliers(times, max)
+    rows["code_1g2_model"] = found.get(16, {}).get("code")
+    return {name: value for name, value in rows.items() if value is not None}
+
+
 # Bench
 
 def attempt(label, function, *arguments):
@@ -652,10 +662,12 @@ def run_blocks(setting, ring, table):
             model.check_blocks(blocks)
         except model.ModelError:
             # The tracking loop and the pull-in never read the ring's settling, so where the ring has
-            # not settled within the enable run, the run's length stands in for it there and no
-            # figure that uses it is printed
+            # not settled within the enable run, the run's length stands in for it there. The relock,
+            # which turns injection on 40 ns after the ring, is then not printed. The cold start is,
+            # as it counts nothing until 1 us after the ring's enable.
             blocks = replace(blocks, ring=replace(blocks.ring, settle=md.ENABLE_RUN))
-    found = loop_figures(blocks, {n: parts[(controls[n], 1)][0] for n in MULTIPLIERS})
+    resistances = {n: parts[(controls[n], 1)][0] for n in MULTIPLIERS}
+    found = loop_figures(blocks, resistances)
     for n, values in found.items():
         figures[f"ring_band_n{n}"] = values["point"]["band"]
         figures[f"ring_control_n{n}_v"] = values["point"]["control"]
@@ -664,6 +676,12 @@ def run_blocks(setting, ring, table):
         figures[f"ftl_pm_n{n}_deg"] = values["loop"]["phase_margin"]
         figures[f"pullin_n{n}_cycles"] = values["pull_in"]
     figures.update(model_rows(found))
+
+    # Controller's own sequence on Icarus against the fitted blocks
+    starts, spent = startup.run(blocks, resistances, setting.folder, settled=settle is not None)
+    figures.update(startup_rows(starts))
+    if spent is not None:
+        figures["startup_cpu_min"] = spent
     return figures
 
 
