@@ -8,11 +8,12 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from nemtrak import decks, injection, measure, model, sensitivity, startup
+from nemtrak import decks, injection, measure, model, sensitivity
 from nemtrak import model_decks as md
 from nemtrak.decks import TREF, cpu_minutes
 from nemtrak.measure import MeasurementError
 from nemtrak.spice import Setting, SimulationError, run
+from nemtrak.startup import run_startup
 
 PRESET = model.PRESET
 MULTIPLIERS = model.MULTIPLIERS
@@ -678,7 +679,7 @@ def run_blocks(setting, ring, table):
     figures.update(model_rows(found))
 
     # Controller's own sequence on Icarus against the fitted blocks
-    starts, spent = startup.run(blocks, resistances, setting.folder, settled=settle is not None)
+    starts, spent = run_startup(blocks, resistances, setting.folder, settled=settle is not None)
     figures.update(startup_rows(starts))
     if spent is not None:
         figures["startup_cpu_min"] = spent

@@ -109,7 +109,7 @@ def read_records(path):
     return records
 
 
-def run(blocks, resistances, folder, settled=True):
+def run_startup(blocks, resistances, folder, settled=True):
     """Cold start and relock at every N through the RTL on Icarus, against the blocks.
 
     Returns the measurements by N and the CPU minutes of the Icarus part, which is None where it

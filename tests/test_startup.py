@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nemtrak import model_bench, startup
+from nemtrak import model_bench, plant, startup
 from nemtrak.startup import StartupError
 
 CASES = Path(__file__).parent / "cases" / "startup"
@@ -148,3 +148,33 @@ def test_rows_from_the_short_records():
     print("the short records' N = 8 never locks, so only the code is given")
     found = {n: startup.measure(record)[0] for n, record in short_records().items()}
     assert model_bench.startup_rows(found) == {"code_1g2_model": 5}
+
+
+# Runs that cannot give figures
+
+def blocks_at_tt():
+    return plant.read_case(Path(__file__).parent / "cases" / "logic" / "cold_start_16.json")[0]
+
+
+def test_no_icarus_gives_no_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(startup.shutil, "which", lambda name: None)
+    found, spent = startup.run_startup(blocks_at_tt(), {n: 1e3 for n in model_bench.MULTIPLIERS}, tmp_path)
+    error = capsys.readouterr().err
+    print(f"without iverilog: {error.strip()}")
+    assert found == {} and spent is None
+    assert "iverilog" in error
+    assert model_bench.startup_rows(found) == {}
+
+
+def test_crashed_run_gives_no_figure(monkeypatch, tmp_path, capsys):
+    def crash(*arguments, **keywords):
+        raise SystemExit(1)
+    monkeypatch.setattr(startup.shutil, "which", lambda name: "/bin/iverilog")
+    monkeypatch.setattr(startup, "run_cocotb", crash)
+    found, spent = startup.run_startup(blocks_at_tt(), {n: 1e3 for n in model_bench.MULTIPLIERS}, tmp_path)
+    error = capsys.readouterr().err
+    print(f"crashed run: {error.strip().splitlines()[0]}")
+    assert all(value is None for figures in found.values() for value in figures.values())
+    assert spent is not None and model_bench.startup_rows(found) == {}
+    assert "no record" in error
+    assert (tmp_path / "startup" / "startup_blocks.json").exists()
