@@ -881,6 +881,18 @@ Watchdog trips when ``fb`` runs near half the reference
   wraps every eight reference edges, so every ``fb`` slower than the reference sees it change. The
   bench then passes all 19 cases (``make logicbench``, fitted blocks at tt, Icarus 13.0).
 
+Confirm at the top code fails at ss, 1.71 V and -40 C (open)
+  The model bench's start-up part (the RTL on Icarus against the model, run outside sign-off on
+  blocks fitted from a CI run's records at ss, 1.71 V and -40 C) ended in the fail state at
+  N = 12, 14 and 16. Codes 7 and 6 pass, code 5 fails, so code 7 is set and confirmed. With the
+  pump off, code 5 has by then pulled ``fb`` 171 to 217 ps early (N = 12 to 16). At N = 16 the
+  first ``fb`` after the confirm's ``div_hold`` pulse is still 158 ps early, injection takes six
+  cycles to bring it inside the window, and the confirm, which opens two cycles after the
+  release, counts those misses. Above code 7 there is no code to step up to, and
+  ``cal_fail`` rises. N = 8 and 10 lock on code 7 in 7.6 and 7.3 us. A fix belongs in the
+  sequencer (for example a confirm that opens only once the window is met again, or an end to a
+  code's window at its first miss) and has not been tried.
+
 Model bench
 -----------
 

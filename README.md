@@ -157,6 +157,25 @@ loads, where the pulse is weaker than in the `ring` bench (doc/failures.rst). Ba
 corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and at ss and
 1.71 V (design runs), where no row judges it.
 
+| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Limit |
+|---|---|---|---|---|---|
+| Cold start, reset release to `locked`, worst N, us | 11.04 | 11.03 | none (fail at N = 12 to 16) | 7.74 | at most 25 |
+| Relock after 50 us of standby, us | (0.573) | (0.573) | 0.573 at N = 8 and 10 | (0.573) | at most 2 at 125 C |
+| Code kept at 1.2 GHz | 6 | 6 | none | 5 | |
+
+After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
+on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
+standby for 3750 cycles (50 us), with the filter floating on the fitted leakage, and times the
+relock from the exit. The bench gives no relock figure where the ring's settling after enable was
+not measured, because injection turns on 40 ns after the ring, so the figures in parentheses are
+the same runs with the 45 ns enable run standing in for it. The figures above are model figures
+on blocks that were fitted from the records of a CI run of the `model` bench at each corner,
+replayed without ngspice, and were not printed by a sign-off run. At ss, 1.71 V and -40 C the
+calibration ends in the fail state at N = 12 to 16 (doc/failures.rst, "Confirm at the top code
+fails at ss, 1.71 V and -40 C"). The relock is 43 cycles at every corner and N, the length of the
+exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV in
+50 us. The start-up part takes 1.0 to 1.3 CPU minutes a corner.
+
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Margin at the chosen code, dB | 7.37 | 6.37 | 7.37 | at least 3 |
