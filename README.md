@@ -172,9 +172,11 @@ the same runs with the 45 ns enable run standing in for it. The figures above ar
 on blocks that were fitted from the records of a CI run of the `model` bench at each corner,
 replayed without ngspice, and were not printed by a sign-off run. At ss, 1.71 V and -40 C the
 calibration ends in the fail state at N = 12 to 16 (doc/failures.rst, "Confirm at the top code
-fails at ss, 1.71 V and -40 C"). The relock is 43 cycles at every corner and N, the length of the
+fails at ss, 1.71 V and -40 C"). The relock is 43 cycles wherever it ran, the length of the
 exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV in
-50 us. The start-up part takes 1.0 to 1.3 CPU minutes a corner.
+50 us. With ten times the stand-in (450 ns) at tt, the relock takes 0.69 to 0.88 us and N = 14
+keeps band 3 instead of band 2, a near tie in the band search's count, which shortens its cold
+start from 11.04 to 8.67 us. The start-up part takes 1.0 to 1.3 CPU minutes a corner.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
