@@ -135,7 +135,7 @@ def run_startup(blocks, resistances, folder, settled=True):
             "tracking_resistances": {str(n): float(resistances[n]) for n in model.MULTIPLIERS}}
     blocks_path.write_text(json.dumps(data, indent=1) + "\n")
 
-    # Run the RTL; the runner exits on a simulator crash, which is caught here to keep the bench's figures
+    # Catch the runner's exit on a simulator crash, so that the bench keeps its other figures
     before = cpu_minutes()
     try:
         run_cocotb(folder, MODULE, [f"startup_{n}" for n in model.MULTIPLIERS],
