@@ -35,7 +35,7 @@ module nemtrak_ctrl (
   logic release_n, run, fb_run;
   logic lost_fb, lost_clk;
   logic [7:0] fb_count;
-  logic window_clear, held, slipping, missed;
+  logic window_clear, held, steady, slipping, missed;
   logic enable, standby, restart, mult_written;
   logic band_override, code_override;
   logic [2:0] band_value, code_value, typical_band, band, code;
@@ -86,6 +86,7 @@ module nemtrak_ctrl (
     .early   (early),
     .late    (late),
     .held    (held),
+    .steady  (steady),
     .slipping(slipping),
     .missed  (missed)
   );
@@ -139,6 +140,7 @@ module nemtrak_ctrl (
     .typical_band (typical_band),
     .fb_count     (fb_count),
     .held         (held),
+    .steady       (steady),
     .slipping     (slipping),
     .missed       (missed),
     .ref_lost     (lost_clk),

@@ -22,6 +22,7 @@ module nemtrak_sequencer (
 
   input  logic [7:0] fb_count,
   input  logic       held,
+  input  logic       steady,
   input  logic       slipping,
   input  logic       missed,
   input  logic       ref_lost,
@@ -76,7 +77,7 @@ module nemtrak_sequencer (
   localparam logic [9:0] CAL_CLOSE     = COUNT_OPEN + 10'd16;
   // tspc_div releases the divider and then the counter on the two refd edges after div_hold falls
   localparam logic [9:0] CONFIRM_OPEN  = HOLD_PULSE + COUNT_OPEN + 10'd2;
-  localparam logic [9:0] CONFIRM_CLOSE = CONFIRM_OPEN + 10'd16;
+  localparam logic [9:0] CONFIRM_WAIT  = CONFIRM_OPEN + 10'd32;
   localparam logic [9:0] RELEASE_CLEAR = HOLD_PULSE + SETTLE;
   localparam logic [9:0] TIMEOUT       = 10'd900;
   localparam logic [9:0] REF_WAIT      = 10'd16;
@@ -119,6 +120,7 @@ module nemtrak_sequencer (
   logic [7:0] last_count, last_count_next;
   logic last_valid, last_valid_next;
   logic retry, retry_next;
+  logic counting, counting_next;
   logic calibrated, calibrated_next;
   logic locked_next, cal_fail_next;
   logic [6:0] flags_q, band_t_q, dac_t_q;
@@ -126,7 +128,7 @@ module nemtrak_sequencer (
   logic [2:0] entry_band, entry_code;
 
   logic [7:0] measured;
-  logic miscount, good, active, resume, restarting;
+  logic miscount, good, judged, active, resume, restarting;
   logic [2:0] kept_band, confirm_code;
   logic confirm_second;
   logic go_off, go_standby, go_ref_wait, go_search, go_retry, go_fail, go_acquire, go_inject;
@@ -150,6 +152,7 @@ module nemtrak_sequencer (
     last_count_next  = last_count;
     last_valid_next  = last_valid;
     retry_next       = retry;
+    counting_next    = counting;
     calibrated_next  = calibrated;
     locked_next      = locked;
     cal_fail_next    = cal_fail;
@@ -160,6 +163,7 @@ module nemtrak_sequencer (
     confirm_code   = code;
     confirm_second = 1'b0;
     miscount       = 1'b0;
+    judged         = 1'b0;
     good           = !missed && measured == CAL_TARGET;
     resume         = calibrated && !restarting;
 
@@ -252,9 +256,24 @@ module nemtrak_sequencer (
         end
 
       CONFIRM: begin
-        if (timer == RELEASE_CLEAR) window_clear = 1'b1;
-        if (timer == CONFIRM_OPEN) count_start_next = fb_count;
-        if (timer == CONFIRM_CLOSE) begin
+        // Open the count once injection has pulled fb back into the window, because the code
+        // judged before may have pulled the ring a cycle's worth of misses away
+        judged = 1'b0;
+        if (!counting) begin
+          if (timer == RELEASE_CLEAR) window_clear = 1'b1;
+          if (timer >= CONFIRM_OPEN && steady) begin
+            counting_next    = 1'b1;
+            timer_next       = '0;
+            count_start_next = fb_count;
+            window_clear     = 1'b1;
+          end else if (timer == CONFIRM_WAIT) begin
+            judged = 1'b1;
+            good   = 1'b0;
+          end
+        end else if (timer == 10'd16) judged = 1'b1;
+
+        // Step up once where the confirm fails
+        if (judged) begin
           if (good) go_lock = 1'b1;
           else if (phase == NORMAL && code != nemtrak_pkg::TOP_CODE) begin
             go_confirm     = 1'b1;
@@ -388,8 +407,9 @@ module nemtrak_sequencer (
       pulse_next   = code_override ? PULSE_CYCLES : 2'd0;
       window_clear = 1'b1;
     end else if (go_confirm) begin
-      state_next   = CONFIRM;
-      phase_next   = confirm_second ? SECOND : NORMAL;
+      state_next    = CONFIRM;
+      counting_next = 1'b0;
+      phase_next    = confirm_second ? SECOND : NORMAL;
       timer_next   = '0;
       pulse_next   = PULSE_CYCLES;
       code_next    = confirm_code;
@@ -424,6 +444,7 @@ module nemtrak_sequencer (
       last_count  <= '0;
       last_valid  <= 1'b0;
       retry       <= 1'b0;
+      counting    <= 1'b0;
       calibrated  <= 1'b0;
       locked      <= 1'b0;
       cal_fail    <= 1'b0;
@@ -442,6 +463,7 @@ module nemtrak_sequencer (
       last_count  <= last_count_next;
       last_valid  <= last_valid_next;
       retry       <= retry_next;
+      counting    <= counting_next;
       calibrated  <= calibrated_next;
       locked      <= locked_next;
       cal_fail    <= cal_fail_next;

@@ -7,11 +7,13 @@ module nemtrak_window (
   input  logic early,
   input  logic late,
   output logic held,
+  output logic steady,
   output logic slipping,
   output logic missed
 );
 
   localparam logic [5:0] HELD_RUN = 6'd32;
+  localparam logic [5:0] STEADY_RUN = 6'd4;
   localparam int SLIP_MISSES = 4;
 
   logic hit;
@@ -34,7 +36,8 @@ module nemtrak_window (
     end
   end
 
-  assign held = streak == HELD_RUN;
+  assign held   = streak == HELD_RUN;
+  assign steady = streak >= STEADY_RUN;
 
   // Count the recent misses
   always_comb begin
