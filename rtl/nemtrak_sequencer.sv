@@ -78,6 +78,8 @@ module nemtrak_sequencer (
   // tspc_div releases the divider and then the counter on the two refd edges after div_hold falls
   localparam logic [9:0] CONFIRM_OPEN  = HOLD_PULSE + COUNT_OPEN + 10'd2;
   localparam logic [9:0] CONFIRM_WAIT  = CONFIRM_OPEN + 10'd32;
+  // The timer restarts on the cycle after the count opens
+  localparam logic [9:0] CAL_TARGET_CYCLES = 10'd15;
   localparam logic [9:0] RELEASE_CLEAR = HOLD_PULSE + SETTLE;
   localparam logic [9:0] TIMEOUT       = 10'd900;
   localparam logic [9:0] REF_WAIT      = 10'd16;
@@ -258,7 +260,6 @@ module nemtrak_sequencer (
       CONFIRM: begin
         // Open the count once injection has pulled fb back into the window, because the code
         // judged before may have pulled the ring a cycle's worth of misses away
-        judged = 1'b0;
         if (!counting) begin
           if (timer == RELEASE_CLEAR) window_clear = 1'b1;
           if (timer >= CONFIRM_OPEN && steady) begin
@@ -270,7 +271,7 @@ module nemtrak_sequencer (
             judged = 1'b1;
             good   = 1'b0;
           end
-        end else if (timer == 10'd16) judged = 1'b1;
+        end else if (timer == CAL_TARGET_CYCLES) judged = 1'b1;
 
         // Step up once where the confirm fails
         if (judged) begin
