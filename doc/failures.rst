@@ -881,7 +881,7 @@ Watchdog trips when ``fb`` runs near half the reference
   wraps every eight reference edges, so every ``fb`` slower than the reference sees it change. The
   bench then passes all 19 cases (``make logicbench``, fitted blocks at tt, Icarus 13.0).
 
-Confirm at the top code fails at ss, 1.71 V and -40 C (open)
+Confirm at the top code fails at ss, 1.71 V and -40 C
   The model bench's start-up part (the RTL on Icarus against the model, run outside sign-off on
   blocks fitted from a CI run's records at ss, 1.71 V and -40 C) ended in the fail state at
   N = 12, 14 and 16. Codes 7 and 6 pass, code 5 fails, so code 7 is set and confirmed. With the
@@ -892,6 +892,11 @@ Confirm at the top code fails at ss, 1.71 V and -40 C (open)
   ``cal_fail`` rises. N = 8 and 10 lock on code 7 in 7.6 and 7.3 us. A fix belongs in the
   sequencer (for example a confirm that opens only once the window is met again, or an end to a
   code's window at its first miss) and has not been tried.
+
+  Fix: the confirm's count opens only once the window has held four cycles in a row, and at the
+  latest 32 cycles after the release, where the confirm fails. On the same fitted blocks the
+  start-up part then locks at every N on code 7 (cold start 7.3 to 12.1 us, relock 0.57 us), and at
+  tt it gives 8.2 to 11.1 us on codes 5 and 6; the logic bench passes its 19 cases.
 
 Model bench
 -----------
