@@ -159,24 +159,23 @@ corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and
 
 | Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Limit |
 |---|---|---|---|---|---|
-| Cold start, reset release to `locked`, worst N, us | 11.04 | 11.03 | none (fail at N = 12 to 16) | 7.74 | at most 25 |
-| Relock after 50 us of standby, us | (0.573) | (0.573) | 0.573 at N = 8 and 10 | (0.573) | at most 2 at 125 C |
-| Code kept at 1.2 GHz | 6 | 6 | none | 5 | |
+| Cold start, reset release to `locked`, worst N, us | 11.07 | 10.87 | 12.06 | 7.76 | at most 25 |
+| Relock after 50 us of standby, us | | | 0.573 | | at most 2 at 125 C |
+| Code kept at 1.2 GHz | 6 | 5 | 7 | 5 | |
 
 After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
 on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
 standby for 3750 cycles (50 us), with the filter floating on the fitted leakage, and times the
 relock from the exit. The bench gives no relock figure where the ring's settling after enable was
-not measured, because injection turns on 40 ns after the ring, so the figures in parentheses are
-the same runs with the 45 ns enable run standing in for it. The figures above are model figures
-on blocks that were fitted from the records of a CI run of the `model` bench at each corner,
-replayed without ngspice, and were not printed by a sign-off run. At ss, 1.71 V and -40 C the
-calibration ends in the fail state at N = 12 to 16 (doc/failures.rst, "Confirm at the top code
-fails at ss, 1.71 V and -40 C"). The relock is 43 cycles wherever it ran, the length of the
+not measured, because injection turns on 40 ns after the ring; only ss, 1.71 V and -40 C has a
+measured settling time. The figures above are model figures on blocks that were fitted from the
+records of a CI run of the `model` bench at each corner, replayed without ngspice, with the
+controller whose confirm waits for the window (doc/failures.rst, "Confirm at the top code fails
+at ss, 1.71 V and -40 C"), and were not printed by a sign-off run. The relock is 43 cycles wherever it ran, the length of the
 exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV in
 50 us. With ten times the stand-in (450 ns) at tt, the relock takes 0.69 to 0.88 us and N = 14
 keeps band 3 instead of band 2, a near tie in the band search's count, which shortens its cold
-start from 11.04 to 8.67 us. The start-up part takes 1.0 to 1.3 CPU minutes a corner.
+start from 11.04 to 8.67 us (with the controller before the confirm change). The start-up part takes 1.0 to 1.3 CPU minutes a corner.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -237,7 +236,8 @@ gear with a 2-cycle `div_hold` pulse and waits for another 32 cycles inside the 
 Calibration stops the pump and steps the code down from 7, judging each code over 16 cycles after
 2 cycles of settling. A code passes when the count is exactly 16 and the window is never missed.
 At the first failing code the controller sets the lowest good code plus one, pulses `div_hold`
-and confirms over 16 cycles, stepping up one more code if the confirm fails. Lock runs the pump
+and confirms over 16 cycles once the window has held four cycles in a row (at the latest 32 cycles
+after the release), stepping up one more code if the confirm fails. Lock runs the pump
 in the tracking gear and sets `locked` after 32 cycles inside the window. Once `locked` is set,
 4 misses in 16 cycles are a loss of lock, which sets the sticky lost bit and restarts band
 search.
