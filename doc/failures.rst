@@ -857,6 +857,47 @@ Closed loop too slow for its time limit (open)
   ``me_loop14``), the preset runs 2.0 of them. What is left is the transistor count of the
   logic or a longer step, which the tool notes advise against.
 
+Controller
+----------
+
+Confirm judged before the first ``fb`` after its release
+  In the controller bench (``make logicbench``, fitted blocks at tt) every cold start ended in the
+  fail state with ``cal_fail`` high. ``tspc_div`` releases ``cml_div2`` on the first ``refd`` edge
+  after ``div_hold`` falls and the counter and PFD on the second, so the first ``fb`` meets the
+  third, and the gray count takes three more cycles to reach ``clk``. The sequencer clears the
+  window in the confirm one cycle too early, so the missing ``fb`` of the second edge counts as a
+  miss, and it opens the 16-cycle count two cycles too early, so the confirm reads 15. Both
+  confirms then fail. A copy of the sequencer with the clear one cycle later and the count window
+  two cycles later, run outside the tree, passed every cold start (8.2 to 11.0 us to lock at
+  N = 8 to 16) and every other case but the slow ring below. Fix: the sequencer takes exactly that
+  change, with the confirm's count window named after the release.
+
+Watchdog trips when ``fb`` runs near half the reference
+  In the bench's slow-ring case (every band 28% slow), band 4 at the preset gives ``fb`` at
+  36 MHz. The watchdog samples the reference's toggle flop on ``fb``, and near half the
+  reference the sample stays unchanged for more than eight ``fb`` cycles, so ``ref_lost`` rises
+  during band search. The sequencer waits in standby, restarts through Reset and trips again, and
+  never leaves that loop. Fix: the watchdog samples a 3-bit Gray count of reference edges, which
+  wraps every eight reference edges, so every ``fb`` slower than the reference sees it change. The
+  bench then passes all 19 cases (``make logicbench``, fitted blocks at tt, Icarus 13.0).
+
+Confirm at the top code fails at ss, 1.71 V and -40 C
+  The model bench's start-up part (the RTL on Icarus against the model, run outside sign-off on
+  blocks fitted from a CI run's records at ss, 1.71 V and -40 C) ended in the fail state at
+  N = 12, 14 and 16. Codes 7 and 6 pass, code 5 fails, so code 7 is set and confirmed. With the
+  pump off, code 5 has by then pulled ``fb`` 171 to 217 ps early (N = 12 to 16). At N = 16 the
+  first ``fb`` after the confirm's ``div_hold`` pulse is still 158 ps early, injection takes six
+  cycles to bring it inside the window, and the confirm, which opens two cycles after the
+  release, counts those misses. Above code 7 there is no code to step up to, and
+  ``cal_fail`` rises. N = 8 and 10 lock on code 7 in 7.6 and 7.3 us. A fix belongs in the
+  sequencer (for example a confirm that opens only once the window is met again, or an end to a
+  code's window at its first miss) and has not been tried.
+
+  Fix: the confirm's count opens only once the window has held four cycles in a row, and at the
+  latest 32 cycles after the release, where the confirm fails. On the same fitted blocks the
+  start-up part then locks at every N on code 7 (cold start 7.3 to 12.1 us, relock 0.57 us), and at
+  tt it gives 8.2 to 11.1 us on codes 5 and 6; the logic bench passes its 19 cases.
+
 Model bench
 -----------
 
