@@ -370,17 +370,17 @@ def measure_injection(setting, ring, band, control, frequency):
     tag = f"inject_{int(round(frequency / 1e6))}"
     vectors = simulate(setting, md.inject_deck(setting, ring, band, control, frequency, tag), tag)
     _, first, _ = md.inject_plan(frequency)
-    running, edges, centres, phases, jumps = injection_record(vectors, first)
-    if injection.widest_gap(phases) > injection.GAP_LIMIT:
+    free_running, edges, centres, phases, jumps = injection_record(vectors, first)
+    gap = injection.widest_gap(phases)
+    if gap > injection.GAP_LIMIT:
         drift = phase_drift(edges, centres, frequency)
-        print(f"injection at {frequency / 1e9:.2f} GHz: pulses leave {injection.widest_gap(phases):.3f} cycles "
-              f"unsampled and drift {drift:+.4f} cycles a pulse; running again with the drift taken out",
-              flush=True)
+        print(f"injection at {frequency / 1e9:.2f} GHz: pulses leave {gap:.3f} cycles unsampled and "
+              f"drift {drift:+.4f} cycles a pulse; running again with the drift taken out", flush=True)
         again = f"{tag}_again"
         vectors = simulate(setting, md.inject_deck(setting, ring, band, control, frequency, again, drift), again)
         _, _, _, more_phases, more_jumps = injection_record(vectors, first)
         phases, jumps = np.concatenate((phases, more_phases)), np.concatenate((jumps, more_jumps))
-    return injection_fit(running, phases, jumps)
+    return injection_fit(free_running, phases, jumps)
 
 
 def measure_codes(setting, ring, band, control, frequency):

@@ -138,8 +138,8 @@ def ring_vectors(strength, lock=0.3, period=0.8 * NS, pulses=30, spacing=5.5):
 def test_injection_fit_recovers_beta(strength):
     print(f"fitting a ring pulled with beta {strength}")
     vectors, first = ring_vectors(strength)
-    running, _, _, phases, jumps = bench.injection_record(vectors, first)
-    frequency, coefficients, (advance, retard, beta, lock) = bench.injection_fit(running, phases, jumps)
+    free_running, _, _, phases, jumps = bench.injection_record(vectors, first)
+    frequency, coefficients, (advance, retard, beta, lock) = bench.injection_fit(free_running, phases, jumps)
     assert frequency == pytest.approx(1.25e9, rel=1e-3)
     assert beta == pytest.approx(strength, rel=0.03)
     assert advance == pytest.approx(strength / (2 * np.pi), rel=0.03)
