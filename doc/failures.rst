@@ -145,13 +145,21 @@ Floating plates of the switched-off band capacitors
   125 C, and -0.3 ppm at ff_cold and 125 C (``ring`` bench at each corner, schematic), against at
   most 300 ppm. The ff_cold run at -40 C did not finish.
 
-Settling from standby in the analog top (open)
+Settling from standby in the analog top
   The ``model`` bench enables the ring and divider together from standby, with the bias up, at
-  the 1.2 GHz point of its ring-level deck cut from the analog top. At tt and 27 C the ring had
-  not settled 45 ns after ``en``: it ran at 1.238 GHz 20 ns after the edge and still fell 0.32%
-  over the last 12 ns, 2.3% above the 1.2 GHz that the same deck gives when the ring starts with
-  its enable already high. This is the floating-plate start of the note above. The bench leaves
-  its settling figure out until the plates have a defined level.
+  the 1.2 GHz point of its ring-level deck cut from the analog top. In its 45 ns run the ring
+  settled within 0.05% only at ss, 1.71 V and -40 C (24.96 ns), so the bench gave no relock at
+  any 125 C condition. Cause: the bias DAC drives the divider's ``vbias`` onto a held node that
+  keeps rising until about 60 ns after ``en``, and the divider's load pulls the ring down 0.1 to
+  0.3% as it does. Lengthened copies of the enable deck settled within 0.05% at about 60 to 65 ns
+  at tt, 62 ns at ss_hot and 47 ns at ff_cold (design runs of 200 and 400 ns at each corner's own
+  temperature, schematic).
+  Fix: the enable run lasts 110 ns with its last 12 ns as the final window. Design runs of the
+  model bench with it (schematic) give 54.6 ns at tt, 46.0 ns at tt and 125 C, 59.2 ns at ss_hot,
+  84.5 ns at ss and -40 C, 35.3 ns at ff and 125 C and 44.3 ns at ff_cold, so the controller's
+  CFG_SETTLE default went from 3 to 7 reference cycles (93 ns) and injection comes on after the
+  measured settling. With 7 cycles the relock on the fitted blocks of ss at -40 C and of ff at
+  125 C, replayed without ngspice, is 0.65 to 0.67 us and 0.63 us (model).
 
 Divider and bias DAC
 --------------------
@@ -897,6 +905,21 @@ Confirm at the top code fails at ss, 1.71 V and -40 C
   latest 32 cycles after the release, where the confirm fails. On the same fitted blocks the
   start-up part then locks at every N on code 7 (cold start 7.3 to 12.1 us, relock 0.57 us), and at
   tt it gives 8.2 to 11.1 us on codes 5 and 6; the logic bench passes its 19 cases.
+
+Band search keeps a band at the foot of its curve at ff, 1.89 V and 125 C
+  The model bench's start-up part (design run of ``signoff sim signoff/nemtrak.toml model`` at
+  ff_cold and 125 C) ended in the fail state at N = 12. At the 0.85 V preset band 5 counted 29
+  and band 4 counted 35 against 32, a tie, and the tie kept the new band 4, whose curve reaches
+  0.9 GHz only 10 mV above its lowest measured point (0.8998 GHz at 0.40 V at code 7). The loop
+  ran below it, where the model holds the ring at that lowest point, 0.085% slow, and the phase
+  detector took 850 cycles to slip round; acquisition timed out twice. Band 5 locks at 1.20 V.
+  The ring's gain rises with control (band 4: 182 MHz/V at 0.4 to 0.55 V, 236 MHz/V at 1.0 to
+  1.3 V), so of two bands at equal count distances the slower one needs the smaller move.
+
+  Fix: a tie keeps the band before. On the same fitted blocks, replayed without ngspice, every N
+  then locks at the six 125 C conditions that were run (tt, ss_hot and ff_cold, each at its own
+  supply and at 1.71 V): cold start 6.4 to 10.8 us, relock 0.61 to 0.63 us. The logic bench
+  passes its 19 cases, whose expected bands do not change.
 
 Model bench
 -----------

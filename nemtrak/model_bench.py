@@ -664,7 +664,7 @@ def run_blocks(setting, ring, table):
         except model.ModelError:
             # The tracking loop and the pull-in never read the ring's settling, so where the ring has
             # not settled within the enable run, the run's length stands in for it there. The relock,
-            # which turns injection on 40 ns after the ring, is then not printed. The cold start is,
+            # which turns injection on 93 ns after the ring, is then not printed. The cold start is,
             # as it counts nothing until 1 us after the ring's enable.
             blocks = replace(blocks, ring=replace(blocks.ring, settle=md.ENABLE_RUN))
     resistances = {n: parts[(controls[n], 1)][0] for n in MULTIPLIERS}

@@ -31,7 +31,9 @@ MEASURED_MARGIN = 0.05
 BAND_MARGIN = 0.1
 
 ENABLE_TIME = KICK
-ENABLE_RUN = 45e-9
+# The divider's bias DAC holds vbias on a node that rises until about 60 ns after enable, and its load
+# pulls the ring down 0.1 to 0.3% as it does, so the run lasts past that with a final window after it
+ENABLE_RUN = 110e-9
 ENABLE_FINAL = 12e-9
 
 INJECT_START_CYCLES = 12

@@ -72,7 +72,7 @@ module nemtrak_regs (
       code_override <= 1'b0;
       code_value    <= '0;
       hold_cycles   <= 8'd7;
-      settle_cycles <= 8'd3;
+      settle_cycles <= 8'd7;          // 93 ns: the ring settles in 35 to 85 ns after a standby
       bands         <= nemtrak_pkg::DEFAULT_BANDS;
     end else begin
       restart      <= reg_we && reg_addr == ADDR_CTRL && reg_wdata[2];

@@ -198,10 +198,12 @@ module nemtrak_sequencer (
           if (timer == SEARCH_CLOSE) begin
             miscount = measured > SEARCH_LIMIT || (last_valid && measured <= last_count);
 
-            // Keep the nearer of this band and the band before when the target is reached
+            // Keep the nearer of this band and the band before when the target is reached. A tie
+            // keeps the band before, whose lock point lies above the preset where the ring's gain
+            // is higher, as the faster band's may lie at the foot of its curve
             if (!miscount && measured >= SEARCH_TARGET) begin
               go_acquire = 1'b1;
-              if (last_valid && SEARCH_TARGET - last_count < measured - SEARCH_TARGET)
+              if (last_valid && SEARCH_TARGET - last_count <= measured - SEARCH_TARGET)
                 kept_band = last_band;
             end else begin
               if (!miscount) begin

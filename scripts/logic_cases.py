@@ -49,7 +49,7 @@ def search_bands(blocks, n):
                 this, before = abs(count - SEARCH), abs(counts[kept] - SEARCH)
                 if abs(this - before) < 2:
                     return sorted({band, kept})
-                return [band if this <= before else kept]
+                return [band if this < before else kept]
             if count >= SEARCH:
                 return [band]
             kept = band

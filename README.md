@@ -159,25 +159,29 @@ loads, where the pulse is weaker than in the `ring` bench (doc/failures.rst). Ba
 corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and at ss and
 1.71 V (design runs), where no row judges it.
 
-| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Limit |
-|---|---|---|---|---|---|
-| Cold start, reset release to `locked`, worst N, us | 11.07 | 10.87 | 12.06 | 7.76 | at most 25 |
-| Relock after 50 us of standby, us | | | 0.573 | | at most 2 at 125 C |
-| Code kept at 1.2 GHz | 6 | 5 | 7 | 5 | |
+| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | tt, 125 C | ss_hot | ss, -40 C | ff_cold | ff, 125 C | ff, 1.71 V, 125 C | Limit |
+|---|---|---|---|---|---|---|---|---|
+| Cold start, reset release to `locked`, worst N, us | 9.58 | 10.00 | 10.76 | 10.90 | 8.31 | 8.84 | 7.80 | at most 25 |
+| Relock after 50 us of standby, us | 0.613 | 0.613 | 0.627 | 0.667 | 0.627 | 0.627 | 0.613 | at most 2 at 125 C |
+| Ring settling after a standby, ns | 54.6 | 46.0 | 59.2 | 84.5 | 44.3 | 35.3 | 36.0 | |
+| Code kept at 1.2 GHz | 6 | 5 | 5 | 7 | 6 | 5 | 5 | |
 
 After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
 on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
 standby for 3750 cycles (50 us), with the filter floating on the fitted leakage, and times the
-relock from the exit. The bench gives no relock figure where the ring's settling after enable was
-not measured, because injection turns on 40 ns after the ring; only ss, 1.71 V and -40 C has a
-measured settling time. The figures above are model figures on blocks that were fitted from the
-records of a CI run of the `model` bench at each corner, replayed without ngspice, with the
-controller whose confirm waits for the window (doc/failures.rst, "Confirm at the top code fails
-at ss, 1.71 V and -40 C"), and were not printed by a sign-off run. The relock is 43 cycles wherever it ran, the length of the
-exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV in
-50 us. With ten times the stand-in (450 ns) at tt, the relock takes 0.69 to 0.88 us and N = 14
-keeps band 3 instead of band 2, a near tie in the band search's count, which shortens its cold
-start from 11.04 to 8.67 us (with the controller before the confirm change). The start-up part takes 1.0 to 1.3 CPU minutes a corner.
+relock from the exit. The ring's settling comes from a 110 ns enable run from standby in the
+bench's ring-level deck, and the controller waits CFG_SETTLE (7 cycles, 93 ns) after the ring's
+enable before injection. The bench gives no relock figure where that run has not settled.
+
+The figures above are model figures from design runs of `signoff sim signoff/nemtrak.toml model`
+on this tree (schematic with wire loads). tt, ss at -40 C and ff_cold ran the controller of this
+tree with CFG_SETTLE at 6; at the 125 C conditions the start-up part was run again on the same
+fitted blocks without ngspice after the band search's tie rule changed (doc/failures.rst, "Band
+search keeps a band at the foot of its curve at ff, 1.89 V and 125 C"), with CFG_SETTLE at 7 at
+ff and 125 C and at 6 elsewhere, and ss at -40 C once more with 7. One more cycle of CFG_SETTLE
+adds 13 ns to the relock. The relock is 46 to 50 cycles, the exit sequence and the 32-cycle lock
+window, as the leakage moves `vctrl` by at most 0.21 mV in 50 us. The start-up part takes 0.9 to
+1.3 CPU minutes a condition.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -228,8 +232,9 @@ and injection off, DAC code 7, acquisition gear, ring and divider on). Band sear
 bands slower than the typical band for N (CFG_BAND8 to CFG_BAND16) and steps toward faster bands.
 Each band settles for 2 cycles and is then counted over 32 cycles. A count that does not rise
 above the last kept count, or that exceeds 40, is a miscount and is not kept. When a count first
-reaches 32, the band before is kept if its count is nearer 32, and a tie keeps the new band. If no
-count reaches 32, the fastest band tried is kept. Every entry to band search passes through the
+reaches 32, the band before is kept if its count is nearer 32 or as near (its lock point lies
+above the preset, where the ring's gain is higher). If no count reaches 32, the fastest band
+tried is kept. Every entry to band search passes through the
 Reset state again for its 75 cycles, so that the filter settles at the preset before a band is
 counted. Acquisition then runs the pump in the acquisition gear until 32 consecutive
 cycles fall inside the lock window. After 900 cycles without that, band search is repeated once,
@@ -300,7 +305,7 @@ Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
 | 0x03 | BAND | 2:0 band, 7 override | 0x00 | Reads the band in use. With bit 7 set, the next band search uses the written band and skips the search |
 | 0x04 | CODE | 2:0 code, 7 override | 0x00 | Reads the code in use. With bit 7 set, the next calibration sets the written code with a `div_hold` pulse and is skipped |
 | 0x05 | CFG_HOLD | 7:0 | 7 | Reference edges after reset release before `div_hold` falls in the test entry |
-| 0x06 | CFG_SETTLE | 7:0 | 3 | Reference cycles from ring enable to injection on after standby |
+| 0x06 | CFG_SETTLE | 7:0 | 7 | Reference cycles from ring enable to injection on after standby |
 | 0x08 to 0x0C | CFG_BAND8 to CFG_BAND16 | 2:0 | 5, 4, 3, 3, 2 | Typical band at the preset for N = 8 to 16 |
 
 | State (STATUS[7:4]) | Code |
