@@ -162,9 +162,10 @@ corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and
 | Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | tt, 125 C | ss_hot | ss, -40 C | ff_cold | ff, 125 C | ff, 1.71 V, 125 C | Limit |
 |---|---|---|---|---|---|---|---|---|
 | Cold start, reset release to `locked`, worst N, us | 9.58 | 10.00 | 10.76 | 10.90 | 8.31 | 8.84 | 7.80 | at most 25 |
-| Relock after 50 us of standby, us | 0.613 | 0.613 | 0.627 | 0.667 | 0.627 | 0.627 | 0.613 | at most 2 at 125 C |
+| Relock after 50 us of standby, us | 0.627 | 0.627 | 0.640 | 0.667 | 0.627 | 0.627 | 0.627 | at most 2 at 125 C |
 | Ring settling after a standby, ns | 54.6 | 46.0 | 59.2 | 84.5 | 44.3 | 35.3 | 36.0 | |
 | Code kept at 1.2 GHz | 6 | 5 | 5 | 7 | 6 | 5 | 5 | |
+| Code from the `loop` bench's search at 1.2 GHz | 4 | | 4 | | 3 | | | |
 
 After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
 on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
@@ -173,15 +174,14 @@ relock from the exit. The ring's settling comes from a 110 ns enable run from st
 bench's ring-level deck, and the controller waits CFG_SETTLE (7 cycles, 93 ns) after the ring's
 enable before injection. The bench gives no relock figure where that run has not settled.
 
-The figures above are model figures from design runs of `signoff sim signoff/nemtrak.toml model`
-on this tree (schematic with wire loads). tt, ss at -40 C and ff_cold ran the controller of this
-tree with CFG_SETTLE at 6; at the 125 C conditions the start-up part was run again on the same
-fitted blocks without ngspice after the band search's tie rule changed (doc/failures.rst, "Band
-search keeps a band at the foot of its curve at ff, 1.89 V and 125 C"), with CFG_SETTLE at 7 at
-ff and 125 C and at 6 elsewhere, and ss at -40 C once more with 7. One more cycle of CFG_SETTLE
-adds 13 ns to the relock. The relock is 46 to 50 cycles, the exit sequence and the 32-cycle lock
-window, as the leakage moves `vctrl` by at most 0.21 mV in 50 us. The start-up part takes 0.9 to
-1.3 CPU minutes a condition.
+The figures above are model figures from the CI run of this tree (`.ci/run` on a clean clone,
+schematic with wire loads, each block fitted at its condition). The relock is 47 to 50 cycles,
+the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV
+in 50 us. The controller keeps a code one to three steps above the `loop` bench's, because its
+calibration also needs the lock window with the pump off, and the load of a lower code pulls
+`fb` early (at tt and N = 16 code 4 starts 47 ps early, and the controller keeps code 6), while
+the `loop` bench judges division alone. The start-up part takes 1.2 to 1.4 CPU minutes a
+condition in that run.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
