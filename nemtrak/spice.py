@@ -44,6 +44,11 @@ class Setting:
 
 def run(deck_text, folder, name):
     """Run one deck in batch mode and return its log, raising on any ngspice error"""
+    return timed_run(deck_text, folder, name)[0]
+
+
+def timed_run(deck_text, folder, name):
+    """run, also returning the CPU seconds of that ngspice process alone"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -52,21 +57,24 @@ def run(deck_text, folder, name):
 
     # Stream the log so that a long run shows its progress
     with open(log, "w") as handle:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", deck.name],
             cwd=folder,
             stdout=handle,
             stderr=subprocess.STDOUT,
             env=dict(os.environ, OMP_NUM_THREADS="1"),
         )
+        # Reap it with wait4, because the usage of all children mixes runs made in parallel
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}, see {log}")
     # Treat ngspice's own errors as failures, but not its gmin-stepping warnings
     for line in text.splitlines():
         if line.startswith("Error") or any(p in line for p in FATAL):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def figures(log_text):

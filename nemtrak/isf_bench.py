@@ -1,0 +1,382 @@
+"""Ring ISF bench"""
+
+import argparse
+import json
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from nemtrak import injection, measure, phase_noise
+from nemtrak import model_decks as md
+from nemtrak.measure import MeasurementError
+from nemtrak.model_decks import van_der_corput
+from nemtrak.spice import SimulationError, timed_run
+
+STEPS_PER_CYCLE = 200
+KICK_WIDTH = 8e-12
+SKIP_PERIODS = 3
+# Edges closer than this to the next pulse may already feel it
+GUARD_PERIODS = 0.1
+BEFORE_PERIODS = 0.5
+# Leave the kick's amplitude disturbance a quarter period to die down before reading the shift
+SETTLE_PERIODS = 0.25
+AFTER_PERIODS = 0.5
+CREEP = 0.1
+MATCH_PERIODS = 0.2
+RUNS_AT_ONCE = 4
+RING = ("v(xcore.ringp)", "v(xcore.ringn)")
+PULSE = "v(xcore.inj)"
+
+# Kicked nodes, with the node capacitance (F) that sets q_max. The stage outputs carry
+# the div_source figure of stage 3, and the others the charge step that the kick itself gives.
+NODES = {
+    "ringp": ("xcore.ringp", md.RING_OUTPUT_FARAD),
+    "ringn": ("xcore.ringn", md.RING_OUTPUT_FARAD),
+    "s1p": ("xcore.xring.s1p", None),
+    "s2p": ("xcore.xring.s2p", None),
+    "tail3": ("xcore.xring.x3.tail", None),
+    "vbn": ("xcore.xring.vbn", None),
+    "vbp": ("xcore.xring.vbp", None),
+}
+
+
+# Edges and shifts
+
+def _edges(value, name):
+    edges = np.asarray(value, dtype=float) if value is not None else None
+    if edges is None or edges.ndim != 1 or edges.size == 0:
+        raise MeasurementError(f"{name} holds no edges")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name} holds nan or infinity")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} must rise at every edge")
+    return edges
+
+
+def ring_edges(vectors, edges=("rising", "falling")):
+    """Zero crossings of ringp - ringn, in time order"""
+    time = vectors["time"]
+    difference = vectors[RING[0]] - vectors[RING[1]]
+    return np.sort(np.concatenate([measure.crossings(time, difference, 0.0, edge) for edge in edges]))
+
+
+def window_delay(reference, kicked, start, stop, period):
+    """Mean delay (s) of the kicked run's edges against the reference's inside [start, stop)"""
+    inside = (reference >= start) & (reference < stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no reference edge in [{start:.4e}, {stop:.4e})")
+    edges = reference[inside]
+
+    # Pair each edge with the nearest kicked edge
+    nearest = np.clip(np.searchsorted(kicked, edges), 1, kicked.size - 1)
+    nearest = np.where(np.abs(kicked[nearest - 1] - edges) < np.abs(kicked[nearest] - edges),
+                       nearest - 1, nearest) if kicked.size > 1 else np.zeros(edges.size, dtype=int)
+    delays = kicked[nearest] - edges
+    if np.any(np.abs(delays) > MATCH_PERIODS * period) or np.unique(nearest).size != nearest.size:
+        raise MeasurementError(f"the kicked run lost an edge in [{start:.4e}, {stop:.4e})")
+    return float(np.mean(delays))
+
+
+def kick_advance(reference, kicked, kick, start, stop, period):
+    """Advance (ring cycles) that one kick gives, from the edges after it against those before it.
+
+    start and stop bound the kick's free-running stretch. Positive advances bring later edges
+    earlier, as in phase_noise.extract_isf.
+    """
+    reference = _edges(reference, "the reference run")
+    kicked = _edges(kicked, "the kicked run")
+    values = np.array([kick, start, stop, period], dtype=float)
+    if not np.all(np.isfinite(values)) or not period > 0:
+        raise MeasurementError("the kick needs a finite time, stretch and positive period")
+    if not start + BEFORE_PERIODS * period <= kick <= stop - (SETTLE_PERIODS + AFTER_PERIODS) * period:
+        raise MeasurementError(f"the kick at {kick:.4e} leaves too little of [{start:.4e}, {stop:.4e}] "
+                               "either side")
+    before = window_delay(reference, kicked, start, kick, period)
+    after = window_delay(reference, kicked, kick + SETTLE_PERIODS * period, stop, period)
+    return -(after - before) / period
+
+
+# Kick plan
+
+def free_stretches(vectors, period):
+    """(start, stop) of every stretch between test pulses in which the ring runs free"""
+    time, pulse = vectors["time"], vectors[PULSE]
+    starts, stops = injection.pulse_centres(time, pulse, 0.5 * float(np.max(pulse)))
+
+    # Skip the start-up stretch before the first test pulse
+    stretches = [(stop + SKIP_PERIODS * period, following - GUARD_PERIODS * period)
+                 for stop, following in zip(stops[1:], starts[2:])]
+    if not stretches:
+        raise MeasurementError("no free-running stretch between test pulses")
+    return stretches
+
+
+def plan_kicks(rising, stretches, period):
+    """Kick times spread over the ring cycle, one a stretch.
+
+    The phases (k + 1/2) / n are handed out in van der Corput order, each to the first stretch where
+    it fits, and a stretch that fits none takes the phase nearest to fitting.
+    """
+    targets = sorted(range(len(stretches)), key=van_der_corput)
+    phases = (np.array(targets, dtype=float) + 0.5) / len(stretches)
+    free = list(range(len(stretches)))
+    kicks = []
+    for start, stop in stretches:
+        low = start + BEFORE_PERIODS * period
+        high = stop - (SETTLE_PERIODS + AFTER_PERIODS) * period
+        origins = rising[(rising > low - period) & (rising < high)]
+        if origins.size == 0:
+            raise MeasurementError(f"no ring edge in the stretch [{start:.4e}, {stop:.4e}]")
+
+        # Take the first free phase that fits after some rising edge
+        best = None
+        for index in free:
+            times = origins + phases[index] * period
+            misses = np.maximum(low - times, 0) + np.maximum(times - high, 0)
+            choice = int(np.argmin(misses))
+            if best is None or misses[choice] < best[0]:
+                best = (misses[choice], index, float(np.clip(times[choice], low, high)))
+            if misses[choice] == 0:
+                break
+        free.remove(best[1])
+        kicks.append(best[2])
+    return np.array(kicks)
+
+
+def kick_phases(rising, kicks, period):
+    """Phase (cycles) of each kick after the last rising ring edge"""
+    last = rising[np.searchsorted(rising, kicks, side="right") - 1]
+    return (kicks - last) / period
+
+
+# Decks
+
+def kick_source(node, kicks, charge, width=KICK_WIDTH):
+    """A current source putting charge on node at each kick, as triangles of the given width.
+
+    A kick of zero charge keeps the breakpoints, so that a reference run steps like a kicked one.
+    """
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick - width / 2:.6e} 0", f"{kick:.6e} {peak:.6e}", f"{kick + width / 2:.6e} 0"]
+    return f"ikick 0 {node} pwl({' '.join(points)})"
+
+
+def jitter_deck(source_text, tag, vectors, kick_line=None):
+    """The injection deck at STEPS_PER_CYCLE steps a ring cycle, writing tag.txt, with a kick source"""
+    lines = source_text.splitlines()
+    title = f"{lines[0]}, {STEPS_PER_CYCLE} steps a cycle"
+    found = {"tran": 0, "wrdata": 0, ".control": 0}
+    body = []
+    for line in lines[1:]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "tran":
+            step = float(line.split()[1]) * md.STEPS_PER_CYCLE / STEPS_PER_CYCLE
+            stop = line.split()[2]
+            line = f"tran {step:.4e} {stop} 0 {step:.4e}"
+        elif word == "wrdata":
+            line = f"wrdata {tag}.txt {' '.join(vectors)}"
+        elif word == ".control" and kick_line:
+            body.append(kick_line)
+        found[word] = found.get(word, 0) + 1
+        body.append(line)
+    if found["tran"] != 1 or found["wrdata"] != 1 or found[".control"] != 1:
+        raise MeasurementError("the deck needs one tran, one wrdata and one .control block")
+    return "\n".join([title] + body) + "\n"
+
+
+def time_points(log):
+    """Accepted time points of a run, as the rows that its log reports"""
+    found = re.findall(r"No\. of Data Rows : ([0-9]+)", log)
+    if len(found) != 1:
+        raise MeasurementError(f"the log reports {len(found)} data row counts")
+    return int(found[0])
+
+
+def simulate(folder, text, tag, again=False):
+    """Records, CPU seconds and time points of one run, or None where it fails.
+
+    With again, a run whose deck, log and record are already in the folder is read, not rerun.
+    """
+    deck, log_path = folder / f"{tag}.sp", folder / f"{tag}.log"
+    if again and deck.exists() and deck.read_text() == text and log_path.exists():
+        print(f"reading {tag}", flush=True)
+        log, seconds = log_path.read_text(), None
+    else:
+        print(f"running {tag}", flush=True)
+        try:
+            log, seconds = timed_run(text, folder, tag)
+        except SimulationError as error:
+            print(f"{tag} failed: {error}", flush=True)
+            return None
+    points = time_points(log)
+    print(f"{tag}: {'' if seconds is None else f'{seconds:.0f} CPU s, '}{points} time points", flush=True)
+    return measure.read_vectors(folder / f"{tag}.txt"), seconds, points
+
+
+def simulate_all(folder, jobs, again=False):
+    """Run (tag, text) jobs, RUNS_AT_ONCE at a time"""
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        found = pool.map(lambda job: simulate(folder, job[1], job[0], again), jobs)
+        return dict(zip([tag for tag, _ in jobs], found))
+
+
+# Bench
+
+def step_capacitance(reference, kicked, node, kicks, charge):
+    """Capacitance of a node from the mean voltage step that its kicks give"""
+    time = reference["time"]
+    name = f"v({node})"
+    after = np.interp(kicks + KICK_WIDTH, time, kicked[name] - reference[name])
+    before = np.interp(kicks - KICK_WIDTH, time, kicked[name] - reference[name])
+    step = float(np.mean(after - before))
+    if not step > 0:
+        raise MeasurementError(f"the kicks on {node} give no voltage step")
+    return charge / step
+
+
+def node_swing(reference, node, stretches):
+    values = [reference[f"v({node})"][(reference["time"] >= start) & (reference["time"] <= stop)]
+              for start, stop in stretches]
+    return float(np.median([np.ptp(value) for value in values if value.size]))
+
+
+def creep(reference_edges, edges, kicks, stretches, period):
+    """rms over the kicks of the change in shift (ring cycles) from the first to the last edge read after each"""
+    changes = []
+    for kick, (_, stop) in zip(kicks, stretches):
+        read = reference_edges[(reference_edges >= kick + SETTLE_PERIODS * period) & (reference_edges < stop)]
+        if read.size > 1:
+            first, last = (window_delay(reference_edges, edges, edge, edge + 1e-15, period) for edge in read[[0, -1]])
+            changes.append((last - first) / period)
+    if not changes:
+        raise MeasurementError("no kick leaves two edges to read")
+    return float(np.sqrt(np.mean(np.square(changes))))
+
+
+def advances(reference_edges, vectors, kicks, stretches, period):
+    edges = ring_edges(vectors)
+    return np.array([kick_advance(reference_edges, edges, kick, start, stop, period)
+                     for kick, (start, stop) in zip(kicks, stretches)])
+
+
+def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, period, charge):
+    """ISF figures of one kicked node, with the linearity of a half-charge run where there is one"""
+    node, fixed = NODES[name]
+    kicked = runs[name][0]
+    found = advances(reference_edges, kicked, kicks, stretches, period)
+    stepped = step_capacitance(reference, kicked, node, kicks, charge)
+    capacitance = stepped if fixed is None else fixed
+    q_max = phase_noise.node_charge(capacitance, node_swing(reference, node, stretches))
+    order = np.argsort(phases)
+    figures = {"q_max": q_max, "capacitance": capacitance, "step_capacitance": stepped,
+               "advance_rms_cycles": float(np.sqrt(np.mean(found ** 2))), "phases": phases[order].tolist(), "advances": found[order].tolist()}
+
+    # Check that the shift has settled
+    figures["creep"] = creep(reference_edges, ring_edges(kicked), kicks, stretches, period) / figures["advance_rms_cycles"]
+    if figures["creep"] > CREEP:
+        print(f"{name}: the shift still moves by {figures['creep']:.0%} of its rms after the kick", flush=True)
+
+    # Compare with half the charge
+    if f"{name}_half" in runs:
+        half = advances(reference_edges, runs[f"{name}_half"][0], kicks, stretches, period)
+        figures["linearity"] = float(np.max(np.abs(found - 2 * half)) / np.max(np.abs(found)))
+        figures["half_advances"] = half[order].tolist()
+        try:
+            phase_noise.check_linearity(charge, found, charge / 2, half)
+            figures["linear"] = True
+        except phase_noise.LinearityError as error:
+            print(f"{name}: {error}", flush=True)
+            figures["linear"] = False
+
+    isf = phase_noise.extract_isf(phases[order] * period, charge, found[order], period, q_max)
+    figures.update(gamma_rms=isf.rms, gamma_0=isf.dc, residual=isf.residual,
+                   gamma_rms_per_fc=isf.rms / (q_max * 1e15), coefficients=isf.coefficients.tolist())
+    print(f"{name}: C {capacitance * 1e15:.1f} fF (step {stepped * 1e15:.1f} fF), creep {figures['creep']:.1%}, "
+          f"advance per charge {isf.rms / (q_max * 1e15):.4f} rad/fC rms\n  "
+          f"q_max {q_max * 1e15:.2f} fC, Gamma_rms {isf.rms:.4f}, "
+          f"Gamma_0 {isf.dc:+.4f}, fit residual {isf.residual:.4f}", flush=True)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ISF of ring nodes from charge kicks")
+    parser.add_argument("deck", type=Path, help="ring-level injection deck")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--charge", type=float, default=0.3e-15)
+    parser.add_argument("--nodes", default="ringp", help="comma-separated names of NODES")
+    parser.add_argument("--linearity", default="ringp", help="comma-separated nodes rerun at half the charge")
+    parser.add_argument("--again", action="store_true", help="read runs already in the folder")
+    arguments = parser.parse_args(argv)
+    folder = arguments.folder.resolve()
+    source_text = arguments.deck.read_text()
+    nodes = arguments.nodes.split(",")
+    every = list(RING) + [PULSE] + [f"v({NODES[name][0]})" for name in NODES]
+
+    # Plan from a run without kicks
+    if (folder / "plain.txt").exists():
+        plain = measure.read_vectors(folder / "plain.txt")
+    else:
+        found = simulate(folder, jitter_deck(source_text, "plain", every), "plain")
+        if found is None:
+            raise MeasurementError("the run without kicks failed")
+        plain = found[0]
+    rising = ring_edges(plain, ("rising",))
+    period = float(np.median(np.diff(rising)))
+    stretches = free_stretches(plain, period)
+    kicks = plan_kicks(rising, stretches, period)
+    print(f"ring period {period * 1e12:.1f} ps, {kicks.size} kicks", flush=True)
+
+    # Run the reference, the floor, and every kicked node
+    zero = kick_source(NODES["ringp"][0], kicks, 0.0)
+    floor = kick_source(NODES["ringp"][0], kicks + 0.37 * period, 0.0)
+    jobs = [("reference", jitter_deck(source_text, "reference", every, zero)),
+            ("floor", jitter_deck(source_text, "floor", list(RING) + [PULSE], floor))]
+    for name in nodes:
+        node = NODES[name][0]
+        vectors = list(RING) + [PULSE, f"v({node})"]
+        jobs.append((name, jitter_deck(source_text, name, vectors, kick_source(node, kicks, arguments.charge))))
+        if name in arguments.linearity.split(","):
+            jobs.append((f"{name}_half", jitter_deck(source_text, f"{name}_half", vectors,
+                                                     kick_source(node, kicks, arguments.charge / 2))))
+    runs = {tag: found for tag, found in simulate_all(folder, jobs, arguments.again).items() if found is not None}
+    if "reference" not in runs:
+        raise MeasurementError("the reference run failed")
+    reference = runs["reference"][0]
+    reference_edges = ring_edges(reference)
+    phases = kick_phases(ring_edges(reference, ("rising",)), kicks, period)
+
+    results = {"period": period, "kicks": kicks.size, "charge": arguments.charge,
+               "cost": {tag: {"seconds": found[1], "points": found[2]} for tag, found in runs.items()},
+               "nodes": {}}
+
+    # Read the floor as if it held kicks
+    if "floor" in runs:
+        floor_advances = advances(reference_edges, runs["floor"][0], kicks, stretches, period)
+        results["floor_rms_cycles"] = float(np.sqrt(np.mean(floor_advances ** 2)))
+        results["floor_advances"] = floor_advances.tolist()
+        print(f"floor {results['floor_rms_cycles']:.2e} cycles rms", flush=True)
+
+    # Fit each node
+    for name in [name for name in nodes if name in runs]:
+        try:
+            results["nodes"][name] = fit_node(name, runs, reference, reference_edges, kicks, phases, stretches,
+                                              period, arguments.charge)
+        except (MeasurementError, phase_noise.NoiseError) as error:
+            print(f"{name} failed: {error}", flush=True)
+
+    # Keep the figures beside the runs
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    results["cpu_seconds_all"] = usage.ru_utime + usage.ru_stime
+    (folder / "isf.json").write_text(json.dumps(results, indent=1))
+    print(f"all runs {results['cpu_seconds_all']:.0f} CPU s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
