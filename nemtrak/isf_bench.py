@@ -3,7 +3,6 @@
 import argparse
 import json
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,25 +21,27 @@ SKIP_PERIODS = 3
 # Edges closer than this to the next pulse may already feel it
 GUARD_PERIODS = 0.1
 BEFORE_PERIODS = 0.5
-# Leave the kick's amplitude disturbance a quarter period to die down before reading the shift
-SETTLE_PERIODS = 0.25
-AFTER_PERIODS = 0.5
+# The shift of the ring's edges takes about a period to settle after a kick on a stage output
+SETTLE_PERIODS = 1.0
+AFTER_PERIODS = 1.0
+SLOT_PERIODS = BEFORE_PERIODS + SETTLE_PERIODS + AFTER_PERIODS + 1.0
+# Keep every third test pulse, so that pulses come about N = 16 ring periods apart as in the locked loop
+PULSE_EVERY = 3
 CREEP = 0.1
 MATCH_PERIODS = 0.2
 RUNS_AT_ONCE = 4
 RING = ("v(xcore.ringp)", "v(xcore.ringn)")
 PULSE = "v(xcore.inj)"
 
-# Kicked nodes, with the node capacitance (F) that sets q_max. The stage outputs carry
-# the div_source figure of stage 3, and the others the charge step that the kick itself gives.
+# Kicked nodes. q_max takes each node's capacitance from the voltage step that its kicks give.
 NODES = {
-    "ringp": ("xcore.ringp", md.RING_OUTPUT_FARAD),
-    "ringn": ("xcore.ringn", md.RING_OUTPUT_FARAD),
-    "s1p": ("xcore.xring.s1p", None),
-    "s2p": ("xcore.xring.s2p", None),
-    "tail3": ("xcore.xring.x3.tail", None),
-    "vbn": ("xcore.xring.vbn", None),
-    "vbp": ("xcore.xring.vbp", None),
+    "ringp": "xcore.ringp",
+    "ringn": "xcore.ringn",
+    "s1p": "xcore.xring.s1p",
+    "s2p": "xcore.xring.s2p",
+    "tail3": "xcore.xring.x3.tail",
+    "vbn": "xcore.xring.vbn",
+    "vbp": "xcore.xring.vbp",
 }
 
 
@@ -103,23 +104,28 @@ def kick_advance(reference, kicked, kick, start, stop, period):
 # Kick plan
 
 def free_stretches(vectors, period):
-    """(start, stop) of every stretch between test pulses in which the ring runs free"""
+    """(start, stop) of every stretch between test pulses in which the ring runs free, cut into
+    equal slots of at least SLOT_PERIODS, one for each kick"""
     time, pulse = vectors["time"], vectors[PULSE]
     starts, stops = injection.pulse_centres(time, pulse, 0.5 * float(np.max(pulse)))
 
-    # Skip the start-up stretch before the first test pulse
-    stretches = [(stop + SKIP_PERIODS * period, following - GUARD_PERIODS * period)
-                 for stop, following in zip(stops[1:], starts[2:])]
+    # Skip the start-up stretch before the first test pulse, and end the last at the end of the run
+    stretches = []
+    for stop, following in zip(stops[1:], np.append(starts[2:], time[-1] + GUARD_PERIODS * period)):
+        start, stop = stop + SKIP_PERIODS * period, following - GUARD_PERIODS * period
+        slots = int((stop - start) / (SLOT_PERIODS * period))
+        bounds = np.linspace(start, stop, slots + 1)
+        stretches += list(zip(bounds[:-1], bounds[1:]))
     if not stretches:
-        raise MeasurementError("no free-running stretch between test pulses")
+        raise MeasurementError(f"no free-running stretch of {SLOT_PERIODS} periods between test pulses")
     return stretches
 
 
 def plan_kicks(rising, stretches, period):
-    """Kick times spread over the ring cycle, one a stretch.
+    """Kick times spread over the ring cycle, one a slot.
 
     The phases (k + 1/2) / n are handed out in van der Corput order, each to the first stretch where
-    it fits, and a stretch that fits none takes the phase nearest to fitting.
+    it fits, and a slot that fits none takes the phase nearest to fitting.
     """
     targets = sorted(range(len(stretches)), key=van_der_corput)
     phases = (np.array(targets, dtype=float) + 0.5) / len(stretches)
@@ -158,7 +164,8 @@ def kick_phases(rising, kicks, period):
 def kick_source(node, kicks, charge, width=KICK_WIDTH):
     """A current source putting charge on node at each kick, as triangles of the given width.
 
-    A kick of zero charge keeps the breakpoints, so that a reference run steps like a kicked one.
+    A kick of zero charge keeps the breakpoints, so a run of such kicks shows the timing error
+    that the breakpoints alone give.
     """
     peak = 2 * charge / width
     points = ["0 0"]
@@ -167,11 +174,25 @@ def kick_source(node, kicks, charge, width=KICK_WIDTH):
     return f"ikick 0 {node} pwl({' '.join(points)})"
 
 
+def thin_pulses(line, every=PULSE_EVERY):
+    """The reference source line keeping its first pulse, which starts the ring, and every
+    every-th test pulse after it, each pulse being four PWL points"""
+    head, points = line.split("pwl(", 1)
+    values = points.rstrip().rstrip(")").split()
+    pairs = [values[i:i + 2] for i in range(0, len(values), 2)]
+    if len(values) % 2 or (len(pairs) - 1) % 4 or len(pairs) < 9:
+        raise MeasurementError("the reference source is not a train of four-point pulses")
+    pulses = [pairs[i:i + 4] for i in range(1, len(pairs), 4)]
+    kept = [pairs[0]] + [pair for pulse in pulses[:1] + pulses[1::every] for pair in pulse]
+    return f"{head}pwl({' '.join(' '.join(pair) for pair in kept)})"
+
+
 def jitter_deck(source_text, tag, vectors, kick_line=None):
-    """The injection deck at STEPS_PER_CYCLE steps a ring cycle, writing tag.txt, with a kick source"""
+    """The injection deck at STEPS_PER_CYCLE steps a ring cycle with thinned pulses, writing tag.txt,
+    with a kick source"""
     lines = source_text.splitlines()
     title = f"{lines[0]}, {STEPS_PER_CYCLE} steps a cycle"
-    found = {"tran": 0, "wrdata": 0, ".control": 0}
+    found = {"tran": 0, "wrdata": 0, ".control": 0, "vref": 0}
     body = []
     for line in lines[1:]:
         word = line.split()[0].lower() if line.split() else ""
@@ -181,12 +202,15 @@ def jitter_deck(source_text, tag, vectors, kick_line=None):
             line = f"tran {step:.4e} {stop} 0 {step:.4e}"
         elif word == "wrdata":
             line = f"wrdata {tag}.txt {' '.join(vectors)}"
+        elif word == "vref":
+            line = thin_pulses(line)
         elif word == ".control" and kick_line:
             body.append(kick_line)
-        found[word] = found.get(word, 0) + 1
+        if word in found:
+            found[word] += 1
         body.append(line)
-    if found["tran"] != 1 or found["wrdata"] != 1 or found[".control"] != 1:
-        raise MeasurementError("the deck needs one tran, one wrdata and one .control block")
+    if any(count != 1 for count in found.values()):
+        raise MeasurementError("the deck needs one vref, tran, wrdata and .control block")
     return "\n".join([title] + body) + "\n"
 
 
@@ -201,12 +225,14 @@ def time_points(log):
 def simulate(folder, text, tag, again=False):
     """Records, CPU seconds and time points of one run, or None where it fails.
 
-    With again, a run whose deck, log and record are already in the folder is read, not rerun.
+    With again, a run whose deck, log and record are already in the folder is read, not rerun,
+    with its CPU seconds where the folder keeps them.
     """
-    deck, log_path = folder / f"{tag}.sp", folder / f"{tag}.log"
+    deck, log_path, cpu_path = (folder / f"{tag}.{kind}" for kind in ("sp", "log", "cpu"))
     if again and deck.exists() and deck.read_text() == text and log_path.exists():
         print(f"reading {tag}", flush=True)
-        log, seconds = log_path.read_text(), None
+        log = log_path.read_text()
+        seconds = float(cpu_path.read_text()) if cpu_path.exists() else None
     else:
         print(f"running {tag}", flush=True)
         try:
@@ -214,6 +240,7 @@ def simulate(folder, text, tag, again=False):
         except SimulationError as error:
             print(f"{tag} failed: {error}", flush=True)
             return None
+        cpu_path.write_text(f"{seconds:.2f}\n")
     points = time_points(log)
     print(f"{tag}: {'' if seconds is None else f'{seconds:.0f} CPU s, '}{points} time points", flush=True)
     return measure.read_vectors(folder / f"{tag}.txt"), seconds, points
@@ -230,11 +257,13 @@ def simulate_all(folder, jobs, again=False):
 
 def step_capacitance(reference, kicked, node, kicks, charge):
     """Capacitance of a node from the mean voltage step that its kicks give"""
-    time = reference["time"]
     name = f"v({node})"
-    after = np.interp(kicks + KICK_WIDTH, time, kicked[name] - reference[name])
-    before = np.interp(kicks - KICK_WIDTH, time, kicked[name] - reference[name])
-    step = float(np.mean(after - before))
+
+    # Compare the runs on their own time points, which the kicks' breakpoints make differ
+    def difference(times):
+        return np.interp(times, kicked["time"], kicked[name]) - np.interp(times, reference["time"], reference[name])
+
+    step = float(np.mean(difference(kicks + KICK_WIDTH) - difference(kicks - KICK_WIDTH)))
     if not step > 0:
         raise MeasurementError(f"the kicks on {node} give no voltage step")
     return charge / step
@@ -267,20 +296,20 @@ def advances(reference_edges, vectors, kicks, stretches, period):
 
 def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, period, charge):
     """ISF figures of one kicked node, with the linearity of a half-charge run where there is one"""
-    node, fixed = NODES[name]
+    node = NODES[name]
     kicked = runs[name][0]
     found = advances(reference_edges, kicked, kicks, stretches, period)
-    stepped = step_capacitance(reference, kicked, node, kicks, charge)
-    capacitance = stepped if fixed is None else fixed
+    capacitance = step_capacitance(reference, kicked, node, kicks, charge)
     q_max = phase_noise.node_charge(capacitance, node_swing(reference, node, stretches))
     order = np.argsort(phases)
-    figures = {"q_max": q_max, "capacitance": capacitance, "step_capacitance": stepped,
+    figures = {"q_max": q_max, "capacitance": capacitance,
                "advance_rms_cycles": float(np.sqrt(np.mean(found ** 2))), "phases": phases[order].tolist(), "advances": found[order].tolist()}
 
     # Check that the shift has settled
     figures["creep"] = creep(reference_edges, ring_edges(kicked), kicks, stretches, period) / figures["advance_rms_cycles"]
     if figures["creep"] > CREEP:
-        print(f"{name}: the shift still moves by {figures['creep']:.0%} of its rms after the kick", flush=True)
+        raise MeasurementError(f"the shift still moves by {figures['creep']:.0%} of its rms after the kicks, "
+                               "so the node sets the ring's frequency rather than its phase")
 
     # Compare with half the charge
     if f"{name}_half" in runs:
@@ -290,6 +319,8 @@ def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, p
         try:
             phase_noise.check_linearity(charge, found, charge / 2, half)
             figures["linear"] = True
+            print(f"{name}: advance per charge at half the charge within {figures['linearity']:.1%} of its "
+                  "largest value", flush=True)
         except phase_noise.LinearityError as error:
             print(f"{name}: {error}", flush=True)
             figures["linear"] = False
@@ -297,7 +328,7 @@ def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, p
     isf = phase_noise.extract_isf(phases[order] * period, charge, found[order], period, q_max)
     figures.update(gamma_rms=isf.rms, gamma_0=isf.dc, residual=isf.residual,
                    gamma_rms_per_fc=isf.rms / (q_max * 1e15), coefficients=isf.coefficients.tolist())
-    print(f"{name}: C {capacitance * 1e15:.1f} fF (step {stepped * 1e15:.1f} fF), creep {figures['creep']:.1%}, "
+    print(f"{name}: C {capacitance * 1e15:.1f} fF, creep {figures['creep']:.1%}, "
           f"advance per charge {isf.rms / (q_max * 1e15):.4f} rad/fC rms\n  "
           f"q_max {q_max * 1e15:.2f} fC, Gamma_rms {isf.rms:.4f}, "
           f"Gamma_0 {isf.dc:+.4f}, fit residual {isf.residual:.4f}", flush=True)
@@ -316,41 +347,33 @@ def main(argv=None):
     folder = arguments.folder.resolve()
     source_text = arguments.deck.read_text()
     nodes = arguments.nodes.split(",")
-    every = list(RING) + [PULSE] + [f"v({NODES[name][0]})" for name in NODES]
+    every = list(RING) + [PULSE] + [f"v({node})" for node in NODES.values()]
 
-    # Plan from a run without kicks
-    if (folder / "plain.txt").exists():
-        plain = measure.read_vectors(folder / "plain.txt")
-    else:
-        found = simulate(folder, jitter_deck(source_text, "plain", every), "plain")
-        if found is None:
-            raise MeasurementError("the run without kicks failed")
-        plain = found[0]
-    rising = ring_edges(plain, ("rising",))
+    # Plan from the reference, a run without kicks
+    found = simulate(folder, jitter_deck(source_text, "reference", every), "reference", arguments.again)
+    if found is None:
+        raise MeasurementError("the reference run failed")
+    reference = found[0]
+    reference_edges = ring_edges(reference)
+    rising = ring_edges(reference, ("rising",))
     period = float(np.median(np.diff(rising)))
-    stretches = free_stretches(plain, period)
+    stretches = free_stretches(reference, period)
     kicks = plan_kicks(rising, stretches, period)
+    phases = kick_phases(rising, kicks, period)
     print(f"ring period {period * 1e12:.1f} ps, {kicks.size} kicks", flush=True)
 
-    # Run the reference, the floor, and every kicked node
-    zero = kick_source(NODES["ringp"][0], kicks, 0.0)
-    floor = kick_source(NODES["ringp"][0], kicks + 0.37 * period, 0.0)
-    jobs = [("reference", jitter_deck(source_text, "reference", every, zero)),
-            ("floor", jitter_deck(source_text, "floor", list(RING) + [PULSE], floor))]
+    # Run the floor and every kicked node
+    jobs = [("floor", jitter_deck(source_text, "floor", list(RING) + [PULSE],
+                                  kick_source(NODES["ringp"], kicks, 0.0)))]
     for name in nodes:
-        node = NODES[name][0]
+        node = NODES[name]
         vectors = list(RING) + [PULSE, f"v({node})"]
         jobs.append((name, jitter_deck(source_text, name, vectors, kick_source(node, kicks, arguments.charge))))
         if name in arguments.linearity.split(","):
             jobs.append((f"{name}_half", jitter_deck(source_text, f"{name}_half", vectors,
                                                      kick_source(node, kicks, arguments.charge / 2))))
     runs = {tag: found for tag, found in simulate_all(folder, jobs, arguments.again).items() if found is not None}
-    if "reference" not in runs:
-        raise MeasurementError("the reference run failed")
-    reference = runs["reference"][0]
-    reference_edges = ring_edges(reference)
-    phases = kick_phases(ring_edges(reference, ("rising",)), kicks, period)
-
+    runs["reference"] = found
     results = {"period": period, "kicks": kicks.size, "charge": arguments.charge,
                "cost": {tag: {"seconds": found[1], "points": found[2]} for tag, found in runs.items()},
                "nodes": {}}
@@ -371,10 +394,10 @@ def main(argv=None):
             print(f"{name} failed: {error}", flush=True)
 
     # Keep the figures beside the runs
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["cpu_seconds_all"] = usage.ru_utime + usage.ru_stime
+    known = [found[1] for found in runs.values() if found[1] is not None]
+    results["cpu_seconds_run_here"] = sum(known)
     (folder / "isf.json").write_text(json.dumps(results, indent=1))
-    print(f"all runs {results['cpu_seconds_all']:.0f} CPU s", flush=True)
+    print(f"{len(known)} of {len(runs)} runs made here, {sum(known):.0f} CPU s", flush=True)
     return 0
 
 

@@ -8,11 +8,11 @@ from nemtrak.measure import MeasurementError
 
 PERIOD = 833e-12
 START = 10e-9
-STOP = START + 2.3 * PERIOD
+STOP = START + 3.3 * PERIOD
 KICK = START + 0.9 * PERIOD
 
 
-def edges(shift=0.0, kick=KICK, count=12, jitter=0.0):
+def edges(shift=0.0, kick=KICK, count=16, jitter=0.0):
     """Both zero crossings of a ring starting at START, later by shift after the kick"""
     times = START - PERIOD + np.arange(count) * PERIOD / 2
     times = times + jitter * np.sin(np.arange(count))
@@ -36,10 +36,11 @@ def test_advance_is_measured_against_the_edges_before_the_kick():
 
 
 def test_edges_inside_the_settling_time_are_left_out():
-    print("an edge just after the kick moved by the amplitude disturbance")
+    print("the two edges just after the kick moved by the amplitude disturbance")
     kicked = edges(1e-12)
     kicked[np.argmax(kicked > KICK)] += 5e-12
-    advance = isf_bench.kick_advance(edges(), kicked, KICK - 0.1 * PERIOD, START, STOP, PERIOD)
+    kicked[np.argmax(kicked > KICK) + 1] -= 3e-12
+    advance = isf_bench.kick_advance(edges(), kicked, KICK, START, STOP, PERIOD)
     assert advance == pytest.approx(-1e-12 / PERIOD, rel=1e-9)
 
 
@@ -61,7 +62,7 @@ def test_garbled_kicked_edges_raise(kicked):
 def test_lost_edge_raises():
     print("the kicked run misses an edge after the kick")
     kicked = edges()
-    kicked = np.delete(kicked, np.flatnonzero(kicked > KICK + 0.3 * PERIOD)[0])
+    kicked = np.delete(kicked, np.flatnonzero(kicked > KICK + 1.3 * PERIOD)[0])
     with pytest.raises(MeasurementError):
         isf_bench.kick_advance(edges(), kicked, KICK, START, STOP, PERIOD)
 
@@ -103,19 +104,30 @@ def test_creep_reads_a_shift_still_moving():
     kicked = reference.copy()
     after = reference > KICK
     kicked[after] += 1e-12 + 0.2e-12 * np.arange(np.count_nonzero(after))
-    stretches = [(START, START + 3.3 * PERIOD)]
+    stretches = [(START, START + 4.3 * PERIOD)]
     found = isf_bench.creep(reference, kicked, [KICK], stretches, PERIOD)
 
-    # Read from the second edge after the kick, past the settling time, to the last before the stretch ends
-    assert found == pytest.approx(0.2e-12 * 3 / PERIOD, rel=1e-9)
+    # Read from the edge a period after the kick to the last before the stretch ends
+    assert found == pytest.approx(0.2e-12 * 4 / PERIOD, rel=1e-9)
 
 
 def test_plan_spreads_the_kicks_over_the_cycle():
-    print("23 stretches of 2.3 periods")
+    print("24 slots of 4.4 periods")
     rising = np.arange(200) * PERIOD
-    stretches = [(PERIOD * (5.5 * i + 0.2), PERIOD * (5.5 * i + 2.5)) for i in range(23)]
+    stretches = [(PERIOD * (4.4 * i + 0.2), PERIOD * (4.4 * i + 4.6)) for i in range(24)]
     kicks = isf_bench.plan_kicks(rising, stretches, PERIOD)
     phases = np.sort(isf_bench.kick_phases(rising, kicks, PERIOD))
-    assert phases == pytest.approx((np.arange(23) + 0.5) / 23, abs=1e-9)
+    assert phases == pytest.approx((np.arange(24) + 0.5) / 24, abs=1e-9)
     for kick, (start, stop) in zip(kicks, stretches):
-        assert start + isf_bench.BEFORE_PERIODS * PERIOD <= kick <= stop - 0.75 * PERIOD
+        assert start + isf_bench.BEFORE_PERIODS * PERIOD <= kick <= stop - 2 * PERIOD
+
+
+def test_thinning_keeps_the_start_and_every_third_pulse():
+    print("a start pulse and seven test pulses")
+    pulse = "{0:g} 0 {1:g} {{vdd}} {2:g} {{vdd}} {3:g} 0"
+    starts = [0.1] + [10 + 5 * i for i in range(7)]
+    line = "vref refsource 0 pwl(0 0 " + " ".join(pulse.format(t, t + 0.1, t + 1.5, t + 1.6) for t in starts) + ")"
+    kept = isf_bench.thin_pulses(line).split("pwl(")[1].rstrip(")").split()[2::8]
+    assert [float(time) for time in kept] == [0.1, 10, 25, 40]
+    with pytest.raises(MeasurementError):
+        isf_bench.thin_pulses(line.replace("0 0 0.1", "0 0.1"))
