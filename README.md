@@ -372,6 +372,13 @@ design bench once at the crossings of the specification's ranges, outside CI, an
 `build/crossings/summary.txt`. Behavioural stand-ins of every block are kept in `behavioural/` for loop studies and are
 never used by a sign-off bench.
 
+The ring's impulse sensitivity comes from `python3 -m nemtrak.isf_bench DECK FOLDER --nodes ringp,tail3`,
+which kicks each node with 0.3 fC between injection pulses of a ring-level injection deck that the
+`model` bench wrote and fits the ISF from the shift of the ring's zero crossings
+(`nemtrak/phase_noise.py` holds the fit and the phase-noise sums). It is not part of sign-off yet.
+In a design run at tt and 1.2 GHz (schematic) the stage outputs gave a Gamma_rms of 0.74 to 0.77
+with a Gamma_0 of 0.22, and the stage-3 tail 0.145 with 0.026, at about 230 CPU seconds a node.
+
 ### Wire loads
 
 Until a cell is drawn, every net except the supplies carries a capacitor to `vss`, added by
