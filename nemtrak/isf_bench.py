@@ -288,8 +288,7 @@ def creep(reference_edges, edges, kicks, stretches, period):
     return float(np.sqrt(np.mean(np.square(changes))))
 
 
-def advances(reference_edges, vectors, kicks, stretches, period):
-    edges = ring_edges(vectors)
+def advances(reference_edges, edges, kicks, stretches, period):
     return np.array([kick_advance(reference_edges, edges, kick, start, stop, period)
                      for kick, (start, stop) in zip(kicks, stretches)])
 
@@ -298,7 +297,8 @@ def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, p
     """ISF figures of one kicked node, with the linearity of a half-charge run where there is one"""
     node = NODES[name]
     kicked = runs[name][0]
-    found = advances(reference_edges, kicked, kicks, stretches, period)
+    edges = ring_edges(kicked)
+    found = advances(reference_edges, edges, kicks, stretches, period)
     capacitance = step_capacitance(reference, kicked, node, kicks, charge)
     q_max = phase_noise.node_charge(capacitance, node_swing(reference, node, stretches))
     order = np.argsort(phases)
@@ -306,14 +306,14 @@ def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, p
                "advance_rms_cycles": float(np.sqrt(np.mean(found ** 2))), "phases": phases[order].tolist(), "advances": found[order].tolist()}
 
     # Check that the shift has settled
-    figures["creep"] = creep(reference_edges, ring_edges(kicked), kicks, stretches, period) / figures["advance_rms_cycles"]
+    figures["creep"] = creep(reference_edges, edges, kicks, stretches, period) / figures["advance_rms_cycles"]
     if figures["creep"] > CREEP:
         raise MeasurementError(f"the shift still moves by {figures['creep']:.0%} of its rms after the kicks, "
                                "so the node sets the ring's frequency rather than its phase")
 
     # Compare with half the charge
     if f"{name}_half" in runs:
-        half = advances(reference_edges, runs[f"{name}_half"][0], kicks, stretches, period)
+        half = advances(reference_edges, ring_edges(runs[f"{name}_half"][0]), kicks, stretches, period)
         figures["linearity"] = float(np.max(np.abs(found - 2 * half)) / np.max(np.abs(found)))
         figures["half_advances"] = half[order].tolist()
         try:
@@ -380,7 +380,7 @@ def main(argv=None):
 
     # Read the floor as if it held kicks
     if "floor" in runs:
-        floor_advances = advances(reference_edges, runs["floor"][0], kicks, stretches, period)
+        floor_advances = advances(reference_edges, ring_edges(runs["floor"][0]), kicks, stretches, period)
         results["floor_rms_cycles"] = float(np.sqrt(np.mean(floor_advances ** 2)))
         results["floor_advances"] = floor_advances.tolist()
         print(f"floor {results['floor_rms_cycles']:.2e} cycles rms", flush=True)
