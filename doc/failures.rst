@@ -958,10 +958,9 @@ ISF kicks read before the ring's shift had settled
   The first ISF runs kicked the ring between the 5.5-cycle pulses of the injection deck at tt and
   1.2 GHz, which left one or two ring edges to read after each kick. The shift still moved by 16
   to 26% of its rms between those edges, because a kick on a stage output takes about a period to
-  settle into the ring's phase, and the fit under-read ringp at 0.0167 rad/fC with a Gamma_0 of
-  0.07. Fix: the ISF bench keeps every third pulse (about 16.5 ring periods apart, as at N = 16),
+  settle into the ring's phase, and the fit under-read ringp at 0.0167 rad/fC. Fix: the ISF bench keeps every third pulse (about 16.5 ring periods apart, as at N = 16),
   reads each shift from one period after its kick, and refuses a node whose shift moves by more
-  than 10%. ringp then gives 0.0181 rad/fC and a Gamma_0 of 0.22 (design run, schematic). vbn and
+  than 10%. ringp then gives 0.0181 rad/fC (design run, schematic). vbn and
   vbp move the ring's frequency rather than its phase (53% at vbp) and need the frequency-node
   treatment instead.
 
