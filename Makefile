@@ -21,7 +21,7 @@ SYNTH := read_verilog -sv $(RTL); synth -flatten -top nemtrak_ctrl; check -asser
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 ABOVE := $(basename $(notdir $(wildcard spice/*.spice)))
 
-.PHONY: all netlist models sim crossings test logic logicbench signoff lock check clean
+.PHONY: all netlist models sim crossings test logic logicbench signoff lock phase-noise check clean
 
 all: netlist models
 
@@ -94,6 +94,13 @@ lock: netlist
 	-signoff sim signoff/nemtrak.toml loop --corner tt
 	$(PYTHON) -m nemtrak.plot_lock build/signoff/nemtrak.sim.loop/spec/loop/tt --kind schematic \
 	  --output doc/plots/lock.png
+
+# Model bench at the typical corner and its phase noise by source, an estimate from .noise and
+# the ISF
+phase-noise: netlist
+	-signoff sim signoff/nemtrak.toml model --corner tt
+	$(PYTHON) -m nemtrak.plot_phase_noise build/signoff/nemtrak.sim.model/spec/model/tt/jitter/phase_noise.json \
+	  --output doc/plots/phase_noise.png
 
 clean:
 	rm -rf build

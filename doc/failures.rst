@@ -161,6 +161,35 @@ Settling from standby in the analog top
   measured settling. With 7 cycles the relock on the fitted blocks of ss at -40 C and of ff at
   125 C, replayed without ngspice, is 0.65 to 0.67 us and 0.63 us (model).
 
+Random jitter set by the ring's bias (open)
+  The first random-jitter estimates at tt and 1.2 GHz (schematic, from ``.noise`` at bias points
+  and the ISF from charge kicks, through the fitted model) gave about 36 ps rms from 10 kHz to
+  37.5 MHz for the ring and its bias alone, against 10 ps. The stage outputs give 4.8 ps and the
+  tails 4.0 ps, and the bias network gives 36 ps. Short free runs with vbn or vbp moved by 10 mV
+  at the stages show -7.5 GHz/V on vbn with vbp held and -6.7 GHz/V on vbp, while vctrl moves vbn
+  by only 0.032 V/V through the V-to-I and vbp by -0.089 V/V through the swing replica. The
+  flicker of the replica's copy of the stage and of the V-to-I's mirrors therefore moves the ring
+  by about 700 Hz/rtHz at 1 MHz. The injection (beta 0.31) and the tracking loop remove only
+  the noise below about 3.7 MHz, so 31 of the 36 ps fall between 1 and 10 MHz. Each attempt
+  below reran the frequency-sensitivity runs and the bias ``.noise`` deck on a copy of the tt
+  netlist (design runs, schematic), with the ring's ISF and stage noise kept.
+
+  1. The replica's amplifier at four times the area (W and L doubled) gave 36.4 ps, so the
+     amplifier is not the source.
+  2. 10 pF on vbn gave 32.2 ps, because the replica's own noise on vbp remains. 2 pF on the taps
+     of the replica's and the V-to-I's reference dividers gave 35.8 ps, so the dividers are not
+     the source either.
+  3. Exact copies at four times the current (every device at m = 4) of the replica's stage copy,
+     of the V-to-I, and of both gave 28.8, 28.3 and 18.4 ps. Halving the bias noise costs four
+     times their current, so 10 ps would need about 36 times, far past the 10 mW budget.
+
+  None is kept, because each leaves the row far from its limit while it changes the ring's
+  bias at every corner. Doubling W and L of the replica's stage copy or of the V-to-I's mirrors
+  gave about 16 ps but moved vbp by 150 mV or the ring to 0.72 GHz. The fix is a bias with far
+  less gain from its own devices to the ring's frequency, that is a V-to-I that carries most of
+  the tail current from vctrl and a replica with long devices at the stage's current density,
+  and it needs the bands re-centred at every corner.
+
 Divider and bias DAC
 --------------------
 

@@ -32,6 +32,8 @@ MATCH_PERIODS = 0.2
 RUNS_AT_ONCE = 4
 RING = ("v(xcore.ringp)", "v(xcore.ringn)")
 PULSE = "v(xcore.inj)"
+# Recorded for the stage noise, not kicked
+RECORDED = ("v(xcore.xring.s2n)",)
 
 # Kicked nodes. q_max takes each node's capacitance from the voltage step that its kicks give.
 NODES = {
@@ -187,17 +189,17 @@ def thin_pulses(line, every=PULSE_EVERY):
     return f"{head}pwl({' '.join(' '.join(pair) for pair in kept)})"
 
 
-def jitter_deck(source_text, tag, vectors, kick_line=None):
-    """The injection deck at STEPS_PER_CYCLE steps a ring cycle with thinned pulses, writing tag.txt,
+def jitter_deck(source_text, tag, vectors, kick_line=None, steps=STEPS_PER_CYCLE):
+    """The injection deck at the given steps a ring cycle with thinned pulses, writing tag.txt,
     with a kick source"""
     lines = source_text.splitlines()
-    title = f"{lines[0]}, {STEPS_PER_CYCLE} steps a cycle"
+    title = f"{lines[0]}, {steps} steps a cycle"
     found = {"tran": 0, "wrdata": 0, ".control": 0, "vref": 0}
     body = []
     for line in lines[1:]:
         word = line.split()[0].lower() if line.split() else ""
         if word == "tran":
-            step = float(line.split()[1]) * md.STEPS_PER_CYCLE / STEPS_PER_CYCLE
+            step = float(line.split()[1]) * md.STEPS_PER_CYCLE / steps
             stop = line.split()[2]
             line = f"tran {step:.4e} {stop} 0 {step:.4e}"
         elif word == "wrdata":
@@ -335,22 +337,15 @@ def fit_node(name, runs, reference, reference_edges, kicks, phases, stretches, p
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="ISF of ring nodes from charge kicks")
-    parser.add_argument("deck", type=Path, help="ring-level injection deck")
-    parser.add_argument("folder", type=Path)
-    parser.add_argument("--charge", type=float, default=0.3e-15)
-    parser.add_argument("--nodes", default="ringp", help="comma-separated names of NODES")
-    parser.add_argument("--linearity", default="ringp", help="comma-separated nodes rerun at half the charge")
-    parser.add_argument("--again", action="store_true", help="read runs already in the folder")
-    arguments = parser.parse_args(argv)
-    folder = arguments.folder.resolve()
-    source_text = arguments.deck.read_text()
-    nodes = arguments.nodes.split(",")
-    every = list(RING) + [PULSE] + [f"v({node})" for node in NODES.values()]
+def measure_isf(source_text, folder, nodes=("ringp",), linearity=("ringp",), charge=0.3e-15,
+                steps=STEPS_PER_CYCLE, again=False, floor=True):
+    """ISF figures of the given nodes from kicked copies of a ring-level injection deck, with the
+    reference run's records for the stage noise"""
+    folder = Path(folder)
+    every = list(RING) + [PULSE] + [f"v({node})" for node in NODES.values()] + list(RECORDED)
 
     # Plan from the reference, a run without kicks
-    found = simulate(folder, jitter_deck(source_text, "reference", every), "reference", arguments.again)
+    found = simulate(folder, jitter_deck(source_text, "reference", every, steps=steps), "reference", again)
     if found is None:
         raise MeasurementError("the reference run failed")
     reference = found[0]
@@ -362,21 +357,21 @@ def main(argv=None):
     phases = kick_phases(rising, kicks, period)
     print(f"ring period {period * 1e12:.1f} ps, {kicks.size} kicks", flush=True)
 
-    # Run the floor and every kicked node
+    # Run the floor, where asked, and every kicked node
     jobs = [("floor", jitter_deck(source_text, "floor", list(RING) + [PULSE],
-                                  kick_source(NODES["ringp"], kicks, 0.0)))]
+                                  kick_source(NODES["ringp"], kicks, 0.0), steps))] if floor else []
     for name in nodes:
         node = NODES[name]
         vectors = list(RING) + [PULSE, f"v({node})"]
-        jobs.append((name, jitter_deck(source_text, name, vectors, kick_source(node, kicks, arguments.charge))))
-        if name in arguments.linearity.split(","):
+        jobs.append((name, jitter_deck(source_text, name, vectors, kick_source(node, kicks, charge), steps)))
+        if name in linearity:
             jobs.append((f"{name}_half", jitter_deck(source_text, f"{name}_half", vectors,
-                                                     kick_source(node, kicks, arguments.charge / 2))))
-    runs = {tag: found for tag, found in simulate_all(folder, jobs, arguments.again).items() if found is not None}
+                                                     kick_source(node, kicks, charge / 2), steps)))
+    runs = {tag: found for tag, found in simulate_all(folder, jobs, again).items() if found is not None}
     runs["reference"] = found
-    results = {"period": period, "kicks": kicks.size, "charge": arguments.charge,
+    results = {"period": period, "kicks": kicks.size, "charge": charge, "steps": steps,
                "cost": {tag: {"seconds": found[1], "points": found[2]} for tag, found in runs.items()},
-               "nodes": {}}
+               "nodes": {}, "stretches": [list(pair) for pair in stretches], "rising": rising.tolist()}
 
     # Read the floor as if it held kicks
     if "floor" in runs:
@@ -389,7 +384,7 @@ def main(argv=None):
     for name in [name for name in nodes if name in runs]:
         try:
             results["nodes"][name] = fit_node(name, runs, reference, reference_edges, kicks, phases, stretches,
-                                              period, arguments.charge)
+                                              period, charge)
         except (MeasurementError, phase_noise.NoiseError) as error:
             print(f"{name} failed: {error}", flush=True)
 
@@ -398,6 +393,21 @@ def main(argv=None):
     results["cpu_seconds_run_here"] = sum(known)
     (folder / "isf.json").write_text(json.dumps(results, indent=1))
     print(f"{len(known)} of {len(runs)} runs made here, {sum(known):.0f} CPU s", flush=True)
+    return results, reference
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ISF of ring nodes from charge kicks")
+    parser.add_argument("deck", type=Path, help="ring-level injection deck")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--charge", type=float, default=0.3e-15)
+    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="time steps a ring cycle")
+    parser.add_argument("--nodes", default="ringp", help="comma-separated names of NODES")
+    parser.add_argument("--linearity", default="ringp", help="comma-separated nodes rerun at half the charge")
+    parser.add_argument("--again", action="store_true", help="read runs already in the folder")
+    arguments = parser.parse_args(argv)
+    measure_isf(arguments.deck.read_text(), arguments.folder.resolve(), arguments.nodes.split(","),
+                arguments.linearity.split(","), arguments.charge, arguments.steps, arguments.again)
     return 0
 
 

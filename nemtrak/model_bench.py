@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import least_squares
 
-from nemtrak import decks, injection, measure, model, sensitivity
+from nemtrak import decks, injection, measure, model, phase_noise, random_jitter, sensitivity
 from nemtrak import model_decks as md
 from nemtrak.decks import TREF, cpu_minutes
 from nemtrak.measure import MeasurementError
@@ -534,7 +534,7 @@ def attempt(label, function, *arguments):
     """A part's result, or None when its records cannot give it; a failed simulation propagates"""
     try:
         return function(*arguments)
-    except (MeasurementError, sensitivity.SensitivityError) as error:
+    except (MeasurementError, sensitivity.SensitivityError, phase_noise.NoiseError) as error:
         print(f"{label} not measured: {error}", file=sys.stderr, flush=True)
         return None
 
@@ -683,7 +683,18 @@ def run_blocks(setting, ring, table):
     figures.update(startup_rows(starts))
     if spent is not None:
         figures["startup_cpu_min"] = spent
+
+    # Random jitter at the typical corner alone
+    if nominal(setting):
+        found = attempt("random jitter", random_jitter.estimate, setting, blocks,
+                        (setting.folder / "inject_1200.sp").read_text())
+        if found is not None:
+            figures.update(found)
     return figures
+
+
+def nominal(setting):
+    return setting.corner == "tt" and math.isclose(setting.temp, 27) and math.isclose(setting.vdd, 1.8)
 
 
 if __name__ == "__main__":

@@ -345,14 +345,14 @@ def pump_neighbours(cp_output="vctrl"):
     ])
 
 
-def block_deck(setting, title, body, control_lines, supply="vsupply vdd 0 {vdd}"):
+def block_deck(setting, title, body, control_lines, supply="vsupply vdd 0 {vdd}", options="method=trap klu"):
     return "\n".join([
         title,
         setting.preamble().rstrip(),
         supply,
         "vground vss 0 0",
         body,
-        ".options method=trap klu",
+        f".options {options}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

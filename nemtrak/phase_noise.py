@@ -189,55 +189,83 @@ def extract_isf(times, charges, advances, period, q_max, harmonics=HARMONICS, re
 
 @dataclass(frozen=True)
 class Source:
-    """Current noise of one device into a ring node, single-sided (A^2/Hz).
+    """Current noise of one device or node into a ring node, single-sided (A^2/Hz).
 
     density is white, or its value at phases (cycles) of the ring cycle for a source whose
     noise follows the ring's waveform. corner is a flicker corner (Hz) on the white density and
-    flicker a flicker coefficient (A^2) giving flicker / f, and the two add.
+    flicker a flicker coefficient (A^2) giving flicker / f, and the two add. flicker may also be
+    given at the phases, and then carries its own modulation. count is the number of such nodes
+    in the ring, each with the same ISF and noise shifted in phase, and uncorrelated.
     """
     node: str
     density: object
     corner: float = 0.0
-    flicker: float = 0.0
+    flicker: object = 0.0
     phases: object = None
+    count: int = 1
+
+
+def _weighted(isf, phases, density, name):
+    """rms and dc of Gamma(x) alpha(x), with alpha the square root of density over its peak taken
+    linearly between phases around the cycle, and the peak"""
+    if density.shape != phases.shape or phases.size < 2:
+        raise NoiseError(f"the source at {name} needs a density at each of two or more phases")
+    peak = float(np.max(density))
+    if not peak > 0:
+        return 0.0, 0.0, 0.0
+    grid = np.arange(GRID) / GRID
+    values = isf(grid) * np.sqrt(np.interp(grid, phases, density, period=1.0) / peak)
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values)), peak
 
 
 def effective_isf(source, isf):
-    """rms and dc of the effective ISF Gamma(x) alpha(x), and the white density alpha is relative to.
-
-    alpha is the square root of the source's density over its peak, taken linearly between
-    the given phases around the cycle.
-    """
+    """rms and dc of the effective ISF Gamma(x) alpha(x), and the white density alpha is relative to"""
     density = _positive(source.density, f"density of the source at {source.node}", zero=True)
     if source.phases is None:
         if density.ndim != 0:
             raise NoiseError(f"the source at {source.node} gives densities without phases")
         return isf.rms, isf.dc, float(density)
-
-    # Weight the ISF by the noise's modulation
     phases = _phases(source.phases, f"phases of the source at {source.node}")
-    if density.shape != phases.shape or phases.size < 2 or not np.max(density) > 0:
-        raise NoiseError(f"the source at {source.node} needs a density at each of two or more phases")
-    peak = float(np.max(density))
-    grid = np.arange(GRID) / GRID
-    alpha = np.sqrt(np.interp(grid, phases, density, period=1.0) / peak)
-    values = isf(grid) * alpha
-    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values)), peak
+    if not np.max(density) > 0:
+        raise NoiseError(f"the source at {source.node} has no white density at any phase")
+    return _weighted(isf, phases, density, source.node)
+
+
+def _flicker(source, isf, white, dc):
+    """dc of the ISF that the flicker sees and the flicker coefficient (A^2) it is relative to"""
+    corner = float(_positive(source.corner, "flicker corner", zero=True))
+    flicker = _positive(source.flicker, f"flicker of the source at {source.node}", zero=True)
+    if flicker.ndim == 0:
+        return dc, white * corner + float(flicker)
+    if source.phases is None:
+        raise NoiseError(f"the source at {source.node} gives flicker without phases")
+    _, flicker_dc, peak = _weighted(isf, _phases(source.phases, "phases"), flicker, source.node)
+    if corner:
+        raise NoiseError(f"the source at {source.node} gives both a corner and flicker at phases")
+    return flicker_dc, peak
 
 
 def ring_noise(frequencies, source, isf):
-    """Free-running ring S_phi (rad^2/Hz) that one source gives.
+    """Free-running ring S_phi (rad^2/Hz) that one source gives, times its count.
 
     After Hajimiri and Lee, L(f) = Gamma_rms^2 S_i / (8 pi^2 f^2 q_max^2) for white S_i, and the
     flicker part of S_i upconverts through Gamma_0 in place of Gamma_rms, giving 1/f^3.
     """
     rms, dc, white = effective_isf(source, isf)
-    corner = float(_positive(source.corner, "flicker corner", zero=True))
-    flicker = white * corner + float(_positive(source.flicker, "flicker coefficient", zero=True))
+    flicker_dc, flicker = _flicker(source, isf, white, dc)
     frequencies = _positive(frequencies, "frequencies")
+    if not (isinstance(source.count, int) and source.count >= 1):
+        raise NoiseError(f"the source at {source.node} has a count of {source.count}")
 
     # Double L(f) into S_phi
-    return (rms ** 2 * white + dc ** 2 * flicker / frequencies) / (4 * np.pi ** 2 * frequencies ** 2 * isf.q_max ** 2)
+    return source.count * (rms ** 2 * white + flicker_dc ** 2 * flicker / frequencies) \
+        / (4 * np.pi ** 2 * frequencies ** 2 * isf.q_max ** 2)
+
+
+def modulation_noise(frequencies, density):
+    """Free-running ring S_phi (rad^2/Hz) from noise in its frequency, S_f (Hz^2/Hz), as S_f / f^2"""
+    frequencies = _positive(frequencies, "frequencies")
+    return _positive(density(frequencies), "frequency noise density", zero=True) / frequencies ** 2
 
 
 def pump_noise(frequencies, density, impedance, gain):
@@ -319,12 +347,14 @@ def _density(value, name):
 
 
 def output_noise(blocks, n, sources=None, isfs=None, pump=None, pulse=None, buffer=None, gear="tracking",
-                 code=None):
+                 code=None, control=None, frequency_noise=None):
     """Output S_phi of each path at the operating point for N, each a function of f.
 
     sources maps names to Source and isfs nodes to ISF. pump is the pump's current noise
     (A^2/Hz), pulse the injection edge's timing noise (s^2/Hz) and buffer the output buffer's own
-    S_phi, each white or a function of f. Only the given paths are returned.
+    S_phi, each white or a function of f. control is the filter's own voltage noise at vctrl
+    (V^2/Hz), and frequency_noise maps names to the ring frequency's noise (Hz^2/Hz) that a
+    bias node gives. Only the given paths are returned.
     """
     point = model.operating_point(blocks, n, code)
     frequency = point["frequency"]
@@ -349,6 +379,13 @@ def output_noise(blocks, n, sources=None, isfs=None, pump=None, pulse=None, buff
         impedance = filter_impedance(blocks, gear)
         paths["pump"] = shaped(lambda frequencies: pump_noise(frequencies, current(frequencies), impedance,
                                                               point["gain"]), ring_shaping)
+    if control is not None:
+        voltage = _density(control, "control density")
+        paths["filter"] = shaped(lambda frequencies: modulation_noise(
+            frequencies, lambda values: point["gain"] ** 2 * voltage(values)), ring_shaping)
+    for name, density in (frequency_noise or {}).items():
+        paths[name] = shaped(lambda frequencies, density=_density(density, f"{name} density"):
+                             modulation_noise(frequencies, density), ring_shaping)
     if pulse is not None:
         timing = _density(pulse, "pulse density")
         paths["pulse"] = shaped(lambda frequencies: pulse_noise(frequencies, timing(frequencies), frequency),

@@ -443,3 +443,13 @@ def test_block_decks_name_their_records(tmp_path):
     assert text.count("\ntran ") == 9 and "alter vdiv_rst dc = 1.71" in text and "wrdata codes_8.txt" in text
     text = decks.startup_deck(bench_setting, "startup")
     assert text.count("\ntran ") == 2 and "uic" in text
+
+
+def test_random_jitter_runs_at_the_typical_condition_alone():
+    class Condition:
+        def __init__(self, corner, temp, vdd):
+            self.corner, self.temp, self.vdd = corner, temp, vdd
+    assert bench.nominal(Condition("tt", 27.0, 1.8))
+    assert not bench.nominal(Condition("tt", 125.0, 1.8))
+    assert not bench.nominal(Condition("tt", 27.0, 1.71))
+    assert not bench.nominal(Condition("ss_hot", 27.0, 1.8))

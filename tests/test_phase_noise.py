@@ -265,3 +265,55 @@ def test_figure_of_merit():
     with pytest.raises(NoiseError):
         phase_noise.figure_of_merit(0.0, 10e-3)
 
+
+
+# Sources at phases, counts and frequency noise
+
+def test_flicker_at_phases_carries_its_own_modulation():
+    print("flicker that only flows in the first half of the cycle, under an ISF with a dc of 0.3")
+    phases = np.arange(512) / 512
+    frequencies = np.array([1e4, 1e6])
+    isf = sine_isf(dc=0.3)
+    flicker = np.where(phases < 0.5, 1e-16, 0.0)
+    source = Source("a", np.full(phases.size, WHITE), flicker=flicker, phases=phases)
+    white = phase_noise.ring_noise(frequencies, Source("a", WHITE), isf)
+    excess = phase_noise.ring_noise(frequencies, source, isf) - white
+
+    # The dc of Gamma over the first half is 0.3 / 2 + 1 / pi within the interpolation
+    dc = float(np.mean(isf(phases) * (phases < 0.5)))
+    expected = dc ** 2 * 1e-16 / frequencies / (4 * math.pi ** 2 * frequencies ** 2 * Q_MAX ** 2)
+    assert excess == pytest.approx(expected, rel=0.02)
+    assert dc == pytest.approx(0.15 + 1 / math.pi, rel=0.02)
+
+
+def test_count_adds_uncorrelated_nodes():
+    frequencies = np.array([1e5, 1e7])
+    single = phase_noise.ring_noise(frequencies, Source("a", WHITE), sine_isf())
+    six = phase_noise.ring_noise(frequencies, Source("a", WHITE, count=6), sine_isf())
+    assert six == pytest.approx(6 * single, rel=1e-12)
+    with pytest.raises(NoiseError):
+        phase_noise.ring_noise(frequencies, Source("a", WHITE, count=0), sine_isf())
+
+
+def test_white_frequency_noise_integrates_to_its_closed_form():
+    print("white frequency noise of 100 Hz^2/Hz, free-running, 10 kHz to 37.5 MHz")
+    level = 100.0
+    density = lambda frequencies: phase_noise.modulation_noise(frequencies, lambda f: np.full(np.shape(f), level))
+    closed = level * (1 / 10e3 - 1 / 37.5e6)
+    assert phase_noise.variance(density) == pytest.approx(closed, rel=1e-4)
+
+
+def test_control_and_bias_paths_follow_the_ring_shaping():
+    blocks = make_blocks()
+    strength = model.beta(blocks, F0)
+    gain = model.loop_gain(blocks, 16)
+    point = model.operating_point(blocks, 16)
+    paths = phase_noise.output_noise(blocks, 16, control=1e-16, frequency_noise={"bias": 1e4})
+    assert set(paths) == {"filter", "bias"}
+    frequencies = np.array([1e4, 1e6, 3e7])
+    shaping = phase_noise.ring_shaping(frequencies, strength, FREF, gain)
+    assert paths["filter"](frequencies) == pytest.approx(point["gain"] ** 2 * 1e-16 / frequencies ** 2 * shaping,
+                                                         rel=1e-9)
+    assert paths["bias"](frequencies) == pytest.approx(1e4 / frequencies ** 2 * shaping, rel=1e-9)
+    with pytest.raises(NoiseError):
+        phase_noise.output_noise(blocks, 16, frequency_noise={"bias": -1.0})["bias"](frequencies)

@@ -24,7 +24,7 @@ Every figure below is from a schematic simulation with estimated wire loads (no 
 yet). Figures of the sign-off benches come from `signoff sim signoff/nemtrak.toml BENCH --corner
 CORNER` on this tree; block figures come from the design benches in `benches/blocks/` run with
 `make sim`. Figures of the model come from the `model` bench, which fits the edge-by-edge model to short
-runs of each block at its corner. No random jitter is given yet.
+runs of each block at its corner, and at tt it also gives the random-jitter estimate.
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
 settled ring-level decks, at the control voltage that the locked loop holds, read from an
@@ -74,6 +74,43 @@ release"); it was 133, 257 and 219 ppm before the tracking resistor was shortene
 The lock transient above is the same `loop` run at tt (schematic), drawn by `nemtrak.plot_lock`.
 The upper trace is the control voltage, the lower one the phase of `fb` against `refd` and of the
 output against the reference at each reference edge.
+
+### Random jitter
+
+ngspice has no periodic noise analysis, so the random jitter is an estimate from simulated
+sensitivities and device noise, made by the `model` bench at tt alone. The ring's impulse
+sensitivity comes from 0.3 fC charge kicks between injection pulses of the ring-level 1.2 GHz
+deck (24 phases, a half-charge run checks linearity). Device noise comes from `.noise` at bias
+points: one ring stage held at 24 points of its cycle, the bias network through the ring's
+measured sensitivity to `vbn` and `vbp`, the pump with both switches on, the loop filter, and the
+edges of the injection pulse and the output buffer. The fitted model shapes each source by the
+injection's high-pass and the tracking loop and integrates from 10 kHz to 37.5 MHz. The
+reference source's own noise is excluded.
+
+| Source (model estimate at tt, 1.2 GHz, schematic) | rms jitter, ps | Share |
+|---|---|---|
+| Bias (V-to-I and swing replica through `vbn`, `vbp`) | 36.05 | 96.9% |
+| Ring stage outputs (six nodes) | 4.93 | 1.8% |
+| Ring tails (three nodes) | 4.07 | 1.2% |
+| Pump with the filter's impedance | 0.20 | under 0.1% |
+| Output buffer | 0.17 | under 0.1% |
+| Loop filter's own noise | 0.10 | under 0.1% |
+| Injection pulse path | 0.05 | under 0.1% |
+| Total, against at most 10 (stretch 7) | 36.6 | |
+
+The figures come from a design run of `signoff sim signoff/nemtrak.toml model --corner tt` on
+this tree, with the estimate repeated on its records by `python3 -m nemtrak.random_jitter` after
+the pump's averaging was corrected (11.8 CPU minutes for the random-jitter runs). With the loop
+bench's 7.25 mW at tt, the jitter-power figure of merit 10 log10(sigma^2 P), with sigma in
+seconds and P in mW, is -200.1 dB. The row is not met. The ring's frequency moves by -7.5 GHz/V
+on `vbn` and -6.7 GHz/V on `vbp`, and the flicker of the replica and the V-to-I falls mostly
+between 1 and 10 MHz, above what the injection and the tracking loop remove
+(doc/failures.rst, "Random jitter set by the ring's bias").
+
+![Phase noise by source at tt](doc/plots/phase_noise.png)
+
+The plot is drawn by `python3 -m nemtrak.plot_phase_noise` from the `jitter/phase_noise.json`
+that the same run wrote (model estimate, schematic).
 
 | Ring (`ring` bench, worse of -40 and 125 C) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -372,12 +409,9 @@ design bench once at the crossings of the specification's ranges, outside CI, an
 `build/crossings/summary.txt`. Behavioural stand-ins of every block are kept in `behavioural/` for loop studies and are
 never used by a sign-off bench.
 
-The ring's impulse sensitivity comes from `python3 -m nemtrak.isf_bench DECK FOLDER --nodes ringp,tail3`,
-which kicks each node with 0.3 fC between injection pulses of a ring-level injection deck that the
-`model` bench wrote and fits the ISF from the shift of the ring's zero crossings
-(`nemtrak/phase_noise.py` holds the fit and the phase-noise sums). It is not part of sign-off yet.
-In a design run at tt and 1.2 GHz (schematic) the stage outputs gave a Gamma_rms of 0.74 to 0.77
-with a Gamma_0 of 0.22, and the stage-3 tail 0.145 with 0.026, at about 230 CPU seconds a node.
+The random-jitter estimate can be repeated on a finished `model` run at tt with
+`python3 -m nemtrak.random_jitter FOLDER`, which reads the kicked runs already in the folder, and
+`make phase-noise` runs the bench at tt and redraws the plot.
 
 ### Wire loads
 
