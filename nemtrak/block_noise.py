@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from nemtrak import decks, measure
+from nemtrak import decks, device_noise, measure
 from nemtrak import model_decks as md
 from nemtrak.measure import MeasurementError
 from nemtrak.spice import timed_run
@@ -151,14 +151,8 @@ def corner_frequency(frequency, density, level, start):
 
 
 def tagged_value(text, tag):
-    """The one number that a log prints after tag"""
-    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == [tag]]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise MeasurementError(f"the log prints {tag} {len(found)} times")
-    try:
-        value = float(found[0][0])
-    except ValueError:
-        raise MeasurementError(f"{tag} is not a number: {found[0][0]!r}") from None
+    """The one finite number that a log prints after tag"""
+    value = measure.tagged_value(text, tag)
     if not math.isfinite(value):
         raise MeasurementError(f"{tag} is {value}")
     return value
@@ -299,15 +293,7 @@ def run_deck(setting, text, tag):
 
 def cell_text(setting, name):
     """A cell's subcircuit as the netlist defines it"""
-    lines = setting.netlist.read_text().splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if line.split()[:2] == [".subckt", name]), None)
-    if start is None:
-        raise MeasurementError(f"{setting.netlist} has no subcircuit {name}")
-    stop = next((index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if stop is None:
-        raise MeasurementError(f"{name} has no .ends")
-    return lines[start:stop + 1]
+    return device_noise.subckt(setting.netlist.read_text(), name).splitlines()
 
 
 def open_cell(setting, name, nodes):

@@ -35,13 +35,6 @@ def subckt(text, name):
     return match.group(0)
 
 
-def held_stage(netlist):
-    """ring_stage as ring_stage_held, with its tail brought out as a last port"""
-    lines = subckt(netlist, "ring_stage").splitlines()
-    lines[0] = lines[0].replace("ring_stage", "ring_stage_held", 1) + " tail"
-    return "\n".join(lines)
-
-
 def shifted_ring(ring_text, shift_n=0.0, shift_p=0.0):
     """The ring with vbn and vbp of its three stages moved from the bias by fixed sources.
 
@@ -138,7 +131,7 @@ def stage_deck(preamble, stage_text, levels, bands, vdd, tag):
     body = [f"ring stage noise at {len(levels)} points of the cycle", preamble.rstrip(), stage_text,
             "vsupply vdd 0 {vdd}", "vground vss 0 0",
             "xstage inp inn held_outp held_outn vbn vbp " + " ".join(f"band_t{bit}" for bit in range(7))
-            + " inj vdd vss held_tail ring_stage_held"]
+            + " inj vdd vss held_tail ring_stage_open"]
     body += [f"v{name} {name} 0 dc {first[name]:.6f}" for name in ("inp", "inn", "vbn", "vbp", "inj")]
     body += [f"vheld_{name} held_{name} 0 dc {first[name]:.6f}{' ac 1' if name == 'outp' else ''}" for name in HELD]
     body += [f"hread_{name} read_{name} 0 vheld_{name} 1" for name in HELD]

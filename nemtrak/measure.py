@@ -90,6 +90,17 @@ def read_vectors(path):
     return vectors
 
 
+def tagged_value(text, tag):
+    """The one number that a log prints after tag"""
+    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == [tag]]
+    if len(found) != 1 or len(found[0]) != 1:
+        raise MeasurementError(f"the log prints {tag} {len(found)} times")
+    try:
+        return float(found[0][0])
+    except ValueError:
+        raise MeasurementError(f"{tag} is not a number: {found[0][0]!r}") from None
+
+
 def _is_number(text):
     try:
         float(text)

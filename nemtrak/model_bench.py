@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from nemtrak import decks, injection, measure, model, phase_noise, random_jitter, sensitivity
 from nemtrak import model_decks as md
 from nemtrak.decks import TREF, cpu_minutes
-from nemtrak.measure import MeasurementError
+from nemtrak.measure import MeasurementError, tagged_value
 from nemtrak.spice import Setting, SimulationError, run
 from nemtrak.startup import run_startup
 
@@ -305,17 +305,6 @@ def simulate(setting, text, tag):
     """Run a deck and read its record tag.txt"""
     run(text, setting.folder, tag)
     return measure.read_vectors(setting.folder / f"{tag}.txt")
-
-
-def tagged_value(text, tag):
-    """The one number that a log prints after tag"""
-    found = [line.split()[1:] for line in text.splitlines() if line.split()[:1] == [tag]]
-    if len(found) != 1 or len(found[0]) != 1:
-        raise MeasurementError(f"the log prints {tag} {len(found)} times")
-    try:
-        return float(found[0][0])
-    except ValueError:
-        raise MeasurementError(f"{tag} is not a number: {found[0][0]!r}") from None
 
 
 def read_columns(path, width):

@@ -2,13 +2,13 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from nemtrak import block_noise, device_noise, isf_bench, phase_noise, plant
+from nemtrak.decks import cpu_minutes
 from nemtrak.measure import MeasurementError
 from nemtrak.spice import Setting, SimulationError, timed_run
 
@@ -17,11 +17,6 @@ ISF_NODES = ("ringp", "tail3")
 PLOT_POINTS = 200
 NOTE = ("random jitter is an estimate: .noise at bias points and the ISF from charge kicks, "
         "shaped by the fitted model; the reference source's own noise is excluded")
-
-
-def children_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
 
 
 def spectrum_function(frequencies, densities):
@@ -48,16 +43,6 @@ def ring_isfs(results):
             for name, figures in results["nodes"].items()}
 
 
-def preamble_text(inject_text):
-    """The include, temperature and parameter lines that head the injection deck"""
-    lines = [line for line in inject_text.splitlines()[1:6]
-             if line.split()[:1] and line.split()[0].lower() in (".include", ".temp", ".param")
-             and not line.rstrip().endswith("ring.spice")]
-    if len(lines) < 4:
-        raise MeasurementError("the injection deck does not start with its includes, .temp and .param")
-    return "\n".join(lines) + "\n"
-
-
 def estimate(setting, blocks, inject_text, n=16, again=False):
     """rj_rms_ps, each path's share and the cost, from the ring's kicks and the blocks' .noise.
 
@@ -77,13 +62,13 @@ def estimate(setting, blocks, inject_text, n=16, again=False):
     period = results["period"]
 
     # Stage noise at points of the cycle
-    preamble = preamble_text(inject_text)
-    netlist = Path(setting.netlist).read_text()
+    preamble = setting.preamble()
     bands = device_noise.source_levels(inject_text, "band_t")
     times, phases = device_noise.stage_points(reference, np.array(results["rising"]), results["stretches"], period)
     levels = device_noise.stage_levels(reference, times)
-    _, seconds["stage"] = timed_run(device_noise.stage_deck(preamble, device_noise.held_stage(netlist), levels,
-                                                            bands, setting.vdd, "stage"), folder, "stage")
+    stage = block_noise.open_cell(setting, "ring_stage", ("tail",))[0]
+    _, seconds["stage"] = timed_run(device_noise.stage_deck(preamble, stage, levels, bands, setting.vdd, "stage"),
+                                    folder, "stage")
     sources, stage_table = device_noise.stage_sources(folder, "stage", phases, 1 / period)
 
     # Bias nodes through the ring's sensitivity to them
@@ -97,12 +82,12 @@ def estimate(setting, blocks, inject_text, n=16, again=False):
     bias = spectrum_function(*device_noise.read_spectrum(folder / "bias_0.txt"))
 
     # Pump, filter, pulse path and output buffer, counting their runs' CPU time as reaped
-    start = children_seconds()
+    start = cpu_minutes()
     pump = block_noise.pump_noise(setting, control, "noise_pump")
     filter_frequencies, filter_densities = block_noise.filter_noise(setting, control, "noise_filter")
     pulse = block_noise.pulse_noise(setting, "noise_pulse")
     buffer = block_noise.buffer_noise(setting, "noise_buffer", frequency)
-    seconds["blocks"] = children_seconds() - start
+    seconds["blocks"] = 60 * (cpu_minutes() - start)
     on_fraction = pump["on_time"] * blocks.fref
 
     # Average the pump's noise over the cycle. Its white part is fast against the on-time and

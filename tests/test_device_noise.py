@@ -7,15 +7,6 @@ from nemtrak import device_noise, random_jitter
 from nemtrak.measure import MeasurementError
 from nemtrak.phase_noise import NoiseError
 
-STAGE = """* cells
-.subckt other a b
-r1 a b 1k
-.ends
-.subckt ring_stage inp inn outp outn vbn vbp band_t0 inj vdd vss
-XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24
-.ends
-"""
-
 RING = """* Ring oscillator
 
 .subckt ring vctrl ibias en band_t0 inj ringp ringn vdd vss
@@ -29,15 +20,6 @@ xvtoi vctrl en ibias vbn vdd vss ring_vtoi
 
 def write_spectrum(path, rows):
     path.write_text(" frequency       onoise_spectrum\n" + "".join(f" {f:.8e} {v:.8e}\n" for f, v in rows))
-
-
-def test_held_stage_brings_out_the_tail():
-    print("ring_stage copied with its tail as a port")
-    text = device_noise.held_stage(STAGE)
-    assert text.splitlines()[0] == ".subckt ring_stage_held inp inn outp outn vbn vbp band_t0 inj vdd vss tail"
-    assert text.rstrip().endswith(".ends")
-    with pytest.raises(MeasurementError):
-        device_noise.held_stage(".subckt other a b\n.ends\n")
 
 
 def test_shifted_ring_keeps_the_replica_on_the_bias():
