@@ -100,7 +100,8 @@ reference source's own noise is excluded.
 
 The figures come from a design run of `signoff sim signoff/nemtrak.toml model --corner tt` on
 this tree, with the estimate repeated on its records by `python3 -m nemtrak.random_jitter` after
-the pump's averaging was corrected (11.8 CPU minutes for the random-jitter runs). With the loop
+the pump's averaging was corrected (11.8 CPU minutes for the random-jitter runs). The CI run of
+the same design printed 36.66 ps in 11.7 CPU minutes. With the loop
 bench's 7.25 mW at tt, the jitter-power figure of merit 10 log10(sigma^2 P), with sigma in
 seconds and P in mW, is -200.1 dB. The row is not met. The ring's frequency moves by -7.5 GHz/V
 on `vbn` and -6.7 GHz/V on `vbp`, and the flicker of the replica and the V-to-I falls mostly
