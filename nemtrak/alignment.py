@@ -112,7 +112,7 @@ def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TR
     analysis = f"tran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\nwrdata {tag}.txt {VECTORS}"
     instance = "xcore " + decks.CORE_PORTS + " pump_out pump_filter align_core"
     return decks.deck(setting, f"alignment at {controls[0]:.4f} and {controls[1]:.4f} V", instance,
-                           sources, body, analysis, above=("ring",))
+                      sources, body, analysis, above=("ring",), written_only=True)
 
 
 def pulse_pulls(edges, pulses, period, guard=None, least=3, most=FREE_EDGES):

@@ -137,7 +137,27 @@ def ring_level(core_text):
     return text, ports
 
 
-def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemtrak_core")):
+def written_vectors(analysis):
+    """Vectors that the wrdata lines of an analysis write, each once"""
+    vectors = []
+    for line in analysis.splitlines():
+        words = line.split()
+        if words[:1] == ["wrdata"]:
+            vectors += [word for word in words[2:] if word not in vectors]
+    return vectors
+
+
+def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemtrak_core"), written_only=False):
+    """Deck of one analog-top or ring-level instance; written_only keeps no vectors but the
+    written ones"""
+    saved = ""
+    if written_only:
+        vectors = written_vectors(analysis)
+        if not vectors:
+            raise SimulationError("the analysis writes no vectors to keep")
+        # Keep only what wrdata writes, because the analog top otherwise holds its 7000
+        # nodes and currents at every time point, about 1 MB a nanosecond
+        saved = ".save " + " ".join(vectors) + "\n"
     return (
         f"{title}\n"
         + setting.preamble(above=above)
@@ -148,6 +168,7 @@ def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemt
         + "rref refsource ref 50\n"
         + "cload clk_out vss 100f\n"
         + sources + "\n"
+        + saved
         # KLU gives the same ring edges as Sparse to 1e-7 ps in two thirds of the time
         + ".options method=trap klu\n"
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + analysis + "\n.endc\n.end\n"
@@ -175,7 +196,7 @@ def preset_run(setting, ring, tag, sources, stop):
     analysis = (f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\n"
                 f"wrdata {tag}.txt v(xcore.ringp) v(xcore.ringn) v(xcore.divck) v(vdd)")
     text = deck(setting, f"ring level, {tag}", "xcore " + " ".join(ports) + " ring_level",
-                sources, subckt, analysis, above=("ring",))
+                sources, subckt, analysis, above=("ring",), written_only=True)
     run(text, setting.folder, tag)
     return measure.read_vectors(setting.folder / f"{tag}.txt")
 

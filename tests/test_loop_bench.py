@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from nemtrak import decks, loop_bench, measure
+from nemtrak import alignment, decks, loop_bench, measure
 from nemtrak.spice import SimulationError
 
 CORE = """** analog top
@@ -35,6 +35,39 @@ def test_ring_level_drops_the_logic_and_pump():
 def test_ring_level_needs_the_top():
     with pytest.raises(SimulationError):
         decks.ring_level(".subckt other a b\n.ends\n")
+
+
+class FakeSetting:
+    def preamble(self, above=()):
+        return ".include header.spice\n"
+
+
+ANALYSIS = "tran 2e-11 1e-8 0 2e-11\nwrdata a.txt v(ringp) i(vsupply) v(fb)\nwrdata b.txt v(fb) v(xcore.refd)"
+
+
+def test_deck_keeps_only_the_written_vectors():
+    print("keeping only the vectors that wrdata writes")
+    text = decks.deck(FakeSetting(), "title", "xcore a b top", "", "", ANALYSIS, written_only=True)
+    lines = text.splitlines()
+    saves = [line for line in lines if line.startswith(".save")]
+    assert saves == [".save v(ringp) i(vsupply) v(fb) v(xcore.refd)"]
+    assert lines.index(saves[0]) < lines.index(".control")
+
+
+def test_deck_keeps_every_vector_unless_asked():
+    text = decks.deck(FakeSetting(), "title", "xcore a b top", "", "", ANALYSIS)
+    assert ".save" not in text
+
+
+def test_deck_without_written_vectors_fails():
+    with pytest.raises(SimulationError):
+        decks.deck(FakeSetting(), "title", "xcore a b top", "", "", "tran 2e-11 1e-8", written_only=True)
+
+
+def test_alignment_deck_keeps_its_written_vectors():
+    print("checking the .save lines of the alignment deck")
+    text = alignment.alignment_deck(FakeSetting(), "", {"band": 2, "code": 4}, [0.85, 0.86], "detuning")
+    assert ".save " + alignment.VECTORS in text.splitlines()
 
 
 def test_control_for_target_on_a_straight_line():
