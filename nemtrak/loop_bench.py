@@ -72,7 +72,7 @@ def closed_loop(setting, preset, control):
         "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
     )
     text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
-                analysis)
+                analysis, written_only=True)
     run(text, setting.folder, "loop")
     return measure_loop(setting.folder / "loop.txt", closing, stop)
 
