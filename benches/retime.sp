@@ -41,7 +41,8 @@ vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 xslow lowp lown vdd vdd vdd vdd vdd 0 0 ref hold vdd 0 retime_chain
 xfast highp highn vdd vdd vdd vdd vdd vdd vdd ref hold vdd 0 retime_chain
 
-.options method=trap
+* Solve with KLU, which prints the same margins as Sparse in less time
+.options method=trap klu
 .control
 set num_threads=1
 tran 4p 58n 0 4p
