@@ -21,6 +21,8 @@ LOOP_GRID = 3000
 SETTLE_BAND = 2e-12
 FINAL_CYCLES = 10
 HELD_CYCLES = 50
+CALIBRATION_EDGES = 20
+PUMP_WAIT = 2
 
 
 # Fitted blocks, in SI units
@@ -597,6 +599,32 @@ def simulate(blocks, n, cycles, control=None, phase=0.0, steps=None, *, bottom=N
             record[name].append(value)
         record["dividing"].append(state.dividing)
     return {name: np.array(values) for name, values in record.items()}
+
+
+def calibration_step(blocks, n, code, above, window, cycles=CALIBRATION_EDGES, wait=PUMP_WAIT):
+    """fb minus refd (s) at each reference edge of a calibration step from code above to code.
+
+    The loop starts tracked at code above with fb on refd. At the step the pump stops for wait
+    edges and then runs in the tracking gear until fb first lies outside the window, as the
+    controller runs it. Raises ModelError where the code does not divide at N times the
+    reference or the ring slips a cycle.
+    """
+    check_blocks(blocks)
+    point = operating_point(blocks, n, code=above)
+    if not divides(blocks.divider, code, point["frequency"], True):
+        raise ModelError(f"code {code} does not divide at {point['frequency'] / 1e9:.4f} GHz")
+    loop = Loop(blocks, n, point["band"], code)
+    state = LoopState(-blocks.alignment, point["control"], point["control"])
+
+    # Stop the pump at the first edge outside the window
+    feedback, pumping = [], True
+    for edge in range(cycles):
+        values = loop.edge(state, 1 / blocks.fref, pump=edge >= wait and pumping)
+        if not state.dividing or abs(state.lateness) > 0.5 * loop.period:
+            raise ModelError(f"code {code} loses the ring in its calibration step")
+        feedback.append(values["feedback"])
+        pumping = pumping and abs(values["feedback"]) <= window
+    return np.array(feedback)
 
 
 def pull_in_cycles(blocks, n, offset=5e-3, cycles=300, tolerance=SETTLE_BAND, code=None):

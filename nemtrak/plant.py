@@ -163,6 +163,7 @@ class Plant:
     The ring's phase is kept in ring cycles from time zero, so that its rising crossings sit at
     whole numbers. fb rises when the phase passes a mark and falls half a divide ratio later.
     Marks lie on the grid where an injection-locked ring with no drift puts fb on refd.
+    With fb_stopped set, fb stays low while the divider keeps counting, as a cut feedback path.
     """
 
     def __init__(self, blocks, faults=Faults()):
@@ -184,6 +185,7 @@ class Plant:
         self.previous = Controls()
         self.controls = Controls()
         self.shift = 0.0
+        self.fb_stopped = False
         self.grids = {}
         self.exponentials = {}
         self.preset_constant = blocks.filter.preset_time / math.log(model.PRESET / 0.01)
@@ -385,6 +387,8 @@ class Plant:
             self.divider.mark, self.divider.level, self.divider.free_next = saved
             self.pfd = begin_state
             events = self._fb_events(self.phase, self.phase + turns, start, length, n)
+            if self.fb_stopped:
+                events = []
             if not any(rising for _, rising in events):
                 break
             charge, moment, state = 0.0, start, begin_state
@@ -405,7 +409,7 @@ class Plant:
         divider = self.divider
         if not (divider.on and not divider.held and divider.started):
             return False
-        if not divider.dividing:
+        if not divider.dividing or self.fb_stopped:
             return False
         frequency = float(self.frequency(np.array([self.control]), np.array([self.time]))[0])
         phase = self.phase + frequency * extra
@@ -444,7 +448,7 @@ class Plant:
                 self.phase += float(model.jump(coefficients, self.phase % 1.0)[0])
 
         # Run the substeps
-        start_level = self.divider.level and self.divider.on
+        start_level = self.divider.level and self.divider.on and not self.fb_stopped
         events_all = []
         rises, falls, turns = [], [], 0.0
         for index in range(SUBSTEPS):
@@ -473,7 +477,8 @@ class Plant:
 
         # Sample fb at refd minus and plus the window
         feedback = math.nan
-        if divider.on and not divider.held and divider.started and divider.dividing and frequency > 0:
+        if divider.on and not divider.held and divider.started and divider.dividing and frequency > 0 \
+                and not self.fb_stopped:
             nearest = divider.mark if divider.level is False else divider.mark - n
             candidates = np.array([nearest - n, nearest, nearest + n])
             feedback = float(candidates[np.argmin(np.abs(candidates - self.phase))] - self.phase) / frequency

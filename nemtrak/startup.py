@@ -162,3 +162,41 @@ def run_startup(blocks, resistances, folder, settled=True):
             shown.append(f"code {found[n]['code']}")
         print(f"start-up at N = {n}: {', '.join(shown) or 'no figure'}", flush=True)
     return found, spent
+
+
+def replay(path, folder, settled=True):
+    """Start-up figures from the fitted blocks that a model bench run left in its start-up folder"""
+    blocks, _, data = plant.read_case(path)
+    try:
+        resistances = {n: float(data["tracking_resistances"][str(n)]) for n in model.MULTIPLIERS}
+    except (KeyError, TypeError, ValueError) as error:
+        raise StartupError(f"{path}: no tracking resistance for every N ({error!r})") from None
+    return run_startup(blocks, resistances, folder, settled)
+
+
+def main(argv=None):
+    import argparse
+
+    from nemtrak.model_bench import startup_rows
+
+    parser = argparse.ArgumentParser(description="Replay the model bench's start-up part on saved fitted blocks")
+    parser.add_argument("blocks", type=Path, help="startup_blocks.json of a model bench run")
+    parser.add_argument("folder", type=Path, help="run folder")
+    parser.add_argument("--unsettled", action="store_true", help="the run did not measure the ring's settling")
+    args = parser.parse_args(argv)
+    try:
+        found, spent = replay(args.blocks, args.folder, not args.unsettled)
+    except (StartupError, plant.PlantError, model.ModelError) as error:
+        print(f"start-up not replayed: {error}", file=sys.stderr)
+        return 1
+    if spent is None:
+        return 1
+    rows = startup_rows(found)
+    rows["startup_cpu_min"] = spent
+    for name, value in rows.items():
+        print(f"{name} = {value:.6g}")
+    return 0 if len(rows) == 4 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

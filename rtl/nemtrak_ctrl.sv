@@ -35,11 +35,11 @@ module nemtrak_ctrl (
   logic release_n, run, fb_run;
   logic lost_fb, lost_clk;
   logic [7:0] fb_count;
-  logic window_clear, held, steady, slipping, missed;
+  logic window_clear, hit, held, steady, slipping, missed;
   logic enable, standby, restart, mult_written;
   logic band_override, code_override;
   logic [2:0] band_value, code_value, typical_band, band, code;
-  logic [7:0] hold_cycles, settle_cycles;
+  logic [7:0] hold_cycles, settle_cycles, relock_cycles;
   logic [3:0] state;
   logic locked_q, cal_fail_q, lost_event;
   logic cp_request, inj_request;
@@ -85,6 +85,7 @@ module nemtrak_ctrl (
     .clear   (window_clear),
     .early   (early),
     .late    (late),
+    .hit     (hit),
     .held    (held),
     .steady  (steady),
     .slipping(slipping),
@@ -101,7 +102,7 @@ module nemtrak_ctrl (
     .reg_we       (reg_we),
     .reg_rdata    (reg_rdata),
     .state        (state),
-    .locked       (locked_q),
+    .locked       (locked),
     .cal_fail     (cal_fail_q),
     .ref_lost     (lost_clk),
     .lost_event   (lost_event),
@@ -118,6 +119,7 @@ module nemtrak_ctrl (
     .code_value   (code_value),
     .hold_cycles  (hold_cycles),
     .settle_cycles(settle_cycles),
+    .relock_cycles(relock_cycles),
     .typical_band (typical_band)
   );
 
@@ -137,8 +139,10 @@ module nemtrak_ctrl (
     .code_value   (code_value),
     .hold_cycles  (hold_cycles),
     .settle_cycles(settle_cycles),
+    .relock_cycles(relock_cycles),
     .typical_band (typical_band),
     .fb_count     (fb_count),
+    .hit          (hit),
     .held         (held),
     .steady       (steady),
     .slipping     (slipping),
@@ -162,12 +166,13 @@ module nemtrak_ctrl (
     .lost_event   (lost_event)
   );
 
-  // Force the pump and injection off while the reference is lost
+  // Force the pump and injection off and drop locked while the reference is lost. The flags of
+  // the reference domain hold their last value while its clock is stopped.
   assign ref_lost = run && lost_fb;
   assign cp_en    = cp_request && !ref_lost;
   assign inj_en   = inj_request && !ref_lost;
 
-  assign locked   = run && locked_q;
+  assign locked   = run && locked_q && !lost_fb;
   assign cal_fail = run && cal_fail_q;
 
 endmodule

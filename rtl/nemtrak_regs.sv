@@ -30,6 +30,7 @@ module nemtrak_regs (
   output logic [2:0] code_value,
   output logic [7:0] hold_cycles,
   output logic [7:0] settle_cycles,
+  output logic [7:0] relock_cycles,
   output logic [2:0] typical_band
 );
 
@@ -40,6 +41,7 @@ module nemtrak_regs (
   localparam logic [7:0] ADDR_CODE   = 8'h04;
   localparam logic [7:0] ADDR_HOLD   = 8'h05;
   localparam logic [7:0] ADDR_SETTLE = 8'h06;
+  localparam logic [7:0] ADDR_RELOCK = 8'h07;
   localparam logic [7:0] ADDR_BAND8  = 8'h08;
   localparam logic [7:0] ADDR_BAND16 = 8'h0C;
 
@@ -73,6 +75,7 @@ module nemtrak_regs (
       code_value    <= '0;
       hold_cycles   <= 8'd7;
       settle_cycles <= 8'd7;          // 93 ns: the ring settles in 35 to 85 ns after a standby
+      relock_cycles <= 8'd150;        // 2 us: the exit's kick on the filtered bias decays over several us
       bands         <= nemtrak_pkg::DEFAULT_BANDS;
     end else begin
       restart      <= reg_we && reg_addr == ADDR_CTRL && reg_wdata[2];
@@ -99,6 +102,7 @@ module nemtrak_regs (
           end
           ADDR_HOLD:   hold_cycles   <= reg_wdata;
           ADDR_SETTLE: settle_cycles <= reg_wdata;
+          ADDR_RELOCK: relock_cycles <= reg_wdata;
           default:
             if (reg_addr >= ADDR_BAND8 && reg_addr <= ADDR_BAND16)
               bands[3*reg_addr[2:0] +: 3] <= reg_wdata[2:0];
@@ -122,6 +126,7 @@ module nemtrak_regs (
       ADDR_CODE:   read_data = {code_override, 4'b0, code};
       ADDR_HOLD:   read_data = hold_cycles;
       ADDR_SETTLE: read_data = settle_cycles;
+      ADDR_RELOCK: read_data = relock_cycles;
       default:
         if (reg_addr >= ADDR_BAND8 && reg_addr <= ADDR_BAND16) read_data = {5'b0, band_read};
         else read_data = 8'h00;

@@ -18,9 +18,11 @@ module nemtrak_sequencer (
   input  logic [2:0] code_value,
   input  logic [7:0] hold_cycles,
   input  logic [7:0] settle_cycles,
+  input  logic [7:0] relock_cycles,
   input  logic [2:0] typical_band,
 
   input  logic [7:0] fb_count,
+  input  logic       hit,
   input  logic       held,
   input  logic       steady,
   input  logic       slipping,
@@ -67,6 +69,11 @@ module nemtrak_sequencer (
   localparam logic [1:0] PULSE    = 2'd2;
   localparam logic [1:0] WAIT_REF = 2'd3;
 
+  // Steps of the confirm
+  localparam logic [1:0] PULL     = 2'd0;
+  localparam logic [1:0] CHECK    = 2'd1;
+  localparam logic [1:0] COUNT    = 2'd2;
+
   // Cycle counts. A count window opens after the settling cycles plus the two cycles that
   // the gray count takes to cross, so that it covers the fb edges of the settled cycles.
   localparam logic [9:0] RESET_CYCLES  = 10'd75;
@@ -78,6 +85,7 @@ module nemtrak_sequencer (
   // tspc_div releases the divider and then the counter on the two refd edges after div_hold falls
   localparam logic [9:0] CONFIRM_OPEN  = HOLD_PULSE + COUNT_OPEN + 10'd2;
   localparam logic [9:0] CONFIRM_WAIT  = CONFIRM_OPEN + 10'd32;
+  localparam logic [9:0] PULL_LIMIT    = 10'd300;
   // The timer restarts on the cycle after the count opens
   localparam logic [9:0] CAL_TARGET_CYCLES = 10'd15;
   localparam logic [9:0] RELEASE_CLEAR = HOLD_PULSE + SETTLE;
@@ -87,18 +95,22 @@ module nemtrak_sequencer (
   localparam logic [7:0] SEARCH_LIMIT  = 8'd40;
   localparam logic [7:0] CAL_TARGET    = 8'd16;
   localparam logic [1:0] PULSE_CYCLES  = 2'd2;
+  // The pump waits for the window's first sample of a new code, as a code that does not divide
+  // leaves UP on for the whole cycle
+  localparam logic [9:0] PUMP_WAIT     = 10'd2;
 
   // Flag order: ring_en, div_en, div_hold, cp_en, gear, inj_en, preset
   function automatic logic [6:0] flags_for(input logic [3:0] which, input logic [1:0] step,
-                                           input logic holding, input logic powered);
+                                           input logic holding, input logic powered,
+                                           input logic pumping);
     logic [6:0] flags;
     case (which)
       RESET:     flags = powered ? 7'b1100001 : 7'b0000000;
       SEARCH:    flags = 7'b1100001;
       ACQUIRE:   flags = 7'b1101000;
       INJECT:    flags = {2'b11, holding, 4'b1110};
-      CALIBRATE: flags = {2'b11, holding, 4'b0110};
-      CONFIRM:   flags = {2'b11, holding, 4'b0110};
+      CALIBRATE: flags = {2'b11, holding, pumping, 3'b110};
+      CONFIRM:   flags = {2'b11, holding, pumping, 3'b110};
       LOCK:      flags = 7'b1101110;
       STANDBY:
         case (step)
@@ -122,8 +134,11 @@ module nemtrak_sequencer (
   logic [7:0] last_count, last_count_next;
   logic last_valid, last_valid_next;
   logic retry, retry_next;
-  logic counting, counting_next;
+  logic [1:0] stage, stage_next;
   logic calibrated, calibrated_next;
+  logic relocking, relocking_next;
+  logic [7:0] relock_timer, relock_timer_next;
+  logic pumping;
   logic locked_next, cal_fail_next;
   logic [6:0] flags_q, band_t_q, dac_t_q;
   logic [6:0] flags_next, entry_flags;
@@ -154,8 +169,10 @@ module nemtrak_sequencer (
     last_count_next  = last_count;
     last_valid_next  = last_valid;
     retry_next       = retry;
-    counting_next    = counting;
+    stage_next       = stage;
     calibrated_next  = calibrated;
+    relocking_next   = relocking;
+    relock_timer_next = (relock_timer == 8'hFF) ? relock_timer : relock_timer + 8'd1;
     locked_next      = locked;
     cal_fail_next    = cal_fail;
     window_clear     = 1'b0;
@@ -240,7 +257,7 @@ module nemtrak_sequencer (
         if (phase == SKIP) begin
           if (timer == HOLD_PULSE - 10'd1) go_lock = 1'b1;
         end else begin
-          if (timer == SETTLE - 10'd1) window_clear = 1'b1;
+          if (timer == '0) window_clear = 1'b1;
           if (timer == COUNT_OPEN) count_start_next = fb_count;
           if (timer == CAL_CLOSE) begin
             // Step down while the code is good, then confirm the lowest good code plus one
@@ -260,20 +277,39 @@ module nemtrak_sequencer (
         end
 
       CONFIRM: begin
-        // Open the count once injection has pulled fb back into the window, because the code
-        // judged before may have pulled the ring a cycle's worth of misses away
-        if (!counting) begin
-          if (timer == RELEASE_CLEAR) window_clear = 1'b1;
-          if (timer >= CONFIRM_OPEN && steady) begin
-            counting_next    = 1'b1;
-            timer_next       = '0;
-            count_start_next = fb_count;
-            window_clear     = 1'b1;
-          end else if (timer == CONFIRM_WAIT) begin
-            judged = 1'b1;
-            good   = 1'b0;
+        case (stage)
+          // Relock with the pump at the new code, as a code that slipped while the pump ran may
+          // have moved vctrl past the injection's range
+          PULL:
+            if (timer <= RELEASE_CLEAR) window_clear = 1'b1;
+            else if (held) begin
+              stage_next   = CHECK;
+              timer_next   = '0;
+              pulse_next   = PULSE_CYCLES;
+              window_clear = 1'b1;
+            end else if (timer == PULL_LIMIT) begin
+              judged = 1'b1;
+              good   = 1'b0;
+            end
+
+          // Release again with the pump off, so that a stretched first period stays out of the
+          // window, and open the count once fb holds there
+          CHECK: begin
+            if (timer == RELEASE_CLEAR) window_clear = 1'b1;
+            if (timer >= CONFIRM_OPEN && steady) begin
+              stage_next       = COUNT;
+              timer_next       = '0;
+              count_start_next = fb_count;
+              window_clear     = 1'b1;
+            end else if (timer == CONFIRM_WAIT) begin
+              judged = 1'b1;
+              good   = 1'b0;
+            end
           end
-        end else if (timer == CAL_TARGET_CYCLES) judged = 1'b1;
+
+          default:
+            if (timer == CAL_TARGET_CYCLES) judged = 1'b1;
+        endcase
 
         // Step up once where the confirm fails
         if (judged) begin
@@ -290,8 +326,10 @@ module nemtrak_sequencer (
         if (!locked && held) begin
           locked_next     = 1'b1;
           calibrated_next = 1'b1;
+          relocking_next  = 1'b0;
         end
-        if (locked && slipping) begin
+        // A standby exit that does not relock in time counts as a loss of lock
+        if ((locked && slipping) || (relocking && !held && {1'b0, relock_timer} + 9'd1 >= {1'b0, relock_cycles})) begin
           lost_event = 1'b1;
           go_search  = 1'b1;
         end
@@ -323,6 +361,8 @@ module nemtrak_sequencer (
 
     // Resume where the loop was locked, otherwise search again
     if (go_wake) begin
+      relocking_next    = resume;
+      relock_timer_next = '0;
       if (!resume) go_search = 1'b1;
       else if (settle_cycles == 8'd0) begin
         phase_next = PULSE;
@@ -334,13 +374,13 @@ module nemtrak_sequencer (
       end
     end
 
-    // Register and watchdog events
+    // Register and watchdog events. A restart while asleep or waiting for the reference takes
+    // effect at the exit; in the exit's settling and pulse phases it searches at once.
     if (state == STANDBY && restarting) calibrated_next = 1'b0;
     if (lost_event) calibrated_next = 1'b0;
-    if (active && restarting && state != STANDBY) go_search = 1'b1;
+    if ((active || state == FAIL) && restarting && !(state == STANDBY && phase == WAIT_REF)) go_search = 1'b1;
     if (active && ref_lost && !(state == STANDBY && phase == WAIT_REF)) go_ref_wait = 1'b1;
-    if (active && standby) go_standby = 1'b1;
-    if (state == FAIL && restarting) go_search = 1'b1;
+    if (enable && standby && !(state == STANDBY && phase == ASLEEP)) go_standby = 1'b1;
 
     // Enter the chosen state
     if (go_off) begin
@@ -356,8 +396,9 @@ module nemtrak_sequencer (
       retry_next      = 1'b0;
       window_clear    = 1'b1;
     end else if (go_standby || go_ref_wait) begin
-      state_next   = STANDBY;
-      phase_next   = go_standby ? ASLEEP : WAIT_REF;
+      state_next     = STANDBY;
+      phase_next     = go_standby ? ASLEEP : WAIT_REF;
+      relocking_next = 1'b0;
       timer_next   = '0;
       pulse_next   = '0;
       locked_next  = 1'b0;
@@ -410,9 +451,9 @@ module nemtrak_sequencer (
       pulse_next   = code_override ? PULSE_CYCLES : 2'd0;
       window_clear = 1'b1;
     end else if (go_confirm) begin
-      state_next    = CONFIRM;
-      counting_next = 1'b0;
-      phase_next    = confirm_second ? SECOND : NORMAL;
+      state_next   = CONFIRM;
+      stage_next   = PULL;
+      phase_next   = confirm_second ? SECOND : NORMAL;
       timer_next   = '0;
       pulse_next   = PULSE_CYCLES;
       code_next    = confirm_code;
@@ -425,13 +466,21 @@ module nemtrak_sequencer (
       locked_next  = 1'b0;
       window_clear = 1'b1;
     end
+    if (state_next != LOCK && state_next != STANDBY) relocking_next = 1'b0;
+
+    // Run the pump on each code from the window's first sample of it until the first miss
+    pumping = 1'b0;
+    if (state_next == CALIBRATE && phase_next == NORMAL)
+      pumping = timer_next >= PUMP_WAIT && !missed && hit;
+    else if (state_next == CONFIRM)
+      pumping = stage_next == PULL || (stage_next == COUNT && !(stage == COUNT && (missed || !hit)));
   end
 
   // Outputs held from time zero, before any clock edge
   assign entry_band  = test_en ? test_band : nemtrak_pkg::start_band(nemtrak_pkg::DEFAULT_BANDS[3*nemtrak_pkg::DEFAULT_NSEL +: 3]);
   assign entry_code  = test_en ? test_code : nemtrak_pkg::TOP_CODE;
-  assign entry_flags = flags_for(test_en ? TEST_HOLD : RESET, NORMAL, test_en, 1'b1);
-  assign flags_next  = flags_for(state_next, phase_next, pulse_next != 2'd0, enable);
+  assign entry_flags = flags_for(test_en ? TEST_HOLD : RESET, NORMAL, test_en, 1'b1, 1'b0);
+  assign flags_next  = flags_for(state_next, phase_next, pulse_next != 2'd0, enable, pumping);
 
   // Load the entry while in reset, so the outputs do not change at release
   always_ff @(posedge clk) begin
@@ -447,8 +496,10 @@ module nemtrak_sequencer (
       last_count  <= '0;
       last_valid  <= 1'b0;
       retry       <= 1'b0;
-      counting    <= 1'b0;
+      stage       <= PULL;
       calibrated  <= 1'b0;
+      relocking   <= 1'b0;
+      relock_timer <= '0;
       locked      <= 1'b0;
       cal_fail    <= 1'b0;
       flags_q     <= entry_flags;
@@ -466,8 +517,10 @@ module nemtrak_sequencer (
       last_count  <= last_count_next;
       last_valid  <= last_valid_next;
       retry       <= retry_next;
-      counting    <= counting_next;
+      stage       <= stage_next;
       calibrated  <= calibrated_next;
+      relocking   <= relocking_next;
+      relock_timer <= relock_timer_next;
       locked      <= locked_next;
       cal_fail    <= cal_fail_next;
       flags_q     <= flags_next;

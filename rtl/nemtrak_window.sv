@@ -6,6 +6,7 @@ module nemtrak_window (
   input  logic clear,
   input  logic early,
   input  logic late,
+  output logic hit,
   output logic held,
   output logic steady,
   output logic slipping,
@@ -16,7 +17,6 @@ module nemtrak_window (
   localparam logic [5:0] STEADY_RUN = 6'd4;
   localparam int SLIP_MISSES = 4;
 
-  logic hit;
   logic [5:0] streak;
   logic [15:0] history;
 

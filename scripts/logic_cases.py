@@ -60,19 +60,21 @@ def search_bands(blocks, n):
 def judged(blocks, n, code, slips):
     """Whether a code passes its calibration window: True, False, or None near the window's edge.
 
-    The pump is off, so the ring keeps the frequency it locked at with code 7, and each code
-    moves it by its shift. Injection holds the ring at the lateness that takes that drift back.
+    The pump tracks each code's pull from the first window sample until a miss, so a code fails
+    when it does not divide, or when the step from the code above pulls fb out of the window
+    before the pump takes the pull back.
     """
     if code in slips or not model.divides(blocks.divider, code, n * blocks.fref, True):
         return False
-    ratio = model.frequency_scale(blocks.ring, code) / model.frequency_scale(blocks.ring, 7)
+    if code == 7:
+        return True
     try:
-        lateness = abs(model.held_lateness(blocks, n, (1 - ratio) / blocks.fref))
+        peak = np.max(np.abs(model.calibration_step(blocks, n, code, code + 1, plant.WINDOW)))
     except model.ModelError:
         return False
-    if abs(lateness - plant.WINDOW) < EDGE * plant.WINDOW:
+    if abs(peak - plant.WINDOW) < EDGE * plant.WINDOW:
         return None
-    return lateness < plant.WINDOW
+    return peak < plant.WINDOW
 
 
 def calibrated_codes(blocks, n, slips=()):
@@ -192,6 +194,40 @@ def build(blocks):
     cases.append(case(blocks, "standby_after_lock", 16, "50 us of standby in lock, then exit",
                       steps=[{"after_lock": 50, "standby_cycles": 3750}], relock=True, relock_us=2.0,
                       **normal(blocks, 16)))
+    # Standby exits, reference loss and calibration under the pump
+    exits = [{"after_lock": 50, "standby_cycles": 100, "delays": list(range(1, 11))}]
+    cases.append(case(blocks, "standby_exit_mult", 16, "MULT written 1 to 10 edges after each of ten standby "
+                      "exits, between N = 12 and 16, must restart band search every time",
+                      steps=[dict(exits[0], multipliers=[12, 16] * 5)], restart=True, locked=True,
+                      by_n={str(n): normal(blocks, n) for n in (12, 16)}))
+    cases.append(case(blocks, "standby_exit_restart", 16, "CTRL.restart written 1 to 10 edges after each of ten "
+                      "standby exits must restart band search every time", steps=exits, restart=True,
+                      **normal(blocks, 16)))
+    cases.append(case(blocks, "standby_fb_stopped", 16, "fb stops in standby and stays stopped after the exit, "
+                      "so the lock time-out must restart band search and set the lost bit",
+                      steps=[{"after_lock": 50, "standby_cycles": 100, "stopped_cycles": 200}], lost=True,
+                      relock_timeout=150, **normal(blocks, 16)))
+    slower = 0.85
+    cases.append(case(blocks, "standby_off_range", 16, "the ring returns from standby 15% slow, beyond its band's "
+                      "reach, so the lock time-out must restart band search and set the lost bit",
+                      plant.Faults(shift=slower - 1), steps=[{"after_lock": 50, "standby_cycles": 100}], lost=True,
+                      relock_timeout=150, **normal(replace(blocks, ring=replace(ring, bands=ring.bands * slower)), 16)))
+    down, up = never.copy(), never.copy()
+    failing = replace(blocks, divider=replace(divider, downward=down, upward=up))
+    cases.append(case(failing, "standby_after_cal_fail", 16, "standby written after cal_fail must power down, and its "
+                      "exit restart band search", steps=[{"after_fail": 20, "standby_cycles": 100}],
+                      cal_fail=True, locked=False))
+    cases.append(case(blocks, "reference_outage", 16, "the reference stops for 2 us in lock, and locked must stay "
+                      "low from the watchdog's detection to the reference's return",
+                      steps=[{"after_lock": 100, "stop_cycles": 150, "detect_cycles": 16}], relock=True,
+                      **normal(blocks, 16)))
+    pulls = {code: 1e-3 * (5 - code) for code in range(model.CODES)}
+    pulled = replace(blocks, ring=replace(ring, code_shift=pulls))
+    lowest = min(code for code in range(model.CODES) if model.divides(divider, code, 16 * blocks.fref, True))
+    cases.append(case(pulled, "calibration_pull", 16, f"each code step down runs the ring 1000 ppm faster, which "
+                      f"the pump takes back, so the kept code is the lowest dividing code {lowest} plus one",
+                      **normal(pulled, 16)))
+
     chosen = calibrated_codes(blocks, 16)[-1]
     point = model.operating_point(blocks, 16, code=chosen)
     cases.append(case(blocks, "test_entry", 16, "test entry at the operating point, held eight edges",

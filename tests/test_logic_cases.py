@@ -57,6 +57,17 @@ def test_stretched_code_steps_up():
     assert cases.calibrated_codes(replace(blocks, divider=replace(blocks.divider, stretch=stretch)), 16) == [6]
 
 
-def test_pulled_code_near_the_window_edge_allows_both():
-    print("codes at N = 16 with the fitted code shifts")
-    assert cases.calibrated_codes(blocks_at_tt(), 16) == [5, 6]
+def test_pulled_codes_that_divide_pass_with_the_pump():
+    blocks = blocks_at_tt()
+    print("codes at N = 16 with the fitted code shifts, then with 1000 ppm a code step")
+    assert cases.calibrated_codes(blocks, 16) == [5]
+    pulls = {code: 1e-3 * (5 - code) for code in range(8)}
+    assert cases.calibrated_codes(replace(blocks, ring=replace(blocks.ring, code_shift=pulls)), 16) == [5]
+
+
+def test_pull_beyond_the_injection_range_fails_the_code():
+    blocks = blocks_at_tt()
+    pulls = {code: 1e-3 * (5 - code) for code in range(8)}
+    pulls[4] = pulls[5] + 6e-3
+    print("code 4 moves the ring 6000 ppm, past the injection's range")
+    assert cases.calibrated_codes(replace(blocks, ring=replace(blocks.ring, code_shift=pulls)), 16) == [6]

@@ -175,6 +175,40 @@ def test_failed_divider_without_free_running_frequency_raises():
         model.feedback_count(blocks, 16, 0, TARGET, 32)
 
 
+# Calibration step
+
+@pytest.mark.parametrize("shift", [1e-3, -1e-3])
+def test_calibration_step_takes_the_pull_back_with_the_pump(shift):
+    blocks = make_blocks(code_shift={4: shift})
+    static = model.held_lateness(blocks, 16, -shift * TREF)
+    print(f"code 4 moves the ring {shift * 1e6:+.0f} ppm, {static / PS:+.1f} ps held by injection alone")
+    pumped = model.calibration_step(blocks, 16, 4, 5, 100 * PS)
+    alone = model.calibration_step(blocks, 16, 4, 5, 100 * PS, wait=model.CALIBRATION_EDGES)
+    peak = pumped[np.argmax(np.abs(pumped))]
+    print(f"peak fb - refd {peak / PS:+.1f} ps with the pump, {alone[-1] / PS:+.1f} ps without")
+    assert np.sign(peak) == np.sign(static) == -np.sign(shift)
+    assert abs(pumped[0]) < 0.1 * PS
+    assert abs(peak) < 0.8 * abs(static)
+    assert abs(pumped[-1]) < 0.5 * abs(peak)
+    assert alone[-1] == pytest.approx(static, rel=0.1)
+
+
+def test_calibration_step_stops_the_pump_outside_the_window():
+    blocks = make_blocks(code_shift={4: 1e-3})
+    pumped = model.calibration_step(blocks, 16, 4, 5, 100 * PS)
+    print("the same step judged in a 2 ps window, which it leaves at once")
+    narrow = model.calibration_step(blocks, 16, 4, 5, 2 * PS)
+    alone = model.calibration_step(blocks, 16, 4, 5, 2 * PS, wait=model.CALIBRATION_EDGES)
+    assert narrow == pytest.approx(alone, abs=1e-3 * PS)
+    assert abs(narrow[-1]) > 2 * abs(pumped[-1])
+
+
+def test_calibration_step_of_a_code_that_does_not_divide_raises():
+    print("code 0 below its curve at 1.2 GHz")
+    with pytest.raises(ModelError):
+        model.calibration_step(make_blocks(code_shift={0: 0.0}), 16, 0, 1, 100 * PS)
+
+
 # Filter
 
 def test_filter_with_a_tiny_resistor_integrates():

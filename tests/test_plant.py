@@ -235,3 +235,51 @@ def test_first_fb_meets_the_third_refd_after_div_hold_falls():
     assert edges[:2] == [0, 0] and sum(edges[2:]) >= 1
     first = after[2].rises[0] if after[2].rises else after[3].rises[0] + machine.reference
     assert abs(first - machine.reference) < 20e-12
+
+
+def test_stopped_fb_stays_low_and_keeps_the_count():
+    machine, cycles = lock_at(blocks_at_tt(), cycles=60)
+    before = cycles[-1].feedback
+    hold = running(16, band=2, code=7, gear=1, inj_en=True)
+    machine.fb_stopped = True
+    stopped = run(machine, hold, 5)
+    machine.fb_stopped = False
+    after = run(machine, hold, 3)
+    print(f"fb - refd {before * 1e12:.1f} ps before the stop, {after[-1].feedback * 1e12:.1f} ps after, "
+          f"{counted(stopped)} fb edges while stopped")
+    assert counted(stopped) == 0
+    assert all(cycle.late and not cycle.early for cycle in stopped)
+    assert all(math.isnan(cycle.feedback) for cycle in stopped)
+    assert counted(after) == 3 and not any(cycle.early or cycle.late for cycle in after)
+    assert abs(after[-1].feedback - before) < 10e-12
+
+
+def test_stopped_fb_leaves_up_on():
+    machine, _ = lock_at(blocks_at_tt(), cycles=60)
+    start = machine.control
+    machine.fb_stopped = True
+    run(machine, running(16, band=2, code=7, gear=1, inj_en=True, cp_en=True), 2)
+    print(f"vctrl {start:.4f} V in lock, {machine.control:.4f} V two cycles after fb stops with the pump on")
+    assert machine.pfd > 0
+    assert machine.control > start + 0.05
+
+
+@pytest.mark.parametrize("shift", [1e-3, -1e-3])
+def test_calibration_step_matches_the_model(shift):
+    blocks = blocks_at_tt()
+    steps = {code: shift * (5 - code) for code in range(model.CODES)}
+    blocks = replace(blocks, ring=replace(blocks.ring, code_shift=steps))
+    machine, _ = lock_at(blocks, code=6, cycles=300)
+    band = model.operating_point(blocks, 16, code=6)["band"]
+
+    # Step to code 5 with the pump off for two edges, then on, as the controller runs it
+    cycles = [machine.step(running(16, band=band, code=5, gear=1, inj_en=True, cp_en=edge >= model.PUMP_WAIT))
+              for edge in range(model.CALIBRATION_EDGES)]
+    found = np.array([cycle.feedback for cycle in cycles])
+    expected = model.calibration_step(blocks, 16, 5, 6, plant.WINDOW)
+    peak, model_peak = found[np.argmax(np.abs(found))], expected[np.argmax(np.abs(expected))]
+    print(f"code 5 moves the ring {shift * 1e6:+.0f} ppm: peak fb - refd {peak * 1e12:+.1f} ps, "
+          f"model {model_peak * 1e12:+.1f} ps")
+    assert np.sign(peak) == np.sign(model_peak) == -np.sign(shift)
+    assert abs(peak - model_peak) < 0.25 * abs(model_peak)
+    assert not any(cycle.early or cycle.late for cycle in cycles)

@@ -1,5 +1,6 @@
 """Start-up timing from the controller's records"""
 
+import json
 import math
 from pathlib import Path
 
@@ -178,3 +179,39 @@ def test_crashed_run_gives_no_figure(monkeypatch, tmp_path, capsys):
     assert spent is not None and model_bench.startup_rows(found) == {}
     assert "no record" in error
     assert (tmp_path / "startup" / "startup_blocks.json").exists()
+
+
+def save_blocks(monkeypatch, folder, resistances):
+    """Leave the blocks file of a start-up run whose simulation does nothing"""
+    with monkeypatch.context() as patch:
+        patch.setattr(startup.shutil, "which", lambda name: "/bin/iverilog")
+        patch.setattr(startup, "run_cocotb", lambda *arguments, **keywords: None)
+        startup.run_startup(blocks_at_tt(), resistances, folder)
+
+
+def test_replay_reads_the_saved_blocks(monkeypatch, tmp_path):
+    passed = {}
+
+    def fake_run(blocks, resistances, folder, settled):
+        passed.update(blocks=blocks, resistances=resistances, settled=settled)
+        return {}, 0.0
+    save_blocks(monkeypatch, tmp_path, {n: 1e3 + n for n in model_bench.MULTIPLIERS})
+    monkeypatch.setattr(startup, "run_startup", fake_run)
+    saved = tmp_path / "startup" / "startup_blocks.json"
+    print(f"replaying {saved.name}")
+    startup.replay(saved, tmp_path / "again", settled=False)
+    assert passed["resistances"] == {n: 1e3 + n for n in model_bench.MULTIPLIERS}
+    assert passed["blocks"].divider.swing == blocks_at_tt().divider.swing and passed["settled"] is False
+    assert startup.main([str(saved), str(tmp_path / "again")]) == 1
+
+
+def test_replay_without_resistances_fails(monkeypatch, tmp_path):
+    save_blocks(monkeypatch, tmp_path, {n: 1e3 for n in model_bench.MULTIPLIERS})
+    saved = tmp_path / "startup" / "startup_blocks.json"
+    data = json.loads(saved.read_text())
+    del data["tracking_resistances"]["16"]
+    saved.write_text(json.dumps(data))
+    print("replaying blocks without the resistance at N = 16")
+    with pytest.raises(StartupError):
+        startup.replay(saved, tmp_path / "again")
+    assert startup.main([str(saved), str(tmp_path / "again")]) == 1

@@ -8,11 +8,12 @@ import cocotb
 
 from nemtrak import model, plant
 from nemtrak.plant import thermometer
-from driver import CTRL, STATES, STATUS, Driver, Stop
+from driver import CTRL, MULT, STATES, STATUS, Driver, Stop
 
 CASES = Path(os.environ.get("NEMTRAK_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases" / "logic"))
 RESULTS = Path(os.environ.get("NEMTRAK_RESULTS", "logic_results.jsonl"))
 COLD_START_US = 25.0
+SETTLE_CYCLES = 7
 
 
 class Bench(Driver):
@@ -231,3 +232,140 @@ async def test_entry(bench):
     pumps = [values["cp_en"] and values["gear"] for values, _, _ in bench.history[start + edge:]]
     bench.check(any(pumps), "pump never on in the tracking gear after div_hold fell")
     bench.check_locked(bench.expect, cycles)
+
+
+# Standby exits, reference loss and failed calibration
+
+async def lock_and_sleep(bench, step):
+    """Lock, hold lock, enter standby and return at the last standby cycle"""
+    await bench.lock(text="lock before standby", required=True)
+    await bench.cycles(step["after_lock"])
+    bench.write(CTRL, 0x03)
+    await bench.until(lambda values: values["state"] == STATES["standby"], 5, "standby state")
+    await bench.cycles(step["standby_cycles"])
+
+
+async def exit_and_write(bench, step, writes):
+    """Leave standby, then write each of writes delay edges after the exit, relocking each time"""
+    await bench.start()
+    for delay, (address, data, n) in zip(step["delays"], writes):
+        await lock_and_sleep(bench, step)
+        bench.write(CTRL, 0x01)
+        await bench.cycles(delay)
+        bench.write(address, data)
+        await bench.restarted(f"after a write {delay} edges after the standby exit")
+        cycles = await bench.lock(2600, f"relock after the write {delay} edges after the exit")
+        bench.check(bench.outputs["nsel"] == n // 2 - 4, f"nsel {bench.outputs['nsel']} at N = {n}")
+        expect = bench.expect["by_n"][str(n)] if "by_n" in bench.expect else bench.expect
+        bench.check_locked(expect, cycles, COLD_START_US)
+        bench.dut._log.info(f"{bench.name}: write {delay} edges after the exit, relocked at N = {n} "
+                            f"band {bench.band()} code {bench.code()}")
+
+
+@case_test
+async def standby_exit_mult(bench):
+    step = bench.case["steps"][0]
+    await exit_and_write(bench, step, [(MULT, n, n) for n in step["multipliers"]])
+
+
+@case_test
+async def standby_exit_restart(bench):
+    step = bench.case["steps"][0]
+    await exit_and_write(bench, step, [(CTRL, 0x05, 16)] * len(step["delays"]))
+
+
+async def exit_times_out(bench, step):
+    """Leave standby and check that the lock time-out restarts band search and sets the lost bit"""
+    timeout = bench.expect["relock_timeout"]
+    bench.write(CTRL, 0x01)
+    mark = len(bench.history)
+    limit = 1 + SETTLE_CYCLES + 2 + timeout + 4
+    searched = await bench.until(lambda values: values["state"] in (STATES["reset"], STATES["search"]), limit,
+                                 "band search after the lock time-out")
+    waited = len(bench.history) - mark
+    bench.check(not any(values["locked"] for values, _, _ in bench.history[mark:]), "locked rose after the exit")
+    if searched:
+        bench.dut._log.info(f"{bench.name}: band search {waited} edges after the exit")
+        bench.check(waited >= timeout, f"band search {waited} edges after the exit, before the time-out")
+        await bench.cycles(2)
+        bench.check(bench.outputs["status"] >> 1 & 1 == 1, "STATUS.lost low after the lock time-out")
+    return searched
+
+
+@case_test
+async def standby_fb_stopped(bench):
+    step = bench.case["steps"][0]
+    await bench.start()
+    await lock_and_sleep(bench, step)
+    bench.plant.fb_stopped = True
+    mark = len(bench.history)
+    await exit_times_out(bench, step)
+    await bench.cycles(max(0, step["stopped_cycles"] - (len(bench.history) - mark)))
+    bench.plant.fb_stopped = False
+    cycles = await bench.lock(2600, "lock once fb returns")
+    bench.check_locked(bench.expect, cycles, COLD_START_US)
+
+
+@case_test
+async def standby_off_range(bench):
+    step = bench.case["steps"][0]
+    await bench.start()
+    await lock_and_sleep(bench, step)
+    bench.plant.shift = bench.faults.shift
+    await exit_times_out(bench, step)
+    cycles = await bench.lock(2600, "lock in another band after the time-out")
+    bench.check_locked(bench.expect, cycles, COLD_START_US)
+
+
+@case_test
+async def standby_after_cal_fail(bench):
+    step = bench.case["steps"][0]
+    await bench.start()
+    await bench.until(lambda values: values["cal_fail"], 3200, "cal_fail rising")
+    await bench.cycles(step["after_fail"])
+    bench.write(CTRL, 0x03)
+    entered = await bench.until(lambda values: values["state"] == STATES["standby"], 5, "standby state after cal_fail")
+    low = entered
+    for _ in range(step["standby_cycles"] if entered else 0):
+        values = await bench.run_cycle()
+        low = low and standby_outputs(values)
+    bench.check(low, "standby outputs not all low in a standby written after cal_fail")
+    bench.write(CTRL, 0x01)
+    await bench.restarted("after a standby that began in cal_fail")
+    await bench.until(lambda values: values["cal_fail"], 3200, "cal_fail rising again")
+    await bench.cycles(50)
+    bench.check(not any(values["locked"] for values, _, _ in bench.history), "locked rose")
+    bench.check_locked(bench.expect, None)
+
+
+@case_test
+async def reference_outage(bench):
+    step = bench.case["steps"][0]
+    await bench.start()
+    await bench.lock(text="lock before the reference stops", required=True)
+    await bench.cycles(step["after_lock"])
+
+    # Stop the reference and check locked against ref_lost every cycle
+    bench.reference = False
+    detected, high = None, []
+    for cycle in range(step["stop_cycles"]):
+        values = await bench.run_cycle()
+        if values["ref_lost"] and detected is None:
+            detected = cycle
+        if detected is not None and values["locked"]:
+            high.append(cycle)
+    bench.check(not high, f"locked high in {len(high)} cycles of the outage after the watchdog saw it"
+                          + (f", from cycle {high[0]} to {high[-1]}" if high else ""))
+    bench.check(detected is not None and detected <= step["detect_cycles"],
+                f"ref_lost rose {detected} cycles into the outage, limit {step['detect_cycles']}")
+    bench.check(bench.outputs["locked"] == 0, "locked high at the end of the outage")
+    bench.dut._log.info(f"{bench.name}: ref_lost and locked low {detected} cycles into the outage")
+
+    # Return the reference and relock
+    bench.reference = True
+    await bench.until(lambda values: not values["ref_lost"], 20, "ref_lost falling after the reference returns")
+    cycles = await bench.lock(2600, "relock after the reference returns")
+    bench.check_locked(bench.expect, cycles)
+
+
+calibration_pull = case_test(cold_start, "calibration_pull")

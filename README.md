@@ -261,8 +261,9 @@ the 75 MHz reference. It sequences start-up, band search, acquisition, injection
 calibration and lock, and it runs standby and the recovery from a lost reference. The `fb`
 edges are counted in their own clock domain by a gray-coded counter that crosses into the
 reference domain through two flip-flops. A watchdog clocked by `fb` forces `cp_en` and `inj_en`
-low and raises `ref_lost` when the reference stops, and a four-phase handshake makes sure that the
-reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
+low, holds `locked` low and raises `ref_lost` when the reference stops, because the reference
+domain's own flags cannot change while its clock is stopped. A four-phase handshake makes sure
+that the reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
 gated only by `rst_n` and by the watchdog.
 
 From a cold start the controller holds the Reset settings for 75 cycles (filter preset on, pump
@@ -278,27 +279,42 @@ counted. Acquisition then runs the pump in the acquisition gear until 32 consecu
 cycles fall inside the lock window. After 900 cycles without that, band search is repeated once,
 and the second time `cal_fail` is set. The injection step turns injection on in the tracking
 gear with a 2-cycle `div_hold` pulse and waits for another 32 cycles inside the window.
-Calibration stops the pump and steps the code down from 7, judging each code over 16 cycles after
-2 cycles of settling. A code passes when the count is exactly 16 and the window is never missed.
-At the first failing code the controller sets the lowest good code plus one, pulses `div_hold`
-and confirms over 16 cycles once the window has held four cycles in a row (at the latest 32 cycles
-after the release), stepping up one more code if the confirm fails. Lock runs the pump
+Calibration steps the code down from 7 with the pump on in the tracking gear, so that the loop
+takes back the ring's pull by each code's load within the code's own window. Each code's count
+is taken over 16 cycles after 2 cycles of settling, and its window from the code's first `fb`
+edge. A code passes when the count is exactly 16 and the window is never missed, so a code fails
+only where the divider fails. The pump is off for the first two cycles of each code, until the
+window has judged that first edge, and turns off again at the first miss, because a divider that
+stops leaves UP on for a whole cycle. At the first failing code the controller sets the lowest
+good code plus one and confirms it in three steps. First it pulses `div_hold` and runs the pump
+until the window has held 32 cycles (at most 300 cycles), which takes back what the failing code
+did to `vctrl` (a divider that slips a count with the pump on moves it by about 14 mV, beyond the
+injection's range). Then it pulses `div_hold` again with the pump off and waits until the window
+has held four cycles in a row (at the latest 32 cycles after the release), so that a first period
+stretched by the release stays outside the window. Last, it counts 16 cycles with the pump on
+until the first miss. If the confirm fails, it steps up one more code. Lock runs the pump
 in the tracking gear and sets `locked` after 32 cycles inside the window. Once `locked` is set,
 4 misses in 16 cycles are a loss of lock, which sets the sticky lost bit and restarts band
 search.
 
 `cal_fail` is set when code 7 fails, when code 7 is the lowest good code, when the second
 confirm fails, or when acquisition or the injection step times out twice. The controller then
-holds the ring and divider on with the filter preset, until you write CTRL.restart or MULT.
+holds the ring and divider on with the filter preset, until you write CTRL.restart, MULT or
+CTRL.standby.
 
 In standby (CTRL.standby) the ring, divider, pump and injection are off, the gear is dropped so
 that the tracking current does not flow through the pump's dummy path, the filter floats, and
-band and code are held. When you clear the bit, the ring and divider restart, injection comes on
-CFG_SETTLE cycles later with a 2-cycle `div_hold` pulse, and the controller returns to Lock. A
-standby that began before `locked` was set returns to band search instead. A write to MULT or
-CTRL.restart during standby takes effect at the exit, again through band search. When the
-reference returns after a loss, the controller waits for `ref_lost` to fall (at most 16 cycles)
-and then takes the same exit path.
+band and code are held. Standby is taken in every state, the fail state included. When you
+clear the bit, the ring and divider restart, injection comes on CFG_SETTLE cycles later with a
+2-cycle `div_hold` pulse, and the controller returns to Lock. `locked` must then rise within
+CFG_RELOCK cycles of the exit (150 cycles, 2 us, by default), or the sticky lost bit is set and
+band search restarts. The kick that the tails' turn-on gives the filtered bias nodes decays over
+several microseconds, so a shorter time-out can cut off a relock that would have met its budget.
+A standby that began before `locked` was set, or in the fail state, returns to band search
+instead. A write to MULT or CTRL.restart while asleep takes effect at the exit, and one written
+in the exit's settling and pulse cycles restarts band search at once, as it does in every other
+state. When the reference returns after a loss, the controller waits for `ref_lost` to fall (at
+most 16 cycles) and then takes the same exit path, with the same time-out.
 
 The test entry is read from tied inputs while `rst_n` is low. With `test_en` high, the outputs
 hold the loop's starting state from time zero (preset off, injection on, `div_hold` high, pump
@@ -330,7 +346,7 @@ held. A `test_mult` above 4 is taken as 4.
 | `inj_en` | out | 1 | Injection enable |
 | `preset` | out | 1 | Filter preset to 0.85 V |
 | `ref_lost` | out | 1 | Reference lost, from the watchdog in the `fb` domain |
-| `locked` | out | 1 | Lock flag, same as STATUS.locked |
+| `locked` | out | 1 | Lock flag, same as STATUS.locked, low while `ref_lost` is high |
 | `cal_fail` | out | 1 | Calibration failed, same as STATUS.cal_fail |
 
 Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
@@ -344,6 +360,7 @@ Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
 | 0x04 | CODE | 2:0 code, 7 override | 0x00 | Reads the code in use. With bit 7 set, the next calibration sets the written code with a `div_hold` pulse and is skipped |
 | 0x05 | CFG_HOLD | 7:0 | 7 | Reference edges after reset release before `div_hold` falls in the test entry |
 | 0x06 | CFG_SETTLE | 7:0 | 7 | Reference cycles from ring enable to injection on after standby |
+| 0x07 | CFG_RELOCK | 7:0 | 150 | Reference cycles from a standby exit, or from the reference's return, within which `locked` must rise, else STATUS.lost is set and band search restarts |
 | 0x08 to 0x0C | CFG_BAND8 to CFG_BAND16 | 2:0 | 5, 4, 3, 3, 2 | Typical band at the preset for N = 8 to 16 |
 
 | State (STATUS[7:4]) | Code |
