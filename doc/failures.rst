@@ -950,6 +950,69 @@ Band search keeps a band at the foot of its curve at ff, 1.89 V and 125 C
   supply and at 1.71 V): cold start 6.4 to 10.8 us, relock 0.61 to 0.63 us. The logic bench
   passes its 19 cases, whose expected bands do not change.
 
+Restart lost in a standby exit
+  In the logic case ``standby_exit_restart`` (``python3 -m nemtrak.logic_bench``, fitted blocks at
+  tt), CTRL.restart written 1 to 9 edges after the standby exit never reached band search, and in
+  ``standby_exit_mult`` MULT = 12 written one edge after the exit left the controller in Lock at
+  N = 12 on the band and code of N = 16, with ``locked``, ``cal_fail`` and STATUS.lost low for
+  the 2600 cycles (35 us) that the case waited. A restart in the standby state only cleared the
+  flag that resumes lock, which the asleep phase reads at its exit, while the settling and pulse
+  phases went on to Lock. Fix: a restart in the settling and pulse phases goes to band search at
+  once, as in every other state, and one written while asleep or waiting for the reference still
+  takes effect at the exit. Both cases then restart within two edges at every delay from 1 to 10
+  and relock at the written N.
+
+No time-out on the relock after a standby exit
+  In the logic cases ``standby_fb_stopped`` (``fb`` stopped across the exit) and
+  ``standby_off_range`` (the ring back from standby 15% slow, beyond its band), the controller sat
+  in Lock after the exit with the pump and injection on, and raised nothing. Loss of lock is armed
+  only once ``locked`` has been set, and after an exit it has not. Fix: ``locked`` must rise
+  within CFG_RELOCK cycles of the exit (150, 2 us), or the sticky lost bit is set and band search
+  restarts. 64 cycles would cut off a relock that the filtered bias nodes' kick after an exit
+  still lets meet its 2 us budget. Both cases then reach band search 153 edges after the exit
+  write, with STATUS.lost set, and lock again (``standby_off_range`` in band 1). The same
+  time-out holds after the reference returns from a loss.
+
+Standby ignored in the fail state
+  In the logic case ``standby_after_cal_fail`` (no code divides), CTRL.standby written after
+  ``cal_fail`` rose left the controller in the fail state with ``ring_en``, ``div_en`` and
+  ``preset`` high. Standby was taken only in the states from band search to Lock, the test hold
+  and the exit phases. Fix: standby is taken in every state while enabled, and a standby entered
+  in the fail state or in Reset returns to band search. The case then holds every standby output
+  low for 100 cycles and fails calibration again after the exit.
+
+``locked`` high through a reference outage
+  In the logic case ``reference_outage`` (the reference stopped for 150 cycles, 2 us, in lock),
+  ``locked`` stayed high from the watchdog's detection, 11 cycles into the outage, to its end.
+  The flag is a flip-flop of the reference domain, which holds its value while the reference is
+  stopped. Fix: the ``locked`` output and STATUS.locked are gated with the watchdog's lost flag in
+  the ``fb`` domain, as ``cp_en`` and ``inj_en`` are. ``locked`` then falls with ``ref_lost``
+  11 cycles into the outage. Note that in the 11 cycles before the watchdog stops the pump, the
+  phase detector sees ``fb`` edges and no ``refd`` edges and drives ``vctrl`` to ground, so the
+  relock after the reference returns takes 1.80 us, 0.2 us inside the time-out above.
+
+Calibration keeps codes above the lowest that divides
+  In the logic case ``calibration_pull`` (each code step down runs the ring 1000 ppm faster, and
+  codes 4 to 7 divide), the controller kept code 7 where the lowest dividing code plus one is 5,
+  and on the fitted blocks at tt it kept code 6 at N = 16. With the pump off through the steps,
+  every lower code's load pulls the ring further from the frequency that the loop held at code 7,
+  and injection holds the difference as a static ``fb`` offset: 2000 ppm puts ``fb`` 260 ps early,
+  outside the window, although the divider counts right. Fix: the pump runs in the tracking gear
+  through each code, so the loop takes back one code's pull in the code's own window (a 1000 ppm
+  step peaks at 30 ps in the model's ``calibration_step``, against 64 ps held by injection alone).
+  The pump waits two cycles after each code step, until the window has judged the code's first
+  ``fb`` edge, because a divider that stops leaves UP on for a whole cycle (110 mV on the filter
+  in the tracking gear), and it stops at the first miss.
+
+  The first run of that fix failed ``calibration_slip``: code 4 dropped a count while the pump ran,
+  the one UP pulse of 1.66 ns that followed moved ``vctrl`` from 0.955 to 0.969 V before the miss
+  stopped the pump, the ring ran 4000 ppm fast, beyond the injection's range, and both confirms
+  failed. Fix: the confirm first relocks at its code with a ``div_hold`` pulse and the pump on
+  until the window holds 32 cycles, then releases the divider again with the pump off, so that a
+  stretched first period still fails, and counts 16 cycles with the pump on. The logic bench
+  then passes its 26 cases, and the cold starts at tt keep code 4 at N = 8 to 12 and code 5 at
+  N = 14 and 16, the lowest dividing code plus one in those fitted blocks.
+
 Model bench
 -----------
 
