@@ -197,13 +197,14 @@ loads, where the pulse is weaker than in the `ring` bench (doc/failures.rst). Ba
 corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and at ss and
 1.71 V (design runs), where no row judges it.
 
-| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | tt, 125 C | ss_hot | ss, -40 C | ff_cold | ff, 125 C | ff, 1.71 V, 125 C | Limit |
-|---|---|---|---|---|---|---|---|---|
-| Cold start, reset release to `locked`, worst N, us | 9.58 | 10.00 | 10.76 | 10.90 | 8.31 | 8.84 | 7.80 | at most 25 |
-| Relock after 50 us of standby, us | 0.627 | 0.627 | 0.640 | 0.667 | 0.627 | 0.627 | 0.627 | at most 2 at 125 C |
-| Ring settling after a standby, ns | 54.6 | 46.0 | 59.2 | 84.5 | 44.3 | 35.3 | 36.0 | |
-| Code kept at 1.2 GHz | 6 | 5 | 5 | 7 | 6 | 5 | 5 | |
-| Code from the `loop` bench's search at 1.2 GHz | 4 | | 4 | | 3 | | | |
+| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Cold start, reset release to `locked`, worst N, us | 10.24 | 11.31 | 9.13 | at most 25 |
+| Relock after 50 us of standby, us | 0.627 | 0.640 | 0.627 | at most 2 at 125 C |
+| Ring settling after a standby, ns | 54.6 | 59.2 | 44.3 | |
+| Code kept at 1.2 GHz | 5 | 5 | 4 | |
+| Lowest code that divides at 1.2 GHz in the fitted model | 4 | 4 | 3 | |
+| Code from the `loop` bench's search at 1.2 GHz | 4 | 4 | 3 | |
 
 After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
 on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
@@ -212,14 +213,20 @@ relock from the exit. The ring's settling comes from a 110 ns enable run from st
 bench's ring-level deck, and the controller waits CFG_SETTLE (7 cycles, 93 ns) after the ring's
 enable before injection. The bench gives no relock figure where that run has not settled.
 
-The figures above are model figures from the CI run of this tree (`.ci/run` on a clean clone,
-schematic with wire loads, each block fitted at its condition). The relock is 47 to 50 cycles,
-the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV
-in 50 us. The controller keeps a code one to three steps above the `loop` bench's, because its
-calibration also needs the lock window with the pump off, and the load of a lower code pulls
-`fb` early (at tt and N = 16 code 4 starts 47 ps early, and the controller keeps code 6), while
-the `loop` bench judges division alone. The start-up part takes 1.2 to 1.4 CPU minutes a
-condition in that run.
+The figures above are model figures from design runs of `signoff sim signoff/nemtrak.toml model`
+on this tree at each corner's own supply and temperature (schematic with wire loads, each block
+fitted at its corner). The crossings have not been run with this controller. The relock is 47 to
+50 cycles, the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most
+0.21 mV in 50 us. At every N and corner the controller keeps the lowest code that divides in the
+fitted model plus one. It keeps one code above the `loop` bench's search all the same, because
+the model's divider fails one code that the transistor loop divides. The model takes each code's
+threshold from a sine at the ring's peak swing and common mode, swept down in 2 dB steps, and
+counts the last amplitude that still divides. At tt and ss_hot code 3 divides at 0.477 V and
+fails at 0.379 V, and the ring's swing (0.430 and 0.441 V) lies between, so the model counts
+code 3 as failing. At ff_cold code 2 fails at every amplitude up to 0.6 V under the sine, while
+the ring itself drives code 2 in the `loop` bench's search. The difference therefore lies in the
+model bench's divider deck, not in the sequence, and that deck has not been changed. The start-up
+part takes 0.9 to 1.2 CPU minutes a corner in those runs.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -378,7 +385,7 @@ Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
 
 `make logic` lints the RTL with Verilator (`-Wall`, no warnings), synthesises it with Yosys
 (`synth -flatten -top nemtrak_ctrl`, which fails on any latch) and runs the reset test in Icarus
-(`python3 -m nemtrak.logic_reset`). On this tree the generic synthesis gives 1335 cells, and the
+(`python3 -m nemtrak.logic_reset`). On this tree the generic synthesis gives 1687 cells, and the
 reset test gives `reset_unknowns = 0` with and without the test entry. The reset test samples
 every output from time zero, through reset and for 120 cycles after release, and counts the
 output bits that are ever x or z. The self-checking bench that closes the loops around the model
