@@ -197,13 +197,14 @@ loads, where the pulse is weaker than in the `ring` bench (doc/failures.rst). Ba
 corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and at ss and
 1.71 V (design runs), where no row judges it.
 
-| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | tt, 125 C | ss_hot | ss, -40 C | ff_cold | ff, 125 C | ff, 1.71 V, 125 C | Limit |
-|---|---|---|---|---|---|---|---|---|
-| Cold start, reset release to `locked`, worst N, us | 9.58 | 10.00 | 10.76 | 10.90 | 8.31 | 8.84 | 7.80 | at most 25 |
-| Relock after 50 us of standby, us | 0.627 | 0.627 | 0.640 | 0.667 | 0.627 | 0.627 | 0.627 | at most 2 at 125 C |
-| Ring settling after a standby, ns | 54.6 | 46.0 | 59.2 | 84.5 | 44.3 | 35.3 | 36.0 | |
-| Code kept at 1.2 GHz | 6 | 5 | 5 | 7 | 6 | 5 | 5 | |
-| Code from the `loop` bench's search at 1.2 GHz | 4 | | 4 | | 3 | | | |
+| Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Cold start, reset release to `locked`, worst N, us | 10.24 | 11.31 | 9.13 | at most 25 |
+| Relock after 50 us of standby, us | 0.627 | 0.640 | 0.627 | at most 2 at 125 C |
+| Ring settling after a standby, ns | 54.6 | 59.2 | 44.3 | |
+| Code kept at 1.2 GHz | 5 | 5 | 4 | |
+| Lowest code that divides at 1.2 GHz in the fitted model | 4 | 4 | 3 | |
+| Code from the `loop` bench's search at 1.2 GHz | 4 | 4 | 3 | |
 
 After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
 on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
@@ -212,14 +213,20 @@ relock from the exit. The ring's settling comes from a 110 ns enable run from st
 bench's ring-level deck, and the controller waits CFG_SETTLE (7 cycles, 93 ns) after the ring's
 enable before injection. The bench gives no relock figure where that run has not settled.
 
-The figures above are model figures from the CI run of this tree (`.ci/run` on a clean clone,
-schematic with wire loads, each block fitted at its condition). The relock is 47 to 50 cycles,
-the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most 0.21 mV
-in 50 us. The controller keeps a code one to three steps above the `loop` bench's, because its
-calibration also needs the lock window with the pump off, and the load of a lower code pulls
-`fb` early (at tt and N = 16 code 4 starts 47 ps early, and the controller keeps code 6), while
-the `loop` bench judges division alone. The start-up part takes 1.2 to 1.4 CPU minutes a
-condition in that run.
+The figures above are model figures from design runs of `signoff sim signoff/nemtrak.toml model`
+on this tree at each corner's own supply and temperature (schematic with wire loads, each block
+fitted at its corner). The crossings have not been run with this controller. The relock is 47 to
+50 cycles, the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most
+0.21 mV in 50 us. At every N and corner the controller keeps the lowest code that divides in the
+fitted model plus one. It keeps one code above the `loop` bench's search all the same, because
+the model's divider fails one code that the transistor loop divides. The model takes each code's
+threshold from a sine at the ring's peak swing and common mode, swept down in 2 dB steps, and
+counts the last amplitude that still divides. At tt and ss_hot code 3 divides at 0.477 V and
+fails at 0.379 V, and the ring's swing (0.430 and 0.441 V) lies between, so the model counts
+code 3 as failing. At ff_cold code 2 fails at every amplitude up to 0.6 V under the sine, while
+the ring itself drives code 2 in the `loop` bench's search. The difference therefore lies in the
+model bench's divider deck, not in the sequence, and that deck has not been changed. The start-up
+part takes 0.9 to 1.2 CPU minutes a corner in those runs.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -261,8 +268,9 @@ the 75 MHz reference. It sequences start-up, band search, acquisition, injection
 calibration and lock, and it runs standby and the recovery from a lost reference. The `fb`
 edges are counted in their own clock domain by a gray-coded counter that crosses into the
 reference domain through two flip-flops. A watchdog clocked by `fb` forces `cp_en` and `inj_en`
-low and raises `ref_lost` when the reference stops, and a four-phase handshake makes sure that the
-reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
+low, holds `locked` low and raises `ref_lost` when the reference stops, because the reference
+domain's own flags cannot change while its clock is stopped. A four-phase handshake makes sure
+that the reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
 gated only by `rst_n` and by the watchdog.
 
 From a cold start the controller holds the Reset settings for 75 cycles (filter preset on, pump
@@ -278,27 +286,42 @@ counted. Acquisition then runs the pump in the acquisition gear until 32 consecu
 cycles fall inside the lock window. After 900 cycles without that, band search is repeated once,
 and the second time `cal_fail` is set. The injection step turns injection on in the tracking
 gear with a 2-cycle `div_hold` pulse and waits for another 32 cycles inside the window.
-Calibration stops the pump and steps the code down from 7, judging each code over 16 cycles after
-2 cycles of settling. A code passes when the count is exactly 16 and the window is never missed.
-At the first failing code the controller sets the lowest good code plus one, pulses `div_hold`
-and confirms over 16 cycles once the window has held four cycles in a row (at the latest 32 cycles
-after the release), stepping up one more code if the confirm fails. Lock runs the pump
+Calibration steps the code down from 7 with the pump on in the tracking gear, so that the loop
+takes back the ring's pull by each code's load within the code's own window. Each code's count
+is taken over 16 cycles after 2 cycles of settling, and its window from the code's first `fb`
+edge. A code passes when the count is exactly 16 and the window is never missed, so a code fails
+only where the divider fails. The pump is off for the first two cycles of each code, until the
+window has judged that first edge, and turns off again at the first miss, because a divider that
+stops leaves UP on for a whole cycle. At the first failing code the controller sets the lowest
+good code plus one and confirms it in three steps. First it pulses `div_hold` and runs the pump
+until the window has held 32 cycles (at most 300 cycles), which takes back what the failing code
+did to `vctrl` (a divider that slips a count with the pump on moves it by about 14 mV, beyond the
+injection's range). Then it pulses `div_hold` again with the pump off and waits until the window
+has held four cycles in a row (at the latest 32 cycles after the release), so that a first period
+stretched by the release stays outside the window. Last, it counts 16 cycles with the pump on
+until the first miss. If the confirm fails, it steps up one more code. Lock runs the pump
 in the tracking gear and sets `locked` after 32 cycles inside the window. Once `locked` is set,
 4 misses in 16 cycles are a loss of lock, which sets the sticky lost bit and restarts band
 search.
 
 `cal_fail` is set when code 7 fails, when code 7 is the lowest good code, when the second
 confirm fails, or when acquisition or the injection step times out twice. The controller then
-holds the ring and divider on with the filter preset, until you write CTRL.restart or MULT.
+holds the ring and divider on with the filter preset, until you write CTRL.restart, MULT or
+CTRL.standby.
 
 In standby (CTRL.standby) the ring, divider, pump and injection are off, the gear is dropped so
 that the tracking current does not flow through the pump's dummy path, the filter floats, and
-band and code are held. When you clear the bit, the ring and divider restart, injection comes on
-CFG_SETTLE cycles later with a 2-cycle `div_hold` pulse, and the controller returns to Lock. A
-standby that began before `locked` was set returns to band search instead. A write to MULT or
-CTRL.restart during standby takes effect at the exit, again through band search. When the
-reference returns after a loss, the controller waits for `ref_lost` to fall (at most 16 cycles)
-and then takes the same exit path.
+band and code are held. Standby is taken in every state, the fail state included. When you
+clear the bit, the ring and divider restart, injection comes on CFG_SETTLE cycles later with a
+2-cycle `div_hold` pulse, and the controller returns to Lock. `locked` must then rise within
+CFG_RELOCK cycles of the exit (150 cycles, 2 us, by default), or the sticky lost bit is set and
+band search restarts. The kick that the tails' turn-on gives the filtered bias nodes decays over
+several microseconds, so a shorter time-out can cut off a relock that would have met its budget.
+A standby that began before `locked` was set, or in the fail state, returns to band search
+instead. A write to MULT or CTRL.restart while asleep takes effect at the exit, and one written
+in the exit's settling and pulse cycles restarts band search at once, as it does in every other
+state. When the reference returns after a loss, the controller waits for `ref_lost` to fall (at
+most 16 cycles) and then takes the same exit path, with the same time-out.
 
 The test entry is read from tied inputs while `rst_n` is low. With `test_en` high, the outputs
 hold the loop's starting state from time zero (preset off, injection on, `div_hold` high, pump
@@ -330,7 +353,7 @@ held. A `test_mult` above 4 is taken as 4.
 | `inj_en` | out | 1 | Injection enable |
 | `preset` | out | 1 | Filter preset to 0.85 V |
 | `ref_lost` | out | 1 | Reference lost, from the watchdog in the `fb` domain |
-| `locked` | out | 1 | Lock flag, same as STATUS.locked |
+| `locked` | out | 1 | Lock flag, same as STATUS.locked, low while `ref_lost` is high |
 | `cal_fail` | out | 1 | Calibration failed, same as STATUS.cal_fail |
 
 Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
@@ -344,6 +367,7 @@ Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
 | 0x04 | CODE | 2:0 code, 7 override | 0x00 | Reads the code in use. With bit 7 set, the next calibration sets the written code with a `div_hold` pulse and is skipped |
 | 0x05 | CFG_HOLD | 7:0 | 7 | Reference edges after reset release before `div_hold` falls in the test entry |
 | 0x06 | CFG_SETTLE | 7:0 | 7 | Reference cycles from ring enable to injection on after standby |
+| 0x07 | CFG_RELOCK | 7:0 | 150 | Reference cycles from a standby exit, or from the reference's return, within which `locked` must rise, else STATUS.lost is set and band search restarts |
 | 0x08 to 0x0C | CFG_BAND8 to CFG_BAND16 | 2:0 | 5, 4, 3, 3, 2 | Typical band at the preset for N = 8 to 16 |
 
 | State (STATUS[7:4]) | Code |
@@ -361,7 +385,7 @@ Registers are 8 bits wide and are written on `clk` while `reg_we` is high.
 
 `make logic` lints the RTL with Verilator (`-Wall`, no warnings), synthesises it with Yosys
 (`synth -flatten -top nemtrak_ctrl`, which fails on any latch) and runs the reset test in Icarus
-(`python3 -m nemtrak.logic_reset`). On this tree the generic synthesis gives 1335 cells, and the
+(`python3 -m nemtrak.logic_reset`). On this tree the generic synthesis gives 1687 cells, and the
 reset test gives `reset_unknowns = 0` with and without the test entry. The reset test samples
 every output from time zero, through reset and for 120 cycles after release, and counts the
 output bits that are ever x or z. The self-checking bench that closes the loops around the model
