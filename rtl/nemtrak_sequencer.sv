@@ -476,8 +476,20 @@ module nemtrak_sequencer (
     end
   end
 
+  // Retime div_hold to the falling clock edge. tspc_div releases the divider on the first refd
+  // edge after div_hold falls, and refd follows the reference by about 0.8 ns, so a fall just
+  // after the rising edge raced the refd sample of the same cycle.
+  logic hold_q;
+
+  always_ff @(negedge clk) begin
+    if (!run) hold_q <= entry_flags[4];
+    else      hold_q <= flags_q[4];
+  end
+
   // Drive the entry values while rst_n is low
-  assign {ring_en, div_en, div_hold, cp_en, gear, inj_en, preset} = run ? flags_q : entry_flags;
+  assign {ring_en, div_en, cp_en, gear, inj_en, preset} = run ? {flags_q[6:5], flags_q[3:0]}
+                                                              : {entry_flags[6:5], entry_flags[3:0]};
+  assign div_hold = run ? hold_q : entry_flags[4];
   assign band_t = run ? band_t_q : nemtrak_pkg::thermometer(entry_band);
   assign dac_t  = run ? dac_t_q  : nemtrak_pkg::thermometer(entry_code);
 
