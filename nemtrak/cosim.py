@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from nemtrak import measure
+from nemtrak.decks import TREF
 from nemtrak.logic_reset import RTL, SOURCES
 from nemtrak.spice import SimulationError
 
@@ -40,6 +41,9 @@ TEST_HOLD, LOCK = 8, 6
 HOLD_EDGES = 7
 # rst_n rises halfway to the first reference edge
 RESET_FRACTION = 0.5
+# The pump and the Lock state start on the rising reference edge, and div_hold falls on the
+# falling edge after it
+HOLD_LEAD = 0.5 * TREF
 # Bridge ramp and buffer, over which the logic's outputs are not judged
 SETTLE_TIME = 0.5e-9
 # Keep the time-step control of the decks without XSPICE devices, which ngspice would otherwise
@@ -216,10 +220,11 @@ def check_path(vectors, band, code, settle_time):
         failures.append(f"div_hold rises again at {time[changes[1] + 1] * 1e9:.3f} ns")
     fall = measure.crossings(time, vectors["v(div_hold)"], half, "falling")[0]
 
-    # The pump starts with the release and stays on
+    # The pump starts half a cycle ahead of the release and stays on
+    start = fall - HOLD_LEAD
     pump = _levels(vectors, "cp_en", half)
-    before = (time < fall - settle_time)
-    after = (time > fall + settle_time)
+    before = (time < start - settle_time)
+    after = (time > start + settle_time)
     if np.any(pump[before]):
         failures.append(f"cp_en high at {time[before][pump[before]][0] * 1e9:.3f} ns, before the release")
     if not np.all(pump[after]):
@@ -241,7 +246,7 @@ def check_path(vectors, band, code, settle_time):
         failures.append(f"states {named}, expected Test hold then Lock")
     else:
         locking = time[np.flatnonzero(state == LOCK)[0]]
-        if abs(locking - fall) > settle_time:
+        if abs(locking - start) > settle_time:
             failures.append(f"Lock at {locking * 1e9:.3f} ns, div_hold falls at {fall * 1e9:.3f} ns")
     if failures:
         raise CosimError("controller left the release and track path: " + "; ".join(failures))
@@ -289,10 +294,14 @@ def timing_deck(setting, image, band, code, control, divide, edges, reset_releas
                 sources, f".ic v(vctrl)={control:.5f}\n", analysis)
 
 
-def release_timing(vectors, edges):
-    """Delays after the reference edge at which div_hold falls, and the refd edge that releases.
+def release_timing(vectors):
+    """Timing of div_hold's fall against the reference, refd and the ckr samples of refd.
 
-    Returns a dict of figures in seconds; the release edge counts reference edges from 0.
+    tspc_div samples refd on ckr once hold_b opens its flops, and arms the release on a refd
+    edge that follows a low sample. The releasing refd edge is the one before div_rst falls.
+    take_margin is the time from hold_b opening to the last sample before that edge, and
+    skip_margin the time from the last sample before the refd edge ahead of it to hold_b
+    opening; both must be well positive for a defined edge. Times are in seconds.
     """
     time = vectors["time"]
     half = 0.5 * float(np.mean(vectors["v(vdd)"]))
@@ -306,30 +315,30 @@ def release_timing(vectors, edges):
         raise CosimError(f"div_hold falls {hold.size} times, hold_b rises {opened.size} times")
     if released.size == 0:
         raise CosimError("the divider is never released")
-    if reference.size < 2 or refd.size < 2:
-        raise CosimError("too few reference edges")
     edge = int(np.searchsorted(reference, hold[0])) - 1
     if edge < 0:
         raise CosimError("div_hold falls before the first reference edge")
-    # refd edge of each reference edge
-    paired = np.array([refd[np.searchsorted(refd, moment)] for moment in reference[:-1]
-                       if np.searchsorted(refd, moment) < refd.size])
+
+    # Pair each reference edge with its refd edge
+    paired = [refd[np.searchsorted(refd, moment)] for moment in reference if np.searchsorted(refd, moment) < refd.size]
+    paired = np.array(paired)
     delays = paired - reference[:paired.size]
-    same = paired[edge]
-    # Last ckr sample of refd before it rises in the same cycle
-    sample = ckr[ckr < same][-1]
     releasing = int(np.searchsorted(paired, released[0])) - 1
+    if releasing < 1:
+        raise CosimError("no refd edge ahead of the releasing one")
+    take = ckr[ckr < paired[releasing]][-1]
+    skip = ckr[ckr < paired[releasing - 1]]
+    if skip.size == 0:
+        raise CosimError("no ckr edge ahead of the refd edge before the release")
     return {
         "refd_delay_min": float(np.min(delays)), "refd_delay_max": float(np.max(delays)),
-        "refd_delay": float(delays[edge]),
         "hold_fall": float(hold[0] - reference[edge]),
         "hold_open": float(opened[0] - reference[edge]),
-        "last_sample": float(sample - reference[edge]),
-        "sample_margin": float(sample - opened[0]),
-        "next_refd_margin": float(paired[edge + 1] - opened[0]) if paired.size > edge + 1 else float("nan"),
+        "take_margin": float(take - opened[0]),
+        "skip_margin": float(opened[0] - skip[-1]),
+        "release_after_refd": float(released[0] - paired[releasing]),
         "hold_edge": edge,
         "release_edge": releasing,
-        "release_after_refd": float(released[0] - paired[releasing]),
     }
 
 
@@ -365,7 +374,7 @@ def main():
             folder, "timing")
         vectors = measure.read_vectors(folder / "timing.txt")
         fall = check_path(vectors, band, code, SETTLE_TIME)
-        figures = release_timing(vectors, edges)
+        figures = release_timing(vectors)
     except (CosimError, SimulationError, measure.MeasurementError) as error:
         print(f"release timing failed: {error}", file=sys.stderr)
         return 1

@@ -196,7 +196,7 @@ def build(blocks):
     point = model.operating_point(blocks, 16, code=chosen)
     cases.append(case(blocks, "test_entry", 16, "test entry at the operating point, held eight edges",
                       steps=[{"test": [point["band"], chosen, 4], "control": point["control"]}],
-                      bands=[point["band"]], codes=[chosen], locked=True, hold_edge=8))
+                      bands=[point["band"]], codes=[chosen], locked=True, hold_edge=9))
     return cases
 
 

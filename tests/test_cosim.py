@@ -21,17 +21,18 @@ def record(band=2, code=4, fall=FALL, **changes):
     high = np.full(time.size, VDD)
     low = np.zeros(time.size)
     released = time >= fall
+    started = time >= fall - cosim.HOLD_LEAD
     vectors = {"time": time, "v(vdd)": high.copy(), "v(ref)": low.copy(), "v(vctrl)": np.full(time.size, 0.9)}
     for name, level in (("preset", 0), ("inj_en", 1), ("gear", 1), ("ring_en", 1), ("div_en", 1)):
         vectors[f"v({name})"] = high.copy() if level else low.copy()
     for name in ("cal_fail", "ref_lost", "lost", "locked"):
         vectors[f"v(status_{name})"] = low.copy()
     vectors["v(div_hold)"] = np.where(released, 0.0, VDD)
-    vectors["v(cp_en)"] = np.where(released, VDD, 0.0)
+    vectors["v(cp_en)"] = np.where(started, VDD, 0.0)
     for bit in range(7):
         vectors[f"v(band_t{bit})"] = high.copy() if bit < band else low.copy()
         vectors[f"v(dac_t{bit})"] = high.copy() if bit < code else low.copy()
-    state = np.where(time < 20e-9, 0, np.where(released, cosim.LOCK, cosim.TEST_HOLD))
+    state = np.where(time < 20e-9, 0, np.where(started, cosim.LOCK, cosim.TEST_HOLD))
     for bit in range(4):
         vectors[f"v(status_state{bit})"] = ((state >> bit) & 1) * VDD
     for name, change in changes.items():
@@ -59,6 +60,7 @@ def pulse(start, stop, level):
     ("v(div_hold)", pulse(80e-9, 82e-9, VDD), "div_hold rises again"),
     ("v(cp_en)", pulse(90e-9, 91e-9, 0.0), "cp_en low"),
     ("v(cp_en)", pulse(40e-9, 41e-9, VDD), "cp_en high"),
+    ("v(cp_en)", pulse(FALL - 7e-9, FALL, 0.0), "cp_en low"),
     ("v(band_t2)", pulse(70e-9, 71e-9, VDD), "band_t is 3"),
     ("v(dac_t3)", pulse(10e-9, 11e-9, 0.0), "dac_t is 3"),
     ("v(status_cal_fail)", pulse(90e-9, 91e-9, VDD), "status_cal_fail high"),
@@ -76,7 +78,7 @@ def set_state(start, stop, value):
     return change
 
 
-@pytest.mark.parametrize("start, stop, value", [(70e-9, 80e-9, 1), (30e-9, 40e-9, 6), (0.0, FALL, 0)])
+@pytest.mark.parametrize("start, stop, value", [(70e-9, 80e-9, 1), (30e-9, 40e-9, 6), (0.0, 55e-9, 0)])
 def test_path_fails_on_other_states(start, stop, value):
     print(f"checking that state {value} from {start * 1e9:.0f} ns fails")
     vectors = record()
@@ -90,7 +92,7 @@ def test_path_fails_when_lock_comes_apart_from_the_release():
     vectors = record()
     time = vectors["time"]
     for bit in range(4):
-        set_state(FALL, FALL + 5e-9, cosim.TEST_HOLD)(vectors[f"v(status_state{bit})"], time, bit)
+        set_state(FALL - cosim.HOLD_LEAD, FALL, cosim.TEST_HOLD)(vectors[f"v(status_state{bit})"], time, bit)
     with pytest.raises(cosim.CosimError, match="Lock at"):
         cosim.check_path(vectors, 2, 4, SETTLE)
 
