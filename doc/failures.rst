@@ -950,6 +950,21 @@ Band search keeps a band at the foot of its curve at ff, 1.89 V and 125 C
   supply and at 1.71 V): cold start 6.4 to 10.8 us, relock 0.61 to 0.63 us. The logic bench
   passes its 19 cases, whose expected bands do not change.
 
+Divider release racing the ``refd`` sample
+  With the controller's RTL driving the analog top through d_cosim (release timing deck of
+  ``python3 -m nemtrak.cosim``, design run, schematic with wire loads), ``div_hold`` fell at the pin
+  172 ps after the reference edge at tt and 205 ps at ss_hot. ``refd`` follows the reference by
+  0.81 ns at tt and 1.09 ns at ss_hot, and ``tspc_div`` arms the release on a ``refd`` edge that
+  follows a low ``ckr`` sample taken after ``hold_b`` opens its flops. ``hold_b`` comes from an
+  ``inv_1`` that drives every reset of the divider and rises over 0.6 ns, and the last ``ckr``
+  sample before that cycle's ``refd`` edge fell 310 ps after the reference at tt (``hold_b`` at
+  0.48 V) and 324 ps at ss_hot (0.31 V). Both runs released the divider on that same edge, one
+  cycle before the old bench, but the sample lay inside the ramp of ``hold_b``, so the edge taken
+  depended on the logic's clock-to-output delay, which the RTL does not model. Fix:
+  ``nemtrak_sequencer`` changes ``div_hold`` on the falling ``clk`` edge. The release then comes on
+  the next ``refd`` edge at every corner, with more than 6 ns between ``hold_b`` and the samples
+  either side, and the test entry waits the same seven shifted reference edges as before.
+
 Model bench
 -----------
 

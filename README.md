@@ -263,7 +263,9 @@ edges are counted in their own clock domain by a gray-coded counter that crosses
 reference domain through two flip-flops. A watchdog clocked by `fb` forces `cp_en` and `inj_en`
 low and raises `ref_lost` when the reference stops, and a four-phase handshake makes sure that the
 reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
-gated only by `rst_n` and by the watchdog.
+gated only by `rst_n` and by the watchdog. `div_hold` changes on the falling `clk` edge, half a
+reference cycle away from every `refd` edge, because `tspc_div` takes the first `refd` edge after
+`div_hold` falls.
 
 From a cold start the controller holds the Reset settings for 75 cycles (filter preset on, pump
 and injection off, DAC code 7, acquisition gear, ring and divider on). Band search starts two
@@ -303,9 +305,9 @@ and then takes the same exit path.
 The test entry is read from tied inputs while `rst_n` is low. With `test_en` high, the outputs
 hold the loop's starting state from time zero (preset off, injection on, `div_hold` high, pump
 off, tracking gear, the test band, code and N). Counting the first rising `clk` edge with `rst_n`
-high as edge 1, `div_hold` falls on edge CFG_HOLD + 1 (the eighth edge by default), the pump
-turns on in the tracking gear on the same edge, and the controller tracks in Lock with the code
-held. A `test_mult` above 4 is taken as 4.
+high as edge 1, the pump turns on in the tracking gear on edge CFG_HOLD + 1 (the eighth edge by
+default), `div_hold` falls on the falling `clk` edge after it, and the controller tracks in Lock
+with the code held. A `test_mult` above 4 is taken as 4.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -324,7 +326,7 @@ held. A `test_mult` above 4 is taken as 4.
 | `nsel` | out | 3 | Divide select, N/2 - 4, always 0 to 4 |
 | `dac_t` | out | 7 | Divider DAC code, thermometer |
 | `ring_en`, `div_en` | out | 1 | Ring and divider enables |
-| `div_hold` | out | 1 | Holds `cml_div2`, `tspc_div` and the retiming flop in reset |
+| `div_hold` | out | 1 | Holds `cml_div2`, `tspc_div` and the retiming flop in reset, changes on the falling `clk` edge |
 | `cp_en` | out | 1 | Pump enable |
 | `gear` | out | 1 | Pump and filter gear, 0 acquisition, 1 tracking |
 | `inj_en` | out | 1 | Injection enable |
