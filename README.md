@@ -28,9 +28,10 @@ runs of each block at its corner, and at tt it also gives the random-jitter esti
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
 settled ring-level decks, at the control voltage that the locked loop holds, read from an
-injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. Injection
-alone then holds the ring for seven shifted reference edges, as the logic waits before it pulses
-`div_hold`, and the divider is released and the loop closed two reference cycles later. The
+injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. The
+controller's RTL drives every control pin from its test entry (below). Injection alone holds the
+ring for seven shifted reference edges, `div_hold` falls half a cycle after the eighth, and the
+divider is released and the loop closed on the next two `refd` edges. The
 injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
 after the ring's rising crossing, and the tracking loop then trims the ring's free-running
 frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
@@ -74,6 +75,40 @@ release"); it was 133, 257 and 219 ppm before the tracking resistor was shortene
 The lock transient above is the same `loop` run at tt (schematic), drawn by `nemtrak.plot_lock`.
 The upper trace is the control voltage, the lower one the phase of `fb` against `refd` and of the
 output against the reference at each reference edge.
+
+### Controller in the closed loop
+
+In the `loop` bench's closed-loop run the controller's RTL runs on Icarus inside ngspice (d_cosim),
+compiled by the bench into its own run folder from `rtl/` and the wrapper
+`benches/loop/ctrl_cosim.sv`. The bench fails if `iverilog` is missing or the build fails. The
+controller starts from its test entry, with the preset band and code and N = 16 on tied inputs,
+and `rst_n` rises 0.5 ns before the first reference edge. Every control pin is driven by a
+dac_bridge with 100 ps edges through a kit `buf_2`, whose supply current is part of the power row.
+The logic is clocked by the analog top's own `ref` node and reads `fb`, `early` and `late` at its
+ports through adc_bridges. The bench prints `vctrl` at time zero and at the release
+(`vctrl_start_v`, `vctrl_release_v`), and it fails if the controller leaves the test entry's path:
+the preset on, injection off, the gear, band or code changing, `div_hold` rising again, the pump off
+after the release, or STATUS other than Test hold and then Lock.
+
+ngspice lowers the transient's truncation tolerance (trtol) from 7 to 1 for the whole circuit when
+XSPICE devices are present. The bench sets it back with `set xtrtol=7`, so that the analog top is
+integrated as it was with voltage sources on its pins.
+
+| Release timing (`python3 -m nemtrak.cosim CORNER`, 11 reference cycles, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `refd` after the reference's rising edge, ps | 811 | 1088 | 645 |
+| `div_hold` at the pin after the rising edge before it, ps | 6857 | 6885 | 6834 |
+| `hold_b` inside `tspc_div` at half supply, after the same edge, ps | 7135 | 7201 | 7097 |
+| Last low `ckr` sample before the releasing `refd` edge, after `hold_b`, ps | 6541 | 6497 | 6657 |
+| `hold_b` after the last `ckr` sample before the `refd` edge ahead, ps | 6805 | 6839 | 6604 |
+| Releasing `refd` edge, counted from 0 | 8 | 8 | 8 |
+
+The deck is the analog top with the controller at the band, code and control voltage of the
+Loop table, and it runs as a design run outside sign-off (`python3 -m nemtrak.cosim tt` writes to
+`build/cosim/tt`). The release is taken on the `refd` edge after `div_hold` falls with more than
+6 ns to the `ckr` samples on either side. With `div_hold` on the rising `clk` edge, the same deck
+put the sample inside the 0.6 ns ramp of `hold_b` at tt and ss_hot (doc/failures.rst, "Divider
+release racing the `refd` sample").
 
 ### Random jitter
 
@@ -398,7 +433,7 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 | `divider` | `python3 -m nemtrak.divider_bench` | Sensitivity curves by upward and downward amplitude sweeps, the code search at five frequencies and three swings, margin at the chosen code |
 | `release` | ngspice deck `benches/release.sp`, then `python3 -m nemtrak.release` | `tspc_div` with `ckr` from `cml2cmos`: the first `fb` against its `refd` after `div_hold` falls, at N = 8 and 16 and at 0.6 and 1.2 GHz, at both supply ends and both temperature ends |
 | `model` | `python3 -m nemtrak.model_bench` | Short runs of each block at its corner (band curves, divider codes and state, the injection's phase response, the divider's sensitivity and restart, pump, filter, bias and preset), the edge-by-edge model fitted to them, and the tracking loop's bandwidth, phase margin and pull-in over N = 8 to 16 |
-| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop |
+| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop with the controller's RTL on its pins |
 | `align` | `python3 -m nemtrak.align_bench` | The analog top with the ring held at two control voltages around its own 1.2 GHz point and injection alone holding it, at tt in five fixed-seed mismatch samples: `fb` against `refd` at the injection's neutral point, and the tracking pump's charge at zero offset into its own filter |
 
 ## Design flow
