@@ -51,8 +51,8 @@ def locked_preset(setting, preset):
 def closed_loop(setting, preset, control):
     """40 reference cycles after the loop closes, from a reference shifted 200 ps.
 
-    The controller drives every control pin from its test entry, and div_hold falls in the
-    cycle of reference edge 8. tspc_div releases the divider on the next refd edge and closes
+    The controller drives every control pin from its test entry, and div_hold falls half a
+    cycle after reference edge 8. tspc_div releases the divider on the next refd edge and closes
     the loop, releasing the counter and the PFD, on the one after.
     """
     cycle = release_cycle(preset["settle"])
