@@ -39,8 +39,9 @@ STATES = {0: "Reset", 6: "Lock", 8: "Test hold"}
 TEST_HOLD, LOCK = 8, 6
 # CFG_HOLD's reset value: div_hold falls in the cycle of reference edge 8, counted from 1
 HOLD_EDGES = 7
-# rst_n rises halfway to the first reference edge
+# rst_n rises halfway to the first reference edge, and the power-on pulse ends halfway to that
 RESET_FRACTION = 0.5
+POWER_ON_FRACTION = 0.5
 # The pump and the Lock state start on the rising reference edge, and div_hold falls on the
 # falling edge after it
 HOLD_LEAD = 0.5 * TREF
@@ -93,6 +94,16 @@ def tied_inputs(band, code, divide):
     return levels
 
 
+def entry_levels(band, code, divide):
+    """Control pins of the test entry, by pin name"""
+    tied_inputs(band, code, divide)
+    levels = {f"band_t{bit}": int(bit < band) for bit in range(7)}
+    levels.update({f"nsel{bit}": ((divide // 2 - 4) >> bit) & 1 for bit in range(3)})
+    levels.update({f"dac_t{bit}": int(bit < code) for bit in range(7)})
+    levels.update(ring_en=1, div_en=1, div_hold=1, cp_en=0, gear=1, inj_en=1, preset=0)
+    return levels
+
+
 def vector(names):
     """Digital nodes of a d_cosim vector, MSB first as d_cosim maps them"""
     return "[" + " ".join(f"d_{name}" for name in reversed(names)) + "]"
@@ -103,7 +114,13 @@ def controller_sources(image, band, code, divide, reset_release):
 
     Each pin is driven through a dac_bridge and a kit buffer. The clock is the analog top's own
     ref node, and fb, early and late are read at its ports. rst_n rises at reset_release.
+
+    d_cosim gives every output ZERO at the operating point and the logic's first values 1 ps
+    later, so a power-on pulse that ends at POWER_ON_FRACTION of reset_release holds the pins
+    whose test entry is high, and the analog top starts from the state that the logic holds.
     """
+    power_on = POWER_ON_FRACTION * reset_release
+    entry = entry_levels(band, code, divide)
     lines = [
         "* controller on Icarus",
         f".model ctrl_logic d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"] delay={LOGIC_DELAY:g}",
@@ -113,7 +130,10 @@ def controller_sources(image, band, code, divide, reset_release):
         f"t_rise={EDGE:g} t_fall={EDGE:g})",
         ".model ctrl_high d_pullup",
         ".model ctrl_low d_pulldown",
+        f".model ctrl_or d_or(rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
         f"vrst_n rst_n 0 pwl(0 0 {reset_release:.4e} 0 {reset_release + EDGE:.4e} {{vdd}})",
+        f"vpower_on power_on 0 pwl(0 {{vdd}} {power_on:.4e} {{vdd}} {power_on + EDGE:.4e} 0)",
+        "apower_on [power_on] [d_power_on] ctrl_adc",
         "actrl_in [" + " ".join(ANALOG_INPUTS.values()) + "] ["
         + " ".join(f"d_{name}" for name in ANALOG_INPUTS) + "] ctrl_adc",
     ]
@@ -126,7 +146,11 @@ def controller_sources(image, band, code, divide, reset_release):
 
     # Buffer every control pin with a kit cell
     for name in PINS:
-        lines.append(f"a{name}_dac [d_{name}] [{name}_logic] ctrl_dac")
+        driven = f"d_{name}"
+        if entry[name]:
+            driven = f"d_{name}_on"
+            lines.append(f"a{name}_on [d_{name} d_power_on] {driven} ctrl_or")
+        lines.append(f"a{name}_dac [{driven}] [{name}_logic] ctrl_dac")
         lines.append(f"x{name}_buffer {name}_logic vss vss vdd vdd {name} {BUFFER}")
 
     # Read the status bits for the path check alone

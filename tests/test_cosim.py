@@ -134,6 +134,15 @@ def test_vectors_go_msb_first():
     assert line.endswith("ctrl_logic")
 
 
+def test_entry_levels_follow_the_tied_inputs():
+    levels = cosim.entry_levels(5, 3, 10)
+    assert [levels[f"band_t{bit}"] for bit in range(7)] == [1, 1, 1, 1, 1, 0, 0]
+    assert [levels[f"dac_t{bit}"] for bit in range(7)] == [1, 1, 1, 0, 0, 0, 0]
+    assert [levels[f"nsel{bit}"] for bit in range(3)] == [1, 0, 0]
+    assert levels["div_hold"] == 1 and levels["cp_en"] == 0 and levels["preset"] == 0
+    assert sorted(levels) == sorted(cosim.PINS)
+
+
 def test_tied_inputs_carry_band_code_and_n():
     levels = cosim.tied_inputs(5, 3, 16)
     assert [levels[f"test_band{bit}"] for bit in range(3)] == [1, 0, 1]
@@ -155,8 +164,18 @@ def test_tied_inputs_refuse_bad_values(band, code, divide):
 def test_every_pin_is_buffered_by_a_kit_cell():
     text = cosim.controller_sources("x.vvp", 2, 4, 16, 0.5e-9)
     for name in cosim.PINS:
-        assert f"a{name}_dac [d_{name}] [{name}_logic] ctrl_dac" in text
         assert f"x{name}_buffer {name}_logic vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" in text
+    # Pins high in the test entry pass the power-on pulse, the others come from the logic alone
+    high = ["band_t0", "band_t1", "nsel2", "dac_t0", "dac_t1", "dac_t2", "dac_t3",
+            "ring_en", "div_en", "div_hold", "gear", "inj_en"]
+    for name in cosim.PINS:
+        if name in high:
+            assert f"a{name}_on [d_{name} d_power_on] d_{name}_on ctrl_or" in text
+            assert f"a{name}_dac [d_{name}_on] [{name}_logic] ctrl_dac" in text
+        else:
+            assert f"a{name}_on " not in text
+            assert f"a{name}_dac [d_{name}] [{name}_logic] ctrl_dac" in text
+    assert "vpower_on power_on 0 pwl(0 {vdd} 2.5000e-10 {vdd} 3.5000e-10 0)" in text
     # Nothing but the buffer drives a pin
     assert not re.search(r"^v(band_t|dac_t|nsel|div_hold|cp_en|gear|inj_en|preset)", text, re.M)
     assert "delay=1e-12" in text and "t_rise=1e-10" in text and "rise_delay=1e-12" in text

@@ -84,6 +84,9 @@ compiled by the bench into its own run folder from `rtl/` and the wrapper
 controller starts from its test entry, with the preset band and code and N = 16 on tied inputs,
 and `rst_n` rises 0.5 ns before the first reference edge. Every control pin is driven by a
 dac_bridge with 100 ps edges through a kit `buf_2`, whose supply current is part of the power row.
+d_cosim sets every output low at the operating point and gives the logic's values 1 ps later, so
+an XSPICE OR gate with a power-on pulse that ends at 0.25 ns holds the pins whose test entry is
+high, and the analog top starts from the state that the logic holds from time zero.
 The logic is clocked by the analog top's own `ref` node and reads `fb`, `early` and `late` at its
 ports through adc_bridges. The bench prints `vctrl` at time zero and at the release
 (`vctrl_start_v`, `vctrl_release_v`), and it fails if the controller leaves the test entry's path:
