@@ -968,8 +968,8 @@ Divider release racing the ``refd`` sample
 Analog top started with its controls off
   The first ``loop`` run at tt with the controller (``signoff sim signoff/nemtrak.toml loop
   --corner tt``, schematic with wire loads) failed on "17 output edges in a reference cycle". The
-  first ``fb`` after the loop closed came 164 ps ahead of its ``refd``, ``vctrl`` ran down 17 mV over
-  20 cycles and then up 60 mV, and the output slipped a cycle. d_cosim gives every output ZERO at
+  first ``fb`` after the loop closed came 164 ps ahead of its ``refd``, ``vctrl`` ran down 32 mV over
+  26 cycles and then up 75 mV, and the output slipped a cycle. d_cosim gives every output ZERO at
   the operating point, so the transient began with the ring, the divider, injection and the
   tracking gear off and band and code at 0, and the controller's values arrived 0.2 ns later.
   ``vctrl`` moved by 3 mV in the first nanosecond although the pump was off. Fix: the pins whose
