@@ -108,7 +108,8 @@ integrated as it was with voltage sources on its pins.
 
 The deck is the analog top with the controller at the band, code and control voltage of the
 Loop table, and it runs as a design run outside sign-off (`python3 -m nemtrak.cosim tt` writes to
-`build/cosim/tt`). The release is taken on the `refd` edge after `div_hold` falls with more than
+`build/cosim/tt`). These runs were made before the power-on pulse was added, so their analog top
+started with its controls off for the first 0.2 ns, seven reference cycles ahead of the release. The release is taken on the `refd` edge after `div_hold` falls with more than
 6 ns to the `ckr` samples on either side. With `div_hold` on the rising `clk` edge, the same deck
 put the sample inside the 0.6 ns ramp of `hold_b` at tt and ss_hot (doc/failures.rst, "Divider
 release racing the `refd` sample").
