@@ -93,6 +93,26 @@ ports through adc_bridges. The bench prints `vctrl` at time zero and at the rele
 the preset on, injection off, the gear, band or code changing, `div_hold` rising again, the pump off
 after the release, or STATUS other than Test hold and then Lock.
 
+| Closed loop with the controller (closed-loop part alone, design run) | tt | ss_hot |
+|---|---|---|
+| Output frequency error, last 10 cycles, ppm | 1.2 | 7.1 |
+| Deterministic jitter, last 10 cycles, ps | 9.3 | 10.6 |
+| First `fb` after the loop closes against `refd`, ps | -10.0 | +17.6 |
+| Start error after the release, ppm | 167 | 263 |
+| Injection correction per reference cycle, ps | -3.4 | +5.5 |
+| Supply power with the 100 fF load and the pin buffers, mW | 7.25 | 6.23 |
+| `vctrl` at time zero and at the release, V | 0.9485, 0.9514 | 0.6229, 0.6279 |
+| CPU time of the closed-loop run, min | 28.4 | 26.3 |
+
+These runs repeat only the bench's closed-loop run, at the presets and locked control voltage that
+the `loop` runs at each corner printed on this tree (band 2, code 4, 0.94845 V at tt, band 0,
+code 4, 0.62289 V at ss_hot). The other rows of the Loop table are within a few percent of these.
+The closed-loop run took 28.4 and 26.3 CPU minutes against about 25.4 and 23.6 without the
+controller (the Loop table's totals less their preset and detuning shares), so d_cosim and the
+buffers add about 3 minutes, on a machine loaded differently. `vctrl` holds its preset until the
+pump is enabled on the eighth reference edge and then rises 4.3 mV at tt and 6.9 mV at ss_hot in
+6 ns with the PFD still held in reset, 0.8 and 1.2 mV of which remain when the loop closes.
+
 ngspice lowers the transient's truncation tolerance (trtol) from 7 to 1 for the whole circuit when
 XSPICE devices are present. The bench sets it back with `set xtrtol=7`, so that the analog top is
 integrated as it was with voltage sources on its pins.
