@@ -108,7 +108,8 @@ These runs repeat only the bench's closed-loop run, at the presets and locked co
 the `loop` runs at each corner printed on this tree (band 2, code 4, 0.94845 V at tt, band 0,
 code 4, 0.62289 V at ss_hot). The free-running error before the loop closes reads 580 and 33 ppm
 against the Loop table's 910 and 685, and the drift 0.4 and 4.0 ppm, with the other figures as in
-the table to within 0.5 ps or 0.6 ppm except the start error at tt (167 against 160 ppm).
+the table to within 0.5 ps or 0.6 ppm except the start errors (167 against 160 ppm at tt, 263 against
+266 at ss_hot).
 The closed-loop run took 28.4 and 26.3 CPU minutes against about 25.4 and 23.6 without the
 controller (the Loop table's totals less their preset and detuning shares), so d_cosim and the
 buffers add about 3 minutes, on a machine loaded differently. `vctrl` holds its preset until the
