@@ -1013,6 +1013,33 @@ Calibration keeps codes above the lowest that divides
   then passes its 26 cases, and the cold starts at tt keep code 4 at N = 8 to 12 and code 5 at
   N = 14 and 16, the lowest dividing code plus one in those fitted blocks.
 
+Divider release racing the ``refd`` sample
+  With the controller's RTL driving the analog top through d_cosim (release timing deck of
+  ``python3 -m nemtrak.cosim``, design run, schematic with wire loads), ``div_hold`` fell at the pin
+  172 ps after the reference edge at tt and 205 ps at ss_hot. ``refd`` follows the reference by
+  0.81 ns at tt and 1.09 ns at ss_hot, and ``tspc_div`` arms the release on a ``refd`` edge that
+  follows a low ``ckr`` sample taken after ``hold_b`` opens its flops. ``hold_b`` comes from an
+  ``inv_1`` that drives every reset of the divider and rises over 0.6 ns, and the last ``ckr``
+  sample before that cycle's ``refd`` edge fell 310 ps after the reference at tt (``hold_b`` at
+  0.48 V) and 324 ps at ss_hot (0.31 V). Both runs released the divider on that same edge, one
+  cycle before the old bench, but the sample lay inside the ramp of ``hold_b``, so the edge taken
+  depended on the logic's clock-to-output delay, which the RTL does not model. Fix:
+  ``nemtrak_sequencer`` changes ``div_hold`` on the falling ``clk`` edge. The release then comes on
+  the next ``refd`` edge at every corner, with more than 6 ns between ``hold_b`` and the samples
+  either side, and the test entry waits the same seven shifted reference edges as before.
+
+Analog top started with its controls off
+  The first ``loop`` run at tt with the controller (``signoff sim signoff/nemtrak.toml loop
+  --corner tt``, schematic with wire loads) failed on "17 output edges in a reference cycle". The
+  first ``fb`` after the loop closed came 164 ps ahead of its ``refd``, ``vctrl`` ran down 32 mV over
+  26 cycles and then up 75 mV, and the output slipped a cycle. d_cosim gives every output ZERO at
+  the operating point, so the transient began with the ring, the divider, injection and the
+  tracking gear off and band and code at 0, and the controller's values arrived 0.2 ns later.
+  ``vctrl`` moved by 3 mV in the first nanosecond although the pump was off. Fix: the pins whose
+  test entry is high pass an XSPICE OR gate with a power-on pulse that ends at 0.25 ns, before
+  ``rst_n`` rises, so the operating point is the one that the logic holds and the hand-over to the
+  logic's own outputs changes no level.
+
 Model bench
 -----------
 

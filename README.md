@@ -28,9 +28,10 @@ runs of each block at its corner, and at tt it also gives the random-jitter esti
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
 settled ring-level decks, at the control voltage that the locked loop holds, read from an
-injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. Injection
-alone then holds the ring for seven shifted reference edges, as the logic waits before it pulses
-`div_hold`, and the divider is released and the loop closed two reference cycles later. The
+injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. The
+controller's RTL drives every control pin from its test entry (below). Injection alone holds the
+ring for seven shifted reference edges, `div_hold` falls half a cycle after the eighth, and the
+divider is released and the loop closed on the next two `refd` edges. The
 injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
 after the ring's rising crossing, and the tracking loop then trims the ring's free-running
 frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
@@ -74,6 +75,67 @@ release"); it was 133, 257 and 219 ppm before the tracking resistor was shortene
 The lock transient above is the same `loop` run at tt (schematic), drawn by `nemtrak.plot_lock`.
 The upper trace is the control voltage, the lower one the phase of `fb` against `refd` and of the
 output against the reference at each reference edge.
+
+### Controller in the closed loop
+
+In the `loop` bench's closed-loop run the controller's RTL runs on Icarus inside ngspice (d_cosim),
+compiled by the bench into its own run folder from `rtl/` and the wrapper
+`benches/loop/ctrl_cosim.sv`. The bench fails if `iverilog` is missing or the build fails. The
+controller starts from its test entry, with the preset band and code and N = 16 on tied inputs,
+and `rst_n` rises 0.5 ns before the first reference edge. Every control pin is driven by a
+dac_bridge with 100 ps edges through a kit `buf_2`, whose supply current is part of the power row.
+d_cosim sets every output low at the operating point and gives the logic's values 1 ps later, so
+an XSPICE OR gate with a power-on pulse that ends at 0.25 ns holds the pins whose test entry is
+high, and the analog top starts from the state that the logic holds from time zero.
+The logic is clocked by the analog top's own `ref` node and reads `fb`, `early` and `late` at its
+ports through adc_bridges. The bench prints `vctrl` at time zero and at the release
+(`vctrl_start_v`, `vctrl_release_v`), and it fails if the controller leaves the test entry's path:
+the preset on, injection off, the gear, band or code changing, `div_hold` rising again, the pump off
+after the release, or STATUS other than Test hold and then Lock.
+
+| Closed loop with the controller (closed-loop part alone, design run) | tt | ss_hot |
+|---|---|---|
+| Output frequency error, last 10 cycles, ppm | 1.2 | 7.1 |
+| Deterministic jitter, last 10 cycles, ps | 9.3 | 10.6 |
+| First `fb` after the loop closes against `refd`, ps | -10.0 | +17.6 |
+| Start error after the release, ppm | 167 | 263 |
+| Injection correction per reference cycle, ps | -3.4 | +5.5 |
+| Supply power with the 100 fF load and the pin buffers, mW | 7.25 | 6.23 |
+| `vctrl` at time zero and at the release, V | 0.9485, 0.9514 | 0.6229, 0.6279 |
+| CPU time of the closed-loop run, min | 28.4 | 26.3 |
+
+These runs repeat only the bench's closed-loop run, at the presets and locked control voltage that
+the `loop` runs at each corner printed on this tree (band 2, code 4, 0.94845 V at tt, band 0,
+code 4, 0.62289 V at ss_hot). The free-running error before the loop closes reads 580 and 33 ppm
+against the Loop table's 910 and 685, and the drift 0.4 and 4.0 ppm, with the other figures as in
+the table to within 0.5 ps or 0.6 ppm except the start errors (167 against 160 ppm at tt, 263 against
+266 at ss_hot).
+The closed-loop run took 28.4 and 26.3 CPU minutes against about 25.4 and 23.6 without the
+controller (the Loop table's totals less their preset and detuning shares), so d_cosim and the
+buffers add about 3 minutes, on a machine loaded differently. `vctrl` holds its preset until the
+pump is enabled on the eighth reference edge and then rises 4.3 mV at tt and 6.9 mV at ss_hot in
+6 ns with the PFD still held in reset, 0.8 and 1.2 mV of which remain when the loop closes.
+
+ngspice lowers the transient's truncation tolerance (trtol) from 7 to 1 for the whole circuit when
+XSPICE devices are present. The bench sets it back with `set xtrtol=7`, so that the analog top is
+integrated as it was with voltage sources on its pins.
+
+| Release timing (`python3 -m nemtrak.cosim CORNER`, 11 reference cycles, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `refd` after the reference's rising edge, ps | 811 | 1088 | 645 |
+| `div_hold` at the pin after the rising edge before it, ps | 6857 | 6885 | 6834 |
+| `hold_b` inside `tspc_div` at half supply, after the same edge, ps | 7135 | 7201 | 7097 |
+| Last low `ckr` sample before the releasing `refd` edge, after `hold_b`, ps | 6541 | 6497 | 6657 |
+| `hold_b` after the last `ckr` sample before the `refd` edge ahead, ps | 6805 | 6839 | 6604 |
+| Releasing `refd` edge, counted from 0 | 8 | 8 | 8 |
+
+The deck is the analog top with the controller at the band, code and control voltage of the
+Loop table, and it runs as a design run outside sign-off (`python3 -m nemtrak.cosim tt` writes to
+`build/cosim/tt`). These runs were made before the power-on pulse was added, so their analog top
+started with its controls off for the first 0.2 ns, seven reference cycles ahead of the release. The release is taken on the `refd` edge after `div_hold` falls with more than
+6 ns to the `ckr` samples on either side. With `div_hold` on the rising `clk` edge, the same deck
+put the sample inside the 0.6 ns ramp of `hold_b` at tt and ss_hot (doc/failures.rst, "Divider
+release racing the `refd` sample").
 
 ### Random jitter
 
@@ -271,7 +333,9 @@ reference domain through two flip-flops. A watchdog clocked by `fb` forces `cp_e
 low, holds `locked` low and raises `ref_lost` when the reference stops, because the reference
 domain's own flags cannot change while its clock is stopped. A four-phase handshake makes sure
 that the reference domain has seen the loss before `ref_lost` falls. Every output is a flip-flop output,
-gated only by `rst_n` and by the watchdog.
+gated only by `rst_n` and by the watchdog. `div_hold` changes on the falling `clk` edge, half a
+reference cycle away from every `refd` edge, because `tspc_div` takes the first `refd` edge after
+`div_hold` falls.
 
 From a cold start the controller holds the Reset settings for 75 cycles (filter preset on, pump
 and injection off, DAC code 7, acquisition gear, ring and divider on). Band search starts two
@@ -326,9 +390,9 @@ most 16 cycles) and then takes the same exit path, with the same time-out.
 The test entry is read from tied inputs while `rst_n` is low. With `test_en` high, the outputs
 hold the loop's starting state from time zero (preset off, injection on, `div_hold` high, pump
 off, tracking gear, the test band, code and N). Counting the first rising `clk` edge with `rst_n`
-high as edge 1, `div_hold` falls on edge CFG_HOLD + 1 (the eighth edge by default), the pump
-turns on in the tracking gear on the same edge, and the controller tracks in Lock with the code
-held. A `test_mult` above 4 is taken as 4.
+high as edge 1, the pump turns on in the tracking gear on edge CFG_HOLD + 1 (the eighth edge by
+default), `div_hold` falls on the falling `clk` edge after it, and the controller tracks in Lock
+with the code held. A `test_mult` above 4 is taken as 4.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -347,7 +411,7 @@ held. A `test_mult` above 4 is taken as 4.
 | `nsel` | out | 3 | Divide select, N/2 - 4, always 0 to 4 |
 | `dac_t` | out | 7 | Divider DAC code, thermometer |
 | `ring_en`, `div_en` | out | 1 | Ring and divider enables |
-| `div_hold` | out | 1 | Holds `cml_div2`, `tspc_div` and the retiming flop in reset |
+| `div_hold` | out | 1 | Holds `cml_div2`, `tspc_div` and the retiming flop in reset, changes on the falling `clk` edge |
 | `cp_en` | out | 1 | Pump enable |
 | `gear` | out | 1 | Pump and filter gear, 0 acquisition, 1 tracking |
 | `inj_en` | out | 1 | Injection enable |
@@ -420,7 +484,7 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 | `divider` | `python3 -m nemtrak.divider_bench` | Sensitivity curves by upward and downward amplitude sweeps, the code search at five frequencies and three swings, margin at the chosen code |
 | `release` | ngspice deck `benches/release.sp`, then `python3 -m nemtrak.release` | `tspc_div` with `ckr` from `cml2cmos`: the first `fb` against its `refd` after `div_hold` falls, at N = 8 and 16 and at 0.6 and 1.2 GHz, at both supply ends and both temperature ends |
 | `model` | `python3 -m nemtrak.model_bench` | Short runs of each block at its corner (band curves, divider codes and state, the injection's phase response, the divider's sensitivity and restart, pump, filter, bias and preset), the edge-by-edge model fitted to them, and the tracking loop's bandwidth, phase margin and pull-in over N = 8 to 16 |
-| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop |
+| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop with the controller's RTL on its pins |
 | `align` | `python3 -m nemtrak.align_bench` | The analog top with the ring held at two control voltages around its own 1.2 GHz point and injection alone holding it, at tt in five fixed-seed mismatch samples: `fb` against `refd` at the injection's neutral point, and the tracking pump's charge at zero offset into its own filter |
 
 ## Design flow
