@@ -333,3 +333,212 @@ each.
      - Not a failure of any row; no circuit change yet.
      - ``loop`` bench ``tie_position_00_ps`` to ``tie_position_15_ps`` and
        ``tie_position_pp_ps`` beside ``dj_pp_ps``.
+
+Review of the plan of work after the locked loop
+------------------------------------------------
+
+The plan of the work that followed the locked loop was read once more against the CPU time of
+each run, the logic's entry into a loop that starts near lock, and the layout that comes next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - One transient carrying 40 cycles, the step, 20 cycles and 20 ripple cycles is 80 cycles,
+       over 30 CPU minutes at ff_cold, and ripple cycles after the step have no settled cycles
+       to be compared with.
+     - serious
+     - Two transients side by side from the same presets, each with its 40 settling cycles. One
+       takes the step and 20 cycles, the other 20 ripple cycles judged against its own cycles
+       21 to 40.
+     - ``loop`` bench ``step_cpu_min`` and ``ripple_cpu_min`` at every corner.
+   * - R30
+     - The planned work broke the CPU budget, about 400 to 460 CPU minutes against 260.
+     - serious
+     - A CPU table with every run, crossing rows limited by ``corners``, and a ceiling of
+       15 CPU minutes for the random-jitter runs at tt.
+     - CPU by bench with every CI run (README, CPU table).
+   * - R31
+     - A test entry that sets band, code and state one cycle after the reset leaves the filter
+       preset on for that cycle, which moves ``vctrl`` at ff_cold by about 20 mV.
+     - serious
+     - The test entry is read from tied inputs during reset, so the outputs hold the loop's
+       starting state from time zero, and ``div_hold`` falls after CFG_HOLD reference edges.
+     - Logic case ``test_entry``. The ``loop`` bench, whose control pins come from the RTL,
+       prints ``vctrl_start_v`` and ``vctrl_release_v``.
+   * - R32
+     - Forty cycles could not settle to 10 ppm from the start that the presets allowed, because
+       the locked loop holds a static detuning of about 200 ppm.
+     - serious
+     - Presets are solved within 0.3 mV of the detuning that the locked loop holds, read from an
+       injection-only run.
+     - ``loop`` bench ``start_error_ppm`` (row ``start_error``, pending) beside
+       ``freerun_drift_ppm`` (row ``freerun_drift``).
+   * - R33
+     - No run reached the calibration's step-up, because the model divider restarted cleanly
+       after ``div_hold``.
+     - serious
+     - The model divider takes its first-period stretch after reset, by code, from short
+       restart runs.
+     - Logic case ``confirm_stretch`` and the ``model`` bench's ``code_1g2_model``.
+   * - R34
+     - A circuit fault planted in the divider schematic stops working once the divider is drawn.
+     - minor
+     - The circuit fault that a short bench catches goes into the pump, which stays a schematic.
+     - The pump fault of ``signoff/nemtrak.toml``, caught by the ``pump`` bench.
+
+Review of the model, the logic and the random-jitter estimate
+-------------------------------------------------------------
+
+The tree with the model bench, the controller and the random-jitter estimate was rerun on a
+clean clone, the jitter estimate's equations were checked against its own densities, and the
+controller's RTL was driven from a testbench and plant written apart from the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - The shared bias of the ring sets 36.1 of the 36.6 ps of random jitter at tt. The stages
+       move by -7.4 GHz/V on ``vbn`` and -6.7 GHz/V on ``vbp``, and the flicker of the V-to-I
+       and the swing replica reaches every stage at once.
+     - serious
+     - Each tail is split into a filtered fixed part and a tuning part from the V-to-I on
+       larger devices. Not built yet.
+     - ``model`` bench ``rj_rms_ps`` with each path's share (row ``random_jitter``, pending).
+   * - R36
+     - The ring bench has no load on ``inj``, so its pulse is a third stronger than in the
+       analog top, and beta in the loop is 0.17 to 0.31, which raises the tracking bandwidth
+       above 2 MHz at ss_hot and slow-cold.
+     - serious
+     - The ring bench carries the top's load on ``inj``, and the switch is driven through a
+       tapered chain sized for that load. Not built yet.
+     - Ring bench injection rows, ``loop_bandwidth_high`` and
+       ``loop_bandwidth_high_slow_cold`` (pending).
+   * - R37
+     - A MULT write or a restart that lands 2 to 9 reference edges after a standby exit is lost,
+       and the controller sits in Lock with no flag.
+     - serious
+     - Every MULT write and restart returns to band search in every state and phase.
+     - Logic cases ``standby_exit_mult`` and ``standby_exit_restart``.
+   * - R38
+     - Lock had no time-out after a standby exit, so a ring that does not relock leaves the
+       controller in Lock with nothing raised.
+     - serious
+     - The window must hold within CFG_RELOCK reference cycles of the exit (150 by default),
+       else band search restarts and the sticky loss-of-lock bit is set.
+     - Logic cases ``standby_fb_stopped`` and ``standby_off_range``.
+   * - R39
+     - A standby request written while ``cal_fail`` is held is ignored.
+     - serious
+     - Standby is honoured in every state.
+     - Logic case ``standby_after_cal_fail``.
+   * - R40
+     - While the reference is stopped, ``locked`` stays high for the whole outage.
+     - serious
+     - The watchdog holds ``locked`` low with ``cp_en`` and ``inj_en``.
+     - Logic case ``reference_outage``.
+   * - R41
+     - The relock row at 125 C reran the whole model bench at ss_hot, whose own temperature is
+       125 C, as a second and identical condition.
+     - minor
+     - The row is split so that ss_hot is judged at its own condition.
+     - Rows ``relock`` and ``relock_slow_hot``.
+
+Review of the plan of work after the model and logic
+----------------------------------------------------
+
+The plan with its split-tail bias, stronger pulse and standby paragraphs was worked through by
+hand once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - A tuning part of 15% with ``vbp`` held tunes each band only about 1.12:1, too little for
+       the range with the held band kept.
+     - serious
+     - The tuning part is sized from the range, about 28%, with a tuning leg beside each PMOS
+       load so that the swing holds.
+     - Ring bench range, overlap, held-band and swing rows on the split tail, which is not
+       built yet.
+   * - R43
+     - The random-jitter budget did not add up: a twentieth of the first design's bias noise
+       power is 8.1 ps, not 5.
+     - serious
+     - Budgets at beta 0.31. The tuning path is held to about a fiftieth of the first design's
+       bias noise power, with devices of about 20 times its area.
+     - ``model`` bench ``random_jitter`` with each path's share, on the split tail (not built
+       yet).
+   * - R44
+     - A stronger pulse pulls the edge that it overlaps more, which would take deterministic
+       jitter past 15 ps at ss_hot.
+     - serious
+     - The output clock is taken from a stage that the pulse does not pull before the pulse is
+       strengthened.
+     - ``loop`` bench ``dj_pp_ps`` and the time interval error by position, after the output
+       is moved (not built yet).
+   * - R45
+     - With the fixed tails filtered, a standby exit kicks the filtered nodes for about 5 us,
+       and a lock time-out of 64 cycles would cut off a relock inside its own budget.
+     - serious
+     - A start-up short across the filter resistors at every ring enable. The lock time-out
+       after an exit is 150 reference cycles by default.
+     - Logic case ``standby_fb_stopped`` for the time-out. ``restart_shift_ppm`` and
+       ``relock_us`` on the split tail, which is not built yet.
+   * - R46
+     - Two 60-cycle transients at 0.5 to 0.8 CPU minutes a cycle would take CI past its time
+       limit.
+     - serious
+     - The loop deck is made cheaper a cycle before the step and ripple transients are added.
+     - ``loop`` bench CPU by transient, and CPU by bench with every CI run (README, CPU table).
+
+Found while reading the start-up figures and the loop's time step
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R47
+     - Calibration kept a code one to three steps above what division needs, because a lower
+       code's load pulled the ring out of the window with the pump off.
+     - serious
+     - The pump holds the ring during the calibration steps and turns off at the first window
+       miss, so the window fails only when division fails.
+     - Logic case ``calibration_pull``, and the ``model`` bench's ``code_1g2_model``
+       against the ``loop`` bench's ``code_1g2`` at every corner.
+   * - R48
+     - The loop deck's 20 ps step runs the ring about 0.15% slow against the converged figure.
+     - minor
+     - The step error is stated beside the figures that it moves.
+     - A make target that reruns the tt loop at half and a quarter of its step (not built yet).
+   * - R49
+     - The replica's mismatch can hold the ring 48 ps from the injection's neutral point in one
+       of five samples, which breaks the deterministic-jitter budget.
+     - serious
+     - A tracking loop that senses the injection's own correction instead of a replica. Not
+       built yet.
+     - ``align`` bench samples (row ``align_error``, pending).
