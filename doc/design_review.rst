@@ -357,21 +357,23 @@ each run, the logic's entry into a loop that starts near lock, and the layout th
      - Two transients side by side from the same presets, each with its 40 settling cycles. One
        takes the step and 20 cycles, the other 20 ripple cycles judged against its own cycles
        21 to 40.
-     - ``loop`` bench ``step_cpu_min`` and ``ripple_cpu_min`` at every corner.
+     - The two transients, which are not in the sign-off ``loop`` bench yet because each takes
+       33 to 37 CPU minutes (``signoff/pending``, ``model_agreement``).
    * - R30
      - The planned work broke the CPU budget, about 400 to 460 CPU minutes against 260.
      - serious
      - A CPU table with every run, crossing rows limited by ``corners``, and a ceiling of
        15 CPU minutes for the random-jitter runs at tt.
-     - CPU by bench with every CI run (README, CPU table).
+     - CPU by bench with every CI run (``nemtrak.cpu_by_bench`` in ``.ci/run``).
    * - R31
      - A test entry that sets band, code and state one cycle after the reset leaves the filter
        preset on for that cycle, which moves ``vctrl`` at ff_cold by about 20 mV.
      - serious
      - The test entry is read from tied inputs during reset, so the outputs hold the loop's
        starting state from time zero, and ``div_hold`` falls after CFG_HOLD reference edges.
-     - Logic case ``test_entry``. The ``loop`` bench, whose control pins come from the RTL,
-       prints ``vctrl_start_v`` and ``vctrl_release_v``.
+     - Logic case ``test_entry``. The closed loop with the controller through d_cosim prints
+       ``vctrl_start_v`` and ``vctrl_release_v`` (design runs at tt and ss_hot, not yet in the
+       sign-off bench).
    * - R32
      - Forty cycles could not settle to 10 ppm from the start that the presets allowed, because
        the locked loop holds a static detuning of about 200 ppm.
@@ -508,7 +510,8 @@ hand once more.
        limit.
      - serious
      - The loop deck is made cheaper a cycle before the step and ripple transients are added.
-     - ``loop`` bench CPU by transient, and CPU by bench with every CI run (README, CPU table).
+     - CPU by bench with every CI run (``nemtrak.cpu_by_bench`` in ``.ci/run``), and the loop
+       deck's cost a cycle in ``signoff/pending`` (``cputime``).
 
 Found while reading the start-up figures and the loop's time step
 -----------------------------------------------------------------
@@ -529,7 +532,8 @@ Found while reading the start-up figures and the loop's time step
      - The pump holds the ring during the calibration steps and turns off at the first window
        miss, so the window fails only when division fails.
      - Logic case ``calibration_pull``, and the ``model`` bench's ``code_1g2_model``
-       against the ``loop`` bench's ``code_1g2`` at every corner.
+       against the ``loop`` bench's ``code_1g2`` at every corner (still one code apart,
+       ``signoff/pending``, ``code_agreement``).
    * - R48
      - The loop deck's 20 ps step runs the ring about 0.15% slow against the converged figure.
      - minor

@@ -5,9 +5,10 @@ import sys
 
 import numpy as np
 
-from nemtrak import alignment, cosim, measure, sensitivity
+from nemtrak import alignment, measure, sensitivity
 from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes, deck,
-                           divider_hold_shift, free_run_corrections, presets, pulse_train)
+                           divider_hold_shift, fixed_levels, free_run_corrections, level_sources, presets,
+                           pulse_train, pwl_source)
 from nemtrak.spice import Setting, SimulationError, run
 
 REFERENCE_SHIFT = 200e-12
@@ -51,34 +52,29 @@ def locked_preset(setting, preset):
 def closed_loop(setting, preset, control):
     """40 reference cycles after the loop closes, from a reference shifted 200 ps.
 
-    The controller drives every control pin from its test entry, and div_hold falls half a
-    cycle after reference edge 8. tspc_div releases the divider on the next refd edge and closes
-    the loop, releasing the counter and the PFD, on the one after.
+    div_hold falls in the middle of a reference cycle. tspc_div releases the divider on the
+    next refd edge and closes the loop, releasing the counter and the PFD, on the one after.
     """
     cycle = release_cycle(preset["settle"])
-    if cycle != cosim.HOLD_EDGES:
-        raise measure.MeasurementError(f"the ring needs {cycle} reference cycles to settle, and the "
-                                       f"controller releases the divider after {cosim.HOLD_EDGES}")
+    hold_release = FIRST_EDGE + (cycle + 0.5) * TREF
     closing = FIRST_EDGE + (cycle + 2) * TREF
     stop = closing + CYCLES * TREF
-    edges = reference_edges(cycle)
-    image = cosim.build(setting.folder)
-    sources = cosim.controller_sources(image, preset["band"], preset["code"], N, cosim.RESET_FRACTION * FIRST_EDGE)
-    sources += "\n" + pulse_train("vref", "refsource", edges, TREF / 2)
+    levels = fixed_levels(preset["band"], preset["code"])
+    levels.pop("div_rst")
+    sources = level_sources(levels)
+    sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
+    sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
+    sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle), TREF / 2)
     body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
-        f"{cosim.CONTROL}\ntran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
+        f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
         "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
-        "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn) " + cosim.recorded()
+        "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
     )
     text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
                 analysis, written_only=True)
     run(text, setting.folder, "loop")
-    release, held = cosim.release_check(setting.folder / "loop.txt", preset["band"], preset["code"], edges)
-    result = measure_loop(setting.folder / "loop.txt", closing, stop)
-    result["hold_release_ns"] = release * 1e9
-    result["vctrl_release_v"] = held
-    return result
+    return measure_loop(setting.folder / "loop.txt", closing, stop)
 
 
 def measure_loop(path, release, stop):

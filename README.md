@@ -28,10 +28,9 @@ runs of each block at its corner, and at tt it also gives the random-jitter esti
 
 The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
 settled ring-level decks, at the control voltage that the locked loop holds, read from an
-injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. The
-controller's RTL drives every control pin from its test entry (below). Injection alone holds the
-ring for seven shifted reference edges, `div_hold` falls half a cycle after the eighth, and the
-divider is released and the loop closed on the next two `refd` edges. The
+injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. Injection
+alone then holds the ring for seven shifted reference edges, as the logic waits before it pulses
+`div_hold`, and the divider is released and the loop closed two reference cycles later. The
 injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
 after the ring's rising crossing, and the tracking loop then trims the ring's free-running
 frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
@@ -78,9 +77,11 @@ output against the reference at each reference edge.
 
 ### Controller in the closed loop
 
-In the `loop` bench's closed-loop run the controller's RTL runs on Icarus inside ngspice (d_cosim),
-compiled by the bench into its own run folder from `rtl/` and the wrapper
-`benches/loop/ctrl_cosim.sv`. The bench fails if `iverilog` is missing or the build fails. The
+The sign-off `loop` bench still drives the analog top's control pins from sources, because the
+closed loop with the controller has been run at tt and ss_hot only and not yet at ff_cold
+(`signoff/pending`). `nemtrak/cosim.py` holds the controller's part of that deck. The controller's
+RTL runs on Icarus inside ngspice (d_cosim), compiled into the run folder from `rtl/` and the
+wrapper `benches/loop/ctrl_cosim.sv`, and the run fails if `iverilog` is missing or the build fails. The
 controller starts from its test entry, with the preset band and code and N = 16 on tied inputs,
 and `rst_n` rises 0.5 ns before the first reference edge. Every control pin is driven by a
 dac_bridge with 100 ps edges through a kit `buf_2`, whose supply current is part of the power row.
@@ -88,7 +89,7 @@ d_cosim sets every output low at the operating point and gives the logic's value
 an XSPICE OR gate with a power-on pulse that ends at 0.25 ns holds the pins whose test entry is
 high, and the analog top starts from the state that the logic holds from time zero.
 The logic is clocked by the analog top's own `ref` node and reads `fb`, `early` and `late` at its
-ports through adc_bridges. The bench prints `vctrl` at time zero and at the release
+ports through adc_bridges. The run prints `vctrl` at time zero and at the release
 (`vctrl_start_v`, `vctrl_release_v`), and it fails if the controller leaves the test entry's path:
 the preset on, injection off, the gear, band or code changing, `div_hold` rising again, the pump off
 after the release, or STATUS other than Test hold and then Lock.
@@ -104,7 +105,7 @@ after the release, or STATUS other than Test hold and then Lock.
 | `vctrl` at time zero and at the release, V | 0.9485, 0.9514 | 0.6229, 0.6279 |
 | CPU time of the closed-loop run, min | 28.4 | 26.3 |
 
-These runs repeat only the bench's closed-loop run, at the presets and locked control voltage that
+These design runs repeat only the bench's closed-loop run with the controller in its deck, at the presets and locked control voltage that
 the `loop` runs at each corner printed on this tree (band 2, code 4, 0.94845 V at tt, band 0,
 code 4, 0.62289 V at ss_hot). The free-running error before the loop closes reads 580 and 33 ppm
 against the Loop table's 910 and 685, and the drift 0.4 and 4.0 ppm, with the other figures as in
