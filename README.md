@@ -262,8 +262,8 @@ corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and
 
 | Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Cold start, reset release to `locked`, worst N, us | 10.24 | 11.31 | 9.13 | at most 25 |
-| Relock after 50 us of standby, us | 0.627 | 0.640 | 0.627 | at most 2 at 125 C |
+| Cold start, reset release to `locked`, worst N, us | 10.92 | 11.90 | 9.77 | at most 25 |
+| Relock after 50 us of standby, us | 0.640 | 0.640 | 0.640 | at most 2 at 125 C |
 | Ring settling after a standby, ns | 54.6 | 59.2 | 44.3 | |
 | Code kept at 1.2 GHz | 5 | 5 | 4 | |
 | Lowest code that divides at 1.2 GHz in the fitted model | 4 | 4 | 3 | |
@@ -277,8 +277,9 @@ bench's ring-level deck, and the controller waits CFG_SETTLE (7 cycles, 93 ns) a
 enable before injection. The bench gives no relock figure where that run has not settled.
 
 The figures above are model figures from design runs of `signoff sim signoff/nemtrak.toml model`
-on this tree at each corner's own supply and temperature (schematic with wire loads, each block
-fitted at its corner). The crossings have not been run with this controller. The relock is 47 to
+at each corner's own supply and temperature (schematic with wire loads, each block fitted at its
+corner), with the start-up replayed on this tree's RTL, where `div_hold` changes on the falling
+edge, by `python3 -m nemtrak.startup` on each run's saved fitted blocks. The crossings have not been run with this controller. The relock is 47 to
 50 cycles, the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most
 0.21 mV in 50 us. At every N and corner the controller keeps the lowest code that divides in the
 fitted model plus one. It keeps one code above the `loop` bench's search all the same, because
