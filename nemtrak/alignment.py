@@ -335,7 +335,14 @@ def locked_control(controls, indices, phases, corrections, pulls, charges):
         raise measure.MeasurementError(f"pump charge falls as fb lags ({current * 1e6:.3g} uA)")
     held = (-charge / current - neutral) / slope
 
-    # Correction on each plateau, without the cycle that the step falls in
+    low, high = plateau_corrections(controls, indices, corrections)
+    falling = (low - high) / (controls[1] - controls[0])
+    return controls[0] + (low - held) / falling, held
+
+
+def plateau_corrections(controls, indices, corrections):
+    """Mean correction on each plateau, without the cycle that the step falls in"""
+    indices = np.asarray(indices)
     corrections = np.asarray(corrections, dtype=float)
     plateaus = [corrections[(indices > FIRST_FB) & (indices <= STEP_CYCLE)],
                 corrections[indices > STEP_CYCLE + 1]]
@@ -346,4 +353,4 @@ def locked_control(controls, indices, phases, corrections, pulls, charges):
     if not falling > 0:
         raise measure.MeasurementError(f"the correction rises with the control voltage "
                                        f"({falling * 1e9:.3g} ps/mV)")
-    return controls[0] + (low - held) / falling, held
+    return low, high

@@ -137,13 +137,14 @@ def ring_level(core_text):
     return text, ports
 
 
-def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemtrak_core")):
+def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemtrak_core"),
+         supply="vsupply vdd 0 {vdd}"):
     return (
         f"{title}\n"
         + setting.preamble(above=above)
         + body
         + instance + "\n"
-        + "vsupply vdd 0 {vdd}\n"
+        + supply + "\n"
         + "vground vss 0 0\n"
         + "rref refsource ref 50\n"
         + "cload clk_out vss 100f\n"

@@ -500,8 +500,8 @@ class LoopState:
 class Loop:
     """The fitted blocks at one N, band, code and gear, stepped one reference edge at a time"""
 
-    def __init__(self, blocks, n, band=None, code=None, gear="tracking"):
-        point = operating_point(blocks, n, code)
+    def __init__(self, blocks, n, band=None, code=None, gear="tracking", point=None):
+        point = operating_point(blocks, n, code) if point is None else point
         if band is not None and band not in range(BANDS):
             raise ModelError(f"band {band} is not one of 0 to {BANDS - 1}")
         self.blocks = blocks
@@ -550,8 +550,12 @@ class Loop:
         state.control, state.bottom, _ = step @ levels
         frequency = turns / interval
 
-        # Divide, or run free below the curve and come back a whole number of ring periods off
-        dividing = divides(blocks.divider, self.code, frequency, state.dividing)
+        # Divide, or run free below the curve and come back a whole number of ring periods off.
+        # Blocks fitted without a divider stand for a code that the bench has seen divide.
+        if blocks.divider is None:
+            dividing = True
+        else:
+            dividing = divides(blocks.divider, self.code, frequency, state.dividing)
         if state.dividing and not dividing:
             state.free_error = feedback
         if not state.dividing and dividing:
@@ -566,16 +570,18 @@ class Loop:
 
 
 def simulate(blocks, n, cycles, control=None, phase=0.0, steps=None, *, bottom=None, injection=True,
-             gear="tracking", band=None, code=None, pump=True, dividing=True, disturbance=None):
+             gear="tracking", band=None, code=None, pump=True, dividing=True, disturbance=None, point=None):
     """Run the loop edge by edge for cycles reference cycles.
 
     control and bottom are the starting vctrl and C1 node (both the operating point's control
     by default), phase the ring's starting lateness (s), steps (cycle, seconds) pairs that delay
     every reference edge from that cycle on, and disturbance seconds added to the ring's
-    lateness in each cycle. With the pump off the filter takes the standby leakage.
+    lateness in each cycle. With the pump off the filter takes the standby leakage. point
+    (band, control, gain and frequency) replaces the operating point of the band curves, for
+    blocks fitted around that one point, whose other bands and divider are not measured.
     Returns arrays with one value a cycle, taken at the reference edge before the pulse.
     """
-    loop = Loop(blocks, n, band, code, gear)
+    loop = Loop(blocks, n, band, code, gear, point)
     control = loop.point["control"] if control is None else control
     state = LoopState(float(phase), control, control if bottom is None else bottom, dividing)
     disturbance = np.zeros(cycles) if disturbance is None else _finite(disturbance, "disturbance")

@@ -8,6 +8,9 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)")
 
 
+# CPU seconds of each finished run by deck name, for benches whose runs share the machine
+RUN_CPU = {}
+
 FATAL = ("Timestep too small", "singular matrix", "simulation(s) aborted", "Simulation interrupted")
 
 
@@ -74,7 +77,8 @@ def timed_run(deck_text, folder, name):
     for line in text.splitlines():
         if line.startswith("Error") or any(p in line for p in FATAL):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
-    return text, usage.ru_utime + usage.ru_stime
+    RUN_CPU[name] = usage.ru_utime + usage.ru_stime
+    return text, RUN_CPU[name]
 
 
 def figures(log_text):
