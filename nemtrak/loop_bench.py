@@ -103,7 +103,7 @@ def supply_source(ripple_start=None):
         source = "vsupply vfeed 0 {vdd}"
     else:
         source = (f"vsupply vfeed 0 sin({{vdd}} {RIPPLE_AMPLITUDE:g} {RIPPLE_FREQUENCY:g} "
-                  f"{ripple_start:.5e})")
+                  f"{ripple_start:.9e})")
     return f"{source}\nrsupply vfeed vdd {SUPPLY_OHM:g}"
 
 
@@ -320,6 +320,8 @@ def added_jitter(reference, clock, base, ripple, multiplier=N, period=1 / TARGET
     """
     reference = np.asarray(reference, dtype=float)
     clock = np.asarray(clock, dtype=float)
+    if not np.all(np.isfinite(reference)) or not np.all(np.isfinite(clock)):
+        raise measure.MeasurementError("garbled edges")
     spreads = []
     for start, stop in (base, ripple):
         inside = (clock >= start) & (clock < stop)
