@@ -894,6 +894,23 @@ Closed loop too slow for its time limit (open)
   ``me_loop14``), the preset runs 2.0 of them. What is left is the transistor count of the
   logic or a longer step, which the tool notes advise against.
 
+Ring drifts past the injection under supply ripple (open)
+  With 18 mV of 10 MHz ripple on the supply behind 0.5 Ohm, the ``loop`` bench's ripple run at
+  tt gives 626 ps of peak-to-peak TIE against the reference over the 20 ripple cycles, against
+  14.3 ps over cycles 21 to 40 of the same run (``ripple_dj_pp_ps`` 611.6 ps against at most 5,
+  design run, schematic). The ring's free-running correction per reference cycle follows the
+  supply at about -11 ps per mV (-162 ps at +14.7 mV, +218 ps at -19.5 mV), which is 0.083% a
+  millivolt, or about 1 GHz/V. At 18 mV the ring then drifts up to 200 ps a reference cycle,
+  about five times what one pulse can take back, and the tracking loop is far too slow to follow
+  10 MHz, so the ring slips against the reference. The same sensitivity moves the whole loop by
+  the feed's DC drop: 2.0 mV at the IP's 4 mA moves the ring by about 1700 ppm from presets that
+  were solved at an ideal supply, so with the feed the tt run gives a start error of 682 ppm, a
+  free-running drift of 12.0 ppm and a first ``fb`` 41.1 ps after its ``refd`` (161 ppm, 0.4 ppm
+  and -9.8 ps on an ideal supply). The ring's bias (swing replica, V-to-I and ``bias_gen``)
+  follows the supply. No fix has been tried. With beta near 0.32 the ring's error settles at
+  about three times its drift a cycle, so 5 ps needs the drift under about 1.5 ps a cycle, which
+  is about 40 dB less supply sensitivity than the ring has now.
+
 Controller
 ----------
 

@@ -69,6 +69,46 @@ shares in parentheses, were taken with nine to eighteen ngspice runs on the mach
 The start error is above its row at every corner (doc/failures.rst, "Start error after the
 release"); it was 133, 257 and 219 ppm before the tracking resistor was shortened.
 
+### Reference step and supply ripple
+
+The `loop` bench runs two closed-loop transients at once from the same presets, each fed through
+0.5 Ohm of supply resistance. After the 40 cycles above, the first steps every reference edge
+100 ps late, one cycle after the edge that closes cycle 40, and runs 20 more cycles. The rows
+above come from its cycles 31 to 40. The second puts 18 mV of 10 MHz sine ripple on the supply
+from the end of cycle 40 for 20 cycles, and its added jitter is the peak-to-peak TIE against its
+own reference edges over the ripple cycles less that over its cycles 21 to 40.
+
+The model for the step is fitted from the bench's own runs at the corner. The ring is a straight
+line at the preset's gain through the frequency that the injection-only run gives at its two
+held control voltages, whose neutral point also gives the offset of `fb` against `refd`. The
+injection's phase response, the pump and the filter come from the model bench's block runs at
+the preset, which add 2.6 CPU minutes at tt. The model runs 200 cycles to settle and then takes
+the step. Both sides give the ring's lateness at each reference edge before its pulse, the
+transistors from a line through the ring's crossings before the edge, each as its change from
+the edge before the step.
+
+| Step and ripple (`loop` bench, 1.2 GHz) | tt | Limit |
+|---|---|---|
+| Largest difference of model and transistors over 20 cycles after a 100 ps step, % of the step | 1.7 | at most 20 |
+| Ring's change 1, 5, 10 and 20 cycles after the step, model, ps | -74.4, +1.6, +17.4, +7.7 | |
+| The same on transistors, ps | -75.3, +0.6, +16.5, +7.6 | |
+| Injection strength beta in the fitted model | 0.316 | |
+| Jitter added by 18 mV of 10 MHz supply ripple, ps | 611.6 | at most 5 (stretch) |
+| Peak-to-peak TIE against the reference, cycles 21 to 40 and ripple cycles, ps | 14.3, 625.9 | |
+| CPU time of the step and the ripple transient, min | 37.1, 36.6 | |
+| CPU time of the bench, min | 87.4 | |
+
+These figures come from a design run of `signoff sim signoff/nemtrak.toml loop --corner tt` on
+this tree (schematic with wire loads), with about ten ngspice runs on the machine's eight cores.
+The model follows the transistors within 1.7 ps over the step. Under ripple the ring slips against
+the reference, because its free-running frequency moves by about 0.083% a millivolt of supply
+(doc/failures.rst, "Ring drifts past the injection under supply ripple"). The same sensitivity
+moves the step transient by the feed's 2.0 mV DC drop from the presets, which are solved on an
+ideal supply, so that run's rows differ from the table above, which was run on an ideal supply:
+free-running error before the loop closes -534 ppm, first `fb` +41.1 ps, start error 682 ppm,
+free-running drift 12.0 ppm, output frequency error 13.4 ppm, deterministic jitter 10.6 ps,
+injection correction -3.4 ps, control voltage held 4.7 mV above the preset, and 7.23 mW.
+
 ![Lock transient at tt](doc/plots/lock.png)
 
 The lock transient above is the same `loop` run at tt (schematic), drawn by `nemtrak.plot_lock`.
@@ -396,7 +436,7 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 | `divider` | `python3 -m nemtrak.divider_bench` | Sensitivity curves by upward and downward amplitude sweeps, the code search at five frequencies and three swings, margin at the chosen code |
 | `release` | ngspice deck `benches/release.sp`, then `python3 -m nemtrak.release` | `tspc_div` with `ckr` from `cml2cmos`: the first `fb` against its `refd` after `div_hold` falls, at N = 8 and 16 and at 0.6 and 1.2 GHz, at both supply ends and both temperature ends |
 | `model` | `python3 -m nemtrak.model_bench` | Short runs of each block at its corner (band curves, divider codes and state, the injection's phase response, the divider's sensitivity and restart, pump, filter, bias and preset), the edge-by-edge model fitted to them, and the tracking loop's bandwidth, phase margin and pull-in over N = 8 to 16 |
-| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop |
+| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then two transients of the whole transistor loop at once: 40 reference cycles and a 100 ps reference step with 20 more, compared with the model fitted at the corner, and 40 cycles with 20 of supply ripple |
 | `align` | `python3 -m nemtrak.align_bench` | The analog top with the ring held at two control voltages around its own 1.2 GHz point and injection alone holding it, at tt in five fixed-seed mismatch samples: `fb` against `refd` at the injection's neutral point, and the tracking pump's charge at zero offset into its own filter |
 
 ## Design flow
