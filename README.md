@@ -87,27 +87,32 @@ the step. Both sides give the ring's lateness at each reference edge before its 
 transistors from a line through the ring's crossings before the edge, each as its change from
 the edge before the step.
 
-| Step and ripple (`loop` bench, 1.2 GHz) | tt | Limit |
-|---|---|---|
-| Largest difference of model and transistors over 20 cycles after a 100 ps step, % of the step | 1.7 | at most 20 |
-| Ring's change 1, 5, 10 and 20 cycles after the step, model, ps | -74.4, +1.6, +17.4, +7.7 | |
-| The same on transistors, ps | -75.3, +0.6, +16.5, +7.6 | |
-| Injection strength beta in the fitted model | 0.316 | |
-| Jitter added by 18 mV of 10 MHz supply ripple, ps | 611.6 | at most 5 (stretch) |
-| Peak-to-peak TIE against the reference, cycles 21 to 40 and ripple cycles, ps | 14.3, 625.9 | |
-| CPU time of the step and the ripple transient, min | 37.1, 36.6 | |
-| CPU time of the bench, min | 87.4 | |
+| Step and ripple (`loop` bench, 1.2 GHz) | tt | ss_hot | Limit |
+|---|---|---|---|
+| Largest difference of model and transistors over 20 cycles after a 100 ps step, % of the step | 1.7 | 4.2 | at most 20 |
+| Ring's change 1, 5, 10 and 20 cycles after the step, model, ps | -74.4, +1.6, +17.4, +7.7 | -75.8, -5.8, +17.0, +10.0 | |
+| The same on transistors, ps | -75.3, +0.6, +16.5, +7.6 | -78.0, -5.7, +18.8, +14.2 | |
+| Injection strength beta in the fitted model | 0.316 | 0.189 | |
+| Jitter added by 18 mV of 10 MHz supply ripple, ps | 611.6 | 795.3 | at most 5 (stretch) |
+| Peak-to-peak TIE against the reference, cycles 21 to 40 and ripple cycles, ps | 14.3, 625.9 | 36.8, 832.1 | |
+| CPU time of the step and the ripple transient, min | 37.1, 36.6 | 33.6, 33.4 | |
+| CPU time of the bench, min | 87.4 | 83.5 | |
 
-These figures come from a design run of `signoff sim signoff/nemtrak.toml loop --corner tt` on
+These figures come from design runs of `signoff sim signoff/nemtrak.toml loop` at tt and ss_hot on
 this tree (schematic with wire loads), with about ten ngspice runs on the machine's eight cores.
-The model follows the transistors within 1.7 ps over the step. Under ripple the ring slips against
+ff_cold has not been run. The model follows the transistors within 1.7 ps over the step at tt
+and 4.2 ps at ss_hot. The TIE is folded within a ring period, so once the ring slips it reads at
+most 833 ps. Under ripple the ring slips against
 the reference, because its free-running frequency moves by about 0.083% a millivolt of supply
 (doc/failures.rst, "Ring drifts past the injection under supply ripple"). The same sensitivity
 moves the step transient by the feed's 2.0 mV DC drop from the presets, which are solved on an
 ideal supply, so that run's rows differ from the table above, which was run on an ideal supply:
 free-running error before the loop closes -534 ppm, first `fb` +41.1 ps, start error 682 ppm,
 free-running drift 12.0 ppm, output frequency error 13.4 ppm, deterministic jitter 10.6 ps,
-injection correction -3.4 ps, control voltage held 4.7 mV above the preset, and 7.23 mW.
+injection correction -3.4 ps, control voltage held 4.7 mV above the preset, and 7.23 mW. At
+ss_hot the same run gives a start error of 668 ppm, a free-running drift of 29.4 ppm, a first `fb`
++226 ps after its `refd`, deterministic jitter of 17.1 ps, an output frequency error of 70 ppm and
+an injection correction of +4.6 ps, with the control voltage held 6.0 mV above the preset.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
