@@ -101,12 +101,24 @@ for _name, _limit in (("ring_one_percent", 3200), ("top_code_only", 2600), ("no_
 
 # Events in and around lock
 
-@case_test
-async def reference_stop(bench):
+async def locked_before_stop(bench):
+    """Lock, hold it for the case's cycles, and return the case's step"""
     step = bench.case["steps"][0]
     await bench.start()
     await bench.lock(text="lock before the reference stops", required=True)
     await bench.cycles(step["after_lock"])
+    return step
+
+
+async def relock_after_return(bench):
+    """Return the reference and relock, giving the cycles to lock or None"""
+    bench.reference = True
+    await bench.until(lambda values: not values["ref_lost"], 20, "ref_lost falling after the reference returns")
+    return await bench.lock(2600, "relock after the reference returns")
+
+@case_test
+async def reference_stop(bench):
+    step = await locked_before_stop(bench)
 
     # Stop the reference and watch the watchdog
     bench.reference = False
@@ -119,10 +131,7 @@ async def reference_stop(bench):
     bench.check(seen, "ref_lost never rose while the reference was stopped")
     bench.check(forced, "cp_en or inj_en high while ref_lost")
 
-    # Return the reference and relock
-    bench.reference = True
-    await bench.until(lambda values: not values["ref_lost"], 20, "ref_lost falling after the reference returns")
-    cycles = await bench.lock(2600, "relock after the reference returns")
+    cycles = await relock_after_return(bench)
     if cycles is not None:
         bench.dut._log.info(f"reference_stop: relocked {cycles / model.FREF * 1e6:.2f} us after the reference returned")
     bench.check_locked(bench.expect, None)
@@ -340,10 +349,7 @@ async def standby_after_cal_fail(bench):
 
 @case_test
 async def reference_outage(bench):
-    step = bench.case["steps"][0]
-    await bench.start()
-    await bench.lock(text="lock before the reference stops", required=True)
-    await bench.cycles(step["after_lock"])
+    step = await locked_before_stop(bench)
 
     # Stop the reference and check locked against ref_lost every cycle
     bench.reference = False
@@ -361,10 +367,7 @@ async def reference_outage(bench):
     bench.check(bench.outputs["locked"] == 0, "locked high at the end of the outage")
     bench.dut._log.info(f"{bench.name}: ref_lost and locked low {detected} cycles into the outage")
 
-    # Return the reference and relock
-    bench.reference = True
-    await bench.until(lambda values: not values["ref_lost"], 20, "ref_lost falling after the reference returns")
-    cycles = await bench.lock(2600, "relock after the reference returns")
+    cycles = await relock_after_return(bench)
     bench.check_locked(bench.expect, cycles)
 
 

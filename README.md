@@ -61,11 +61,11 @@ dividing (under 100 ppm apart).
 | Injection correction per reference cycle, ps | -3.5 | +5.5 | +0.9 | within 6 |
 | Mean `fb` against `refd`, last 10 cycles, ps | +0.5 | +11.5 | +4.5 |  |
 | Supply power with the 100 fF load, mW | 7.25 | 6.23 | 8.48 | at most 10 at tt |
-| CPU time of the bench, min (presets, detuning run) | 38.2 (4.8, 12.8) | 36.4 (5.2, 12.8) | 46.4 (5.0, 14.6) | 12 planned |
+| CPU time of the bench, min (to the end of the presets, to the end of the detuning run) | 38.2 (4.8, 12.8) | 36.4 (5.2, 12.8) | 46.4 (5.0, 14.6) | 12 planned |
 
 The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop` at each corner
-on this tree (schematic with wire loads). The CPU times, with the preset and detuning runs'
-shares in parentheses, were taken with nine to eighteen ngspice runs on the machine's eight cores.
+on this tree (schematic with wire loads). The CPU times, with the bench's running totals
+after the presets and after the hold-shift and detuning runs in parentheses, were taken with nine to eighteen ngspice runs on the machine's eight cores.
 The start error is above its row at every corner (doc/failures.rst, "Start error after the
 release"); it was 133, 257 and 219 ppm before the tracking resistor was shortened.
 
