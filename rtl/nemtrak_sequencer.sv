@@ -530,7 +530,7 @@ module nemtrak_sequencer (
   end
 
   // Retime div_hold to the falling clock edge. tspc_div releases the divider on the first refd
-  // edge after div_hold falls, and refd follows the reference by about 0.8 ns, so a fall just
+  // edge after div_hold falls, and refd follows the reference by 0.65 to 1.09 ns, so a fall just
   // after the rising edge raced the refd sample of the same cycle.
   logic hold_q;
 
