@@ -20,6 +20,8 @@ SYNTH := read_verilog -sv $(RTL); synth -flatten -top nemtrak_ctrl; check -asser
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 ABOVE := $(basename $(notdir $(wildcard spice/*.spice)))
+SCHEMATIC_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+KIT := build/kit/cells.spice
 
 .PHONY: all netlist models sim crossings test logic logicbench signoff lock phase-noise check clean
 
@@ -35,19 +37,26 @@ netlist: $(LEAVES:%=build/%.spice) $(ABOVE:%=build/%.spice)
 
 models: $(CORNERS:%=build/models/%.spice)
 
-# Leaf cells from xschem, then the wire-load pass
-build/%.spice: cells/%.sch nemtrak/wireload.py $(VENV)/installed
+# Leaf cells from xschem
+build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
-	$(PYTHON) -m nemtrak.wireload build/xschem/$*.spice > $@
+
+# Kit cells used by the leaves and benches, extracted from the kit's layouts
+$(KIT): $(SCHEMATIC_NETLISTS) nemtrak/kit_cells.py $(wildcard benches/*.sp benches/blocks/*.sp nemtrak/*.py) $(VENV)/installed
+	$(PYTHON) -m nemtrak.kit_cells --out build/kit $(SCHEMATIC_NETLISTS) $(wildcard benches/*.sp benches/blocks/*.sp nemtrak/*.py)
+
+# Wire-load pass, then the extracted kit cells that the leaf uses
+build/%.spice: build/xschem/%.spice $(KIT) nemtrak/wireload.py
+	$(PYTHON) -m nemtrak.wireload --kit build/kit $< > $@
 
 # SPICE levels above the leaves
 build/%.spice: spice/%.spice nemtrak/wireload.py $(VENV)/installed
 	@mkdir -p build
 	$(PYTHON) -m nemtrak.wireload --level top $< > $@
 
-build/models/%.spice: nemtrak/corners.py $(VENV)/installed
+build/models/%.spice: nemtrak/corners.py $(KIT) $(VENV)/installed
 	@mkdir -p build/models
 	$(PYTHON) -m nemtrak.corners $* > $@
 

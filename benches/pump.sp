@@ -8,6 +8,10 @@ Charge pump into the real loop filter and ring control input
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
+* Detector ahead of the kit-cell drivers, because ngspice keeps the first definition of a
+* subcircuit and the detector's netlist carries the kit cells extracted from their layouts
+xpfd refd fb rst up upb dn dnb early late vdd vss pfd
+
 * bias generator, with diode loads on the outputs that feed other blocks
 xbias ibias_ring ibias_div ibias_buf ibias_fb ibias_cp vpreset vdd vss bias_gen
 xdiv_load ibias_div ibias_div vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -57,7 +61,6 @@ xgear1 gearsrc vss vss vdd vdd gearmid sky130_fd_sc_hd__inv_1
 xgear2 gearmid vss vss vdd vdd gear sky130_fd_sc_hd__inv_1
 
 * detector, pump, filter and the ring's control input
-xpfd refd fb rst up upb dn dnb early late vdd vss pfd
 xearly_load early vss vss vdd vdd early_load sky130_fd_sc_hd__inv_1
 xlate_load late vss vss vdd vdd late_load sky130_fd_sc_hd__inv_1
 xcp up upb dn dnb cp_en gear ibias_cp vctrl vdd vss cp

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+from pathlib import Path
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "typical", "rc": "typical"},
@@ -19,9 +20,10 @@ CROSSINGS = {
 CORNERS.update(CROSSINGS)
 
 PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
+KIT = Path(__file__).resolve().parents[1] / "build" / "kit" / "cells.spice"
 
 
-def header(corner, pdk_root):
+def header(corner, pdk_root, kit=KIT):
     spec = CORNERS[corner]
     combined = f"{pdk_root}/sky130A/libs.tech/combined"
     level = PARAMETERS[spec["rescap"]]
@@ -40,7 +42,7 @@ def header(corner, pdk_root):
         f".include {combined}/corners/{spec['process']}/specialized_cells.spice",
         f".include {combined}/rescap/res_{rc}__cap_{rc}.spice",
         f".include {combined}/rescap/res_{rc}__cap_{rc}__lin.spice",
-        f".include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        f".include {kit}",
         f".temp {spec['temp']}",
         f".param vdd={spec['vdd']}",
     ]

@@ -4,6 +4,8 @@ import argparse
 import re
 import sys
 
+from nemtrak.kit_cells import ExtractionError, with_cells
+
 SUPPLIES = {"vdd", "vss", "0", "gnd"}
 
 # Leaf cells hold short local wires, the levels above them join blocks
@@ -74,12 +76,21 @@ def main():
     parser = argparse.ArgumentParser(description="add estimated wire loads to a netlist")
     parser.add_argument("netlist")
     parser.add_argument("--level", choices=sorted(RULES), default="leaf")
+    parser.add_argument("--kit", help="folder of extracted kit cells to append")
     args = parser.parse_args()
     with open(args.netlist) as handle:
         lines = handle.readlines()
     if not any(re.match(r"\s*\.subckt", line, re.I) for line in lines):
         sys.exit(f"{args.netlist}: no .subckt found")
-    sys.stdout.write("\n".join(estimate(lines, args.level)) + "\n")
+    text = "\n".join(estimate(lines, args.level)) + "\n"
+
+    # Append the kit cells after the pass, because their own wiring is extracted
+    if args.kit:
+        try:
+            text = with_cells(text, args.kit)
+        except ExtractionError as error:
+            sys.exit(f"{args.netlist}: {error}")
+    sys.stdout.write(text)
 
 
 if __name__ == "__main__":
