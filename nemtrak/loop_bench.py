@@ -12,7 +12,8 @@ from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_mi
 from nemtrak.spice import Setting, SimulationError, run
 
 REFERENCE_SHIFT = 200e-12
-INJECTION_CYCLES = 7
+INJECTION_CYCLES = 16
+CAPTURE_STEPS = 5
 CYCLES = 40
 LAST = 10
 # The record runs past the last judged cycle to hold the pulse that ends cycle 40
@@ -24,8 +25,8 @@ DRIFT_CYCLES = ((31, 35), (36, 40))
 
 def release_cycle(settle):
     """Reference cycle in which div_hold falls: once the ring has settled, and not before
-    INJECTION_CYCLES shifted reference edges have pulsed the ring, as the logic waits for
-    injection to hold the ring"""
+    INJECTION_CYCLES shifted reference edges have pulsed the ring, so that injection alone has
+    captured it"""
     return max(INJECTION_CYCLES, math.ceil((settle + 5e-9 - FIRST_EDGE) / TREF))
 
 
@@ -50,7 +51,8 @@ def locked_preset(setting, preset):
 
 
 def closed_loop(setting, preset, control):
-    """40 reference cycles after the loop closes, from a reference shifted 200 ps.
+    """40 reference cycles after the loop closes, from a reference shifted 200 ps that
+    injection alone has taken up before the release.
 
     div_hold falls in the middle of a reference cycle. tspc_div releases the divider on the
     next refd edge and closes the loop, releasing the counter and the PFD, on the one after.
@@ -74,10 +76,23 @@ def closed_loop(setting, preset, control):
     text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
                 analysis, written_only=True)
     run(text, setting.folder, "loop")
-    return measure_loop(setting.folder / "loop.txt", closing, stop)
+    return measure_loop(setting.folder / "loop.txt", closing, stop, hold_release)
 
 
-def measure_loop(path, release, stop):
+def capture_step(ring, pulses, release):
+    """Largest change of the ring's phase against its injection pulses from one reference
+    cycle to the next, over the CAPTURE_STEPS cycles before the release, in ring cycles"""
+    centres, phases, _ = alignment.pulse_pulls(ring, pulses, 1 / TARGET)
+    before = centres < release
+    centres, phases = centres[before][-(CAPTURE_STEPS + 1):], phases[before][-(CAPTURE_STEPS + 1):]
+    if centres.size < CAPTURE_STEPS + 1:
+        raise measure.MeasurementError(f"{centres.size} measured pulses before the release")
+    if np.any(np.abs(np.diff(centres) - TREF) > 0.1 * TREF):
+        raise measure.MeasurementError("the pulses before the release are not a pulse a cycle")
+    return float(np.max(np.abs(alignment.fold(np.diff(phases))))) * TARGET
+
+
+def measure_loop(path, release, stop, hold_release):
     vectors = measure.read_vectors(path)
     time = vectors["time"]
     if time[-1] < stop:
@@ -108,6 +123,9 @@ def measure_loop(path, release, stop):
     free_period = 1 / TARGET + before[-1] / N
     result["freerun_before_release_ppm"] = measure.frequency_error_ppm(1 / free_period, TARGET)
     result.update(settling_figures(vectors, half, release))
+    ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    result["capture_step_cycles"] = capture_step(ring, pulses, hold_release)
     last = corrections[(starts >= start) & (starts < stop)]
     if last.size < LAST - 1:
         raise measure.MeasurementError(f"{last.size} injection intervals in the last {LAST} cycles")

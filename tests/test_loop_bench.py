@@ -97,7 +97,7 @@ def test_reference_shift_comes_before_the_loop_closes():
 
 def test_release_waits_for_the_ring_to_settle():
     assert loop_bench.release_cycle(10e-9) == loop_bench.INJECTION_CYCLES
-    assert loop_bench.release_cycle(120e-9) == 10
+    assert loop_bench.release_cycle(250e-9) == 20
 
 
 def test_release_waits_for_injection_after_the_shift():
@@ -106,6 +106,49 @@ def test_release_waits_for_injection_after_the_shift():
     hold_release = decks.FIRST_EDGE + (cycle + 0.5) * decks.TREF
     pulses_after_shift = [edge for edge in edges[1:] if edge < hold_release]
     assert len(pulses_after_shift) == loop_bench.INJECTION_CYCLES
+
+
+def captured_ring(errors, period=1 / decks.TARGET):
+    """Ring crossings with a pulse each reference cycle, where the ring runs errors[k] ring
+    cycles late between pulses k - 1 and k"""
+    crossings, pulses = [], []
+    for index, error in enumerate(errors):
+        centre = index * decks.TREF
+        pulses.append((centre - 50e-12, centre + 50e-12))
+        crossings += [centre - (count + 0.3 - error) * period for count in range(decks.N)]
+    return np.sort(np.array(crossings)), pulses
+
+
+def test_capture_step_of_a_ring_still_pulled_in():
+    print("measuring how far the ring's phase still moves before the release")
+    errors = [0.2 * 0.7 ** index for index in range(12)]
+    crossings, pulses = captured_ring(errors)
+    release = pulses[10][1] + 1e-9
+    expected = max(abs(later - earlier) for earlier, later in zip(errors[5:10], errors[6:11]))
+    assert loop_bench.capture_step(crossings, pulses, release) == pytest.approx(expected, rel=1e-6)
+
+
+def test_capture_step_keeps_a_larger_step_in_either_order():
+    errors = [0.0] * 6 + [0.004, 0.0, -0.002, 0.0] + [0.0] * 2
+    crossings, pulses = captured_ring(errors)
+    release = pulses[10][1] + 1e-9
+    assert loop_bench.capture_step(crossings, pulses, release) == pytest.approx(0.004, rel=1e-6)
+    errors = [0.0] * 6 + [-0.002, 0.0, 0.004, 0.0] + [0.0] * 2
+    crossings, pulses = captured_ring(errors)
+    assert loop_bench.capture_step(crossings, pulses, release) == pytest.approx(0.004, rel=1e-6)
+
+
+def test_capture_step_needs_enough_pulses():
+    crossings, pulses = captured_ring([0.0] * 12)
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.capture_step(crossings, pulses, pulses[3][1] + 1e-9)
+
+
+def test_capture_step_needs_a_pulse_each_cycle():
+    crossings, pulses = captured_ring([0.0] * 12)
+    del pulses[7]
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.capture_step(crossings, pulses, pulses[9][1] + 1e-9)
 
 
 def test_stepped_bits_follow_the_codes():
