@@ -460,7 +460,7 @@ is separate, and its figures are not given here.
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this kind (SKY130 in `$PDK_ROOT`, ngspice,
-xschem and `signoff` on the path):
+xschem, Magic and `signoff` on the path):
 
 | Command | What it does |
 |---|---|
@@ -493,6 +493,15 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 
 Leaf cells are xschem schematics in `cells/`. The ring and the analog top `nemtrak_core` are
 SPICE in `spice/`. `make netlist` writes every level to `build/` and adds estimated wire loads.
+
+The kit's standard cells are simulated from netlists that `make netlist` extracts from the kit's
+own cell layouts with Magic (capacitance with junction areas, no resistance, `nemtrak/kit_cells.py`),
+so every bench and design run sees the cells' own junctions and wiring. The build stops if an
+extracted cell differs from the kit netlist in its ports or devices. ngspice keeps the first
+definition of a subcircuit, so a deck instantiates a block that holds the kit cells ahead of any
+kit cell of its own. The release bench's stand-in load on `pfd_rst`, an `a21oi_1` input, is the
+one kit cell that no block of its deck holds, and the sign-off command gives it the kit's plain
+netlist.
 `make sim DECK=benches/blocks/cp.sp CORNER=ss_hot` runs one design bench at one corner in its own
 folder, with ngspice set up as the sign-off command sets it (HSPICE compatibility, which changes
 how the kit's netlists are read and moves the ring by up to 1%). `make crossings` runs every
@@ -507,7 +516,8 @@ The random-jitter estimate can be repeated on a finished `model` run at tt with
 ### Wire loads
 
 Until a cell is drawn, every net except the supplies carries a capacitor to `vss`, added by
-`nemtrak/wireload.py` when the netlist is written:
+`nemtrak/wireload.py` when the netlist is written. Nets inside a kit cell carry the capacitance
+extracted from its layout instead.
 
 | Level | Load per net |
 |---|---|
