@@ -191,7 +191,7 @@ def cycles(vectors, edges):
 
     # Pull of each edge's own pulse
     ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    pulses = decks.injection_pulses(vectors, half)
     centres, ring_found, pulls_found = pulse_pulls(ring, pulses, 1 / TARGET)
     ring_phases = np.full(indices.size, np.nan)
     pulls = np.full(indices.size, np.nan)

@@ -30,6 +30,9 @@ SETTLE_TOLERANCE = 5e-4
 # The ring moves to its held frequency within about 10 ns of div_rst
 HOLD_PLATEAU = 25e-9
 HOLD_WINDOW = 12e-9
+# Injection pulses are found at a quarter of the supply, because a weak pulse on inj can peak
+# under half of it
+PULSE_LEVEL = 0.25
 CONTROL_STEPS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 FINE_STEPS = (-0.015, -0.005, 0.005, 0.015)
 FINE_ATTEMPTS = 3
@@ -371,11 +374,16 @@ def divider_hold_shift(setting, preset):
     return hold_shift(ring_edges(vectors), [windows[0], windows[2]], windows[1])
 
 
+def injection_pulses(vectors, half):
+    """Windows of the pulses on inj, found at PULSE_LEVEL of the supply"""
+    return measure.pulse_windows(vectors["time"], vectors["v(xcore.inj)"], 2 * PULSE_LEVEL * half)
+
+
 def free_run_corrections(vectors, half):
     """Start of each interval between injection pulses, and the ring's free-running correction in it"""
     time = vectors["time"]
     ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    pulses = injection_pulses(vectors, half)
     return measure.injection_corrections(ring, pulses, 1 / TARGET, N, guard=1 / TARGET)
 
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from nemtrak import alignment, measure, sensitivity
+from nemtrak import alignment, decks, measure, sensitivity
 from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes, deck,
                            divider_hold_shift, fixed_levels, free_run_corrections, level_sources, presets,
                            pulse_train, pwl_source)
@@ -124,7 +124,7 @@ def measure_loop(path, release, stop, hold_release):
     result["freerun_before_release_ppm"] = measure.frequency_error_ppm(1 / free_period, TARGET)
     result.update(settling_figures(vectors, half, release))
     ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    pulses = decks.injection_pulses(vectors, half)
     result["capture_step_cycles"] = capture_step(ring, pulses, hold_release)
     last = corrections[(starts >= start) & (starts < stop)]
     if last.size < LAST - 1:
@@ -165,7 +165,7 @@ def settling_figures(vectors, half, release):
             raise measure.MeasurementError(f"record has no {name}")
     time = vectors["time"]
     ring = measure.crossings(time, vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
-    pulses = measure.pulse_windows(time, vectors["v(xcore.inj)"], half)
+    pulses = decks.injection_pulses(vectors, half)
     stops, errors = measure.free_running_errors(ring, pulses, 1 / TARGET, skip=SKIPPED_PERIODS)
     first, earlier, later = (measure.cycle_mean(stops, errors, release, TREF, *cycles)
                              for cycles in (FIRST_CYCLES,) + DRIFT_CYCLES)

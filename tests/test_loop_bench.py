@@ -259,3 +259,16 @@ def test_hold_shift_rejects_a_ring_that_stops():
 def test_hold_shift_needs_a_running_window():
     with pytest.raises(measure.MeasurementError):
         decks.hold_shift(ring_edges_with_hold(0.0), [], HELD)
+
+
+def test_injection_pulses_finds_a_pulse_under_half_supply():
+    print("finding a weak injection pulse")
+    time = np.linspace(0, 2e-9, 2001)
+    inj = np.where((time > 0.5e-9) & (time < 0.6e-9), 0.8, 0.0)
+    vectors = {"time": time, "v(xcore.inj)": inj}
+    windows = decks.injection_pulses(vectors, 0.855)
+    assert len(windows) == 1
+    assert windows[0][0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert windows[0][1] == pytest.approx(0.6e-9, abs=2e-12)
+    with pytest.raises(measure.MeasurementError):
+        decks.injection_pulses({"time": time, "v(xcore.inj)": 0.3 * inj}, 0.855)
