@@ -91,10 +91,13 @@ C {devices/lab_pin.sym} 2120 220 0 0 {name=l53 lab=early}
 C {sky130_stdcells/inv_1.sym} 2340 220 0 0 {name=xlateinv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 2300 220 0 0 {name=l54 lab=lateq}
 C {devices/lab_pin.sym} 2380 220 0 0 {name=l55 lab=late}
-C {sky130_stdcells/inv_1.sym} 2600 220 0 0 {name=xdntrim1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 2560 220 0 0 {name=l56 lab=dn}
-C {devices/lab_pin.sym} 2640 220 0 0 {name=l57 lab=dntrim1}
-T {load only: two inputs slow dn so the net charge at zero offset is near 0} 2540 270 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 440 0 0 {name=xdntrim2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -40 440 0 0 {name=l58 lab=dn}
-C {devices/lab_pin.sym} 40 440 0 0 {name=l59 lab=dntrim2}
+C {sky130_stdcells/inv_1.sym} 2600 220 0 0 {name=xupbload1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 2560 220 0 0 {name=l56 lab=upb}
+C {devices/lab_pin.sym} 2640 220 0 0 {name=l57 lab=upbload1}
+T {load only: three inputs slow upb and centre the net charge at zero offset over the corners, which loads on dn could not do with the extracted kit cells} 2540 270 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 440 0 0 {name=xupbload2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -40 440 0 0 {name=l58 lab=upb}
+C {devices/lab_pin.sym} 40 440 0 0 {name=l59 lab=upbload2}
+C {sky130_stdcells/inv_1.sym} 260 440 0 0 {name=xupbload3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 220 440 0 0 {name=l60 lab=upb}
+C {devices/lab_pin.sym} 300 440 0 0 {name=l61 lab=upbload3}

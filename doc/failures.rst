@@ -565,6 +565,13 @@ Standing current of the tracking gear
   re-centring once the pump is drawn. One-sided pulses pull the dummy 0.3 V and cost about 5% of
   the gain, so the tracking sources give 440 uA.
 
+  With the kit cells extracted from their layouts, the same pump gave +138, +73 and +205 nA at
+  tt, ss_hot and ff_cold. Each trim inverter on ``dn`` removes 28 nA at tt and 117 nA at ss_hot
+  but adds 48 nA at ff_cold, so those loads could not centre it. Each inverter input on ``upb``
+  removes 63, 105 and 30 nA. The two trim inverters on ``dn`` are gone and three inverter inputs
+  load ``upb``, which gives -3.5, -3.1 and +6.0 nA. Under 1 fF of estimated wire load on ``dn``
+  and ``upb`` moved ff_cold by 23 nA, so the trim must be re-centred once the PFD is drawn.
+
 Long PFD reset (open)
   The reset pulse is 320 ps at tt against the plan's 200 ps. The kit flip-flop's own reset path
   takes about 250 ps, and the heavier up drivers added 14 ps.
@@ -592,7 +599,9 @@ Standing current at the loop's own control voltage (open)
   ``pump`` bench holds the 0.85 V preset. At ss_hot that point is 1.024 V, and there the tracking
   gear leaves +5.2 to +5.6 fC a cycle at zero offset in every repeated cycle, +402 nA, against
   -38 nA at 0.85 V in the pump bench and -45 nA at tt's 0.883 V. With 437 uA that is a static
-  offset of about 12 ps. Not mended.
+  offset of about 12 ps. Copies of the ``pump`` bench with the filter preset to other levels
+  give +61, +183 and +22 nA at 0.6 V and +433, +295 and +262 nA at 1.1 V at tt, ss_hot and
+  ff_cold in the tracking gear. Not mended.
 
 Tracking bandwidth above 2 MHz with the weak pulse (open)
   The ``model`` bench gives a tracking bandwidth of 1.75 to 2.19 MHz at ss_hot, 2.19 MHz at N = 8,

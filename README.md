@@ -203,8 +203,8 @@ Settling is measured with the divider enabled together with the ring.
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Gain error, acquisition and tracking, % | -4.1, -2.2 | +3.8, +5.5 | -5.4, -5.2 | within 10 |
-| Standing current, acquisition and tracking, nA | +6.9, -59 | -1.3, -37 | +14.5, -34 | under 100 |
+| Gain error, acquisition and tracking, % | -4.2, -2.9 | +3.9, +5.1 | -5.2, -6.2 | within 10 |
+| Standing current, acquisition and tracking, nA | +6.0, -3.5 | -1.3, -3.1 | +6.8, +6.0 | under 100 |
 | Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.35 | under 5 |
 | Filter preset from 0 V, us | 0.62 | 0.85 | 0.45 | under 1 |
 | Filter resistance, acquisition and tracking, kOhm | 16.8, 0.85 | 20.1, 1.03 | 14.1, 0.70 | |
