@@ -102,7 +102,7 @@ let earlycycle = floor((earlyfall - 2e-9) / 2e-9)
 let earlyedge = -160 + earlycycle
 echo "window_early_ps = $&earlyedge"
 alter @vfb[pulse] = [ 0 1.8 2.04n 30p 30p 1n 2.001n ]
-tran 10p 244n
+tran 10p 304n
 meas tran laterise when v(late)=0.9 rise=1 from=6n
 let latecycle = floor((laterise - 2e-9) / 2e-9)
 let lateedge = 40 + latecycle
