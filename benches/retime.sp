@@ -45,7 +45,9 @@ xfast highp highn vdd vdd vdd vdd vdd vdd vdd ref hold vdd 0 retime_chain
 .options method=trap klu
 .control
 set num_threads=1
-tran 4p 58n 0 4p
+* Run to 60 ns, so that the third divided cycle is still taken when the release waits a
+* ring period for a retimed ck rise and the counter starts a ck period later
+tran 4p 60n 0 4p
 let half = 0.5*v(vdd)[0]
 let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]

@@ -501,6 +501,25 @@ Release flags too slow at the slow corner
   small TSPC flops on ``ckr_retime``, its buffer is four times wider, and ``late`` is decided a
   ring period later from a delayed ``ready``.
 
+Refd sample missed with the extracted kit cells
+  Once the kit cells were simulated from their layouts, the ``release`` bench put the first
+  ``fb`` one ring period late at 1.2 GHz with ss devices and 1.71 V (+835 ps at 125 C), and at
+  -40 C found no ``fb`` in its window for N = 8. ``refd`` leaves its kit flop 620 ps after ``ckr``
+  at 125 C and 658 ps at -40 C (376 and 389 ps with the plain netlists), and ``XG`` adds 250 ps,
+  so ``ready_next`` reached the ready flop 38 and 60 ps after the next ``ckr`` edge. ``ready`` was
+  then set a ``ckr`` edge later, only because ``refd_last_b`` fell too slowly to stop it. A small
+  TSPC flop on ``ckr_retime`` now takes ``ready_next`` (``ready_early``), with 61 to 71 ps of
+  margin at ss and 1.71 V, ``XR`` sets ``ready`` from it on the next ``ckr`` edge, and ``fb`` has one
+  flop on ``ckr`` instead of two. The ``release`` bench then gives -1.9 to +2.3 ps at tt, ss_hot
+  and ff_cold, both supply ends and both temperature ends. The counter can now start a ``ck``
+  period later, so the ``retime`` bench runs to 60 ns to keep its third divided cycle.
+
+  Taking ``ready`` straight from the TSPC flop, with ``XR`` removed, set ``run`` a ring period
+  early at ss_hot, 125 C and 1.71 V (-832 ps). ``ready`` rose while ``toggled`` was still high for
+  the edge before, and the run flop took the short pulse on ``run_next`` (attempt). A run flop
+  with its input PMOS doubled took the pulse correctly, but its first node reached only 1.3 V by
+  the clock edge (attempt).
+
 PFD, charge pump and loop filter
 --------------------------------
 
