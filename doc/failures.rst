@@ -591,9 +591,13 @@ Standing current of the tracking gear
   load ``upb``, which gives -3.5, -3.1 and +6.0 nA. Under 1 fF of estimated wire load on ``dn``
   and ``upb`` moved ff_cold by 23 nA, so the trim must be re-centred once the PFD is drawn.
 
-Long PFD reset (open)
+Long PFD reset and wide lock window (open)
   The reset pulse is 320 ps at tt against the plan's 200 ps. The kit flip-flop's own reset path
-  takes about 250 ps, and the heavier up drivers added 14 ps.
+  takes about 250 ps, and the heavier up drivers added 14 ps. With the kit cells extracted from
+  their layouts the ``pfd`` design bench gives a 495 ps reset pulse and a lock window of -137 to
+  +162 ps at tt against -91 to +108 ps with the plain netlists, because the flops' setup and the
+  window delays grew. The pump rows hold with both. The window still fails a divider that slips a
+  ring period (833 ps at 1.2 GHz) and is not trimmed back to 100 ps yet.
 
 Stale UP after ``div_hold``
   In the behavioural loop with the reference shifted 200 ps late, the PFD kept UP set from the

@@ -217,15 +217,16 @@ runs after the counter-release change, least at ss_hot).
 
 | Release (`release` bench, worst of N = 8 and 16, 0.6 and 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| First `fb` against its `refd`, 1.71 V and -40 C, ps | +0.95 | +1.49 | +2.70 | within 75 |
-| First `fb` against its `refd`, 1.89 V and -40 C, ps | +1.71 | +1.26 | -0.97 | within 75 |
-| First `fb` against its `refd`, 1.71 V and 125 C, ps | -0.47 | -0.68 | -0.68 | within 75 |
-| First `fb` against its `refd`, 1.89 V and 125 C, ps | -0.75 | -0.64 | -1.04 | within 75 |
+| First `fb` against its `refd`, 1.71 V and -40 C, ps | +1.43 | +2.24 | +1.40 | within 75 |
+| First `fb` against its `refd`, 1.89 V and -40 C, ps | +0.81 | -1.62 | +0.59 | within 75 |
+| First `fb` against its `refd`, 1.71 V and 125 C, ps | +0.83 | +1.27 | -0.39 | within 75 |
+| First `fb` against its `refd`, 1.89 V and 125 C, ps | +0.43 | +1.03 | -1.92 | within 75 |
 
-The release figures come from design runs of `signoff sim signoff/nemtrak.toml release` on the
-tree before the divider's reset was changed (schematic with wire loads). The counter is released
-after a fall of `ckr`, and the first `fb` lands within 3 ps of the `refd` edge N ring periods
-after the divider's release edge.
+The release figures come from design runs of `signoff sim signoff/nemtrak.toml release` on this
+tree (schematic with wire loads, kit cells extracted). The divider's release is sampled in a
+TSPC flop on `ckr`, the counter is released after a fall of `ckr`, and the first `fb` lands
+within 3 ps of the `refd` edge N ring periods after the divider's release edge. The least
+margin of the counter's release against the fall of its clock is 52 ps, at ss, 1.71 V and -40 C.
 
 | Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | Limit |
 |---|---|---|---|---|---|---|
@@ -320,7 +321,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
 | `inj_pulse` | Kit-cell NAND gate after a slow custom inverter that narrows the pulse when cold, `refd` replica from copies of the pulse gate and driver, six inverters with three trim loads, and a kit flip-flop | 82 to 104 ps pulse over corners and temperature (a probe deck with the real ring on `inj`, schematic; the deck is not kept in the tree) |
 | `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken inverted in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 15 to 17 ps after its `refd` after a release at the corners (`tspc_div`, crossings run), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
-| `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 320 ps reset pulse, window -91 / +108 ps (`pfd`) |
+| `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 495 ps reset pulse, window -137 / +162 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
 | `loop_filter` | R of 16 kOhm and 0.72 kOhm res_high_po, the larger shorted by an NMOS gear switch at `vss` below C1, C1 47 pF and C2 3 pF MIM, preset switch on `vctrl`, C1 preset switch of its own | 16.8 kOhm and 0.83 kOhm in the two gears at tt (`model` bench filter run) |
 | `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a 2.0 to 2.7 kOhm res_high_po divider | 19.9 uA, vpreset 0.850 V, 0.546 mW (`bias_gen`) |
