@@ -1152,3 +1152,10 @@ Testbench traps
   prints as a warning before it completes the operating point by true gmin stepping. The bench
   runner now fails on ngspice errors, time-step and matrix failures and aborted runs, not on that
   warning.
+- The ``tspc_div`` design bench divides its clock by two in a kit ``dfrbp_1`` on ``ckr``. With
+  the kit cells extracted from their layouts that flop toggles only on every third ``ckr`` edge at
+  ss_hot and 1.2 GHz, so the bench gives wrong ratios there. A copy of the ``release`` deck, with
+  the real ``cml_div2`` and buffer, divides exactly for N = 8 to 16 at ss, 1.71 V, 125 and -40 C.
+  The bench's stand-in is not mended.
+- The PFD design bench swept its late window edge only to +160 ps and failed its measure once the
+  extracted cells put that edge at +162 ps. It now sweeps to +190 ps.
