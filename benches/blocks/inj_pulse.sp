@@ -68,7 +68,7 @@ foreach k 4 5
   echo "refd_delay_ps$k = $&delay"
 end
 meas tran trep when v(x1.rep)=$&half rise=1 td=$&tfrom
-meas tran tclk when v(x1.t5)=$&half rise=1 td=$&tfrom
+meas tran tclk when v(x1.t3)=$&half rise=1 td=$&tfrom
 let start_error = (trep - tup) * 1e12
 let replica_cq = (trefd - tclk) * 1e12
 echo "replica_start_error_ps = $&start_error"
