@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1690 880 0 0 {name=l56 lab=refd}
 T {replica of the retiming clock-to-Q, cleared while ref is low} 1640 970 0 0 0.2 0.2 {}
 T {The chain stands in for the ring's locked crossing, 40 to 60 ps ahead of the pulse centre, and the
 CML-to-CMOS delay to ckr. Trim refd by whole inverter pairs (about 98 ps a pair at tt, 96 at ff_cold
-and 130 at ss_hot) or by inverter inputs hung on t1a as loads (xl1 to xl6, about 13 ps each at tt,
+and 130 at ss_hot) or by inverter inputs hung on t1a as loads (xl1 to xl5, about 13 ps each at tt,
 6 at ff_cold and 17 at ss_hot).
 Keep the last net on the CLK of xrflop.} -400 400 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 800 1200 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
@@ -137,9 +137,5 @@ C {sky130_stdcells/inv_1.sym} 1200 2100 0 0 {name=xl5 VGND=vss VNB=vss VPB=vdd V
 C {devices/lab_pin.sym} 1160 2100 0 0 {name=l69 lab=t1a}
 C {devices/lab_pin.sym} 1240 2100 0 0 {name=l70 lab=load5}
 T {trim load on t1a} 1240 2170 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1600 2100 0 0 {name=xl6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1560 2100 0 0 {name=l71 lab=t1a}
-C {devices/lab_pin.sym} 1640 2100 0 0 {name=l72 lab=load6}
-T {six loads with one pair less put fb 2.7 ps ahead of refd at the neutral point at tt and 5.4 ps
-behind it at ff_cold. At ss_hot fb lands a ring period late and 44 ps ahead within that period,
-because the chain slows more at ss_hot than the path that it copies} 1640 2170 0 0 0.2 0.2 {}
+T {five loads put refd at the neutral point within a few ps at tt and ff_cold. At ss_hot the chain
+slows more than the CML-to-CMOS path that it copies, so fb leads refd there by about 50 ps} 1640 2170 0 0 0.2 0.2 {}

@@ -110,37 +110,28 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l44 lab=presetb}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l45 lab=vctrl}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l46 lab=vdd}
 T {W 40: PMOS half of the preset switch, on near the top of the control range} 1540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1_0 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1_0 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l47 lab=vctrl}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l48 lab=c1_bottom}
-T {C1 = 10 x 4.7 pF} 30 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1_1 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+T {C1 = 7 x 4.5 pF: with beta near 0.45 the tracking gear needs about 31 pF for a bandwidth above 1.2 MHz and a pull-in within 40 cycles} 30 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1_1 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l49 lab=vctrl}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l50 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C1_2 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C1_2 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 570 0 0 {name=l51 lab=vctrl}
 C {devices/lab_pin.sym} 640 630 0 0 {name=l52 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1_3 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1_3 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 570 0 0 {name=l53 lab=vctrl}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l54 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 600 0 0 {name=C1_4 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 600 0 0 {name=C1_4 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l55 lab=vctrl}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l56 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C1_5 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C1_5 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l57 lab=vctrl}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l58 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 840 0 0 {name=C1_6 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 840 0 0 {name=C1_6 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 810 0 0 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l60 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 840 0 0 {name=C1_7 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 810 0 0 {name=l61 lab=vctrl}
-C {devices/lab_pin.sym} 640 870 0 0 {name=l62 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 840 0 0 {name=C1_8 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 810 0 0 {name=l63 lab=vctrl}
-C {devices/lab_pin.sym} 960 870 0 0 {name=l64 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 840 0 0 {name=C1_9 model=cap_mim_m3_1 W=48.3 L=48.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 810 0 0 {name=l65 lab=vctrl}
-C {devices/lab_pin.sym} 1280 870 0 0 {name=l66 lab=c1_bottom}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C2 model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l67 lab=vctrl}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l68 lab=vss}
