@@ -546,3 +546,9 @@ Found while reading the start-up figures and the loop's time step
      - A tracking loop that senses the injection's own correction instead of a replica. Not
        built yet.
      - ``align`` bench samples (row ``align_error``, pending).
+   * - R50
+     - Kit cells simulated without junctions and wiring hid a weak injection pulse and a
+       ``refd`` missing the lock point.
+     - serious
+     - Cells extracted from kit layouts, a stronger pulse driver, a retrimmed replica.
+     - ``loop`` row ``capture_before_release``, ``model`` and ``ring`` benches.

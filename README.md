@@ -319,7 +319,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `ring_stage`, `ring_replica`, `ring_vtoi` | LVT pair at twice the minimum length, res_high_po load trimmed by a PMOS from the replica, 7 MIM legs a side in 1.2x steps, one-sided injection switch into a current source mirrored from the tail bias (about 0.2 of the tail current, 1.57 times from band 4 up), swing loop and V-to-I that start within tens of ns of `en` | 2.41 mW for ring, replica and V-to-I at 1.2 GHz and -40 C (`ring` bench, `target_power_mw`), 21 ns to settle with the divider already biased (`ring_settle`) |
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
-| `inj_pulse` | Kit `nand3_4` gate and `inv_4` driver after a long-channel pull-down that narrows the pulse when cold, `refd` replica from copies of the gate and driver into a dummy of the switch gate and the wire on `inj`, four inverters with six trim loads, and a kit flip-flop | 79 to 95 ps pulse peaking at 1.39 to 1.85 V on `inj` in the analog top at tt, ss_hot and ff_cold (`model` bench injection decks) |
+| `inj_pulse` | Kit `nand3_4` gate and `inv_4` driver after a long-channel pull-down that narrows the pulse when cold, `refd` replica from copies of the gate and driver into a dummy of the switch gate and the wire on `inj`, four inverters with five trim loads, and a kit flip-flop | 79 to 95 ps pulse peaking at 1.39 to 1.85 V on `inj` in the analog top at tt, ss_hot and ff_cold (`model` bench injection decks) |
 | `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken inverted in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 15 to 17 ps after its `refd` after a release at the corners (`tspc_div`, crossings run), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 495 ps reset pulse, window -137 / +162 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
