@@ -11,7 +11,9 @@ from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_mi
                            pulse_train, pwl_source)
 from nemtrak.spice import Setting, SimulationError, run
 
-REFERENCE_SHIFT = 200e-12
+# The ring starts this far from where injection alone settles it
+START_ERROR = 40e-12
+SETTLED_EDGES = (4, 5, 6)
 INJECTION_CYCLES = 16
 CAPTURE_STEPS = 5
 CYCLES = 40
@@ -30,13 +32,33 @@ def release_cycle(settle):
     return max(INJECTION_CYCLES, math.ceil((settle + 5e-9 - FIRST_EDGE) / TREF))
 
 
-def reference_edges(cycle):
-    """Rising edges: the first on time, every later one shifted late.
+def reference_edges(cycle, shift):
+    """Rising edges: the first on time, every later one shifted.
 
     The shift comes while injection alone holds the ring and the divider is held.
     """
-    return [FIRST_EDGE + index * TREF + (REFERENCE_SHIFT if index >= 1 else 0.0)
+    return [FIRST_EDGE + index * TREF + (shift if index >= 1 else 0.0)
             for index in range(cycle + CYCLES + 3)]
+
+
+def start_shift(centres, phases, edges, error=START_ERROR):
+    """Reference shift that puts the closed loop's first shifted pulse error from the ring phase
+    at which injection alone settles it, from the detuning run's pulse centres and ring phases.
+
+    The ring starts from its first pulse at much the same phase in both runs. A later pulse
+    finds the ring earlier by the same time, so the detuning run's own shift grows by its first
+    shifted phase less the settled one, less the error.
+    """
+    centres, phases = np.asarray(centres, dtype=float), np.asarray(phases, dtype=float)
+
+    def phase_at(index):
+        inside = (centres > edges[index]) & (centres < edges[index] + TREF / 2)
+        if np.count_nonzero(inside) != 1:
+            raise measure.MeasurementError(f"no single measured pulse at reference edge {index}")
+        return phases[inside][0]
+
+    settled = np.mean([phase_at(index) for index in SETTLED_EDGES])
+    return alignment.SHIFT + float(alignment.fold(phase_at(1) - settled - error))
 
 
 def locked_preset(setting, preset):
@@ -46,13 +68,20 @@ def locked_preset(setting, preset):
     controls = alignment.plateau_controls(preset["control"], alignment.correction_slope(preset["gain"]))
     run(alignment.alignment_deck(setting, core, preset, controls, "detuning"), setting.folder, "detuning")
     vectors = measure.read_vectors(setting.folder / "detuning.txt")
-    indices, phases, corrections, _, pulls, charges = alignment.cycles(vectors, alignment.reference_edges())
-    return alignment.locked_control(controls, indices, phases, corrections, pulls, charges)
+    edges = alignment.reference_edges()
+    indices, phases, corrections, _, pulls, charges = alignment.cycles(vectors, edges)
+    control, held = alignment.locked_control(controls, indices, phases, corrections, pulls, charges)
+
+    # Ring phase at each pulse, for the closed loop's start
+    half = 0.5 * float(np.mean(vectors["v(vdd)"]))
+    ring = measure.crossings(vectors["time"], vectors["v(xcore.ringp)"] - vectors["v(xcore.ringn)"], 0.0)
+    centres, ring_phases, _ = alignment.pulse_pulls(ring, decks.injection_pulses(vectors, half), 1 / TARGET)
+    return control, held, start_shift(centres, ring_phases, edges)
 
 
-def closed_loop(setting, preset, control):
-    """40 reference cycles after the loop closes, from a reference shifted 200 ps that
-    injection alone has taken up before the release.
+def closed_loop(setting, preset, control, shift):
+    """40 reference cycles after the loop closes, from a reference shift that leaves the ring
+    START_ERROR from its settled phase and that injection alone has taken up before the release.
 
     div_hold falls in the middle of a reference cycle. tspc_div releases the divider on the
     next refd edge and closes the loop, releasing the counter and the PFD, on the one after.
@@ -66,7 +95,7 @@ def closed_loop(setting, preset, control):
     sources = level_sources(levels)
     sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
     sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
-    sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle), TREF / 2)
+    sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle, shift), TREF / 2)
     body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
         f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
@@ -201,12 +230,13 @@ def main():
             print(f"hold_shift_ppm = {abs(shift):.1f}")
             print(f"hold_shift_signed_ppm = {shift:.1f}", flush=True)
 
-        control, held = locked_preset(setting, preset)
+        control, held, shift = locked_preset(setting, preset)
         print(f"vctrl_preset_v = {control:.5f}")
+        print(f"start_shift_ps = {shift * 1e12:.1f}")
         print(f"detuning_mv = {(control - preset['control']) * 1e3:.4g}")
         print(f"detuning_correction_ps = {held * 1e12:.4g}")
         print(f"detuning_cpu_min = {cpu_minutes():.2f}", flush=True)
-        result = closed_loop(setting, preset, control)
+        result = closed_loop(setting, preset, control, shift)
         result["preset_offset_mv"] = (control - result["vctrl_locked_v"]) * 1e3
     except (SimulationError, measure.MeasurementError, sensitivity.SensitivityError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

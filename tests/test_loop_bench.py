@@ -85,14 +85,49 @@ def test_control_for_target_fails_when_it_cannot_solve(frequencies):
         decks.control_for_target([0.7, 0.85, 1.0], frequencies)
 
 
-def test_reference_shift_comes_before_the_loop_closes():
+@pytest.mark.parametrize("shift", [310e-12, -90e-12])
+def test_reference_shift_comes_before_the_loop_closes(shift):
     cycle = 3
-    edges = loop_bench.reference_edges(cycle)
+    edges = loop_bench.reference_edges(cycle, shift)
     steps = [later - earlier for earlier, later in zip(edges, edges[1:])]
-    shifted = [index for index, step in enumerate(steps) if step > decks.TREF * 1.001]
+    shifted = [index for index, step in enumerate(steps) if abs(step - decks.TREF) > 1e-15]
     assert shifted == [0]
-    assert steps[0] - decks.TREF == pytest.approx(200e-12)
+    assert steps[0] - decks.TREF == pytest.approx(shift)
     assert len(edges) == cycle + loop_bench.CYCLES + 3
+
+
+def settling_pulses(first, settled, edges):
+    """Pulse centres 0.8 ns after each edge and the ring phase at each, first at edge 1 and
+    settled from edge 4 on"""
+    centres = [edge + 0.8e-9 for edge in edges[1:9]]
+    phases = [first, 0.5 * (first + settled), settled + 2e-12] + [settled] * 5
+    return centres, phases
+
+
+def test_start_shift_puts_the_first_pulse_near_the_settled_phase():
+    print("choosing the closed loop's reference shift from the detuning run")
+    edges = alignment.reference_edges()
+    centres, phases = settling_pulses(150e-12, -40e-12, edges)
+    shift = loop_bench.start_shift(centres, phases, edges)
+    assert shift == pytest.approx(alignment.SHIFT + 190e-12 - loop_bench.START_ERROR)
+    centres, phases = settling_pulses(-100e-12, -40e-12, edges)
+    shift = loop_bench.start_shift(centres, phases, edges)
+    assert shift == pytest.approx(alignment.SHIFT - 60e-12 - loop_bench.START_ERROR)
+
+
+def test_start_shift_folds_a_whole_ring_period():
+    edges = alignment.reference_edges()
+    period = 1 / decks.TARGET
+    centres, phases = settling_pulses(0.45 * period, -0.45 * period, edges)
+    shift = loop_bench.start_shift(centres, phases, edges, error=0.0)
+    assert shift == pytest.approx(alignment.SHIFT - 0.1 * period)
+
+
+def test_start_shift_needs_the_pulses():
+    edges = alignment.reference_edges()
+    centres, phases = settling_pulses(150e-12, -40e-12, edges)
+    with pytest.raises(measure.MeasurementError):
+        loop_bench.start_shift(centres[1:], phases[1:], edges)
 
 
 def test_release_waits_for_the_ring_to_settle():
@@ -102,7 +137,7 @@ def test_release_waits_for_the_ring_to_settle():
 
 def test_release_waits_for_injection_after_the_shift():
     cycle = loop_bench.release_cycle(0.0)
-    edges = loop_bench.reference_edges(cycle)
+    edges = loop_bench.reference_edges(cycle, 200e-12)
     hold_release = decks.FIRST_EDGE + (cycle + 0.5) * decks.TREF
     pulses_after_shift = [edge for edge in edges[1:] if edge < hold_release]
     assert len(pulses_after_shift) == loop_bench.INJECTION_CYCLES
