@@ -110,26 +110,26 @@ C {devices/lab_pin.sym} 1580 300 0 0 {name=l44 lab=presetb}
 C {devices/lab_pin.sym} 1620 270 0 0 {name=l45 lab=vctrl}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l46 lab=vdd}
 T {W 40: PMOS half of the preset switch, on near the top of the control range} 1540 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1_0 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1_0 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l47 lab=vctrl}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l48 lab=c1_bottom}
-T {C1 = 7 x 4.5 pF: with beta near 0.45 the tracking gear needs about 31 pF for a bandwidth above 1.2 MHz and a pull-in within 40 cycles} 30 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1_1 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+T {C1 = 7 x 4.95 pF: with beta near 0.45 about 35 pF keeps the pull-in at ss_hot within 40 cycles and the tracking bandwidth at ff, 1.71 V and 125 C under 2 MHz} 30 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1_1 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l49 lab=vctrl}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l50 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C1_2 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C1_2 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 570 0 0 {name=l51 lab=vctrl}
 C {devices/lab_pin.sym} 640 630 0 0 {name=l52 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1_3 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1_3 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 570 0 0 {name=l53 lab=vctrl}
 C {devices/lab_pin.sym} 960 630 0 0 {name=l54 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 600 0 0 {name=C1_4 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 600 0 0 {name=C1_4 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l55 lab=vctrl}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l56 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C1_5 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C1_5 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l57 lab=vctrl}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l58 lab=c1_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 840 0 0 {name=C1_6 model=cap_mim_m3_1 W=47.3 L=47.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 840 0 0 {name=C1_6 model=cap_mim_m3_1 W=49.6 L=49.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 810 0 0 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l60 lab=c1_bottom}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C2 model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}

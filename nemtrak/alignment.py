@@ -14,7 +14,9 @@ STEP_CYCLE = 6
 LAST_EDGE = 11
 SAMPLE_LEAD = 2.5e-9
 PLATEAU_CORRECTION = 6e-12
-FIT_LIMIT = 12e-12
+# The phase response stays straight to about 16 ps of pull with the strong pulse, which a
+# plateau 1.5 mV off the ring's own centre reaches at ff_cold
+FIT_LIMIT = 16e-12
 LEAST_SPREAD = 10e-12
 # 4 ps of pull moves fb by about 10 ps at the injection's usual strength
 LEAST_PULL_SPREAD = 4e-12
