@@ -190,6 +190,10 @@ Random jitter set by the ring's bias (open)
   the tail current from vctrl and a replica with long devices at the stage's current density,
   and it needs the bands re-centred at every corner.
 
+  With the extracted kit cells and the ``nand3_4`` pulse the estimate at tt is 30.5 ps, 30.0 ps
+  of it from the bias (``model`` bench design run), because the stronger injection removes more
+  of the bias flicker below its corner.
+
 Divider and bias DAC
 --------------------
 
@@ -370,7 +374,11 @@ Injection strength above its window (open)
   With the single ``inv_2`` driver, the tail at W 6 um and the leg at W 1.7 or 2.6 um the point
   fits again (``ring`` bench at ss_hot and a copy of its injection run).
 
-Pulse cut by the analog top's wire load on inj (open)
+  With the extracted kit cells and the ``nand3_4`` pulse driver the ``ring`` bench gives beta 0.42
+  to 0.57, with the least advance 0.045 and the least retard 0.050 cycles, both at ff_cold, 125 C
+  and 0.6 GHz (design runs at the three corners and both temperature ends).
+
+Pulse cut by the analog top's wire load on inj
   In the ``model`` bench's ring-level decks, which carry the analog top's estimated wire loads,
   ``inj_pulse`` gives a 60 ps pulse peaking at 1.17 V at tt and 27 C, and the phase response gives
   beta 0.25 to 0.29 with 0.022 to 0.029 cycles of advance at 0.6 and 1.2 GHz over five runs (0.20
@@ -386,6 +394,39 @@ Pulse cut by the analog top's wire load on inj (open)
   tt, 72 ps and 1.49 V at -40 C with 4 fF more), but it moved the injection's neutral point
   against ``refd`` in the closed loop (see "Injection strength above its window"), so it is not
   in the design. The taper needs the replica trimmed again in the loop.
+
+  With the kit cells extracted from their layouts this pulse was weaker still, and the driver is
+  now a ``nand3_4`` and an ``inv_4`` (see "Kit cells simulated without their junctions and
+  wiring").
+
+Kit cells simulated without their junctions and wiring
+  Every bench simulated the kit cells from the kit's plain netlists, which carry no junction
+  areas and none of the cells' own wiring. With the cells extracted from the kit's layouts
+  (``make netlist``, ``nemtrak/kit_cells.py``) the ``nand3_1`` and ``inv_2`` pulse reached 1.01 V on
+  ``inj`` in the analog top at tt and stayed under half the supply at ss_hot. Beta in the analog
+  top fell to 0.224 and 0.225 at tt, and the tracking bandwidth rose to 1.85 to 2.21 MHz against
+  2 (``model`` bench design run at tt). At ss_hot the ``loop`` bench's injection-only run found
+  ``fb`` whole ring periods from ``refd``, and a copy of its closed loop at the preset control
+  voltage, released after 16 edges of injection alone, gave a first ``fb`` 683 ps late, 110.7 ps
+  of deterministic jitter and -871 ppm (design runs). The pulse left the gate pair after about
+  120 ps while the driver was still charging the switch gate, so the cells' own few fF decided
+  how far the switch turned on, and the ring locked later than ``refd`` assumed. The same
+  extraction moved the release in ``tspc_div`` and the PFD's standing current (see "Refd sample
+  missed with the extracted kit cells" and "Standing current of the tracking gear").
+
+  The pulse gate is now a ``nand3_4`` behind an ``inv_4`` input buffer, the driver an ``inv_4``,
+  the width chain ends in an ``inv_2``, and its slow pull-down is W 4.2 L 0.6 um. The replica's
+  gate and driver follow into a dummy switch gate of the switch's own width and a MIM equal to the
+  top's wire on ``inj``, and its chain is one inverter pair shorter with five loads on ``t1a``. The
+  ``model`` bench gives beta 0.46 and 0.44 at tt, 0.37 and 0.33 at ss_hot and 0.46 and 0.50 at
+  ff_cold at 0.6 and 1.2 GHz in the analog top (design runs). Attempts, all with the extracted
+  cells, at tt, ss_hot and ff_cold in the analog top unless named: a ``nand3_1``, ``inv_1``,
+  ``inv_2``, ``inv_4`` taper collapsed the pulse to 0.68 V at tt; ``nand3_2`` and ``inv_4`` gave
+  beta 0.57 and 0.55 at tt and with the pull-down at W 0.85 um 0.47/0.48, 0.40/0.35 and 0.56/0.50;
+  a switch of W 2 um took ff_cold to 0.60 to 0.64; the ``nand3_4`` driver with the pull-down at
+  W 3.9, 4.6, 5.5 and 6.5 um gave 0.45 to 0.56 at ff_cold and fell to 0.30 at ss_hot at the wider
+  ones. Beta stays above 0.45 at ff_cold, where it is about 10.8 times the ring bench's advance,
+  so the advance row fixes its floor there.
 
 Ring bench injection traps
   Test pulses at a fixed slip, and again at golden-ratio offsets, locked the ring into repeating
@@ -423,6 +464,20 @@ Replica delay that does not track (open)
   ss_hot, no better than the inverters, and was not used. The replica is trimmed against the
   closed loop by its inverter pairs and by loads on ``t1a``, and what is left shows as the
   injection's correction in the ``loop`` bench.
+
+  With the extracted kit cells and the ``nand3_4`` pulse, the ``align`` bench without mismatch
+  puts ``fb`` +0.7, -51.0 and +3.1 ps after ``refd`` at the injection's neutral point at tt,
+  ss_hot and ff_cold, so at ss_hot the locked loop holds the ring detuned and each pulse corrects
+  27.1 ps, and the deterministic jitter there is 25.7 ps against 15 (``loop`` bench design run).
+  The chain alone slows 1.36 times from tt to ss_hot and the kit flop's clock-to-Q 1.48 times,
+  against about 1.15 that would centre all three corners. Attempts: whole inverter pairs and one
+  to six loads on ``t1a`` moved the three corners together (six loads -11.5, -70, -2.6 ps; one pair
+  more -72, about -130, -52 ps; two loads with a pair less +52, +35, +45 ps); custom inverter
+  chains of standard-Vt, LVT and ``cml2cmos``-like devices slowed 1.33 to 1.45 times, and a
+  res_high_po into MIM 1.42 times, in a deck of the cell alone; a res_xhigh_po delay, whose
+  negative temperature coefficient cancels the slow corner, gave +7.3 ps at ff_cold but its deck
+  stopped on a singular matrix at tt and ss_hot, and that resistor is not among the design's
+  passives. Not mended.
 
 TSPC divider
 ------------
@@ -626,7 +681,7 @@ Standing current at the loop's own control voltage (open)
   give +61, +183 and +22 nA at 0.6 V and +433, +295 and +262 nA at 1.1 V at tt, ss_hot and
   ff_cold in the tracking gear. Not mended.
 
-Tracking bandwidth above 2 MHz with the weak pulse (open)
+Tracking bandwidth above 2 MHz with the weak pulse
   The ``model`` bench gives a tracking bandwidth of 1.75 to 2.19 MHz at ss_hot, 2.19 MHz at N = 8,
   against at most 2 MHz, and 1.55 to 1.72 MHz at tt. The tracking gear was sized for beta 0.3 to
   0.45, while in the analog top the pulse gives beta 0.20 and 0.21 at ss_hot and 0.27 and 0.29 at
@@ -638,6 +693,16 @@ Tracking bandwidth above 2 MHz with the weak pulse (open)
   widened and the tracking resistor shortened (see "Pull-in at tt after the wider injection
   tail"), design runs give 1.70 to 2.54 MHz at ss_hot and 1.61 to 2.27 MHz at ss, 1.71 V and
   -40 C, with beta 0.17 to 0.19 at both.
+
+  The ``nand3_4`` pulse driver (see "Kit cells simulated without their junctions and wiring")
+  raised beta in the analog top to 0.33 to 0.50, and the bandwidth fell to 0.81 to 1.09 MHz,
+  with the pull-in from 5 mV at 44 to 53 cycles against 40 (``model`` bench design runs). C1 at
+  31.5 pF gave 1.13 to 1.67 MHz and 31 to 36 cycles, but 2.20 MHz at ff, 1.71 V and 125 C, where
+  the bias current and the pump rise about 40%. C1 is now 7 x 4.95 pF (34.6 pF), which gives 1.11
+  to 1.51 MHz at the corners, 1.62 to 1.97 MHz at ff, 1.71 V and 125 C, 0.94 to 1.37 MHz at ss,
+  1.71 V and -40 C, and a pull-in of 34 to 39 cycles (design runs). A lower tracking resistance
+  raised both ends together in the fitted model, so only the spread of the bias current over the
+  corners would widen this window.
 
 Pull-in at tt after the wider injection tail
   The ``model`` bench in the CI run of the tree with the wider injection tail gave a pull-in of
@@ -908,6 +973,21 @@ Start error after the release (open)
   not been run. With the tracking resistor shortened (see "Pull-in at tt after the wider
   injection tail") the figures are 161, 266 and 266 ppm (design runs): the first five cycles
   read 351 ppm at tt against 325 before, and the last five are unchanged.
+
+  With the extracted kit cells, the ``nand3_4`` pulse and a start 40 ps from the settled phase the
+  figures are 131, 57 and 832 ppm (design runs). At ff_cold the injection-only run put the locked
+  control voltage 1.9 mV above where the closed loop settled, because its first plateau sat
+  12.5 ps of pull from the neutral point, at the edge of the straight part of the phase response.
+
+Corner run released before injection had captured the ring
+  With the release after 16 edges of injection alone, the fixed 200 ps reference shift left the
+  ring at ss_hot 0.25 of a cycle from the pulse, near the injection's unstable zero, and its phase
+  still moved 0.07 cycles a reference cycle at the release (``loop`` bench design run). The shift
+  is now taken from the injection-only run, from the ring's phase at its first shifted pulse
+  against the phase where it settles, so that the run starts 40 ps from that phase. The largest
+  step over the five cycles before the release is then 0.0010, 0.0023 and 0.0013 cycles at tt,
+  ss_hot and ff_cold, about the ring's own drift, and the row ``capture_before_release`` holds it
+  within 0.003 cycles.
 
 Closed loop too slow for its time limit (open)
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a

@@ -26,48 +26,60 @@ CORNER` on this tree; block figures come from the design benches in `benches/blo
 `make sim`. Figures of the model come from the `model` bench, which fits the edge-by-edge model to short
 runs of each block at its corner, and at tt it also gives the random-jitter estimate.
 
-The closed loop holds lock at tt, ss_hot and ff_cold. Each run starts from presets solved in
-settled ring-level decks, at the control voltage that the locked loop holds, read from an
-injection-only run of the analog top, and shifts the reference 200 ps late after its first edge. Injection
-alone then holds the ring for seven shifted reference edges, as the logic waits before it pulses
-`div_hold`, and the divider is released and the loop closed two reference cycles later. The
-injection pulls the ring back to the stable zero of its phase response, 0.06 to 0.08 of a cycle
-after the ring's rising crossing, and the tracking loop then trims the ring's free-running
-frequency until the injection corrects a few ps a cycle. The clock and the divider take the ring's
-outputs uncrossed, so `ckr` comes from the crossing that injection locks beside the pulse. At
-ss_hot the injection pulls in about a quarter of the remaining error a cycle, so the first `fb`
-needs the full wait to land within 75 ps of its `refd`. The bottom plates of the switched-off band
-capacitors are tied to their top plates, so the ring's frequency no longer depends on how it
-started, and the divider's reset holds it in a state that loads the ring nearly as it does
-dividing (under 100 ppm apart).
+The kit's standard cells in every bench are netlists extracted from the kit's own cell layouts,
+with their junction areas and wiring (see Design flow).
+
+The closed loop holds lock at tt, ss_hot and ff_cold, and meets its jitter and correction rows at
+tt and ff_cold. Each run starts from presets solved in settled ring-level decks, at the control
+voltage that the locked loop holds, read from an injection-only run of the analog top. The
+reference is shifted after its first edge so that the second pulse finds the ring 40 ps from the
+phase at which injection alone settles it, a shift taken from the ring's phase at the pulses of
+that injection-only run. Injection alone then holds the ring for sixteen shifted reference edges,
+by which it has captured the ring (the row `capture_before_release` holds the last five steps of
+the ring's phase against its pulses within 0.003 cycles), and the divider is released and the loop
+closed two reference cycles later. The injection holds the ring at the stable zero of its phase
+response, 0.03 to 0.07 of a cycle after the ring's rising crossing, and the tracking loop then
+trims the ring's free-running frequency until the injection corrects a few ps a cycle. The clock
+and the divider take the ring's outputs uncrossed, so `ckr` comes from the crossing that
+injection locks beside the pulse. The bottom plates of the switched-off band capacitors are tied
+to their top plates, so the ring's frequency does not depend on how it started, and the divider's
+reset holds it in a state that loads the ring nearly as it does dividing (under 100 ppm apart).
+
+At ss_hot the `refd` replica's kit inverters and flop slow down more than the CML-to-CMOS path
+that they copy, so `fb` leads `refd` by about 51 ps at the injection's neutral point (`align`
+bench without mismatch), and the locked loop holds the ring detuned so that each pulse corrects
+27 ps. The deterministic jitter and the correction rows are missed there (`signoff/pending`,
+doc/failures.rst, "Replica delay that does not track").
 
 | Loop (`loop` bench, 40 reference cycles at 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Band and control voltage for 1.2 GHz | 2, 0.947 V | 0, 0.626 V | 3, 0.714 V |  |
-| Ring gain near 1.2 GHz, MHz/V | 366 | 295 | 368 |  |
-| Divider code (lowest good code) | 4 (3) | 4 (3) | 3 (2) |  |
-| Ring settling in the preset deck, ns | 8.1 | 10.6 | 6.4 |  |
-| Ring's shift with the divider held, ppm | +14.6 | +89.6 | +93.4 | within 200 |
-| Locked detuning from the injection-only run, mV | +1.46 | -2.75 | +0.42 |  |
-| Control voltage held in lock against the preset, mV | +0.10 | -0.05 | -0.11 |  |
-| Free-running error before the loop closes, ppm | 910 | 685 | 743 |  |
-| First `fb` after the loop closes against `refd`, ps | -9.8 | +17.4 | -16.7 | within 75 |
-| Start error after the release, ppm | +160 | +266 | +266 | within 150 |
-| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 0.4 | 4.8 | 6.7 | within 10 |
-| Output frequency error, last 10 cycles, ppm | 0.8 | 6.6 | 0.5 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 9.2 | 10.6 | 8.5 | at most 15 |
-| Spread of the output's error by position in the reference cycle, ps | 9.0 | 9.9 | 8.3 |  |
-| Output drift over cycles 30 to 40, ps | -0.3 | +0.7 | -0.3 |  |
-| Injection correction per reference cycle, ps | -3.5 | +5.5 | +0.9 | within 6 |
-| Mean `fb` against `refd`, last 10 cycles, ps | +0.5 | +11.5 | +4.5 |  |
-| Supply power with the 100 fF load, mW | 7.25 | 6.23 | 8.48 | at most 10 at tt |
-| CPU time of the bench, min (to the end of the presets, to the end of the detuning run) | 38.2 (4.8, 12.8) | 36.4 (5.2, 12.8) | 46.4 (5.0, 14.6) | 12 planned |
+| Band and control voltage for 1.2 GHz | 2, 0.947 V | 0, 0.624 V | 3, 0.716 V |  |
+| Ring gain near 1.2 GHz, MHz/V | 365 | 221 | 372 |  |
+| Divider code (lowest good code) | 4 (3) | 4 (3) | 4 (3) |  |
+| Ring settling in the preset deck, ns | 7.4 | 11.5 | 6.4 |  |
+| Ring's shift with the divider held, ppm | +12.6 | +97.8 | -32.2 | within 200 |
+| Locked detuning from the injection-only run, mV | +0.59 | -9.39 | +3.81 |  |
+| Control voltage held in lock against the preset, mV | +0.37 | +1.21 | -1.91 |  |
+| Reference shift after the first edge, ps | 276 | 327 | 240 |  |
+| Largest step of the ring's phase, last five cycles before the release, cycles | 0.0010 | 0.0023 | 0.0013 | at most 0.003 |
+| Free-running error before the loop closes, ppm | +681 | -1164 | +1739 |  |
+| First `fb` after the loop closes against `refd`, ps | -6.3 | +3.6 | -38.6 | within 75 |
+| Start error after the release, ppm | +131 | +57 | +832 | within 150 |
+| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 4.4 | 0.0 | 0.6 | within 10 |
+| Output frequency error, last 10 cycles, ppm | 2.5 | 0.7 | 2.0 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 12.9 | 25.7 | 11.8 | at most 15 |
+| Spread of the output's error by position in the reference cycle, ps | 12.6 | 25.5 | 11.4 |  |
+| Output drift over cycles 30 to 40, ps | +0.4 | +0.1 | +0.4 |  |
+| Injection correction per reference cycle, ps | -1.3 | +27.1 | -1.5 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | +0.4 | +7.2 | +1.8 |  |
+| Supply power with the 100 fF load, mW | 7.48 | 6.48 | 8.72 | at most 10 at tt |
+| CPU time of the bench, min (to the end of the presets, to the end of the detuning run) | 24.7 (2.3, 7.0) | 23.8 (2.2, 6.5) | 31.5 (2.3, 7.7) | 12 planned |
 
-The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop` at each corner
-on this tree (schematic with wire loads). The CPU times, with the bench's running totals
-after the presets and after the hold-shift and detuning runs in parentheses, were taken with nine to eighteen ngspice runs on the machine's eight cores.
-The start error is above its row at every corner (doc/failures.rst, "Start error after the
-release"); it was 133, 257 and 219 ppm before the tracking resistor was shortened.
+The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop model` on this
+tree (schematic with wire loads and extracted kit cells), with up to eight ngspice runs on the
+machine's eight cores, which also give the CPU times. At ff_cold the injection-only run put the
+locked control voltage 1.9 mV above where the loop settled, so the start error there is above its
+row (doc/failures.rst, "Start error after the release").
 
 ![Lock transient at tt](doc/plots/lock.png)
 
@@ -105,7 +117,8 @@ after the release, or STATUS other than Test hold and then Lock.
 | `vctrl` at time zero and at the release, V | 0.9485, 0.9514 | 0.6229, 0.6279 |
 | CPU time of the closed-loop run, min | 28.4 | 26.3 |
 
-These design runs repeat only the bench's closed-loop run with the controller in its deck, at the presets and locked control voltage that
+These design runs simulated the kit cells from the kit's plain netlists, with the earlier `inj_pulse`
+and `tspc_div`, and have not been repeated on this tree. They repeat only the bench's closed-loop run with the controller in its deck, at the presets and locked control voltage that
 the `loop` runs at each corner printed on this tree (band 2, code 4, 0.94845 V at tt, band 0,
 code 4, 0.62289 V at ss_hot). The free-running error before the loop closes reads 580 and 33 ppm
 against the Loop table's 910 and 685, and the drift 0.4 and 4.0 ppm, with the other figures as in
@@ -130,7 +143,8 @@ integrated as it was with voltage sources on its pins.
 | `hold_b` after the last `ckr` sample before the `refd` edge ahead, ps | 6805 | 6839 | 6604 |
 | Releasing `refd` edge, counted from 0 | 8 | 8 | 8 |
 
-The deck is the analog top with the controller at the band, code and control voltage of the
+These runs too simulated the kit cells from the kit's plain netlists and are not repeated on this
+tree. The deck is the analog top with the controller at the band, code and control voltage of the
 Loop table, and it runs as a design run outside sign-off (`python3 -m nemtrak.cosim tt` writes to
 `build/cosim/tt`). These runs were made before the power-on pulse was added, so their analog top
 started with its controls off for the first 0.2 ns, seven reference cycles ahead of the release. The release is taken on the `refd` edge after `div_hold` falls with more than
@@ -152,24 +166,22 @@ reference source's own noise is excluded.
 
 | Source (model estimate at tt, 1.2 GHz, schematic) | rms jitter, ps | Share |
 |---|---|---|
-| Bias (V-to-I and swing replica through `vbn`, `vbp`) | 36.05 | 96.9% |
-| Ring stage outputs (six nodes) | 4.93 | 1.8% |
-| Ring tails (three nodes) | 4.07 | 1.2% |
-| Pump with the filter's impedance | 0.20 | under 0.1% |
+| Bias (V-to-I and swing replica through `vbn`, `vbp`) | 29.96 | 96.6% |
+| Ring stage outputs (six nodes) | 4.31 | 2.0% |
+| Ring tails (three nodes) | 3.57 | 1.4% |
+| Pump with the filter's impedance | 0.26 | under 0.1% |
 | Output buffer | 0.17 | under 0.1% |
-| Loop filter's own noise | 0.10 | under 0.1% |
-| Injection pulse path | 0.05 | under 0.1% |
-| Total, against at most 10 (stretch 7) | 36.6 | |
+| Loop filter's own noise | 0.09 | under 0.1% |
+| Injection pulse path | 0.06 | under 0.1% |
+| Total, against at most 10 (stretch 7) | 30.5 | |
 
-The figures come from a design run of `signoff sim signoff/nemtrak.toml model --corner tt` on
-this tree, with the estimate repeated on its records by `python3 -m nemtrak.random_jitter` after
-the pump's averaging was corrected (11.8 CPU minutes for the random-jitter runs). The CI run of
-the same design printed 36.66 ps in 11.7 CPU minutes. With the loop
-bench's 7.25 mW at tt, the jitter-power figure of merit 10 log10(sigma^2 P), with sigma in
-seconds and P in mW, is -200.1 dB. The row is not met. The ring's frequency moves by -7.5 GHz/V
-on `vbn` and -6.7 GHz/V on `vbp`, and the flicker of the replica and the V-to-I falls mostly
-between 1 and 10 MHz, above what the injection and the tracking loop remove
-(doc/failures.rst, "Random jitter set by the ring's bias").
+The figures come from the design run of `signoff sim signoff/nemtrak.toml loop model` on this tree
+(5.6 CPU minutes for the random-jitter runs). With the loop bench's 7.48 mW at tt, the
+jitter-power figure of merit 10 log10(sigma^2 P), with sigma in seconds and P in mW, is
+-201.6 dB. The row is not met. The ring's frequency moves by -7.5 GHz/V on `vbn` and -6.7 GHz/V on
+`vbp`, and the flicker of the replica and the V-to-I falls mostly between 1 and 10 MHz, above
+what the injection and the tracking loop remove (doc/failures.rst, "Random jitter set by the
+ring's bias"). The stronger injection takes out more of it than the earlier pulse did.
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
 
@@ -184,36 +196,34 @@ that the same run wrote (model estimate, schematic).
 | Swing, V differential peak | 0.415 to 0.520 | 0.376 to 0.506 | 0.449 to 0.540 | 0.35 to 0.55, floor 0.37 |
 | Drift from -40 to 125 C, % | 0.88 | 6.66 | 6.38 | at most 7 |
 | Tuning left in the held band, % | 6.62 | 5.62 | 6.05 | at least 2 |
-| Least advance of one `inj_pulse` pulse, cycles | 0.044 | 0.045 | 0.039 | at least 0.04 |
-| Least retard of one pulse, cycles | 0.048 | 0.049 | 0.044 | at least 0.04 |
-| Injection strength beta | 0.41 to 0.51 | 0.40 to 0.51 | 0.37 to 0.48 | 0.3 to 0.45 |
-| Restart shift after standby, ppm | +9.8, -15.7 | +26.7, -6.8 | +0.1, -5.3 | within 300 |
-| Settling after `en`, ns | 19.6 to 22.8 | 25.8 to 27.5 | 16.9 to 22.0 | |
+| Least advance of one `inj_pulse` pulse, cycles | 0.054 | 0.053 | 0.045 | at least 0.04 |
+| Least retard of one pulse, cycles | 0.054 | 0.059 | 0.050 | at least 0.04 |
+| Injection strength beta | 0.45 to 0.57 | 0.45 to 0.51 | 0.42 to 0.55 | 0.3 to 0.45 |
+| Restart shift after standby, ppm | -10.1, -15.3 | +22.3, +0.6 | -0.2, -1.0 | within 300 |
+| Settling after `en`, ns | 19.7 to 22.9 | 25.9 to 27.6 | 17.0 to 22.1 | |
 
-The ring figures come from design runs of `signoff sim signoff/nemtrak.toml ring` at each corner
-(schematic with wire loads), with the injection's second leg at W 1.7 um. The injection figures
-are the phase response of one pulse from the real `inj_pulse`, driven from the reference through
-50 Ohm, at 0.6 and 1.2 GHz; the bench has no wire load on `inj`, so its pulse is stronger than the
-analog top's. The second leg is now W 2.6 um, because the runs above left 0.039 cycles of advance
-at ff_cold and 0.6 GHz; copies of the bench's injection run with it give 0.0422 and 0.0417 cycles
-there at 125 and -40 C, and beta 0.39 to 0.52 at 0.6 GHz over five of the six points (doc/failures.rst,
-"Injection strength above its window"). Beta is above its window (pending). The restart shift is
-the ring's frequency after a start from standby against the same ring after 1 us of running.
-Settling is measured with the divider enabled together with the ring.
+The ring figures come from design runs of `signoff sim signoff/nemtrak.toml ring` on this tree
+(schematic with wire loads and extracted kit cells), at each corner at -40 and 125 C. The
+injection figures are the phase response of one pulse from the real `inj_pulse`, driven from the
+reference through 50 Ohm, at 0.6 and 1.2 GHz. The bench has no wire load on `inj`, so its pulse is
+stronger than the analog top's, and beta is above its window (`signoff/pending`, doc/failures.rst,
+"Injection strength above its window"). The restart shift is the ring's frequency after a start
+from standby against the same ring after 1 us of running. Settling is measured with the divider
+enabled together with the ring.
 
 | Pump (`pump` bench, both gears) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Gain error, acquisition and tracking, % | -4.2, -2.9 | +3.9, +5.1 | -5.2, -6.2 | within 10 |
-| Standing current, acquisition and tracking, nA | +6.0, -3.5 | -1.3, -3.1 | +6.8, +6.0 | under 100 |
-| Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.35 | under 5 |
-| Filter preset from 0 V, us | 0.62 | 0.85 | 0.45 | under 1 |
+| Gain error, acquisition and tracking, % | -4.1, -3.3 | +3.8, +4.7 | -5.2, -6.5 | within 10 |
+| Standing current, acquisition and tracking, nA | +5.7, +1.8 | +1.1, -3.1 | +7.3, +8.7 | under 100 |
+| Follower offset before `cp_en`, largest of the gears, mV | 0.19 | 3.87 | 0.36 | under 5 |
+| Filter preset from 0 V, us | 0.47 | 0.64 | 0.34 | under 1 |
 | Filter resistance, acquisition and tracking, kOhm | 16.8, 0.85 | 20.1, 1.03 | 14.1, 0.70 | |
 
 The pump figures come from design runs of `signoff sim signoff/nemtrak.toml pump` on this tree
-(schematic with wire loads),
+(schematic with wire loads and extracted kit cells),
 with `pfd` driven by kit-cell edges into `cp`, the real `loop_filter` and `ring_vtoi`. The
-retiming flops keep at least 118 ps of setup at 1.2 GHz over the corners (`retime` bench design
-runs after the counter-release change, least at ss_hot).
+retiming flops keep at least 129.8 ps of setup at 1.2 GHz over the corners (`retime` bench design
+runs on this tree, least at ss_hot).
 
 | Release (`release` bench, worst of N = 8 and 16, 0.6 and 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -245,30 +255,31 @@ limits (doc/failures.rst).
 
 | Tracking loop (`model` bench, tracking gear with injection, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Closed-loop bandwidth, MHz | 1.24 to 1.68 | 1.70 to 2.54 | 1.30 to 1.41 | 0.5 to 2 |
-| Least phase margin, deg | 86.4 | 78.5 | 87.5 | at least 50 |
-| Pull-in from 5 mV off, cycles | 39 | 35 | 38 | at most 40 |
-| Beta in the analog top, 0.6 and 1.2 GHz | 0.27, 0.31 | 0.17, 0.19 | 0.37, 0.34 | |
-| Tracking pump, up and down, uA | 416, 410 | 425, 424 | 387, 402 | |
+| Closed-loop bandwidth, MHz | 1.13 to 1.28 | 1.14 to 1.39 | 1.11 to 1.51 | 0.5 to 2 |
+| Least phase margin, deg | 91.0 | 90.6 | 88.1 | at least 50 |
+| Pull-in from 5 mV off, cycles | 36 | 39 | 34 | at most 40 |
+| Beta in the analog top, 0.6 and 1.2 GHz | 0.46, 0.44 | 0.37, 0.33 | 0.46, 0.50 | |
+| Tracking pump, up and down, uA | 415, 408 | 412, 422 | 374, 407 | |
 | Tracking resistance, kOhm | 0.83 | 1.00 | 0.68 | |
 
-The tracking-loop figures come from the model (design runs `signoff sim signoff/nemtrak.toml model`
-on this tree, schematic with wire loads, each block fitted at its corner). The model takes beta
-from injection runs of `inj_pulse` into the ring in ring-level decks with the analog top's wire
-loads, where the pulse is weaker than in the `ring` bench (doc/failures.rst). Bandwidth is above
-2 MHz at ss_hot for N = 8 to 12. At ff, 1.71 V and 125 C the same runs give 1.58 to 1.94 MHz and
-86.9 deg; at ss, 1.71 V and -40 C 1.61 to 2.27 MHz and 78.7 deg. The pull-in row is judged at each
-corner's own temperature. At -40 C the pull-in at N = 16 is 41 cycles, at tt and at ss and
-1.71 V (design runs), where no row judges it.
+The tracking-loop figures come from the model (design runs `signoff sim signoff/nemtrak.toml loop
+model` on this tree, schematic with wire loads and extracted kit cells, each block fitted at its
+corner). The model takes beta from injection runs of `inj_pulse` into the ring in ring-level decks
+with the analog top's wire loads, where the pulse is weaker than in the `ring` bench. At ff,
+1.71 V and 125 C the same runs give 1.62 to 1.97 MHz and 87.1 deg, and at ss, 1.71 V and -40 C
+0.94 to 1.37 MHz and 89.9 deg. C1 (34.6 pF) is set between the two ends: a smaller C1 raises the
+bandwidth at ff, 1.71 V and 125 C above 2 MHz, and a larger one takes the pull-in at ss_hot past
+40 cycles. The pull-in row is judged at each corner's own temperature. At ss, 1.71 V and -40 C the
+pull-in is 50 cycles (design run), where no row judges it.
 
 | Start-up (`model` bench, controller RTL on Icarus, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Cold start, reset release to `locked`, worst N, us | 10.92 | 11.90 | 9.77 | at most 25 |
-| Relock after 50 us of standby, us | 0.640 | 0.640 | 0.640 | at most 2 at 125 C |
-| Ring settling after a standby, ns | 54.6 | 59.2 | 44.3 | |
+| Cold start, reset release to `locked`, worst N, us | 10.88 | 11.10 | 10.47 | at most 25 |
+| Relock after 50 us of standby, us | 0.640 | 0.640 | 0.667 | at most 2 at 125 C |
+| Ring settling after a standby, ns | 51.7 | 59.2 | 44.4 | |
 | Code kept at 1.2 GHz | 5 | 5 | 4 | |
 | Lowest code that divides at 1.2 GHz in the fitted model | 4 | 4 | 3 | |
-| Code from the `loop` bench's search at 1.2 GHz | 4 | 4 | 3 | |
+| Code from the `loop` bench's search at 1.2 GHz | 4 | 4 | 4 | |
 
 After the blocks are fitted, the `model` bench runs the controller's own sequence through cocotb
 on Icarus against the model. At each N it runs one cold start, holds lock for 50 cycles, enters
@@ -277,21 +288,18 @@ relock from the exit. The ring's settling comes from a 110 ns enable run from st
 bench's ring-level deck, and the controller waits CFG_SETTLE (7 cycles, 93 ns) after the ring's
 enable before injection. The bench gives no relock figure where that run has not settled.
 
-The figures above are model figures from design runs of `signoff sim signoff/nemtrak.toml model`
-at each corner's own supply and temperature (schematic with wire loads, each block fitted at its
-corner), with the start-up replayed on this tree's RTL, where `div_hold` changes on the falling
-edge, by `python3 -m nemtrak.startup` on each run's saved fitted blocks. The crossings have not been run with this controller. The relock is 47 to
-50 cycles, the exit sequence and the 32-cycle lock window, as the leakage moves `vctrl` by at most
-0.21 mV in 50 us. At every N and corner the controller keeps the lowest code that divides in the
-fitted model plus one. It keeps one code above the `loop` bench's search all the same, because
-the model's divider fails one code that the transistor loop divides. The model takes each code's
-threshold from a sine at the ring's peak swing and common mode, swept down in 2 dB steps, and
-counts the last amplitude that still divides. At tt and ss_hot code 3 divides at 0.477 V and
-fails at 0.379 V, and the ring's swing (0.430 and 0.441 V) lies between, so the model counts
-code 3 as failing. At ff_cold code 2 fails at every amplitude up to 0.6 V under the sine, while
-the ring itself drives code 2 in the `loop` bench's search. The difference therefore lies in the
-model bench's divider deck, not in the sequence, and that deck has not been changed. The start-up
-part takes 0.9 to 1.2 CPU minutes a corner in those runs.
+The figures above are model figures from the design runs of `signoff sim signoff/nemtrak.toml
+loop model` on this tree at each corner's own supply and temperature (schematic with wire loads
+and extracted kit cells, each block fitted at its corner). The relock at 125 C is 0.640 us at tt
+and ff_cold (row `relock`). The relock is 48 to 50 cycles, the exit sequence and the 32-cycle lock
+window, as the leakage moves `vctrl` by at most 0.27 mV in 50 us. At every N and corner the
+controller keeps the lowest code that divides in the fitted model plus one. At tt and ss_hot that
+is one code above the `loop` bench's search, because the model takes each code's threshold from a
+sine at the ring's peak swing and common mode, swept down in 2 dB steps, and counts the last
+amplitude that still divides. There code 3 divides at 0.477 V and fails at 0.379 V, and the ring's
+swing (0.430 and 0.441 V) lies between, so the model counts code 3 as failing, while the ring
+itself drives code 3 in the `loop` bench's search. At ff_cold both keep code 4. The start-up part
+takes 0.5 to 0.7 CPU minutes a corner in those runs.
 
 | Divider (`divider` bench) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -320,10 +328,10 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
 | `inj_pulse` | Kit `nand3_4` gate and `inv_4` driver after a long-channel pull-down that narrows the pulse when cold, `refd` replica from copies of the gate and driver into a dummy of the switch gate and the wire on `inj`, four inverters with five trim loads, and a kit flip-flop | 79 to 95 ps pulse peaking at 1.39 to 1.85 V on `inj` in the analog top at tt, ss_hot and ff_cold (`model` bench injection decks) |
-| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken inverted in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 15 to 17 ps after its `refd` after a release at the corners (`tspc_div`, crossings run), 94.7 ps of least retiming setup at ss_hot (`retime` bench) |
+| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken in a TSPC flop on `ckr` and then in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 25 to 33 ps after its `refd` after a release at tt, ff_cold and ss_hot at 0.6 GHz (`tspc_div`, whose stand-in divide-by-2 fails at ss_hot and 1.2 GHz), 129.8 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 495 ps reset pulse, window -137 / +162 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
-| `loop_filter` | R of 16 kOhm and 0.72 kOhm res_high_po, the larger shorted by an NMOS gear switch at `vss` below C1, C1 47 pF and C2 3 pF MIM, preset switch on `vctrl`, C1 preset switch of its own | 16.8 kOhm and 0.83 kOhm in the two gears at tt (`model` bench filter run) |
+| `loop_filter` | R of 16 kOhm and 0.72 kOhm res_high_po, the larger shorted by an NMOS gear switch at `vss` below C1, C1 34.6 pF (7 x 4.95 pF) and C2 3 pF MIM, preset switch on `vctrl`, C1 preset switch of its own | 16.8 kOhm and 0.83 kOhm in the two gears at tt (`model` bench filter run) |
 | `bias_gen` | Constant-gm reference with start-up, five cascoded 20 uA outputs, vpreset from a 2.0 to 2.7 kOhm res_high_po divider | 19.9 uA, vpreset 0.850 V, 0.546 mW (`bias_gen`) |
 
 ## Controller
@@ -487,7 +495,7 @@ SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its 
 | `divider` | `python3 -m nemtrak.divider_bench` | Sensitivity curves by upward and downward amplitude sweeps, the code search at five frequencies and three swings, margin at the chosen code |
 | `release` | ngspice deck `benches/release.sp`, then `python3 -m nemtrak.release` | `tspc_div` with `ckr` from `cml2cmos`: the first `fb` against its `refd` after `div_hold` falls, at N = 8 and 16 and at 0.6 and 1.2 GHz, at both supply ends and both temperature ends |
 | `model` | `python3 -m nemtrak.model_bench` | Short runs of each block at its corner (band curves, divider codes and state, the injection's phase response, the divider's sensitivity and restart, pump, filter, bias and preset), the edge-by-edge model fitted to them, and the tracking loop's bandwidth, phase margin and pull-in over N = 8 to 16 |
-| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds from an injection-only run of the analog top, then 40 reference cycles of the whole transistor loop with the controller's RTL on its pins |
+| `loop` | `python3 -m nemtrak.loop_bench` | Band, control voltage and divider code for 1.2 GHz from ring-level decks that settle, the ring's shift with the divider held, the control voltage that the locked loop holds and the reference shift from an injection-only run of the analog top, then 16 cycles of injection alone and 40 reference cycles of the whole transistor loop, with its control pins driven from sources |
 | `align` | `python3 -m nemtrak.align_bench` | The analog top with the ring held at two control voltages around its own 1.2 GHz point and injection alone holding it, at tt in five fixed-seed mismatch samples: `fb` against `refd` at the injection's neutral point, and the tracking pump's charge at zero offset into its own filter |
 
 ## Design flow
