@@ -240,18 +240,16 @@ margin of the counter's release against the fall of its clock is 52 ps, at ss, 1
 
 | Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | Limit |
 |---|---|---|---|---|---|---|
-| `fb` after `refd` at the injection's neutral point, ps | -4.5 | +48.3 | +28.2 | -5.0 | -8.7 | within 10 |
-| Tracking pump's charge at zero offset, fC | +11.5 | -0.5 | +11.7 | -17.2 | -7.5 | within 2.2 |
-| Slope of the pull against phase | 0.39 | 0.25 | 0.33 | 0.32 | 0.33 | |
+| `fb` after `refd` at the injection's neutral point, ps | -13.7 | +4.7 | -40.2 | +36.7 | -40.0 | within 10 |
+| Tracking pump's charge at zero offset, fC | -1.0 | +3.9 | -14.3 | -21.3 | +13.5 | within 2.2 |
+| Slope of the pull against phase | 0.49 | 0.50 | 0.43 | 0.39 | 0.47 | |
 
-The alignment figures come from the `align` bench of `signoff run signoff/nemtrak.toml` in the CI
-run of the tree with the shortened tracking resistor (schematic with wire loads). Each sample takes
-its own band, code and control voltage from the loop bench's preset search on the same die. With
-the same seeds, the CI run before that change gave -10.0, 23.1, 10.3, 2.2 and 15.9 ps and +12.6,
--4.5, -5.7, -2.3 and -17.9 fC; why each sample moved has not been read from the runs. Before the fourth trim load on the
-replica, the same bench without mismatch put `fb` 22.8 ps after `refd` and the pump's charge at
--2.2 fC. The kit cells of the replica and of the PFD spread both figures by more than their
-limits (doc/failures.rst).
+The alignment figures come from design runs of `signoff sim signoff/nemtrak.toml align` on this
+tree (schematic with wire loads and extracted kit cells). Each sample takes its own band, code and
+control voltage from the loop bench's preset search on the same die. Without mismatch the same
+bench puts `fb` +0.7, -51.0 and +3.1 ps after `refd` at tt, ss_hot and ff_cold, with the pump's
+charge at -0.4, -2.9 and -1.2 fC. The kit cells of the replica and of the PFD spread both figures
+by more than their limits (doc/failures.rst).
 
 | Tracking loop (`model` bench, tracking gear with injection, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
