@@ -108,6 +108,7 @@ def alignment_deck(setting, core, preset, controls, tag, last=LAST_EDGE, tail=TR
         # Mismatch is drawn in netlist order, so the pump load follows the analog top to
         # leave its blocks the draws that the ring-level calibration decks give them
         PUMP_LOAD,
+        decks.controller_loads(),
     ])
     start = controls[0]
     body = core + f".ic v(pump_filter)={start:.5f}\n"

@@ -308,9 +308,11 @@ TIMING_CYCLES = 11
 
 
 def timing_deck(setting, image, band, code, control, divide, edges, reset_release, stop):
-    from nemtrak.decks import CORE_PORTS, STEP, TREF, deck, pulse_train
+    from nemtrak.decks import CORE_PORTS, STEP, TREF, controller_loads, deck, pulse_train
     sources = controller_sources(image, band, code, divide, reset_release)
     sources += "\n" + pulse_train("vref", "refsource", edges, TREF / 2)
+    # The bridges read fb, early and late without a load, so the controller's own load is added
+    sources += "\n" + controller_loads()
     analysis = (f"{CONTROL}\ntran {STEP:.3e} {stop:.5e} 0 {STEP:.3e}\n"
                 "wrdata timing.txt v(vdd) v(xcore.refd) v(xcore.ckr) v(xcore.xtspc.hold_b) v(xcore.div_rst) "
                 "v(xcore.pfd_rst) v(fb) v(ref) v(vctrl) " + recorded())

@@ -47,6 +47,11 @@ CORE_PORTS = (
     "ring_en div_en div_hold cp_en gear inj_en preset fb early late vdd vss"
 )
 
+# The controller's load on each pin that the analog top drives into it: the controller's input
+# buffer, a kit buf_2, and the wire to it
+CONTROLLER_PINS = ("fb", "early", "late")
+CONTROLLER_WIRE = 50e-15
+
 
 def thermometer(name, code):
     return {f"{name}{bit}": 1 if bit < code else 0 for bit in range(7)}
@@ -176,6 +181,15 @@ def deck(setting, title, instance, sources, body, analysis, above=("ring", "nemt
         + ".options method=trap klu\n"
         + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + analysis + "\n.endc\n.end\n"
     )
+
+
+def controller_loads(pins=CONTROLLER_PINS):
+    """Deck lines that load each of pins as the controller does"""
+    lines = []
+    for pin in pins:
+        lines.append(f"x{pin}_input {pin} vss vss vdd vdd {pin}_input sky130_fd_sc_hd__buf_2")
+        lines.append(f"c{pin}_wire {pin} vss {CONTROLLER_WIRE * 1e15:g}f")
+    return "\n".join(lines)
 
 
 def fixed_levels(band=None, code=None):

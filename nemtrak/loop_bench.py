@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from nemtrak import alignment, decks, measure, sensitivity
-from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, cpu_minutes, deck,
-                           divider_hold_shift, fixed_levels, free_run_corrections, level_sources, presets,
+from nemtrak.decks import (CORE_PORTS, FIRST_EDGE, N, STEP, TARGET, TREF, controller_loads, cpu_minutes,
+                           deck, divider_hold_shift, fixed_levels, free_run_corrections, level_sources, presets,
                            pulse_train, pwl_source)
 from nemtrak.spice import Setting, SimulationError, run
 
@@ -96,6 +96,7 @@ def closed_loop(setting, preset, control, shift):
     sources += "\n" + pwl_source("div_hold", [(0, 1), (hold_release, 0)])
     sources += "\n" + pwl_source("cp_en", [(0, 0), (hold_release, 1)])
     sources += "\n" + pulse_train("vref", "refsource", reference_edges(cycle, shift), TREF / 2)
+    sources += "\n" + controller_loads()
     body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
         f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"

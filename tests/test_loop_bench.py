@@ -307,3 +307,11 @@ def test_injection_pulses_finds_a_pulse_under_half_supply():
     assert windows[0][1] == pytest.approx(0.6e-9, abs=2e-12)
     with pytest.raises(measure.MeasurementError):
         decks.injection_pulses({"time": time, "v(xcore.inj)": 0.3 * inj}, 0.855)
+
+
+def test_controller_loads_each_pin_with_a_buffer_input_and_wire():
+    lines = decks.controller_loads().splitlines()
+    for pin in ("fb", "early", "late"):
+        assert f"x{pin}_input {pin} vss vss vdd vdd {pin}_input sky130_fd_sc_hd__buf_2" in lines
+        assert f"c{pin}_wire {pin} vss 50f" in lines
+    assert len(lines) == 6
