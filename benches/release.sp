@@ -10,12 +10,16 @@ cclk clk_out 0 100f
 xdac dac0 dac1 dac2 dac3 dac4 dac5 dac6 ibias_div vdd vbias vdd 0 bias_dac
 xdiv ringp ringn vbias div_rst vdd divp divn vdd 0 cml_div2
 xfbuf divp divn ibias_fb vdd divck fbuf_tap vdd 0 cml2cmos
-xtspc divck nsel0 nsel1 nsel2 div_hold refd ckr fb div_rst pfd_rst vdd 0 tspc_div
+xtspc divck nsel0 nsel1 nsel2 div_hold refd ckr fb fb_out div_rst pfd_rst vdd 0 tspc_div
 
 * Load refd, fb and pfd_rst with the input cells of pfd, which are all of it that those nets see
 xrefload refd 0 0 vdd vdd refd_load sky130_fd_sc_hd__buf_2
 xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__buf_2
 xrstload 0 0 pfd_rst 0 0 vdd vdd rst_load sky130_fd_sc_hd__a21oi_1
+
+* Load the fb port as the controller does: its input buffer and 50 fF of wire
+xfbinput fb_out 0 0 vdd vdd fb_input sky130_fd_sc_hd__buf_2
+cfbwire fb_out 0 50f
 
 * Drive as ring stage 3 does at 0.45 V differential peak, through the real part of its output impedance
 vringp ringp_source 0 sin({vdd-0.23} 0.225 1.2e9 0 0 0)

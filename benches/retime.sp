@@ -12,7 +12,9 @@ cclk clk_out vss 100f
 xdac dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 ibias_div vdd vbias vdd vss bias_dac
 xdiv ringp ringn vbias div_rst vdd divp divn vdd vss cml_div2
 xfbuf divp divn ibias_fb vdd divck fbuf_tap vdd vss cml2cmos
-xtspc divck vss vss vdd hold refd ckr fb div_rst pfd_rst vdd vss tspc_div
+xtspc divck vss vss vdd hold refd ckr fb fb_out div_rst pfd_rst vdd vss tspc_div
+xfbinput fb_out vss vss vdd vdd fb_input sky130_fd_sc_hd__buf_2
+cfbwire fb_out vss 50f
 xpfd refd fb pfd_rst up upb dn dnb early late vdd vss pfd
 cup up vss 2f
 cupb upb vss 2f

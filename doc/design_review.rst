@@ -552,3 +552,9 @@ Found while reading the start-up figures and the loop's time step
      - serious
      - Cells extracted from kit layouts, a stronger pulse driver, a retrimmed replica.
      - ``loop`` row ``capture_before_release``, ``model`` and ``ring`` benches.
+   * - R51
+     - A load on the ``fb`` port delayed the PFD's ``fb``, holding the ring off the injection's
+       neutral point.
+     - serious
+     - ``tspc_div`` buffers the port; ``refd`` carries a like dummy.
+     - ``loop`` rows with the controller's load on ``fb``, ``early`` and ``late``.

@@ -989,6 +989,23 @@ Corner run released before injection had captured the ring
   ss_hot and ff_cold, about the ring's own drift, and the row ``capture_before_release`` holds it
   within 0.003 cycles.
 
+Controller's load on fb moved the PFD's fb
+  ``fb`` was one net from ``tspc_div``'s size-1 fb flop to the PFD and to the analog top's port,
+  and the ``refd`` replica copies only the loads that ``fb`` has inside the analog top, trimmed
+  with the port open. The ``loop``, ``align`` and controller runs left the port unloaded, so any
+  load that the controller puts on ``fb`` delayed it at the PFD, and the tracking loop then held
+  the ring early of the injection's neutral point. With the ``loop`` bench's corner run at tt
+  loading ``fb``, ``early`` and ``late`` as the controller does (a kit ``buf_2`` input and 50 fF
+  of wire each), ``fb`` landed 383 to 408 ps after ``refd`` in the injection-only run, and the
+  bench stopped there, with no cycle inside its fit of the injection's neutral point (design run,
+  schematic with extracted kit cells). ``tspc_div`` now drives the port through a ``buf_2`` of its
+  own, and a like ``buf_2`` loads ``refd``, so the net at the PFD carries only that fixed input.
+  With the same load the bench gives 13.0, 25.7 and 12.0 ps of deterministic jitter at tt, ss_hot
+  and ff_cold and a correction of -1.6, +27.2 and -2.4 ps a cycle, against 12.9, 25.7 and 11.8 ps
+  and -1.3, +27.1 and -1.5 ps unloaded before the change (design runs). ``early`` and ``late``
+  come from inverters behind the window flops, outside the path of ``up`` and ``dn``, so their load
+  needed no change.
+
 Closed loop too slow for its time limit (open)
   The first ``loop`` run at tt was stopped by the 25-minute limit during the 40-cycle run with a
   5 ps step. About two thirds of the loop's transistors are standard-cell logic in ``tspc_div``,

@@ -86,7 +86,9 @@ xpvtoi pump_filter vdd pbias_ring pvbn vdd vss ring_vtoi
 cpvbn pvbn vss 200f
 """
 
-VECTORS = ("v(ref) v(xcore.refd) v(fb) v(xcore.inj) v(xcore.ringp) v(xcore.ringn) "
+# fb at the PFD's input, ahead of tspc_div's buffer for the fb port
+FB = "v(xcore.fb_pfd)"
+VECTORS = (f"v(ref) v(xcore.refd) {FB} v(xcore.inj) v(xcore.ringp) v(xcore.ringn) "
            "i(vmeter) v(pump_filter) v(vdd)")
 
 
@@ -159,7 +161,7 @@ def cycles(vectors, edges):
     integrated from SAMPLE_LEAD before edge k to SAMPLE_LEAD before edge k + 1. Returns arrays
     of the edge index, phase, correction, ring phase, pull and charge.
     """
-    for name in ("time", "v(vdd)", "v(xcore.refd)", "v(fb)", "v(xcore.inj)", "v(xcore.ringp)",
+    for name in ("time", "v(vdd)", "v(xcore.refd)", FB, "v(xcore.inj)", "v(xcore.ringp)",
                  "v(xcore.ringn)", "i(vmeter)"):
         if name not in vectors:
             raise measure.MeasurementError(f"record has no {name}")
@@ -174,7 +176,7 @@ def cycles(vectors, edges):
     refd = refd[refd < edges[indices[-1]] + TREF / 2]
     if refd.size != indices.size:
         raise measure.MeasurementError(f"{refd.size} refd edges for {indices.size} reference edges")
-    fb = measure.crossings(time, vectors["v(fb)"], half)
+    fb = measure.crossings(time, vectors[FB], half)
     phases = measure.phase_errors(refd, fb)
 
     # Fail a divider that miscounts, because the pump then sees whole ring periods of error

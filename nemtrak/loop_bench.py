@@ -100,7 +100,7 @@ def closed_loop(setting, preset, control, shift):
     body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
         f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
-        "wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) v(fb) v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
+        f"wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) {alignment.FB} v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
         "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
     )
     text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
@@ -161,10 +161,10 @@ def measure_loop(path, release, stop, hold_release):
         raise measure.MeasurementError(f"{last.size} injection intervals in the last {LAST} cycles")
     result["inject_correction_ps"] = float(np.mean(last)) * 1e12
 
-    # Compare fb with refd from the loop's closing on
-    refd, errors = measure.phase_error_series(time, vectors["v(xcore.refd)"], vectors["v(fb)"],
+    # Compare fb with refd at the PFD's inputs from the loop's closing on
+    refd, errors = measure.phase_error_series(time, vectors["v(xcore.refd)"], vectors[alignment.FB],
                                               half, half, release, stop)
-    first = measure.in_window(measure.crossings(time, vectors["v(fb)"], half), release)
+    first = measure.in_window(measure.crossings(time, vectors[alignment.FB], half), release)
     if first.size == 0:
         raise measure.MeasurementError("no fb edge after the divider's release")
     result["first_fb_error_ps"] = -measure.phase_errors(first[:1], refd)[0] * 1e12

@@ -24,11 +24,12 @@ def plot_lock(vectors, title, path):
     # Reference edges before the first fb edge are skipped, because the divider
     # is held in reset there and their nearest fb edge is a cycle away.
     reference_period = np.median(np.diff(measure.crossings(time, vectors["v(ref)"], half)))
-    start = measure.crossings(time, vectors["v(fb)"], half)[0] - reference_period / 2
+    # The behavioural loop records its own nets, the transistor loop the analog top's, where fb
+    # is taken at the PFD's input
+    fb = vectors["v(fb)"] if "v(fb)" in vectors else vectors["v(xcore.fb_pfd)"]
+    start = measure.crossings(time, fb, half)[0] - reference_period / 2
     refd = vectors["v(refd)"] if "v(refd)" in vectors else vectors["v(xcore.refd)"]
-    refd_edges, fb_errors = measure.phase_error_series(
-        time, refd, vectors["v(fb)"], half, half, start=start
-    )
+    refd_edges, fb_errors = measure.phase_error_series(time, refd, fb, half, half, start=start)
     ref_edges, out_errors = measure.phase_error_series(
         time, vectors["v(ref)"], vectors["v(clk_out)"], half, half, start=start
     )

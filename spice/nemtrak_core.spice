@@ -20,10 +20,12 @@ xobuf ringp ringn ibias_buf ring_en clk_out ckr vdd vss cml2cmos
 xdac dac_t0 dac_t1 dac_t2 dac_t3 dac_t4 dac_t5 dac_t6 ibias_div div_en vbias vdd vss bias_dac
 xdiv ringp ringn vbias div_rst div_en divp divn vdd vss cml_div2
 xfbuf divp divn ibias_fb div_en divck fbuf_tap vdd vss cml2cmos
-xtspc divck nsel0 nsel1 nsel2 div_hold refd ckr fb div_rst pfd_rst vdd vss tspc_div
+* fb_pfd is the pfd's fb; tspc_div drives the fb port through a buffer of its own, so that the
+* controller's load on fb does not move fb_pfd
+xtspc divck nsel0 nsel1 nsel2 div_hold refd ckr fb_pfd fb div_rst pfd_rst vdd vss tspc_div
 
 * tracking loop
-xpfd refd fb pfd_rst up upb dn dnb early late vdd vss pfd
+xpfd refd fb_pfd pfd_rst up upb dn dnb early late vdd vss pfd
 xcp up upb dn dnb cp_en gear ibias_cp vctrl vdd vss cp
 xlf vctrl vpreset preset gear vdd vss loop_filter
 .ends nemtrak_core

@@ -94,7 +94,7 @@ def known_loop(lead=-10e-12):
         "time": time,
         "v(vdd)": np.full_like(time, 1.8),
         "v(xcore.refd)": square(time, [edge + REFD_DELAY for edge in edges], TREF / 2),
-        "v(fb)": square(time, fb, TREF / 2),
+        alignment.FB: square(time, fb, TREF / 2),
         "v(xcore.inj)": square(time, [edge + PULSE_DELAY for edge in edges], PULSE_WIDTH),
         "v(xcore.ringp)": 0.2 * np.sin(2 * np.pi * cycle_count),
         "v(xcore.ringn)": -0.2 * np.sin(2 * np.pi * cycle_count),
@@ -161,7 +161,7 @@ def test_cycles_on_a_known_loop():
 
 def test_cycles_needs_every_vector():
     vectors, edges, *_ = known_loop()
-    del vectors["v(fb)"]
+    del vectors[alignment.FB]
     with pytest.raises(measure.MeasurementError):
         alignment.cycles(vectors, edges)
 
@@ -173,7 +173,7 @@ def test_cycles_fails_a_divider_that_miscounts(slip):
     refd = [edges[index] + REFD_DELAY for index in range(alignment.FIRST_FB, len(edges) - 1)]
     fb = [moment + phase for moment, phase in zip(refd, phases)]
     fb[4:] = [moment + slip / TARGET for moment in fb[4:]]
-    vectors["v(fb)"] = square(vectors["time"], fb, TREF / 2)
+    vectors[alignment.FB] = square(vectors["time"], fb, TREF / 2)
     with pytest.raises(measure.MeasurementError, match="divide"):
         alignment.cycles(vectors, edges)
 
@@ -182,7 +182,7 @@ def test_cycles_fails_an_extra_fb_edge():
     vectors, edges, phases, *_ = known_loop()
     refd = [edges[index] + REFD_DELAY for index in range(alignment.FIRST_FB, len(edges) - 1)]
     fb = sorted([moment + phase for moment, phase in zip(refd, phases)] + [refd[3] + TREF / 3])
-    vectors["v(fb)"] = square(vectors["time"], fb, TREF / 8)
+    vectors[alignment.FB] = square(vectors["time"], fb, TREF / 8)
     with pytest.raises(measure.MeasurementError, match="divide"):
         alignment.cycles(vectors, edges)
 

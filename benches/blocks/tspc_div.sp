@@ -25,7 +25,9 @@ Xref ckr refsource_d vdd vss vss vdd vdd refd sky130_fd_sc_hd__dfrtp_1
 Cref refd vss 5f
 
 * load fb with the lock window flops, clocked from a second refd flop so refd and fb see like loads
-Xdut ck nsel0 nsel1 nsel2 hold refd ckr fb div_rst pfd_rst vdut vss tspc_div
+Xdut ck nsel0 nsel1 nsel2 hold refd ckr fb fb_out div_rst pfd_rst vdut vss tspc_div
+Xfbinput fb_out vss vss vdd vdd fb_input sky130_fd_sc_hd__buf_2
+Cfbwire fb_out vss 50f
 Cpfdrst pfd_rst vss 5f
 Xwindow ckr refsource_d vdd vss vss vdd vdd refd_window sky130_fd_sc_hd__dfrtp_1
 Xearly refd_window fb vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1

@@ -29,6 +29,12 @@ runs of each block at its corner, and at tt it also gives the random-jitter esti
 The kit's standard cells in every bench are netlists extracted from the kit's own cell layouts,
 with their junction areas and wiring (see Design flow).
 
+The `loop` and `align` benches load `fb`, `early` and `late` as the controller does, each with the
+input of a kit `buf_2`, which stands for the controller's input buffer, and 50 fF of wire. `tspc_div` drives the `fb` port through a
+`buf_2` of its own, and `refd` carries a like dummy, so the `fb` net at the PFD sees only that
+fixed input whatever the port drives. `early` and `late` leave `pfd` through inverters behind its
+window flops, outside the path of `up` and `dn`.
+
 The closed loop holds lock at tt, ss_hot and ff_cold, and meets its jitter and correction rows at
 tt and ff_cold. Each run starts from presets solved in settled ring-level decks, at the control
 voltage that the locked loop holds, read from an injection-only run of the analog top. The
@@ -57,29 +63,30 @@ doc/failures.rst, "Replica delay that does not track").
 | Ring gain near 1.2 GHz, MHz/V | 365 | 221 | 372 |  |
 | Divider code (lowest good code) | 4 (3) | 4 (3) | 4 (3) |  |
 | Ring settling in the preset deck, ns | 7.4 | 11.5 | 6.4 |  |
-| Ring's shift with the divider held, ppm | +12.6 | +97.8 | -32.2 | within 200 |
-| Locked detuning from the injection-only run, mV | +0.59 | -9.39 | +3.81 |  |
-| Control voltage held in lock against the preset, mV | +0.37 | +1.21 | -1.91 |  |
-| Reference shift after the first edge, ps | 276 | 327 | 240 |  |
-| Largest step of the ring's phase, last five cycles before the release, cycles | 0.0010 | 0.0023 | 0.0013 | at most 0.003 |
-| Free-running error before the loop closes, ppm | +681 | -1164 | +1739 |  |
-| First `fb` after the loop closes against `refd`, ps | -6.3 | +3.6 | -38.6 | within 75 |
-| Start error after the release, ppm | +131 | +57 | +832 | within 150 |
-| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 4.4 | 0.0 | 0.6 | within 10 |
-| Output frequency error, last 10 cycles, ppm | 2.5 | 0.7 | 2.0 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 12.9 | 25.7 | 11.8 | at most 15 |
-| Spread of the output's error by position in the reference cycle, ps | 12.6 | 25.5 | 11.4 |  |
-| Output drift over cycles 30 to 40, ps | +0.4 | +0.1 | +0.4 |  |
-| Injection correction per reference cycle, ps | -1.3 | +27.1 | -1.5 | within 6 |
-| Mean `fb` against `refd`, last 10 cycles, ps | +0.4 | +7.2 | +1.8 |  |
-| Supply power with the 100 fF load, mW | 7.48 | 6.48 | 8.72 | at most 10 at tt |
-| CPU time of the bench, min (to the end of the presets, to the end of the detuning run) | 24.7 (2.3, 7.0) | 23.8 (2.2, 6.5) | 31.5 (2.3, 7.7) | 12 planned |
+| Ring's shift with the divider held, ppm | +12.6 | +97.8 | -33.0 | within 200 |
+| Locked detuning from the injection-only run, mV | +0.67 | -9.38 | +3.59 |  |
+| Control voltage held in lock against the preset, mV | +0.38 | +1.15 | -1.54 |  |
+| Reference shift after the first edge, ps | 276 | 327 | 239 |  |
+| Largest step of the ring's phase, last five cycles before the release, cycles | 0.0011 | 0.0023 | 0.0011 | at most 0.003 |
+| Free-running error before the loop closes, ppm | +703 | -1158 | +1680 |  |
+| First `fb` after the loop closes against `refd`, ps | -7.2 | +3.2 | -37.5 | within 75 |
+| Start error after the release, ppm | +135 | +65 | +744 | within 150 |
+| Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 2.7 | 0.2 | 0.6 | within 10 |
+| Output frequency error, last 10 cycles, ppm | 1.0 | 0.7 | 4.9 | at most 100 |
+| Deterministic jitter, last 10 cycles, ps | 13.0 | 25.7 | 12.0 | at most 15 |
+| Spread of the output's error by position in the reference cycle, ps | 12.7 | 25.5 | 11.2 |  |
+| Output drift over cycles 30 to 40, ps | +0.3 | +0.1 | +0.7 |  |
+| Injection correction per reference cycle, ps | -1.6 | +27.2 | -2.4 | within 6 |
+| Mean `fb` against `refd`, last 10 cycles, ps | +0.1 | +7.4 | +0.4 |  |
+| Supply power with the 100 fF load and the controller's load on `fb`, `early` and `late`, mW | 7.50 | 6.50 | 8.74 | at most 10 at tt |
+| CPU time of the bench, min (to the end of the presets, to the end of the detuning run) | 41.6 (3.4, 10.1) | 39.0 (3.2, 9.5) | 51.6 (3.5, 12.0) | 12 planned |
 
-The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop model` on this
-tree (schematic with wire loads and extracted kit cells), with up to eight ngspice runs on the
-machine's eight cores, which also give the CPU times. At ff_cold the injection-only run put the
-locked control voltage 1.9 mV above where the loop settled, so the start error there is above its
-row (doc/failures.rst, "Start error after the release").
+The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop` on this tree
+(schematic with wire loads and extracted kit cells), which also give the CPU times. The three
+corners ran at once beside the `release`, `retime` and `align` benches, at times with more ngspice
+runs than the machine's eight cores, so the CPU times come from a shared machine. At ff_cold the
+injection-only run put the locked control voltage 1.5 mV above where the loop settled, so the
+start error there is above its row (doc/failures.rst, "Start error after the release").
 
 ![Lock transient at tt](doc/plots/lock.png)
 
@@ -101,7 +108,8 @@ d_cosim sets every output low at the operating point and gives the logic's value
 an XSPICE OR gate with a power-on pulse that ends at 0.25 ns holds the pins whose test entry is
 high, and the analog top starts from the state that the logic holds from time zero.
 The logic is clocked by the analog top's own `ref` node and reads `fb`, `early` and `late` at its
-ports through adc_bridges. The run prints `vctrl` at time zero and at the release
+ports through adc_bridges, which draw no current, so the deck loads each of those ports as the
+`loop` bench does. The run prints `vctrl` at time zero and at the release
 (`vctrl_start_v`, `vctrl_release_v`), and it fails if the controller leaves the test entry's path:
 the preset on, injection off, the gear, band or code changing, `div_hold` rising again, the pump off
 after the release, or STATUS other than Test hold and then Lock.
@@ -227,10 +235,10 @@ runs on this tree, least at ss_hot).
 
 | Release (`release` bench, worst of N = 8 and 16, 0.6 and 1.2 GHz) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| First `fb` against its `refd`, 1.71 V and -40 C, ps | +1.43 | +2.24 | +1.40 | within 75 |
-| First `fb` against its `refd`, 1.89 V and -40 C, ps | +0.81 | -1.62 | +0.59 | within 75 |
-| First `fb` against its `refd`, 1.71 V and 125 C, ps | +0.83 | +1.27 | -0.39 | within 75 |
-| First `fb` against its `refd`, 1.89 V and 125 C, ps | +0.43 | +1.03 | -1.92 | within 75 |
+| First `fb` against its `refd`, 1.71 V and -40 C, ps | +1.42 | +2.25 | +1.47 | within 75 |
+| First `fb` against its `refd`, 1.89 V and -40 C, ps | +0.85 | -2.12 | +0.63 | within 75 |
+| First `fb` against its `refd`, 1.71 V and 125 C, ps | +0.83 | +1.26 | -0.37 | within 75 |
+| First `fb` against its `refd`, 1.89 V and 125 C, ps | +0.44 | +1.09 | -1.92 | within 75 |
 
 The release figures come from design runs of `signoff sim signoff/nemtrak.toml release` on this
 tree (schematic with wire loads, kit cells extracted). The divider's release is sampled in a
@@ -240,15 +248,15 @@ margin of the counter's release against the fall of its clock is 52 ps, at ss, 1
 
 | Alignment (`align` bench, tt) | Sample 1 | 2 | 3 | 4 | 5 | Limit |
 |---|---|---|---|---|---|---|
-| `fb` after `refd` at the injection's neutral point, ps | -13.7 | +4.7 | -40.2 | +36.7 | -40.0 | within 10 |
-| Tracking pump's charge at zero offset, fC | -1.0 | +3.9 | -14.3 | -21.3 | +13.5 | within 2.2 |
-| Slope of the pull against phase | 0.49 | 0.50 | 0.43 | 0.39 | 0.47 | |
+| `fb` after `refd` at the injection's neutral point, ps | -12.5 | +5.5 | -40.1 | +36.9 | -40.5 | within 10 |
+| Tracking pump's charge at zero offset, fC | +9.5 | +1.5 | +11.4 | +2.8 | -9.8 | within 2.2 |
+| Slope of the pull against phase | 0.49 | 0.51 | 0.43 | 0.39 | 0.47 | |
 
 The alignment figures come from design runs of `signoff sim signoff/nemtrak.toml align` on this
 tree (schematic with wire loads and extracted kit cells). Each sample takes its own band, code and
 control voltage from the loop bench's preset search on the same die. Without mismatch the same
-bench puts `fb` +0.7, -51.0 and +3.1 ps after `refd` at tt, ss_hot and ff_cold, with the pump's
-charge at -0.4, -2.9 and -1.2 fC. The kit cells of the replica and of the PFD spread both figures
+bench puts `fb` +0.8, -51.1 and +3.0 ps after `refd` at tt, ss_hot and ff_cold, with the pump's
+charge at -0.2, -2.9 and -0.3 fC. The kit cells of the replica and of the PFD spread both figures
 by more than their limits (doc/failures.rst).
 
 | Tracking loop (`model` bench, tracking gear with injection, N = 8 to 16) | tt | ss_hot | ff_cold | Limit |
@@ -326,7 +334,7 @@ DECK=benches/blocks/NAME.sp`, schematic).
 | `cml_div2`, `bias_dac` | Master-slave CML latches with res_high_po loads, clock pair steering a tail set by the DAC, 150 fF MIM couplings | 10 to 338 uA over codes 0 to 7, at least 1.5x a step (`div_dac`) |
 | `cml2cmos` | LVT input pair, AC-coupled self-biased inverters | 48.8% duty into 100 fF, 216 ps to `ckr`, 1.18 mW (`cml2cmos`) |
 | `inj_pulse` | Kit `nand3_4` gate and `inv_4` driver after a long-channel pull-down that narrows the pulse when cold, `refd` replica from copies of the gate and driver into a dummy of the switch gate and the wire on `inj`, four inverters with five trim loads, and a kit flip-flop | 79 to 95 ps pulse peaking at 1.39 to 1.85 V on `inj` in the analog top at tt, ss_hot and ff_cold (`model` bench injection decks) |
-| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken in a TSPC flop on `ckr` and then in a flop cleared in hold | exact N for M = 4 to 8, first `fb` 25 to 33 ps after its `refd` after a release at tt, ff_cold and ss_hot at 0.6 GHz (`tspc_div`, whose stand-in divide-by-2 fails at ss_hot and 1.2 GHz), 129.8 ps of least retiming setup at ss_hot (`retime` bench) |
+| `tspc_div` | TSPC counter, retiming on the divide-by-2 clock and then on `ckr` through its own clock buffer, release of the divider on the first `refd` edge after `div_hold` and of the counter and PFD on the next, with the `refd` sample taken in a TSPC flop on `ckr` and then in a flop cleared in hold, and a kit `buf_2` from `fb` to the port `fb_out` with a like dummy on `refd` | exact N for M = 4 to 8, first `fb` 24 to 32 ps after its `refd` after a release at tt, ff_cold and ss_hot at 0.6 GHz (`tspc_div`, whose stand-in divide-by-2 fails at ss_hot and 1.2 GHz), 129.8 ps of least retiming setup at ss_hot (`retime` bench) |
 | `pfd` | Kit flip-flops with an AND-OR reset, reset by `pfd_rst` until the loop closes, lock-window flops, `inv_4` on the up pair | 495 ps reset pulse, window -137 / +162 ps (`pfd`) |
 | `cp` | Cascoded current steering, 10 or 440 uA, a steering pair and output switches for each gear, every steering gate driven make-before-break from its own local driver, bias kept up while `cp_en` is low, dummy follower with a 120 uA tail | tracking mismatch within 0.5% from 0.4 to 1.3 V at tt and -2.6% at 1.3 V at ss_hot, 0.22 nA standby leakage at ff, 1.89 V, 125 C (`cp` and `vctrl_leakage`) |
 | `loop_filter` | R of 16 kOhm and 0.72 kOhm res_high_po, the larger shorted by an NMOS gear switch at `vss` below C1, C1 34.6 pF (7 x 4.95 pF) and C2 3 pF MIM, preset switch on `vctrl`, C1 preset switch of its own | 16.8 kOhm and 0.83 kOhm in the two gears at tt (`model` bench filter run) |
@@ -407,8 +415,8 @@ with the code held. A `test_mult` above 4 is taken as 4.
 |---|---|---|---|
 | `clk` | in | 1 | 75 MHz reference |
 | `rst_n` | in | 1 | Asynchronous reset, active low, released synchronously inside |
-| `fb` | in | 1 | Feedback clock, counted in its own domain |
-| `early`, `late` | in | 1 | Lock-window flags, inside the window when both are low |
+| `fb` | in | 1 | Feedback clock, counted in its own domain. The analog top drives it from a kit `buf_2` in `tspc_div` that the PFD does not see, into at most one cell input and 50 fF of wire, the load in the `loop` and `align` benches |
+| `early`, `late` | in | 1 | Lock-window flags, inside the window when both are low. The analog top drives each from a kit `inv_1` behind a window flop in `pfd`, outside the path of `up` and `dn`, into at most one cell input and 50 fF of wire, the load in the `loop` and `align` benches |
 | `reg_addr` | in | 8 | Register address |
 | `reg_wdata` | in | 8 | Write data |
 | `reg_we` | in | 1 | Write strobe, sampled on `clk` |
