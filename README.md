@@ -36,20 +36,21 @@ fixed input whatever the port drives. `early` and `late` leave `pfd` through inv
 window flops, outside the path of `up` and `dn`.
 
 The closed loop holds lock at tt, ss_hot and ff_cold, and meets its jitter and correction rows at
-tt and ff_cold. Each run starts from presets solved in settled ring-level decks, at the control
-voltage that the locked loop holds, read from an injection-only run of the analog top. The
-reference is shifted after its first edge so that the second pulse finds the ring 40 ps from the
-phase at which injection alone settles it, a shift taken from the ring's phase at the pulses of
-that injection-only run. Injection alone then holds the ring for sixteen shifted reference edges,
-by which it has captured the ring (the row `capture_before_release` holds the last five steps of
-the ring's phase against its pulses within 0.003 cycles), and the divider is released and the loop
-closed two reference cycles later. The injection holds the ring at the stable zero of its phase
-response, 0.03 to 0.07 of a cycle after the ring's rising crossing, and the tracking loop then
-trims the ring's free-running frequency until the injection corrects a few ps a cycle. The clock
-and the divider take the ring's outputs uncrossed, so `ckr` comes from the crossing that
-injection locks beside the pulse. The bottom plates of the switched-off band capacitors are tied
-to their top plates, so the ring's frequency does not depend on how it started, and the divider's
-reset holds it in a state that loads the ring nearly as it does dividing (under 100 ppm apart).
+tt and ff_cold with `fb`, `early` and `late` loaded as the controller loads them. Each run starts
+from presets solved in settled ring-level decks, at the control voltage that the locked loop holds,
+read from an injection-only run of the analog top. The reference is shifted after its first edge so
+that the second pulse finds the ring 40 ps from the phase at which injection alone settles it, a
+shift taken from the ring's phase at the pulses of that injection-only run. Injection alone then
+holds the ring for sixteen shifted reference edges, by which it has captured the ring (the row
+`capture_before_release` holds the last five steps of the ring's phase against its pulses within
+0.003 cycles), and the divider is released and the loop closed two reference cycles later. The
+injection holds the ring at the stable zero of its phase response, 0.03 to 0.07 of a cycle after
+the ring's rising crossing, and the tracking loop then trims the ring's free-running frequency
+until the injection corrects a few ps a cycle. The clock and the divider take the ring's outputs
+uncrossed, so `ckr` comes from the crossing that injection locks beside the pulse. The bottom
+plates of the switched-off band capacitors are tied to their top plates, so the ring's frequency
+does not depend on how it started, and the divider's reset holds it in a state that loads the ring
+nearly as it does dividing (under 100 ppm apart).
 
 At ss_hot the `refd` replica's kit inverters and flop slow down more than the CML-to-CMOS path
 that they copy, so `fb` leads `refd` by about 51 ps at the injection's neutral point (`align`
@@ -73,7 +74,7 @@ doc/failures.rst, "Replica delay that does not track").
 | Start error after the release, ppm | +135 | +65 | +744 | within 150 |
 | Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 2.7 | 0.2 | 0.6 | within 10 |
 | Output frequency error, last 10 cycles, ppm | 1.0 | 0.7 | 4.9 | at most 100 |
-| Deterministic jitter, last 10 cycles, ps | 13.0 | 25.7 | 12.0 | at most 15 |
+| Deterministic jitter, last 10 cycles, `fb`, `early` and `late` loaded, ps | 13.0 | 25.7 | 12.0 | at most 15 |
 | Spread of the output's error by position in the reference cycle, ps | 12.7 | 25.5 | 11.2 |  |
 | Output drift over cycles 30 to 40, ps | +0.3 | +0.1 | +0.7 |  |
 | Injection correction per reference cycle, ps | -1.6 | +27.2 | -2.4 | within 6 |
@@ -415,8 +416,8 @@ with the code held. A `test_mult` above 4 is taken as 4.
 |---|---|---|---|
 | `clk` | in | 1 | 75 MHz reference |
 | `rst_n` | in | 1 | Asynchronous reset, active low, released synchronously inside |
-| `fb` | in | 1 | Feedback clock, counted in its own domain. The analog top drives it from a kit `buf_2` in `tspc_div` that the PFD does not see, into at most one cell input and 50 fF of wire, the load in the `loop` and `align` benches |
-| `early`, `late` | in | 1 | Lock-window flags, inside the window when both are low. The analog top drives each from a kit `inv_1` behind a window flop in `pfd`, outside the path of `up` and `dn`, into at most one cell input and 50 fF of wire, the load in the `loop` and `align` benches |
+| `fb` | in | 1 | Feedback clock, counted in its own domain. The analog top drives it from a kit `buf_2` in `tspc_div` that the PFD does not see, into at most one cell input and 50 fF of wire, the load in the `loop` and `align` benches, with which the jitter figures are taken |
+| `early`, `late` | in | 1 | Lock-window flags, inside the window when both are low. The analog top drives each from a kit `inv_1` behind a window flop in `pfd`, outside the path of `up` and `dn`, into at most one cell input and 50 fF of wire, the load in the `loop` and `align` benches, with which the jitter figures are taken |
 | `reg_addr` | in | 8 | Register address |
 | `reg_wdata` | in | 8 | Write data |
 | `reg_we` | in | 1 | Write strobe, sampled on `clk` |
