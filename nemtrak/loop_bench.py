@@ -100,8 +100,8 @@ def closed_loop(setting, preset, control, shift):
     body = f".ic v(vctrl)={control:.5f}\n"
     analysis = (
         f"tran {STEP:.3e} {stop + TAIL:.5e} 0 {STEP:.3e}\n"
-        f"wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) {alignment.FB} v(vctrl) v(vdd) i(vsupply) v(early) v(late) "
-        "v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
+        f"wrdata loop.txt v(clk_out) v(ref) v(xcore.refd) {alignment.FB} v(vctrl) v(vdd) i(vsupply) "
+        "v(early) v(late) v(xcore.up) v(xcore.dn) v(xcore.inj) v(xcore.ringp) v(xcore.ringn)"
     )
     text = deck(setting, "closed loop at 1.2 GHz", "xcore " + CORE_PORTS + " nemtrak_core", sources, body,
                 analysis, written_only=True)

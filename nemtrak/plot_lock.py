@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from nemtrak import measure  # noqa: E402
+from nemtrak import alignment, measure  # noqa: E402
 
 KINDS = ("behavioural", "schematic", "model")
 
@@ -26,7 +26,7 @@ def plot_lock(vectors, title, path):
     reference_period = np.median(np.diff(measure.crossings(time, vectors["v(ref)"], half)))
     # The behavioural loop records its own nets, the transistor loop the analog top's, where fb
     # is taken at the PFD's input
-    fb = vectors["v(fb)"] if "v(fb)" in vectors else vectors["v(xcore.fb_pfd)"]
+    fb = vectors["v(fb)"] if "v(fb)" in vectors else vectors[alignment.FB]
     start = measure.crossings(time, fb, half)[0] - reference_period / 2
     refd = vectors["v(refd)"] if "v(refd)" in vectors else vectors["v(xcore.refd)"]
     refd_edges, fb_errors = measure.phase_error_series(time, refd, fb, half, half, start=start)
