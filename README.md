@@ -73,6 +73,7 @@ doc/failures.rst, "Replica delay that does not track").
 | First `fb` after the loop closes against `refd`, ps | -7.2 | +3.2 | -37.5 | within 75 |
 | Start error after the release, ppm | +135 | +65 | +744 | within 150 |
 | Free-running drift, cycles 31 to 35 against 36 to 40, ppm | 2.7 | 0.2 | 0.6 | within 10 |
+| Change of the mean `vctrl`, cycles 31 to 35 to cycles 36 to 40, uV | -11 | -0.4 | -57 |  |
 | Output frequency error, last 10 cycles, ppm | 1.0 | 0.7 | 4.9 | at most 100 |
 | Deterministic jitter, last 10 cycles, `fb`, `early` and `late` loaded, ps | 13.0 | 25.7 | 12.0 | at most 15 |
 | Spread of the output's error by position in the reference cycle, ps | 12.7 | 25.5 | 11.2 |  |
@@ -86,8 +87,12 @@ The loop figures come from design runs of `signoff sim signoff/nemtrak.toml loop
 (schematic with wire loads and extracted kit cells), which also give the CPU times. The three
 corners ran at once beside the `release`, `retime` and `align` benches, at times with more ngspice
 runs than the machine's eight cores, so the CPU times come from a shared machine. At ff_cold the
-injection-only run put the locked control voltage 1.5 mV above where the loop settled, so the
-start error there is above its row (doc/failures.rst, "Start error after the release").
+injection-only run put the locked control voltage 1.5 mV above where the loop settled, so the start
+error there is above its row (doc/failures.rst, "Start error after the release"). There the mean
+`vctrl` over each reference cycle still falls, by 465 uV over the last 20 cycles and 102 uV over
+the last 10, while the ring's free-running error moves by 0.6 ppm. The `vctrl` figures are read
+from the `loop.txt` records of this tree's CI sign-off run, whose printed figures equal those of
+the design runs.
 
 ![Lock transient at tt](doc/plots/lock.png)
 
